@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and were given only the requirement and the plan.
+The findings DR-1 to DR-11 were checked against the kit's model files and the loop equation before the plan was changed, and no limit was eased.
+A second reading of the plan, with nothing simulated, added the cases R2-1 to R2-5. Each was worked through against the plan as written and holds for it, and R2-4 still waits for its run on the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - blocker
+     - The band DAC scaled the total tail current. With fixed rppd loads the frequency follows the ratio of interpolating to main current (to first order wRC = 1 + sqrt(2) Ii/Im), so every code gave the same frequency at vmid, and the low codes had too little swing to oscillate at 125 C.
+     - The total tail current is held constant (PTAT). The DAC moves unit currents from the main mirror to the interpolating mirror.
+     - tuning bench: frequency at vmid for every code, rising with the code (fmid_cNN_ghz); rows range_low, range_high, band_overlap
+   * - DR-2
+     - blocker
+     - A coverage of 1.95 to 3.2 GHz at tt could not hold 2.3 to 2.7 GHz at the extremes once rppd (wcs, bcs, 170 ppm/K) and the HBT corners were applied.
+     - Coverage at tt widened to about 1.75 to 3.5 GHz, and the fine range of every band spans at least 1.5 steps at every corner.
+     - tuning bench rows at ss and ff; slow-cold and fast-hot crossing runs (not run yet)
+   * - DR-3
+     - blocker
+     - The vctrl pair steered the whole DAC current. The main share could fall below the 32% that oscillation needs, and near vmid the gain gave 31 to 36 degrees of phase margin.
+     - The pair steers a fixed fine slice of about 8% of the stage current. The main share stays at 40% or more at the top code.
+     - tuning bench: oscillation at vctrl 0.4 and 0.8 V in every band (kvco_cNN_mhzv); loop bench phase_margin_deg
+   * - DR-4
+     - major
+     - Ring tails and follower sinks had nothing under their emitters, so Vce reached 1.70 to 1.73 V at ff, above the kit's 1.6 V.
+     - An rppd emitter resistor dropping 0.2 to 0.25 V under each tail and follower sink.
+     - ring and tuning benches print vce_max_v at every corner (operation only; power-down is not covered yet)
+   * - DR-5
+     - major
+     - A lock detector that compared frequency over 32-cycle windows declared lock on a loop railed 1.6 to 2.4% low and never saw loss of lock.
+     - Slip detection on a Gray count of fb_cnt, lock after 32 cycles within one edge, loss of lock at two edges of drift.
+     - logic bench cases (the logic is not built yet, listed in signoff/pending)
+   * - DR-6
+     - major
+     - Emitter followers from VCC drove sg13_lv gates directly in cml2cmos, so with the follower bias off the gates rose to 1.9 to 2.4 V.
+     - cap_cmim coupling into a self-biased amplifier in the 1.2 V domain.
+     - cml2cmos_off bench: largest LV gate voltage with bias and enables off at vcc 2.625 V, at -40 and 125 C
+   * - DR-7
+     - major
+     - tspc_div8 reset its first stage only, so the first fb edge after release came 2 to 8 input cycles late and settling took up to 1.7 us.
+     - A static reset on every stage, released together and retimed to the 1.25 GHz input.
+     - tspc_start bench: first fb edge exactly 8 input cycles after release from every start state
+   * - DR-8
+     - major
+     - The band search never counted code 0, raised cal_fail one edge off at code 15, and repeated forever when the band lay beyond code 15.
+     - A fifth window counts the final code, cal_fail outside the code's fine range or after 20 us without lock, and the search then waits for reset or a register write.
+     - logic bench cases (the logic is not built yet)
+   * - DR-9
+     - major
+     - With the filter passives and Icp at their corners the phase margin fell to 48 degrees.
+     - Zero and pole spaced wider for the measured oscillator gain, and the model reports the worst of the highest-gain and lowest-gain bands of each corner.
+     - loop bench phase_margin_deg and bandwidth_mhz at every corner
+   * - DR-10
+     - major
+     - Relock ignored the preset error and the lock count, so `locked` returned 1.76 to 2.17 us after wake.
+     - The preset tracks vctrl through the comparator while locked, and the lock count restarts at the changeover edge.
+     - loop bench relock_us (model, not built yet); logic bench standby case (not built yet)
+   * - DR-11
+     - minor
+     - At ss the pump could not hold its current near the top of a 0.3 to 0.9 V range, which gave a static phase offset of about 80 ps.
+     - vctrl working range 0.4 to 0.8 V at every corner, where UP and DN match within 2%.
+     - pump bench: match_max_pct over vctrl 0.4 to 0.8 V at every corner
+   * - R2-1
+     - major
+     - The successive approximation ends on the highest code not above 2.5 GHz, up to one step low. A part with code 8 at 2.520 GHz and code 7 at 2.407 GHz ends on code 7, 93 MHz low, beyond the guaranteed reach of 85 MHz, and raises cal_fail although code 8 would lock.
+     - After the fourth trial the logic counts the resulting code and the next code up and keeps the one whose count is nearer 128, and the cal_fail test applies to that code.
+     - logic bench case (not built yet, listed in signoff/pending)
+   * - R2-2
+     - major
+     - On wake the lock count restarts at the changeover, is met at once because the loop starts within 0.8 ns, and `locked` rises 0.41 us later with about 15% of the initial error left at the low-gain corner, so the relock row could pass on an unsettled loop.
+     - The lock count starts after a settling timer of about 1 us from the changeover, and relock_us ends at the later of `locked` and the phase error staying within 20 ps.
+     - loop bench relock_us and logic bench standby case (not built yet, listed in signoff/pending)
+   * - R2-3
+     - major
+     - Standby during a band-search trial keeps the trial code. On wake the ring starts more than 10% off, lock is never declared, loss of lock cannot fire without a locked value, and the part stays wrong with neither `locked` nor `cal_fail`.
+     - A calibrated flag is set at lock and cleared by reset or a new search. A wake without the flag, or a wake that does not lock within a time-out, starts the band search.
+     - logic bench case (not built yet, listed in signoff/pending)
+   * - R2-4
+     - major
+     - The band is chosen once, at the start-up temperature. A warm-up from -40 to 125 C moves rppd alone by about 2.8%, which can exceed what the fine range leaves after half a step, so vctrl leaves 0.4 to 0.8 V and the loop can lose lock.
+     - The fine range on each side must cover half a step plus the measured -40 to 125 C drift at a fixed code, or ring_tune compensates the drift.
+     - fixed-code temperature run of the tuning bench (not run yet, listed in signoff/pending)
+   * - R2-5
+     - minor
+     - The register port is sampled on clk_ctrl, which is not a port, so a user clocked by ref_in cannot meet its setup and hold, and a one-cycle write is missed in one of the two divider phases.
+     - clk_ctrl becomes an output port, and the register port's setup, hold and output delays are specified and constrained against it.
+     - flow bench constraints and logic bench (not built yet, listed in signoff/pending)
+
+The reviewers also worked through and found sound the phase mapping of the buffers, the power budget of 66 mW, the jitter budget of 2.7 ps, a reference spur near -65 dBc, the filter area and the length of the lock run.
