@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 
-.PHONY: all netlists test lock signoff clean
+.PHONY: all netlists test lock closure signoff clean
 
 all: netlists
 
@@ -24,6 +24,13 @@ test: netlists
 
 lock: netlists
 	signoff sim $(CONFIG) lock --corner tt
+
+# behavioural blocks, the first closure of the loop
+closure:
+	@mkdir -p build/closure
+	sed 's#\.\./#$(CURDIR)/#' benches/closure_behavioural.sp > build/closure/closure.sp
+	cd build/closure && ngspice -b closure.sp > closure.log
+	@grep -i 'error' build/closure/closure.log && exit 1 || true
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -1,0 +1,164 @@
+divider from a ring-like cml stage through div_buffer: fb frequency, division range, converter duty and npn13G2 vce
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/divider.spice
+
+.param vdd=1.2 vcc=2.5 fin=2.5e9 release=10n
+.option method=trap
+
+* supplies ramp from zero, vcc first, because the operating point at full supplies does not converge
+* at the slow corner
+vcc vcc 0 pwl(0 0 1n {vcc})
+vdd vdd 0 pwl(0 0 1n 0 2n {vdd})
+ven en 0 pwl(0 0 1n 0 2n {vdd})
+
+* reset held until the cml2cmos coupling caps have charged, which takes about 6 ns after vdd
+vrst rst 0 pwl(0 0 1n 0 2n {vdd} {release} {vdd} {release+50p} 0)
+
+* unit-tail replica for vbn
+ibias vcc vbn 100u
+xqreplica vbn vbn replica 0 npn13G2 Nx=1
+xrreplica replica 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+
+* ring-like cml stage, switched by trapezoids with 20% edges through rppd
+vsourcep sourcep 0 pulse({vcc-1.1} {vcc-0.7} 0 {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
+vsourcen sourcen 0 pulse({vcc-0.7} {vcc-1.1} 0 {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
+xrsp sourcep basep 0 rppd w=2e-6 l=2e-6 b=0 m=1
+xrsn sourcen basen 0 rppd w=2e-6 l=2e-6 b=0 m=1
+xqsp stagen basep stagetail 0 npn13G2 Nx=1
+xqsn stagep basen stagetail 0 npn13G2 Nx=1
+xrlp vcc stagep 0 rppd w=2e-6 l=5.5e-6 b=0 m=1
+xrln vcc stagen 0 rppd w=2e-6 l=5.5e-6 b=0 m=1
+xqt1 stagetail vbn et1 0 npn13G2 Nx=1
+xre1 et1 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+xqt2 stagetail vbn et2 0 npn13G2 Nx=1
+xre2 et2 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+xqt3 stagetail vbn et3 0 npn13G2 Nx=1
+xre3 et3 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+xqt4 stagetail vbn et4 0 npn13G2 Nx=1
+xre4 et4 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+xwsp stagep 0 cparasitic c=12f
+xwsn stagen 0 cparasitic c=12f
+
+* divider buffer and divider, fb loaded by a reference receiver input
+xbuffer vcc vdd 0 vbn en stagep stagen divp divn div_buffer
+xdut vcc vdd 0 vbn en rst divp divn fb divider
+xload fbb fb vdd 0 sg13g2_inv_1
+xwire fbb 0 cparasitic c=2f
+
+.control
+let f = 2.5e9
+let time_step = 1 / f / 64
+let time_stop = 10n + 84 / f
+tran $&time_step $&time_stop
+let vmid = v(vdd)[length(v(vdd)) - 1] / 2
+
+* fb and converter duty at the nominal input
+let rise2 = -1
+let rise4 = -1
+meas tran rise2 when v(fb)=$&vmid rise=2 td=10n
+meas tran rise4 when v(fb)=$&vmid rise=4 td=10n
+if rise2 > 0 and rise4 > rise2
+  let fb_mhz = 2 / (rise4 - rise2) / 1e6
+else
+  let fb_mhz = 0
+end
+print fb_mhz
+let clk_rise = -1
+let clk_fall = -1
+let clk_next = -1
+meas tran clk_rise when v(xdut.clk)=$&vmid rise=1 td=12n
+meas tran clk_fall when v(xdut.clk)=$&vmid fall=1 td=$&clk_rise
+meas tran clk_next when v(xdut.clk)=$&vmid rise=2 td=12n
+if clk_rise > 0 and clk_fall > clk_rise and clk_next > clk_fall
+  let clk_duty_pct = 100 * (clk_fall - clk_rise) / (clk_next - clk_rise)
+else
+  let clk_duty_pct = 0
+end
+print clk_duty_pct
+
+* largest npn13G2 vce in div_buffer and div2_cml
+let vce_max_v = vecmax(v(divn) - v(xbuffer.tail))
+let vce = vecmax(v(divp) - v(xbuffer.tail))
+let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+let vce = vecmax(v(xbuffer.tail) - v(xbuffer.te))
+let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+foreach follower ckp ckn
+  let vce = vecmax(v(vcc) - v(xdut.xdiv2.$follower))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+end
+foreach k 1 2 3 4
+  let vce = vecmax(v(xdut.xdiv2.cfs$k) - v(xdut.xdiv2.efs$k))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce = vecmax(v(xdut.xdiv2.mtail) - v(xdut.xdiv2.et$k))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+end
+foreach k 5 6 7 8
+  let vce = vecmax(v(xdut.xdiv2.stail) - v(xdut.xdiv2.et$k))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+end
+foreach pair ta ha
+  let vce = vecmax(v(xdut.xdiv2.m$pair) - v(xdut.xdiv2.mtail))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce = vecmax(v(xdut.xdiv2.s$pair) - v(xdut.xdiv2.stail))
+  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  foreach collector xdiv2.mp xdiv2.mn halfp halfn
+    if $collector eq 'halfp' or $collector eq 'halfn'
+      let vce = vecmax(v(xdut.$collector) - v(xdut.xdiv2.s$pair))
+    else
+      let vce = vecmax(v(xdut.$collector) - v(xdut.xdiv2.m$pair))
+    end
+    let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  end
+end
+print vce_max_v
+
+* division range: fb period checked against 32 input periods within 0.5%, outward from the nominal input
+* until the first failure; the ends of each list bound the figures
+set fdiv_max = 0
+set fdiv_min = 0
+if abs(fb_mhz * 1e6 * 16 / 2.5e9 - 1) < 0.005
+  set fdiv_max = 2.5
+  set fdiv_min = 2.5
+end
+foreach direction up down
+  if $direction eq 'up'
+    set points = ( 3.0 3.5 3.8 4.2 )
+  else
+    set points = ( 2.0 1.6 1.2 1.0 )
+  end
+  set open = $fdiv_max
+  foreach fghz $points
+    if $open > 0
+      let f = $fghz * 1e9
+      let time_step = 1 / f / 64
+      let time_stop = 10n + 84 / f
+      alterparam fin = $&f
+      reset
+      tran $&time_step $&time_stop
+      let f = $fghz * 1e9
+      let rise2 = -1
+      let rise4 = -1
+      meas tran rise2 when v(fb)=$&vmid rise=2 td=10n
+      meas tran rise4 when v(fb)=$&vmid rise=4 td=10n
+      let ratio = (rise4 - rise2) * f / 32
+      if rise2 > 0 and rise4 > rise2 and abs(ratio - 1) < 0.005
+        if $direction eq 'up'
+          set fdiv_max = $fghz
+        else
+          set fdiv_min = $fghz
+        end
+      else
+        set open = 0
+      end
+    end
+  end
+end
+echo "fdiv_min_ghz = $fdiv_min"
+echo "fdiv_max_ghz = $fdiv_max"
+.endc
+.end

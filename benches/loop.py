@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""Loop figures at one corner: block measurements and the model (loop), or the transistor lock run (lock)."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rovphase import decks, measure, spice  # noqa: E402
+from rovphase.model import Loop  # noqa: E402
+
+TARGET = 2.5e9
+N = 16
+F_REF = 156.25e6
+CODES = range(16)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def tuning(corner, runs, name):
+    values, _, seconds = spice.run(corner, name, decks.tuning(runs), levels=["spice/ring.spice", "spice/divider.spice"])
+    found = []
+    for index, run in enumerate(runs):
+        frequency = values.get(f"f_{index}")
+        if frequency is None or not 0.5e9 < frequency < 10e9:
+            raise spice.SimulationError(f"{name}: no ring frequency for band {run[0]} at vctrl {run[1]} V")
+        found.append(frequency)
+    return np.array(found), seconds
+
+
+def pump_and_filter(corner):
+    values, _, seconds = spice.run(corner, "pump_filter", decks.pump_and_filter(), levels=[])
+    icp = (values["icp_up"] + values["icp_dn"]) / 2
+    if not 1e-6 < icp < 1e-3 or abs(values["icp_up"] - values["icp_dn"]) > 0.1 * icp:
+        raise spice.SimulationError(f"pump currents {values['icp_up']:.3g} and {values['icp_dn']:.3g} A are not a pump's")
+    table = np.loadtxt(corner.folder / "filter_admittance.txt", ndmin=2)
+    omega = 2 * np.pi * table[:, 0]
+    admittance = table[:, 1] + 1j * table[:, 3]
+
+    def mismatch(guess):
+        r, c1, c2 = np.exp(guess)
+        model = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        scale = np.abs(admittance)
+        return np.concatenate([(model.real - admittance.real) / scale, (model.imag - admittance.imag) / scale])
+
+    fit = least_squares(mismatch, np.log([8e3, 45e-12, 1.5e-12]), xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(fit.x)
+    if np.max(np.abs(fit.fun)) > 0.05:
+        raise spice.SimulationError("the loop filter does not fit R in series with C1, and C2")
+    return icp, (r, c1, c2), seconds
+
+
+def loop_mode(corner):
+    runs = [(code, tune) for code in CODES for tune in (0.4, 0.8)]
+    frequencies, _ = tuning(corner, runs, "tuning")
+    low, high = frequencies[0::2], frequencies[1::2]
+    gains = (high - low) / 0.4
+    np.savetxt(corner.folder / "tuning_table.txt", np.column_stack([[code for code, _ in runs], [tune for _, tune in runs],
+               frequencies]), header="code vctrl_v frequency_hz", comments="")
+    icp, (r, c1, c2), _ = pump_and_filter(corner)
+
+    holding = [code for code in CODES if low[code] <= TARGET <= high[code]]
+    if not holding:
+        raise spice.SimulationError("no band holds 2.5 GHz")
+    centre = min(holding, key=lambda code: abs((low[code] + high[code]) / 2 - TARGET))
+    chosen = {int(np.argmax(gains)), int(np.argmin(gains)), centre}
+    margins, bandwidths = [], []
+    for code in sorted(chosen):
+        loop = Loop(icp=icp, kvco=gains[code], r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
+        margins.append(loop.phase_margin())
+        bandwidths.append(loop.bandwidth())
+        print(f"band {code}: kvco {gains[code] / 1e6:.0f} MHz/V, margin {margins[-1]:.1f} deg, "
+              f"bandwidth {bandwidths[-1] / 1e6:.2f} MHz", file=sys.stderr)
+
+    figure("phase_margin_deg", measure.worst(margins, largest=False))
+    figure("bandwidth_mhz", measure.worst(bandwidths) / 1e6)
+    figure("kvco_mhzv", gains[centre] / 1e6)
+    figure("kvco_max_mhzv", gains.max() / 1e6)
+    figure("kvco_min_mhzv", gains.min() / 1e6)
+    figure("icp_ua", icp * 1e6)
+    figure("filter_r_kohm", r / 1e3)
+    figure("filter_c1_pf", c1 * 1e12)
+    figure("filter_c2_pf", c2 * 1e12)
+
+
+def pick_band_and_tap(corner):
+    """Band whose vmid frequency is nearest 2.5 GHz, and the preset tap nearest the vctrl that gives 2.5 GHz."""
+    middle, _ = tuning(corner, [(code, 0.6) for code in CODES], "tuning_mid")
+    band = int(np.argmin(np.abs(middle - TARGET)))
+    ends, _ = tuning(corner, [(band, 0.4), (band, 0.8)], "tuning_band")
+    gain = (ends[1] - ends[0]) / 0.4
+    if gain <= 0:
+        raise spice.SimulationError(f"band {band} does not rise with vctrl")
+    volts = np.interp(TARGET, [ends[0], middle[band], ends[1]], [0.4, 0.6, 0.8])
+    tap = int(np.clip(round((volts - decks.TAP_LOW) / (decks.TAP_HIGH - decks.TAP_LOW) * (decks.TAPS - 1)), 0, 15))
+    start = np.interp(decks.tap_voltage(tap), [0.4, 0.6, 0.8], [ends[0], middle[band], ends[1]])
+    return band, tap, gain, start
+
+
+def operating_point(corner, name, body, levels):
+    _, log, _ = spice.run(corner, name, body, levels=levels)
+    found = re.findall(r"(?m)^([a-z_][\w.]*) = ([-+\d.e]+)\s*$", log.read_text())
+    if len(found) < 20:
+        raise spice.SimulationError(f"{name}: no operating point was printed")
+    return {node: float(volts) for node, volts in found}
+
+
+def core_guess(corner, band, tune):
+    """Node voltages of bias, ring and divider, solved apart, as the initial state of the whole core."""
+    ring = operating_point(corner, "start_ring", decks.ring_operating_point(band, tune),
+                           ["spice/ring.spice", "spice/divider.spice"])
+    common = (ring["divp"] + ring["divn"]) / 2
+    divider = operating_point(corner, "start_divider", decks.divider_operating_point(common),
+                              ["spice/ring.spice", "spice/divider.spice"])
+    kept = {f"xcore.{name}": volts for name, volts in ring.items()
+            if name.startswith(("xbias.", "xring.")) or name in ("vbn", "vmid", "divp", "divn")}
+    kept |= {name: volts for name, volts in ring.items() if name.startswith("ph_")}
+    kept |= {f"xcore.{name}": volts for name, volts in divider.items() if name.startswith("xdivider.")}
+    kept["fb"] = divider["fb"]
+    return decks.initial(kept)
+
+
+def edges(table, name, vdd):
+    return measure.rising_edges(table["time"], table[name], vdd / 2)
+
+
+def lock_mode(corner, tstop, error=0.5e-9):
+    band, tap, gain, start = pick_band_and_tap(corner)
+    figure("band_code", band)
+    figure("preset_tap", tap)
+    figure("f_start_ghz", start / 1e9)
+
+    # the first feedback edge comes before any reference edge, so a run without reference edges times it
+    state = core_guess(corner, band, decks.tap_voltage(tap))
+    body = decks.lock(band, tap, 20e-9, 2e-9, corner.vdd, state, probe_ref=True)
+    spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out"]
+    table = spice.read_table(corner.folder / "lock_waves.txt", names)
+    first_fb = edges(table, "fb", corner.vdd)
+    if first_fb.size < 1:
+        raise spice.SimulationError("the divider gave no feedback edge in 20 ns")
+    receiver = edges(table, "ref_out", corner.vdd)[0] - edges(table, "src", corner.vdd)[0]
+    figure("receiver_delay_ps", receiver * 1e12)
+    delay = first_fb[0] - error - receiver - 40e-12
+
+    body = decks.lock(band, tap, tstop, delay, corner.vdd, state)
+    _, log, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    table = spice.read_table(corner.folder / "lock_waves.txt", names[:5])
+    times, errors = measure.phase_errors(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd))
+    cycles = measure.locked_cycles(errors)
+
+    window = table["time"] >= tstop - 32 / F_REF
+    power = -(corner.vcc * table["icc"] + corner.vdd * table["idd"])
+    average = np.trapezoid(power[window], table["time"][window]) / np.ptp(table["time"][window])
+
+    # model from the same start
+    icp, (r, c1, c2), _ = pump_and_filter(corner)
+    loop = Loop(icp=icp, kvco=gain, r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
+    _, predicted = loop.step_response(errors[0], frequency_offset=start - TARGET, cycles=errors.size)
+    vctrl = np.interp(times, table["time"], table["vctrl"])
+    np.savetxt(corner.folder / "lock_phase_error.txt", np.column_stack([times, errors, predicted, vctrl]),
+               header="time_s phase_error_s model_s vctrl_v", comments="")
+
+    figure("phase_error_start_ps", errors[0] * 1e12)
+    figure("phase_error_end_ps", errors[-1] * 1e12)
+    figure("locked_cycles", cycles)
+    figure("model_error_pct", 100 * np.max(np.abs(errors - predicted)) / abs(errors[0]))
+    figure("power_mw", average * 1e3)
+    figure("cpu_minutes", seconds / 60)
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "lock"):
+        sys.exit("usage: loop.py loop|lock")
+    try:
+        corner = spice.Corner.from_environment()
+        if sys.argv[1] == "loop":
+            loop_mode(corner)
+        else:
+            lock_mode(corner, tstop=float(os.environ.get("ROVPHASE_LOCK_STOP", "1.8e-6")))
+    except (spice.SimulationError, measure.MeasurementError) as failure:
+        sys.exit(f"loop.py {sys.argv[1]}: {failure}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,115 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix.
+
+Ring
+----
+
+Phase buffer over the Vce limit
+   With emitter followers in front of the phase buffer's pair, the pair's collector-emitter voltage reached 1.74 V at tt and about 2 V at ff, and an npn13G2 tail under it would saturate at ff.
+   The followers were removed and the pair is driven from the ring node, which brought the largest Vce to 1.40 V.
+
+Band 7 above band 8
+   Band 7 ran at 2.31 GHz and band 8 at 2.22 GHz, because the switches of bit 3 were too narrow and took gate drive from their current sources.
+   The switch width now scales with the bit weight, and matching switches sit under the fixed sources.
+
+Vce of 1.68 V at the low codes
+   Each tail had its own emitter resistor, and the interpolating tail's resistor dropped almost nothing at a small current.
+   Both tails of a stage now share one emitter resistor, with a matching shared resistor under the references, so the drop stays 0.22 V at any split.
+
+Operating point of the tuning bench
+   With an initial condition on a ring node, and with the first export of the bias cell, the operating point did not converge.
+   The bench now starts the ring with a 100 ps current kick into one node, and the bias cell converges since its start-up was reworked.
+
+Vectors lost in .control loops
+   Vectors made after a transient disappear at the next run, and the names ``c`` and ``step`` clash with ngspice's own.
+   Every loop variable is declared before the first run.
+
+Bias and preset
+---------------
+
+Weak high-voltage PMOS mirror
+   An sg13_hv_pmos mirror of 2 um by 4 um needed about 1.7 V of source-gate voltage, which saturated the eight-emitter core device and left the currents low.
+   The mirror units are now 20 um by 2 um, with about 0.9 V of source-gate voltage.
+
+No start-up at ff and -40 C
+   The start-up kick was switched off by the core's base node already at 0.6 V, and the kick was too weak when cold.
+   The kick now pulls the mirror gate to vss, and its sense tracks a copy of the core current.
+
+Vce over 1.6 V in the bias core
+   The eight-emitter device reached 2.2 V while disabled because its collector floated, and the vbn replica reached 1.66 V during start-up because its series resistor carried no current then.
+   An sg13_hv_nmos cascode holds the collector, and a diode replaces the series resistor.
+
+Hang with en high during the supply ramp
+   Coupling raised the sensed node and switched the kick off at a near-zero current.
+   The sense device now mirrors a copy of the core current against a 1 uA pull-up.
+
+Hold buffer offset
+   The preset hold buffer leaves vctrl 10 to 13 mV from the tap (13.4 mV at ss, just over half a tap), an offset that follows the common mode.
+   A longer input pair and other load sizes changed little. A buffer of higher gain is needed, and the relock model must use the measured error until then.
+
+Detector and pump
+-----------------
+
+Cascode bias diodes too weak
+   With 1 um by 4 um diodes the PMOS cascode gate fell to 0.04 V, so the cascodes acted as switches.
+   The diodes are now 6 um by 1 um (PMOS) and 2 um by 1 um (NMOS).
+
+Plain cascoded pump
+   UP fell 6 to 8% at ss near vctrl 0.8 V, because the UP switch dropped 73 mV and the sources went into triode.
+   A replica loop now forces a one-unit copy of the pump to vctrl and sets the UP gate voltage from it.
+
+Amplifier on the UP gates
+   The replica amplifier could not go below vctrl less one Vgs, so at ss and 0.8 V the copy sat 30 mV low. At ff, with a 1.2 um level-shift device, UP was 2.9% high at 0.8 V.
+   An NMOS and PMOS-diode level shift was added, with the NMOS at 1 um by 1.25 um.
+
+Underdamped replica loop
+   With 2 pF on the copy's output the loop crossed over near its zero at about 6 MHz, and short bench slots read 2 to 4% mismatch.
+   The copy's output capacitor is 1 pF and the bench slots are 1 us long.
+
+Skew of up and upb
+   up and upb were 30 ps apart at tt and 46 ps at ss because Q_N leads Q in the kit flip-flop.
+   A weaker Q_N driver and a cross-coupled inverter pair bring the skew under 20 ps.
+
+Parameter change ignored in .control
+   ``alter`` with a brace expression inside ``.control`` was not applied, without a message.
+   The bench uses ``.csparam``.
+
+Divider
+-------
+
+Nine cycles to the first fb edge at ss
+   The reset was released 170 ps before a rising clock edge, inside the reset recovery time of the kit flip-flop that retimes it at ss, so the release took the next edge.
+   The bench releases the reset 250 ps after a rising edge. In the PLL a release less than about 200 ps before an edge moves the count by one cycle, which the logic must respect.
+
+Vce of 1.597 V in the clock followers at ff
+   The follower sinks sat one Vbe below a node near vcc with only the emitter resistor under them.
+   A 2 kOhm rppd in each sink's collector brings the largest Vce to 1.40 V.
+
+Time step too small in a clock follower
+   ngspice stopped with a time step too small in a clock follower at 1.6 GHz.
+   The divider bench limits the step to 5 ps.
+
+Duty measured on the wrong edge
+   The duty measure at ff picked an edge of the wrong sense, and the names ``step`` and ``stop`` clashed with ngspice commands.
+   The measure anchors on a rising edge, and the loop variables were renamed.
+
+Loop
+----
+
+Slow behavioural closure
+   The first behavioural closure took 318 s for 1.2 us, because XSPICE forces trtol to 1 and the stand-ins switched with very sharp edges.
+   The ring stand-in's tanh gain, the buffer gain and the DAC edges were softened, which gives about 40 s for 200 ns.
+
+Repeated time points in wrdata
+   ngspice writes a time point twice at XSPICE breakpoints, and the edge finder refused the record as not rising in time.
+   The edge finder accepts equal times and still refuses a record whose time falls.
+
+No operating point for the whole ring and divider
+   With the first exports of the cells, bias, ring and div2_cml together gave no DC operating point (every node nan, and the VBIC self-heating node reported NaN), although each converged alone.
+   The bias start-up and the cells were reworked by their owners, after which the same deck converges in 0.1 s at tt.
+
+Initial condition on a ring node
+   An ``.ic`` on a ring node broke the operating point.
+   The benches start the ring with a short current kick into one node instead.

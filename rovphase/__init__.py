@@ -1,0 +1,1 @@
+"""Loop measurements and phase-domain model of rovphase."""

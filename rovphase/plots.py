@@ -1,0 +1,66 @@
+"""Plots of the loop records: python3 -m rovphase.plots lock|tuning RECORD PNG."""
+
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def _load(record, columns):
+    data = np.loadtxt(record, skiprows=1, ndmin=2)
+    if data.shape[1] < columns or data.shape[0] < 2:
+        raise ValueError(f"{record} holds fewer than {columns} columns or two rows")
+    return data
+
+
+def lock_plot(record, output, title="transistor loop at tt"):
+    """Phase error at each reference edge, with the model, and vctrl where the record has it."""
+    data = _load(record, 2)
+    with_vctrl = data.shape[1] > 3
+    figure, axes = plt.subplots(2 if with_vctrl else 1, 1, figsize=(7, 5 if with_vctrl else 3.6), sharex=True,
+                                constrained_layout=True, squeeze=False)
+    error = axes[0, 0]
+    error.plot(data[:, 0] * 1e6, data[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
+    if data.shape[1] > 2:
+        error.plot(data[:, 0] * 1e6, data[:, 2] * 1e12, linewidth=1.2, label="phase-domain model")
+    error.axhspan(-20, 20, color="0.9", zorder=0, label="lock window, 20 ps")
+    error.set_ylabel("feedback minus reference (ps)")
+    error.set_title(title)
+    error.legend(loc="upper right", fontsize=8)
+    if with_vctrl:
+        axes[1, 0].plot(data[:, 0] * 1e6, data[:, 3], linewidth=1)
+        axes[1, 0].set_ylabel("vctrl (V)")
+    axes[-1, 0].set_xlabel("time (us)")
+    for row in axes[:, 0]:
+        row.grid(True, linewidth=0.3)
+    figure.savefig(output, dpi=100)
+
+
+def tuning_plot(record, output, title="ring tuning at tt"):
+    """Frequency against vctrl, one line a band code, from rows of code, vctrl and frequency."""
+    data = _load(record, 3)
+    figure, axes = plt.subplots(figsize=(6, 4.2), constrained_layout=True)
+    colours = plt.get_cmap("viridis")
+    codes = np.unique(data[:, 0]).astype(int)
+    for code in codes:
+        rows = data[data[:, 0] == code]
+        rows = rows[np.argsort(rows[:, 1])]
+        axes.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", markersize=3, linewidth=1,
+                  color=colours(code / max(codes.max(), 1)), label=f"{code}")
+    axes.axhline(2.5, color="0.4", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(title="band", ncol=2, fontsize=7, title_fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    figure.savefig(output, dpi=100)
+
+
+if __name__ == "__main__":
+    plots = {"lock": lock_plot, "tuning": tuning_plot}
+    if len(sys.argv) != 4 or sys.argv[1] not in plots:
+        sys.exit("usage: python3 -m rovphase.plots lock|tuning RECORD PNG")
+    plots[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -1,0 +1,47 @@
+import numpy as np
+import pytest
+
+from rovphase.spice import SimulationError, check_log, read_table
+
+GOOD = """
+Circuit: lock
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+f_0 = 2.512e+09
+icp_up = 6.01e-05
+"""
+
+
+def test_check_log_reads_values():
+    values = check_log(GOOD)
+    assert values["f_0"] == pytest.approx(2.512e9)
+    assert values["icp_up"] == pytest.approx(60.1e-6)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: x1 ring",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
+    "Warning: IC on non-existent node xcore.vctrl",
+    "meas tran ta when v(ph_p0)=v(ph_n0) rise=1 from=4n failed!",
+    "Too many parameters for subcircuit type \"pll_core\" (instance: xxdut)",
+])
+def test_check_log_refuses_errors(line):
+    with pytest.raises(SimulationError):
+        check_log(GOOD + line + "\n")
+
+
+def test_check_log_refuses_an_empty_log():
+    with pytest.raises(SimulationError):
+        check_log("")
+
+
+def test_read_table_splits_wrdata_columns(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([time, time * 2, time, time * 3]))
+    table = read_table(path, ["a", "b"])
+    assert table["a"] == pytest.approx(time * 2)
+    assert table["b"] == pytest.approx(time * 3)
+    with pytest.raises(SimulationError):
+        read_table(path, ["a", "b", "c"])
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "missing.txt", ["a"])
