@@ -25,8 +25,11 @@ xqreplica vbn vbn replica 0 npn13G2 Nx=1
 xrreplica replica 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 
 * ring-like cml stage, switched by trapezoids with 20% edges through rppd
-vsourcep sourcep 0 pulse({vcc-1.1} {vcc-0.7} 0 {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
-vsourcen sourcen 0 pulse({vcc-0.7} {vcc-1.1} 0 {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
+* the drive follows vcc up, because a base far from a collector at 0 V drives the hbt self-heating
+* node to NaN
+vlow low vcc pwl(0 0 1n -1.1)
+vsourcep sourcep low pulse(0 0.4 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
+vsourcen sourcen low pulse(0.4 0 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
 xrsp sourcep basep 0 rppd w=2e-6 l=2e-6 b=0 m=1
 xrsn sourcen basen 0 rppd w=2e-6 l=2e-6 b=0 m=1
 xqsp stagen basep stagetail 0 npn13G2 Nx=1
@@ -56,12 +59,13 @@ let time_step = 1 / f / 64
 let time_stop = 10n + 84 / f
 tran $&time_step $&time_stop
 let vmid = v(vdd)[length(v(vdd)) - 1] / 2
+set vmid = "$&vmid"
 
 * fb and converter duty at the nominal input
 let rise2 = -1
 let rise4 = -1
-meas tran rise2 when v(fb)=$&vmid rise=2 td=10n
-meas tran rise4 when v(fb)=$&vmid rise=4 td=10n
+meas tran rise2 when v(fb)=$vmid rise=2 td=10n
+meas tran rise4 when v(fb)=$vmid rise=4 td=10n
 if rise2 > 0 and rise4 > rise2
   let fb_mhz = 2 / (rise4 - rise2) / 1e6
 else
@@ -71,9 +75,9 @@ print fb_mhz
 let clk_rise = -1
 let clk_fall = -1
 let clk_next = -1
-meas tran clk_rise when v(xdut.clk)=$&vmid rise=1 td=12n
-meas tran clk_fall when v(xdut.clk)=$&vmid fall=1 td=$&clk_rise
-meas tran clk_next when v(xdut.clk)=$&vmid rise=2 td=12n
+meas tran clk_rise when v(xdut.clk)=$vmid rise=1 td=12n
+meas tran clk_fall when v(xdut.clk)=$vmid fall=1 td=$&clk_rise
+meas tran clk_next when v(xdut.clk)=$vmid rise=2 td=12n
 if clk_rise > 0 and clk_fall > clk_rise and clk_next > clk_fall
   let clk_duty_pct = 100 * (clk_fall - clk_rise) / (clk_next - clk_rise)
 else
@@ -84,35 +88,35 @@ print clk_duty_pct
 * largest npn13G2 vce in div_buffer and div2_cml
 let vce_max_v = vecmax(v(divn) - v(xbuffer.tail))
 let vce = vecmax(v(divp) - v(xbuffer.tail))
-let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 let vce = vecmax(v(xbuffer.tail) - v(xbuffer.te))
-let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 foreach follower ckp ckn
   let vce = vecmax(v(vcc) - v(xdut.xdiv2.$follower))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 end
 foreach k 1 2 3 4
   let vce = vecmax(v(xdut.xdiv2.cfs$k) - v(xdut.xdiv2.efs$k))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
   let vce = vecmax(v(xdut.xdiv2.mtail) - v(xdut.xdiv2.et$k))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 end
 foreach k 5 6 7 8
   let vce = vecmax(v(xdut.xdiv2.stail) - v(xdut.xdiv2.et$k))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 end
 foreach pair ta ha
   let vce = vecmax(v(xdut.xdiv2.m$pair) - v(xdut.xdiv2.mtail))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
   let vce = vecmax(v(xdut.xdiv2.s$pair) - v(xdut.xdiv2.stail))
-  let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
-  foreach collector xdiv2.mp xdiv2.mn halfp halfn
-    if $collector eq 'halfp' or $collector eq 'halfn'
-      let vce = vecmax(v(xdut.$collector) - v(xdut.xdiv2.s$pair))
-    else
-      let vce = vecmax(v(xdut.$collector) - v(xdut.xdiv2.m$pair))
-    end
-    let vce_max_v = vce_max_v + (vce > vce_max_v) * (vce - vce_max_v)
+  let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
+  foreach collector mp mn
+    let vce = vecmax(v(xdut.xdiv2.$collector) - v(xdut.xdiv2.m$pair))
+    let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
+  end
+  foreach collector halfp halfn
+    let vce = vecmax(v(xdut.$collector) - v(xdut.xdiv2.s$pair))
+    let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
   end
 end
 print vce_max_v
@@ -125,8 +129,8 @@ if abs(fb_mhz * 1e6 * 16 / 2.5e9 - 1) < 0.005
   set fdiv_max = 2.5
   set fdiv_min = 2.5
 end
-foreach direction up down
-  if $direction eq 'up'
+foreach direction 1 -1
+  if $direction > 0
     set points = ( 3.0 3.5 3.8 4.2 )
   else
     set points = ( 2.0 1.6 1.2 1.0 )
@@ -143,11 +147,11 @@ foreach direction up down
       let f = $fghz * 1e9
       let rise2 = -1
       let rise4 = -1
-      meas tran rise2 when v(fb)=$&vmid rise=2 td=10n
-      meas tran rise4 when v(fb)=$&vmid rise=4 td=10n
+      meas tran rise2 when v(fb)=$vmid rise=2 td=10n
+      meas tran rise4 when v(fb)=$vmid rise=4 td=10n
       let ratio = (rise4 - rise2) * f / 32
       if rise2 > 0 and rise4 > rise2 and abs(ratio - 1) < 0.005
-        if $direction eq 'up'
+        if $direction > 0
           set fdiv_max = $fghz
         else
           set fdiv_min = $fghz

@@ -74,9 +74,17 @@ ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)
 .control
 * the temperature is set here, because the band is chosen at 27 C at every corner
 let target = 2.5e9
+compose temps values -40 125
+compose tunes values 0.4 0.6 0.8
+let freq = vector(6) * 0
+let index = 0
+let tindex = 0
+let vindex = 0
+let celsius = 27
+let vt = 0.6
+let trial = 0
 
 * band search at vmid and 27 C, as in the ring bench
-option temp=27
 let code = 0
 let bit = 8
 while bit >= 1
@@ -84,7 +92,8 @@ while bit >= 1
   alterparam code = $&trial
   alterparam vtune = 0.6
   reset
-  tran 6p 3.4n 1.6n
+  option temp=27
+  tran 6p 3.8n 1.6n
   let ta = -1
   let tb = -1
   meas tran ta when v(ph_p0)=v(ph_n0) rise=1 from=1.8n
@@ -99,19 +108,16 @@ end
 alterparam code = $&code
 
 * frequency at the fixed code, vctrl 0.4, 0.6 and 0.8 V, cold then hot
-compose temps values -40 125
-compose tunes values 0.4 0.6 0.8
-let freq = vector(6) * 0
 let index = 0
 let tindex = 0
 while tindex < 2
   let celsius = temps[tindex]
-  option temp=$&celsius
   let vindex = 0
   while vindex < 3
     let vt = tunes[vindex]
     alterparam vtune = $&vt
     reset
+    option temp=$&celsius
     tran 6p 4n 1.6n
     let ta = -1
     let tb = -1
@@ -149,14 +155,19 @@ end
 if freq[2] = 0 or freq[5] = 0
   let reach_high = -100
 end
-let f = freq / 1e9
 echo "band_code = $&code"
-echo "f_cold_040_ghz = $&f[0]"
-echo "f_cold_060_ghz = $&f[1]"
-echo "f_cold_080_ghz = $&f[2]"
-echo "f_hot_040_ghz = $&f[3]"
-echo "f_hot_060_ghz = $&f[4]"
-echo "f_hot_080_ghz = $&f[5]"
+let f = freq[0] / 1e9
+echo "f_cold_040_ghz = $&f"
+let f = freq[1] / 1e9
+echo "f_cold_060_ghz = $&f"
+let f = freq[2] / 1e9
+echo "f_cold_080_ghz = $&f"
+let f = freq[3] / 1e9
+echo "f_hot_040_ghz = $&f"
+let f = freq[4] / 1e9
+echo "f_hot_060_ghz = $&f"
+let f = freq[5] / 1e9
+echo "f_hot_080_ghz = $&f"
 echo "drift_pct = $&drift"
 echo "reach_low_pct = $&reach_low"
 echo "reach_high_pct = $&reach_high"

@@ -112,18 +112,13 @@ def operating_point(corner, name, body, levels):
     return {node: float(volts) for node, volts in found}
 
 
-def core_guess(corner, band, tune):
-    """Node voltages of bias, ring and divider, solved apart, as the initial state of the whole core."""
+def core_state(corner, band, tune):
+    """Bias node voltages, solved with the ring as its load, as the initial state of the whole core."""
     ring = operating_point(corner, "start_ring", decks.ring_operating_point(band, tune),
                            ["spice/ring.spice", "spice/divider.spice"])
-    common = (ring["divp"] + ring["divn"]) / 2
-    divider = operating_point(corner, "start_divider", decks.divider_operating_point(common),
-                              ["spice/ring.spice", "spice/divider.spice"])
-    kept = {f"xcore.{name}": volts for name, volts in ring.items()
-            if name.startswith(("xbias.", "xring.")) or name in ("vbn", "vmid", "divp", "divn")}
-    kept |= {name: volts for name, volts in ring.items() if name.startswith("ph_")}
-    kept |= {f"xcore.{name}": volts for name, volts in divider.items() if name.startswith("xdivider.")}
-    kept["fb"] = divider["fb"]
+    kept = {f"xcore.{name}": volts for name, volts in ring.items() if re.fullmatch(r"xbias\.\w+|vbn", name)}
+    if len(kept) < 8:
+        raise spice.SimulationError("start_ring: the bias operating point was not printed")
     return decks.initial(kept)
 
 
@@ -138,14 +133,16 @@ def lock_mode(corner, tstop, error=0.5e-9):
     figure("f_start_ghz", start / 1e9)
 
     # the first feedback edge comes before any reference edge, so a run without reference edges times it
-    state = core_guess(corner, band, decks.tap_voltage(tap))
+    state = core_state(corner, band, decks.tap_voltage(tap))
     body = decks.lock(band, tap, 20e-9, 2e-9, corner.vdd, state, probe_ref=True)
     spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out"]
     table = spice.read_table(corner.folder / "lock_waves.txt", names)
+    # the divider logic settles from zero in the first nanosecond and can give an edge that is not a count
     first_fb = edges(table, "fb", corner.vdd)
+    first_fb = first_fb[first_fb > 2e-9]
     if first_fb.size < 1:
-        raise spice.SimulationError("the divider gave no feedback edge in 20 ns")
+        raise spice.SimulationError("the divider gave no feedback edge between 2 and 20 ns")
     receiver = edges(table, "ref_out", corner.vdd)[0] - edges(table, "src", corner.vdd)[0]
     figure("receiver_delay_ps", receiver * 1e12)
     delay = first_fb[0] - error - receiver - 40e-12

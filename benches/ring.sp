@@ -90,7 +90,7 @@ while bit >= 1
   alterparam code = $&trial
   alterparam vtune = 0.6
   reset
-  tran 6p 3.4n 1.6n
+  tran 6p 3.8n 1.6n
   let ta = -1
   let tb = -1
   meas tran ta when v(ph_p0)=v(ph_n0) rise=1 from=1.8n
@@ -108,7 +108,7 @@ alterparam code = $&code
 while iteration < 4
   alterparam vtune = $&vnow
   reset
-  tran 6p 3.4n 1.6n
+  tran 6p 3.8n 1.6n
   let ta = -1
   let tb = -1
   meas tran ta when v(ph_p0)=v(ph_n0) rise=1 from=1.8n

@@ -26,6 +26,18 @@ Vectors lost in .control loops
    Vectors made after a transient disappear at the next run, and the names ``c`` and ``step`` clash with ngspice's own.
    Every loop variable is declared before the first run.
 
+Search window too short under mismatch
+   Under mismatch the fourth rising edge of a search run came at 3.42 ns, after the 3.4 ns window, so the ring bench threw out a valid band code.
+   The search and secant runs now last 3.8 ns.
+
+Temperature lost at reset
+   In the drift bench a temperature set before ``reset`` was overwritten by the corner's ``.temp`` line.
+   The temperature is set after every reset.
+
+Spacing and duty under mismatch
+   With three mismatch samples at tt the spacing error reached 13 ps and the duty 45.8 to 54.6%, against 0.02 ps and 50.00% without mismatch.
+   The main and interpolating tails of a stage share one emitter node, so their split follows their Vbe difference exponentially, and the offsets of pairs and loads shift the crossings on slow edges. The fix is under way and is listed until the rows are met.
+
 Bias and preset
 ---------------
 

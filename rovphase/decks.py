@@ -73,25 +73,6 @@ def ring_operating_point(code, tune):
     return RING.replace("@start@", "").replace("@analysis@", _setting(code, tune) + "\nop\nprint all")
 
 
-def divider_operating_point(common):
-    return f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vrst rst 0 0
-xbias vcc vdd 0 en vbn icp_ref icmp_ref bias
-vicp vdd icp_ref 0
-vicmp vdd icmp_ref 0
-vinp divp 0 {common:.6g}
-vinn divn 0 {common:.6g}
-xdivider vcc vdd 0 vbn en rst divp divn fb divider
-.control
-op
-print all
-.endc
-"""
-
-
 def initial(values, rename=lambda name: name):
     """.ic lines for {node: volts}."""
     pairs = [f"v({rename(name)})={volts:.6g}" for name, volts in values.items()]
@@ -177,14 +158,17 @@ xrsrc {"quiet" if probe_ref else "src"} ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out pll_core
 {_sampler_loads()}
 {probe}
-* the whole core has no DC solution from its own start (every node goes to nan in the bias HBTs), so the
-* transient starts from the operating points of bias, ring and divider solved apart, with vctrl at the tap
+* the whole core has no DC solution (every node goes to nan in the HBT thermal nodes), so the transient
+* starts with uic from the bias operating point solved with the ring alone, and vctrl at the tap
 {state}
 .ic v(xcore.vctrl) = {start:.4f} v(xcore.xfilter.zero) = {start:.4f}
 * a short charge into stage 1 starts the ring
 ikick 0 xcore.xring.s1p pulse(0 300u 0.5n 20p 20p 100p 1)
 
 .save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {"v(src) v(ref_out)" if probe_ref else ""}
+* without a shunt a node held only by junctions goes to nan in the divider HBTs within 11 ns; 1 GOhm draws
+* 0.6 nA from vctrl, 1e-5 of the pump current
+.option rshunt=1e9
 .tran 8p {tstop:.6e} 0 8p uic
 
 .control

@@ -1,0 +1,193 @@
+"""Settling run of the loop: bias, receiver, detector, pump, filter and preset on transistors, with the behavioural
+oscillator and dividers fitted to the corner's own tuning and divider figures."""
+
+import numpy as np
+
+from rovphase import measure, spice
+
+TUNING_VOLTS = (0.4, 0.6, 0.8)
+RATIO = 16
+F_REF = 156.25e6
+TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
+PERIOD = 1 / F_REF
+RISE = 80e-12
+
+
+def tap_voltage(code):
+    return TAP_LOW + code * (TAP_HIGH - TAP_LOW) / (TAPS - 1)
+
+
+def _checked_points(points):
+    points = np.asarray(points, dtype=float)
+    if points.shape != (3,) or not np.all(np.isfinite(points)) or np.any(points <= 0):
+        raise measure.MeasurementError("three positive frequencies at vctrl 0.4, 0.6 and 0.8 V are needed")
+    return points
+
+
+def tuning_coefficients(points):
+    """(f_mid, slope, curve) of f = f_mid + slope (v - 0.6) + curve (v - 0.6)^2 through the three tuning points."""
+    low, middle, high = _checked_points(points)
+    return middle, (high - low) / 0.4, (high - 2 * middle + low) / 0.08
+
+
+def frequency_at(points, volts):
+    middle, slope, curve = tuning_coefficients(points)
+    offset = np.asarray(volts, dtype=float) - 0.6
+    return middle + slope * offset + curve * offset ** 2
+
+
+def gain_at(points, volts):
+    _, slope, curve = tuning_coefficients(points)
+    return slope + 2 * curve * (volts - 0.6)
+
+
+def lock_voltage(points, target):
+    """The vctrl in 0.3 to 0.9 V at which the fitted tuning curve gives target."""
+    middle, slope, curve = tuning_coefficients(points)
+    roots = np.roots([curve, slope, middle - target]) if abs(curve) > 1e-9 * abs(slope) else \
+        np.array([(target - middle) / slope])
+    roots = [root.real + 0.6 for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12]
+    inside = [volts for volts in roots if 0.3 <= volts <= 0.9 and gain_at(points, volts) > 0]
+    if not inside:
+        raise measure.MeasurementError(f"the tuning curve does not reach {target / 1e9:.4g} GHz in 0.3 to 0.9 V")
+    return min(inside, key=lambda volts: abs(volts - 0.6))
+
+
+def stage_delay(inputs, outputs):
+    """Median time from the latest input crossing to each output edge that follows one."""
+    inputs = np.sort(np.asarray(inputs, dtype=float))
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 1 or outputs.size < 1:
+        raise measure.MeasurementError("a stage delay needs input crossings and output edges")
+    place = np.searchsorted(inputs, outputs) - 1
+    kept = place >= 0
+    if not np.any(kept):
+        raise measure.MeasurementError("no output edge follows an input crossing")
+    return float(np.median(outputs[kept] - inputs[place[kept]]))
+
+
+def crossings(time, value, threshold):
+    """Rising and falling crossings together, in time order."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    return np.sort(np.concatenate([measure.rising_edges(time, value, threshold),
+                                   measure.rising_edges(time, -value, -threshold)]))
+
+
+def start_phase(first_edge, frequency, delay):
+    """The oscillator's fb phase at time 0 that puts its first rising fb edge at first_edge."""
+    phase = -frequency * (first_edge - delay) / RATIO
+    if not -1 < phase - frequency * delay / RATIO < 0:
+        raise measure.MeasurementError(f"a first fb edge at {first_edge * 1e9:.3g} ns is not in the first fb cycle")
+    return phase
+
+
+def correction(reference, feedback, time, vctrl):
+    """Count and sign checks of a run started in lock.
+
+    Returns (count_ok, sign_ok, errors, kicks): count_ok when every reference cycle holds exactly one feedback edge
+    within half a period of its reference edge, sign_ok when vctrl moves up after every reference edge where the
+    feedback lags by more than 10 ps and down where it leads.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 3 or feedback.size < 2:
+        raise measure.MeasurementError("too few edges to check the count")
+    period = np.median(np.diff(reference))
+    inside = reference[(reference - period / 2 >= feedback[0] - period) & (reference + period / 2 <= time[-1])]
+    counts = [np.count_nonzero((feedback >= edge - period / 2) & (feedback < edge + period / 2)) for edge in inside]
+    count_ok = len(counts) >= 2 and all(count == 1 for count in counts)
+
+    _, errors = measure.phase_errors(inside, feedback)
+    before = np.interp(inside - period / 16, time, vctrl)
+    after = np.interp(inside + period / 4, time, vctrl)
+    kicks = after - before
+    judged = np.abs(errors) > 10e-12 if errors.size == kicks.size else np.zeros(kicks.size, bool)
+    sign_ok = bool(np.any(judged) and np.all(np.sign(kicks[judged]) == np.sign(errors[judged])))
+    return count_ok, sign_ok, errors, kicks
+
+
+def deck(tap, points, delay, ref_delay, phase, tstop, vdd, step=20e-12):
+    ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low",
+            **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)}}
+    tie_cells = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if level == 'high' else 'lo'}"
+                          for name, level in ties.items())
+    low, middle, high = _checked_points(points)
+    start = tap_voltage(tap)
+    return f"""
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+
+* control inputs held by kit tie cells
+{tie_cells}
+
+* reference with real edges through an rppd source resistance
+vsrc src 0 pulse(0 {vdd} {ref_delay:.6e} {RISE:g} {RISE:g} {PERIOD / 2 - RISE:.6e} {PERIOD:g})
+xrsrc src ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
+
+* transistor blocks
+xbias vcc vdd 0 bias_en vbn icp_ref icmp_ref bias
+xref_rx vdd 0 rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xpump vdd 0 icp_ref cp_en up upb dn dnb vctrl charge_pump
+xfilter vctrl 0 loop_filter
+xpreset vdd 0 icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset
+
+* oscillator and dividers
+xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}
+cvmid vmid 0 100f
+
+* wire loads as in pll_core
+xwire_vctrl vctrl 0 cparasitic C=30f
+xwire_vmid vmid 0 cparasitic C=20f
+xwire_ref ref 0 cparasitic C=10f
+xwire_fb fb 0 cparasitic C=10f
+xwire_up up 0 cparasitic C=5f
+xwire_upb upb 0 cparasitic C=5f
+xwire_dn dn 0 cparasitic C=5f
+xwire_dnb dnb 0 cparasitic C=5f
+xwire_icp icp_ref 0 cparasitic C=20f
+xwire_icmp icmp_ref 0 cparasitic C=20f
+
+.ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f} v(xosc.drift)=0
+.option method=trap
+.save v(ref) v(fb) v(vctrl) v(src)
+.tran {step / 2:g} {tstop:.6e} 0 {step:g}
+
+.control
+set norefvalue
+run
+wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
+.endc
+"""
+
+
+def run(corner, tap, points, delay, error=0.5e-9, tstop=1.5e-6, name="settling"):
+    """Run the settling deck from the preset tap with this initial phase error (positive: fb lags).
+
+    Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
+    """
+    kit = ["sg13g2_tiehi", "sg13g2_tielo"]
+    levels = ["behavioural/oscillator.spice"]
+    start = float(frequency_at(points, tap_voltage(tap)))
+
+    # the first reference edge alone times the receiver, so the first fb edge can be placed after it
+    quiet = start_phase(6.3e-9, start, delay)
+    body = deck(tap, points, delay, 2e-9, quiet, 4.5e-9, corner.vdd)
+    _, _, probe_seconds = spice.run(corner, f"{name}_probe", body, levels=levels, kit=kit)
+    table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
+    received = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)
+    if received.size < 1:
+        raise spice.SimulationError(f"{name}_probe: the receiver gave no reference edge")
+
+    phase = start_phase(received[0] + error, start, delay)
+    body = deck(tap, points, delay, 2e-9, phase, tstop, corner.vdd)
+    _, _, seconds = spice.run(corner, name, body, levels=levels, kit=kit)
+    table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
+    reference = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)
+    feedback = measure.rising_edges(table["time"], table["fb"], corner.vdd / 2)
+    times, errors = measure.phase_errors(reference, feedback)
+    if times[0] != reference[0]:
+        raise measure.MeasurementError(f"{name}: the first reference edge has no fb edge beside it")
+    vctrl = np.interp(times, table["time"], table["vctrl"])
+    return times, errors, vctrl, probe_seconds + seconds

@@ -1,0 +1,38 @@
+import numpy as np
+import pytest
+
+from rovphase import decks
+from rovphase.plots import lock_plot, tuning_plot
+
+
+def test_tuning_plot_is_small(tmp_path):
+    rows = [(code, tune, 1.6e9 + 0.13e9 * code + 0.6e9 * (tune - 0.4)) for code in range(16) for tune in (0.4, 0.8)]
+    record = tmp_path / "tuning.txt"
+    np.savetxt(record, rows, header="code vctrl_v frequency_hz", comments="")
+    tuning_plot(record, tmp_path / "tuning.png")
+    assert 0 < (tmp_path / "tuning.png").stat().st_size < 100_000
+
+
+def test_lock_plot_takes_vctrl(tmp_path):
+    times = np.arange(40) / 156.25e6
+    record = tmp_path / "lock.txt"
+    np.savetxt(record, np.column_stack([times, 5e-10 * np.exp(-times / 2e-7), 4e-10 * np.exp(-times / 2e-7),
+                                        0.64 + 0 * times]), header="time_s phase_error_s model_s vctrl_v", comments="")
+    lock_plot(record, tmp_path / "lock.png")
+    assert 0 < (tmp_path / "lock.png").stat().st_size < 100_000
+
+
+def test_plots_refuse_a_garbled_record(tmp_path):
+    record = tmp_path / "bad.txt"
+    record.write_text("code vctrl_v frequency_hz\n3 0.4\n")
+    with pytest.raises(ValueError):
+        tuning_plot(record, tmp_path / "bad.png")
+    with pytest.raises(ValueError):
+        lock_plot(record, tmp_path / "bad.png")
+
+
+def test_initial_state_lines():
+    lines = decks.initial({f"node{k}": 0.1 * k for k in range(10)}).splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith(".ic v(node0)=0 ")
+    assert "v(node9)=0.9" in lines[1]
