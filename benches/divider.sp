@@ -20,13 +20,13 @@ ven en 0 pwl(0 0 1n 0 2n {vdd})
 vrst rst 0 pwl(0 0 1n 0 2n {vdd} {release} {vdd} {release+50p} 0)
 
 * unit-tail replica for vbn
-ibias vcc vbn 100u
+ibias vcc vbn pwl(0 0 1n 100u)
 xqreplica vbn vbn replica 0 npn13G2 Nx=1
 xrreplica replica 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 
 * ring-like cml stage, switched by trapezoids with 20% edges through rppd
-* the drive follows vcc up, because a base far from a collector at 0 V drives the hbt self-heating
-* node to NaN
+* the drive is referred to vcc and starts after the ramp, because drive levels fixed to ground put
+* the bases above collectors still at 0 V and the transient failed
 vlow low vcc pwl(0 0 1n -1.1)
 vsourcep sourcep low pulse(0 0.4 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
 vsourcen sourcen low pulse(0.4 0 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
@@ -54,8 +54,10 @@ xload fbb fb vdd 0 sg13g2_inv_1
 xwire fbb 0 cparasitic c=2f
 
 .control
+* the step stays at 5 ps or less, because longer steps ended the transient with no message at 1.2 and
+* 1.6 GHz
 let f = 2.5e9
-let time_step = 1 / f / 64
+let time_step = 5p
 let time_stop = 10n + 84 / f
 tran $&time_step $&time_stop
 let vmid = v(vdd)[length(v(vdd)) - 1] / 2
@@ -122,7 +124,7 @@ end
 print vce_max_v
 
 * division range: fb period checked against 32 input periods within 0.5%, outward from the nominal input
-* until the first failure; the ends of each list bound the figures
+* until the first failure, so the ends of the two lists (1.2 and 4.2 GHz) bound the figures
 set fdiv_max = 0
 set fdiv_min = 0
 if abs(fb_mhz * 1e6 * 16 / 2.5e9 - 1) < 0.005
@@ -133,13 +135,16 @@ foreach direction 1 -1
   if $direction > 0
     set points = ( 3.0 3.5 3.8 4.2 )
   else
-    set points = ( 2.0 1.6 1.2 1.0 )
+    set points = ( 2.0 1.6 1.2 )
   end
   set open = $fdiv_max
   foreach fghz $points
     if $open > 0
       let f = $fghz * 1e9
-      let time_step = 1 / f / 64
+      let time_step = 5p
+      if f > 3.125e9
+        let time_step = 1 / f / 64
+      end
       let time_stop = 10n + 84 / f
       alterparam fin = $&f
       reset

@@ -2,7 +2,6 @@
 """Loop figures at one corner: block measurements and the model (loop), or the transistor lock run (lock)."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -18,6 +17,8 @@ TARGET = 2.5e9
 N = 16
 F_REF = 156.25e6
 CODES = range(16)
+# the bias starts about 70 ns after the supply ramp and the pump reference about 100 ns after the bias
+POWER_UP = 250e-9
 
 
 def figure(name, value):
@@ -104,24 +105,6 @@ def pick_band_and_tap(corner):
     return band, tap, gain, start
 
 
-def operating_point(corner, name, body, levels):
-    _, log, _ = spice.run(corner, name, body, levels=levels)
-    found = re.findall(r"(?m)^([a-z_][\w.]*) = ([-+\d.e]+)\s*$", log.read_text())
-    if len(found) < 20:
-        raise spice.SimulationError(f"{name}: no operating point was printed")
-    return {node: float(volts) for node, volts in found}
-
-
-def core_state(corner, band, tune):
-    """Bias node voltages, solved with the ring as its load, as the initial state of the whole core."""
-    ring = operating_point(corner, "start_ring", decks.ring_operating_point(band, tune),
-                           ["spice/ring.spice", "spice/divider.spice"])
-    kept = {f"xcore.{name}": volts for name, volts in ring.items() if re.fullmatch(r"xbias\.\w+|vbn", name)}
-    if len(kept) < 8:
-        raise spice.SimulationError("start_ring: the bias operating point was not printed")
-    return decks.initial(kept)
-
-
 def edges(table, name, vdd):
     return measure.rising_edges(table["time"], table[name], vdd / 2)
 
@@ -132,22 +115,20 @@ def lock_mode(corner, tstop, error=0.5e-9):
     figure("preset_tap", tap)
     figure("f_start_ghz", start / 1e9)
 
-    # the first feedback edge comes before any reference edge, so a run without reference edges times it
-    state = core_state(corner, band, decks.tap_voltage(tap))
-    body = decks.lock(band, tap, 20e-9, 2e-9, corner.vdd, state, probe_ref=True)
-    spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    # a run without reference edges times the first feedback edge once bias and ring have started
+    body = decks.lock(band, tap, POWER_UP + 30e-9, POWER_UP, corner.vdd, probe_ref=True)
+    _, _, probe_seconds = spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out"]
     table = spice.read_table(corner.folder / "lock_waves.txt", names)
-    # the divider logic settles from zero in the first nanosecond and can give an edge that is not a count
     first_fb = edges(table, "fb", corner.vdd)
-    first_fb = first_fb[first_fb > 2e-9]
+    first_fb = first_fb[first_fb > POWER_UP]
     if first_fb.size < 1:
-        raise spice.SimulationError("the divider gave no feedback edge between 2 and 20 ns")
+        raise spice.SimulationError(f"the divider gave no feedback edge in the {POWER_UP * 1e9:.0f} ns after power-up")
     receiver = edges(table, "ref_out", corner.vdd)[0] - edges(table, "src", corner.vdd)[0]
     figure("receiver_delay_ps", receiver * 1e12)
     delay = first_fb[0] - error - receiver - 40e-12
 
-    body = decks.lock(band, tap, tstop, delay, corner.vdd, state)
+    body = decks.lock(band, tap, tstop, delay, corner.vdd)
     _, log, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     table = spice.read_table(corner.folder / "lock_waves.txt", names[:5])
     times, errors = measure.phase_errors(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd))
@@ -170,7 +151,7 @@ def lock_mode(corner, tstop, error=0.5e-9):
     figure("locked_cycles", cycles)
     figure("model_error_pct", 100 * np.max(np.abs(errors - predicted)) / abs(errors[0]))
     figure("power_mw", average * 1e3)
-    figure("cpu_minutes", seconds / 60)
+    figure("cpu_minutes", (probe_seconds + seconds) / 60)
 
 
 def main():

@@ -22,8 +22,8 @@ vicp vdd icp_ref 0
 vicmp vdd icmp_ref 0
 * the bias loop finds no operating point from zero at 125 C, so start it near its own
 * and hold every node with a 10 GOhm shunt
-.nodeset v(xbias.vb1)=0.7 v(xbias.pg)=1.5 v(xbias.x)=1.9 v(xbias.n4)=1.4 v(vbn)=0.95
-+ v(xbias.nref)=0.75 v(xbias.cr)=1.1 v(xbias.su)=0 v(xbias.c2)=0.6 v(xbias.e2)=0.07
+.nodeset v(xbias.vb1)=0.74 v(xbias.pg)=1.59 v(xbias.x)=2.03 v(xbias.n4)=1.49 v(vbn)=1.0
++ v(xbias.nref)=0.79 v(xbias.cr)=1.24 v(xbias.su)=2.17 v(xbias.c2)=0.66 v(xbias.e2)=0.055
 
 * band code
 vb0 band0 0 {vdd*bit0}
@@ -109,11 +109,11 @@ while code < 16
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.em1)-v(xring.xcore.rt1))
+    let v1 = vecmax(v(xring.xcore.em1)-v(xring.xcore.rm1))
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.ei1)-v(xring.xcore.rt1))
+    let v1 = vecmax(v(xring.xcore.ei1)-v(xring.xcore.ri1))
     if v1 > vce
     let vce = v1
     end
@@ -133,11 +133,11 @@ while code < 16
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.em2)-v(xring.xcore.rt2))
+    let v1 = vecmax(v(xring.xcore.em2)-v(xring.xcore.rm2))
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.ei2)-v(xring.xcore.rt2))
+    let v1 = vecmax(v(xring.xcore.ei2)-v(xring.xcore.ri2))
     if v1 > vce
     let vce = v1
     end
@@ -157,11 +157,11 @@ while code < 16
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.em3)-v(xring.xcore.rt3))
+    let v1 = vecmax(v(xring.xcore.em3)-v(xring.xcore.rm3))
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.ei3)-v(xring.xcore.rt3))
+    let v1 = vecmax(v(xring.xcore.ei3)-v(xring.xcore.ri3))
     if v1 > vce
     let vce = v1
     end
@@ -181,11 +181,11 @@ while code < 16
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.em4)-v(xring.xcore.rt4))
+    let v1 = vecmax(v(xring.xcore.em4)-v(xring.xcore.rm4))
     if v1 > vce
     let vce = v1
     end
-    let v1 = vecmax(v(xring.xcore.ei4)-v(xring.xcore.rt4))
+    let v1 = vecmax(v(xring.xcore.ei4)-v(xring.xcore.ri4))
     if v1 > vce
     let vce = v1
     end

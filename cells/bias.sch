@@ -72,13 +72,13 @@ T {cascode holds Q2 Vce near one Vbe, also when off} 1340 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 -300 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=8
+Nx=1
 }
 C {lab_pin.sym} 1720 -330 0 0 {name=l24 lab=c2}
 C {lab_pin.sym} 1680 -300 0 1 {name=l25 lab=vb1}
 C {lab_pin.sym} 1720 -270 0 0 {name=l26 lab=e2}
 C {lab_pin.sym} 1720 -300 0 0 {name=l27 lab=vss}
-T {8 emitters} 1740 -260 0 0 0.2 0.2 {}
+T {one of eight unit devices with Q9 to Q15, an Nx=8 device has no operating point from the default start at 125 C} 1740 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 -300 0 0 {name=R1
 w=2e-6
 l=20.9e-6
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1320 -70 0 0 {name=l42 lab=vcc}
 C {lab_pin.sym} 1280 -40 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 -10 0 0 {name=l44 lab=su}
 C {lab_pin.sym} 1320 -40 0 0 {name=l45 lab=vcc}
-T {about 1 uA pull-up} 1340 0 0 0 0.2 0.2 {}
+T {about 1 uA into the start-up diode} 1340 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -40 0 0 {name=M6
 l=2u
 w=10u
@@ -146,13 +146,13 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 -70 0 0 {name=l46 lab=su}
-C {lab_pin.sym} 1680 -40 0 1 {name=l47 lab=nref}
-C {lab_pin.sym} 1720 -10 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1680 -40 0 1 {name=l47 lab=su}
+C {lab_pin.sym} 1720 -10 0 0 {name=l48 lab=su_mid}
 C {lab_pin.sym} 1720 -40 0 0 {name=l49 lab=vss}
-T {copy of the core current, outweighs M5 once running} 1740 0 0 0 0.2 0.2 {}
+T {with Q7 and Q8 holds su at one threshold and two Vbe} 1740 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -40 0 0 {name=M7
-l=1u
-w=0.3u
+l=2u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -160,9 +160,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -70 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 2080 -40 0 1 {name=l51 lab=su}
-C {lab_pin.sym} 2120 -10 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 2120 -10 0 0 {name=l52 lab=n4}
 C {lab_pin.sym} 2120 -40 0 0 {name=l53 lab=vss}
-T {start-up kick on the mirror gate} 2140 0 0 0 0.2 0.2 {}
+T {tenth of M6, kicks while n4 is below two Vbe, off once the core runs at 20 uA} 2140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=M8
 l=0.5u
 w=1u
@@ -344,3 +344,125 @@ C {lab_pin.sym} 880 740 0 1 {name=l105 lab=nref}
 C {lab_pin.sym} 920 770 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 920 740 0 0 {name=l107 lab=vss}
 T {10 uA} 940 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1000 0 0 {name=M19
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 970 0 0 {name=l108 lab=vcc}
+C {lab_pin.sym} 80 1000 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 120 1030 0 0 {name=l110 lab=en_hv}
+C {lab_pin.sym} 120 1000 0 0 {name=l111 lab=vcc}
+T {weak pull-up, enable level in the vcc domain} 140 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=M20
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 970 0 0 {name=l112 lab=en_hv}
+C {lab_pin.sym} 480 1000 0 1 {name=l113 lab=en_b}
+C {lab_pin.sym} 520 1030 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 520 1000 0 0 {name=l115 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1000 0 0 {name=M21
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 970 0 0 {name=l116 lab=vcc}
+C {lab_pin.sym} 880 1000 0 1 {name=l117 lab=en_hv}
+C {lab_pin.sym} 920 1030 0 0 {name=l118 lab=pg}
+C {lab_pin.sym} 920 1000 0 0 {name=l119 lab=vcc}
+T {ties the mirror gate to vcc while disabled, so no node floats} 940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1300 1000 0 0 {name=Q7
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 1320 970 0 0 {name=l120 lab=su_mid}
+C {lab_pin.sym} 1280 1000 0 1 {name=l121 lab=su_mid}
+C {lab_pin.sym} 1320 1030 0 0 {name=l122 lab=su_low}
+C {lab_pin.sym} 1320 1000 0 0 {name=l123 lab=vss}
+T {start-up reference diode, 1 uA} 1340 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1700 1000 0 0 {name=Q8
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 1720 970 0 0 {name=l124 lab=su_low}
+C {lab_pin.sym} 1680 1000 0 1 {name=l125 lab=su_low}
+C {lab_pin.sym} 1720 1030 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 1720 1000 0 0 {name=l127 lab=vss}
+T {start-up reference diode, 1 uA} 1740 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=Q9
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 120 1230 0 0 {name=l128 lab=c2}
+C {lab_pin.sym} 80 1260 0 1 {name=l129 lab=vb1}
+C {lab_pin.sym} 120 1290 0 0 {name=l130 lab=e2}
+C {lab_pin.sym} 120 1260 0 0 {name=l131 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 1260 0 0 {name=Q10
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 520 1230 0 0 {name=l132 lab=c2}
+C {lab_pin.sym} 480 1260 0 1 {name=l133 lab=vb1}
+C {lab_pin.sym} 520 1290 0 0 {name=l134 lab=e2}
+C {lab_pin.sym} 520 1260 0 0 {name=l135 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 1260 0 0 {name=Q11
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 920 1230 0 0 {name=l136 lab=c2}
+C {lab_pin.sym} 880 1260 0 1 {name=l137 lab=vb1}
+C {lab_pin.sym} 920 1290 0 0 {name=l138 lab=e2}
+C {lab_pin.sym} 920 1260 0 0 {name=l139 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1300 1260 0 0 {name=Q12
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 1320 1230 0 0 {name=l140 lab=c2}
+C {lab_pin.sym} 1280 1260 0 1 {name=l141 lab=vb1}
+C {lab_pin.sym} 1320 1290 0 0 {name=l142 lab=e2}
+C {lab_pin.sym} 1320 1260 0 0 {name=l143 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1700 1260 0 0 {name=Q13
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 1720 1230 0 0 {name=l144 lab=c2}
+C {lab_pin.sym} 1680 1260 0 1 {name=l145 lab=vb1}
+C {lab_pin.sym} 1720 1290 0 0 {name=l146 lab=e2}
+C {lab_pin.sym} 1720 1260 0 0 {name=l147 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 1260 0 0 {name=Q14
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2120 1230 0 0 {name=l148 lab=c2}
+C {lab_pin.sym} 2080 1260 0 1 {name=l149 lab=vb1}
+C {lab_pin.sym} 2120 1290 0 0 {name=l150 lab=e2}
+C {lab_pin.sym} 2120 1260 0 0 {name=l151 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2500 1260 0 0 {name=Q15
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2520 1230 0 0 {name=l152 lab=c2}
+C {lab_pin.sym} 2480 1260 0 1 {name=l153 lab=vb1}
+C {lab_pin.sym} 2520 1290 0 0 {name=l154 lab=e2}
+C {lab_pin.sym} 2520 1260 0 0 {name=l155 lab=vss}
+T {unit devices of the 8x side} 100 1320 0 0 0.2 0.2 {}

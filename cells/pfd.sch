@@ -55,49 +55,48 @@ C {lab_pin.sym} 210 0 0 0 {name=l16 lab=one}
 C {lab_pin.sym} 210 20 0 0 {name=l17 lab=rstb}
 C {lab_pin.sym} 390 -20 0 1 {name=l18 lab=qd}
 C {lab_pin.sym} 390 0 0 1 {name=l19 lab=qdb}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 700 300 0 0 {name=xand VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 640 280 0 0 {name=l20 lab=qu}
-C {lab_pin.sym} 640 320 0 0 {name=l21 lab=qd}
-C {lab_pin.sym} 760 300 0 1 {name=l22 lab=both}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 950 300 0 0 {name=xd1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 910 300 0 0 {name=l23 lab=both}
-C {lab_pin.sym} 990 300 0 1 {name=l24 lab=d1}
-T {five inv_1 add 147 ps at tt and 203 ps at ss to the reset path} 1010 255 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1150 300 0 0 {name=xd2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1110 300 0 0 {name=l25 lab=d1}
-C {lab_pin.sym} 1190 300 0 1 {name=l26 lab=d2}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1350 300 0 0 {name=xd3 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1310 300 0 0 {name=l27 lab=d2}
-C {lab_pin.sym} 1390 300 0 1 {name=l28 lab=d3}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1550 300 0 0 {name=xd4 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1510 300 0 0 {name=l29 lab=d3}
-C {lab_pin.sym} 1590 300 0 1 {name=l30 lab=d4}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1750 300 0 0 {name=xd5 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1710 300 0 0 {name=l31 lab=d4}
-C {lab_pin.sym} 1790 300 0 1 {name=l32 lab=rstb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 -320 0 0 {name=xou VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 760 -320 0 0 {name=l33 lab=qub}
-C {lab_pin.sym} 840 -320 0 1 {name=l34 lab=up}
-T {Q_N leads Q by about 30 ps, so its driver is the weaker one} 860 -365 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 -200 0 0 {name=xoub VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 760 -200 0 0 {name=l35 lab=qu}
-C {lab_pin.sym} 840 -200 0 1 {name=l36 lab=upb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 -20 0 0 {name=xod VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 760 -20 0 0 {name=l37 lab=qdb}
-C {lab_pin.sym} 840 -20 0 1 {name=l38 lab=dn}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 100 0 0 {name=xodb VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 760 100 0 0 {name=l39 lab=qd}
-C {lab_pin.sym} 840 100 0 1 {name=l40 lab=dnb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -320 0 0 {name=xlu1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 -320 0 0 {name=l41 lab=up}
-C {lab_pin.sym} 1140 -320 0 1 {name=l42 lab=upb}
-T {cross-coupled pair aligns the crossings} 1160 -365 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -200 0 0 {name=xlu2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 -200 0 0 {name=l43 lab=upb}
-C {lab_pin.sym} 1140 -200 0 1 {name=l44 lab=up}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 -20 0 0 {name=xld1 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 -20 0 0 {name=l45 lab=dn}
-C {lab_pin.sym} 1140 -20 0 1 {name=l46 lab=dnb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1100 100 0 0 {name=xld2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 100 0 0 {name=l47 lab=dnb}
-C {lab_pin.sym} 1140 100 0 1 {name=l48 lab=dn}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 500 0 0 {name=xnand VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 640 480 0 0 {name=l20 lab=qu}
+C {lab_pin.sym} 640 520 0 0 {name=l21 lab=qd}
+C {lab_pin.sym} 760 500 0 1 {name=l22 lab=rstb}
+T {no added delay, the flops alone give 350 ps of overlap at tt} 760 455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 -320 0 0 {name=xput VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 -320 0 0 {name=l23 lab=qu}
+C {lab_pin.sym} 540 -320 0 1 {name=l24 lab=put}
+T {inv_1 keeps the flop outputs light} 560 -365 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 -160 0 0 {name=xpuc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 -160 0 0 {name=l25 lab=qub}
+C {lab_pin.sym} 540 -160 0 1 {name=l26 lab=puc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 -320 0 0 {name=xlu1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 760 -320 0 0 {name=l27 lab=put}
+C {lab_pin.sym} 840 -320 0 1 {name=l28 lab=puc}
+T {inv_1 latch pulls Q and Q_N paths together} 860 -365 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 -160 0 0 {name=xlu2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 760 -160 0 0 {name=l29 lab=puc}
+C {lab_pin.sym} 840 -160 0 1 {name=l30 lab=put}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 -320 0 0 {name=xout VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 -320 0 0 {name=l31 lab=put}
+C {lab_pin.sym} 1140 -320 0 1 {name=l32 lab=up}
+T {inv_4 gives fast switch edges} 1160 -365 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 -160 0 0 {name=xouc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 -160 0 0 {name=l33 lab=puc}
+C {lab_pin.sym} 1140 -160 0 1 {name=l34 lab=upb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 80 0 0 {name=xpdt VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 80 0 0 {name=l35 lab=qd}
+C {lab_pin.sym} 540 80 0 1 {name=l36 lab=pdt}
+T {same cells as the up side, so upb and dn match} 560 35 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 240 0 0 {name=xpdc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 460 240 0 0 {name=l37 lab=qdb}
+C {lab_pin.sym} 540 240 0 1 {name=l38 lab=pdc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 80 0 0 {name=xld1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 760 80 0 0 {name=l39 lab=pdt}
+C {lab_pin.sym} 840 80 0 1 {name=l40 lab=pdc}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 240 0 0 {name=xld2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 760 240 0 0 {name=l41 lab=pdc}
+C {lab_pin.sym} 840 240 0 1 {name=l42 lab=pdt}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 80 0 0 {name=xodt VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 80 0 0 {name=l43 lab=pdt}
+C {lab_pin.sym} 1140 80 0 1 {name=l44 lab=dn}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 240 0 0 {name=xodc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 240 0 0 {name=l45 lab=pdc}
+C {lab_pin.sym} 1140 240 0 1 {name=l46 lab=dnb}

@@ -28,234 +28,184 @@ C {opin.sym} 0 -500 0 1 {name=p11 lab=s4p}
 C {lab_pin.sym} 0 -500 0 0 {name=l11 lab=s4p}
 C {opin.sym} 0 -540 0 1 {name=p12 lab=s4n}
 C {lab_pin.sym} 0 -540 0 0 {name=l12 lab=s4n}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RLP1
-w=4e-6
-l=4.35e-6
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC1
+w=8e-6
+l=7.42e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
 C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=vcc}
-C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=s1p}
-T {300 Ohm load, 300 mV at 1 mA} 230 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 -200 0 0 {name=RLN1
+C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=top1}
+T {250 Ohm common-mode drop, lowers the next tails} 230 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 -200 0 0 {name=RLP1
 w=4e-6
-l=4.35e-6
+l=8.96e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 -230 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 460 -170 0 0 {name=l16 lab=s1n}
-C {sg13g2_pr/cap_cmim.sym} 720 -200 0 0 {name=CL1
-model=cap_cmim
-w=10.4e-6
-l=10.4e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 0 {name=l17 lab=s1p}
+C {lab_pin.sym} 460 -230 0 0 {name=l15 lab=top1}
+C {lab_pin.sym} 460 -170 0 0 {name=l16 lab=s1p}
+T {600 Ohm load, wide and long for 0.3 % matching} 490 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RLN1
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 720 -230 0 0 {name=l17 lab=top1}
 C {lab_pin.sym} 720 -170 0 0 {name=l18 lab=s1n}
-T {differential load, sets the band range} 750 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 980 -200 0 0 {name=QM1A
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1000 -230 0 0 {name=l19 lab=s1n}
-C {lab_pin.sym} 960 -200 0 0 {name=l20 lab=s4n}
-C {lab_pin.sym} 1000 -170 0 0 {name=l21 lab=em1}
-C {lab_pin.sym} 1000 -200 0 0 {name=l22 lab=vss}
-T {main pair, 0.4 to 0.8 mA} 1010 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QM1B
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1260 -230 0 0 {name=l23 lab=s1p}
-C {lab_pin.sym} 1220 -200 0 0 {name=l24 lab=s4p}
-C {lab_pin.sym} 1260 -170 0 0 {name=l25 lab=em1}
-C {lab_pin.sym} 1260 -200 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QI1A
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1520 -230 0 0 {name=l27 lab=s1n}
-C {lab_pin.sym} 1480 -200 0 0 {name=l28 lab=s3n}
-C {lab_pin.sym} 1520 -170 0 0 {name=l29 lab=ei1}
-C {lab_pin.sym} 1520 -200 0 0 {name=l30 lab=vss}
-T {interpolating pair, input leads by 90 deg} 1530 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1760 -200 0 0 {name=QI1B
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1780 -230 0 0 {name=l31 lab=s1p}
-C {lab_pin.sym} 1740 -200 0 0 {name=l32 lab=s3p}
-C {lab_pin.sym} 1780 -170 0 0 {name=l33 lab=ei1}
-C {lab_pin.sym} 1780 -200 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -200 0 0 {name=QTM1
-model=npn13G2
-spiceprefix=X
-Nx=4}
-C {lab_pin.sym} 2040 -230 0 0 {name=l35 lab=em1}
-C {lab_pin.sym} 2000 -200 0 0 {name=l36 lab=vb_main}
-C {lab_pin.sym} 2040 -170 0 0 {name=l37 lab=rt1}
-C {lab_pin.sym} 2040 -200 0 0 {name=l38 lab=vss}
-T {4x the reference in ring_tune} 2050 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2280 -200 0 0 {name=QTI1
-model=npn13G2
-spiceprefix=X
-Nx=4}
-C {lab_pin.sym} 2300 -230 0 0 {name=l39 lab=ei1}
-C {lab_pin.sym} 2260 -200 0 0 {name=l40 lab=vb_interp}
-C {lab_pin.sym} 2300 -170 0 0 {name=l41 lab=rt1}
-C {lab_pin.sym} 2300 -200 0 0 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 2540 -200 0 0 {name=RT1
-w=4e-6
-l=3.12e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2540 -230 0 0 {name=l43 lab=rt1}
-C {lab_pin.sym} 2540 -170 0 0 {name=l44 lab=vss}
-T {shared by both tails, 0.22 V at 1 mA whatever the split} 2570 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 -400 0 0 {name=CWP1
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 200 -430 0 0 {name=l45 lab=s1p}
-C {lab_pin.sym} 200 -370 0 0 {name=l46 lab=vss}
-T {wire estimate} 230 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 -400 0 0 {name=CWN1
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 460 -430 0 0 {name=l47 lab=s1n}
-C {lab_pin.sym} 460 -370 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 -400 0 0 {name=CWM1
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 720 -430 0 0 {name=l49 lab=em1}
-C {lab_pin.sym} 720 -370 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 -400 0 0 {name=CWI1
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 980 -430 0 0 {name=l51 lab=ei1}
-C {lab_pin.sym} 980 -370 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 1240 -400 0 0 {name=RLP2
-w=4e-6
-l=4.35e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1240 -430 0 0 {name=l53 lab=vcc}
-C {lab_pin.sym} 1240 -370 0 0 {name=l54 lab=s2p}
-C {sg13g2_pr/rppd.sym} 1500 -400 0 0 {name=RLN2
-w=4e-6
-l=4.35e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1500 -430 0 0 {name=l55 lab=vcc}
-C {lab_pin.sym} 1500 -370 0 0 {name=l56 lab=s2n}
-C {sg13g2_pr/cap_cmim.sym} 1760 -400 0 0 {name=CL2
+C {sg13g2_pr/cap_cmim.sym} 980 -200 0 0 {name=CL1
 model=cap_cmim
-w=10.4e-6
-l=10.4e-6
+w=6.2e-6
+l=6.2e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1760 -430 0 0 {name=l57 lab=s2p}
-C {lab_pin.sym} 1760 -370 0 0 {name=l58 lab=s2n}
-C {sg13g2_pr/npn13G2.sym} 2020 -400 0 0 {name=QM2A
+C {lab_pin.sym} 980 -230 0 0 {name=l19 lab=s1p}
+C {lab_pin.sym} 980 -170 0 0 {name=l20 lab=s1n}
+T {differential load, sets the band range} 1010 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QM1A1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2040 -430 0 0 {name=l59 lab=s2n}
-C {lab_pin.sym} 2000 -400 0 0 {name=l60 lab=s1p}
-C {lab_pin.sym} 2040 -370 0 0 {name=l61 lab=em2}
-C {lab_pin.sym} 2040 -400 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -400 0 0 {name=QM2B
+C {lab_pin.sym} 1260 -230 0 0 {name=l21 lab=s1n}
+C {lab_pin.sym} 1220 -200 0 0 {name=l22 lab=s4n}
+C {lab_pin.sym} 1260 -170 0 0 {name=l23 lab=em1}
+C {lab_pin.sym} 1260 -200 0 0 {name=l24 lab=vss}
+T {main pair, 3 single emitters a side average the Vbe offset} 1270 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QM1B1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2300 -430 0 0 {name=l63 lab=s2p}
-C {lab_pin.sym} 2260 -400 0 0 {name=l64 lab=s1n}
-C {lab_pin.sym} 2300 -370 0 0 {name=l65 lab=em2}
-C {lab_pin.sym} 2300 -400 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -400 0 0 {name=QI2A
+C {lab_pin.sym} 1520 -230 0 0 {name=l25 lab=s1p}
+C {lab_pin.sym} 1480 -200 0 0 {name=l26 lab=s4p}
+C {lab_pin.sym} 1520 -170 0 0 {name=l27 lab=em1}
+C {lab_pin.sym} 1520 -200 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -200 0 0 {name=QM1A2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2560 -430 0 0 {name=l67 lab=s2n}
-C {lab_pin.sym} 2520 -400 0 0 {name=l68 lab=s4n}
-C {lab_pin.sym} 2560 -370 0 0 {name=l69 lab=ei2}
-C {lab_pin.sym} 2560 -400 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -600 0 0 {name=QI2B
+C {lab_pin.sym} 1780 -230 0 0 {name=l29 lab=s1n}
+C {lab_pin.sym} 1740 -200 0 0 {name=l30 lab=s4n}
+C {lab_pin.sym} 1780 -170 0 0 {name=l31 lab=em1}
+C {lab_pin.sym} 1780 -200 0 0 {name=l32 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2020 -200 0 0 {name=QM1B2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 220 -630 0 0 {name=l71 lab=s2p}
-C {lab_pin.sym} 180 -600 0 0 {name=l72 lab=s4p}
-C {lab_pin.sym} 220 -570 0 0 {name=l73 lab=ei2}
-C {lab_pin.sym} 220 -600 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -600 0 0 {name=QTM2
+C {lab_pin.sym} 2040 -230 0 0 {name=l33 lab=s1p}
+C {lab_pin.sym} 2000 -200 0 0 {name=l34 lab=s4p}
+C {lab_pin.sym} 2040 -170 0 0 {name=l35 lab=em1}
+C {lab_pin.sym} 2040 -200 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 -200 0 0 {name=QM1A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2300 -230 0 0 {name=l37 lab=s1n}
+C {lab_pin.sym} 2260 -200 0 0 {name=l38 lab=s4n}
+C {lab_pin.sym} 2300 -170 0 0 {name=l39 lab=em1}
+C {lab_pin.sym} 2300 -200 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2540 -200 0 0 {name=QM1B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2560 -230 0 0 {name=l41 lab=s1p}
+C {lab_pin.sym} 2520 -200 0 0 {name=l42 lab=s4p}
+C {lab_pin.sym} 2560 -170 0 0 {name=l43 lab=em1}
+C {lab_pin.sym} 2560 -200 0 0 {name=l44 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QI1A1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 -430 0 0 {name=l45 lab=s1n}
+C {lab_pin.sym} 180 -400 0 0 {name=l46 lab=s3n}
+C {lab_pin.sym} 220 -370 0 0 {name=l47 lab=ei1}
+C {lab_pin.sym} 220 -400 0 0 {name=l48 lab=vss}
+T {interpolating pair, input leads by 90 deg} 230 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 460 -400 0 0 {name=QI1B1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 480 -430 0 0 {name=l49 lab=s1p}
+C {lab_pin.sym} 440 -400 0 0 {name=l50 lab=s3p}
+C {lab_pin.sym} 480 -370 0 0 {name=l51 lab=ei1}
+C {lab_pin.sym} 480 -400 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 -400 0 0 {name=QI1A2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 740 -430 0 0 {name=l53 lab=s1n}
+C {lab_pin.sym} 700 -400 0 0 {name=l54 lab=s3n}
+C {lab_pin.sym} 740 -370 0 0 {name=l55 lab=ei1}
+C {lab_pin.sym} 740 -400 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 980 -400 0 0 {name=QI1B2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1000 -430 0 0 {name=l57 lab=s1p}
+C {lab_pin.sym} 960 -400 0 0 {name=l58 lab=s3p}
+C {lab_pin.sym} 1000 -370 0 0 {name=l59 lab=ei1}
+C {lab_pin.sym} 1000 -400 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 -400 0 0 {name=QI1A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1260 -430 0 0 {name=l61 lab=s1n}
+C {lab_pin.sym} 1220 -400 0 0 {name=l62 lab=s3n}
+C {lab_pin.sym} 1260 -370 0 0 {name=l63 lab=ei1}
+C {lab_pin.sym} 1260 -400 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -400 0 0 {name=QI1B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1520 -430 0 0 {name=l65 lab=s1p}
+C {lab_pin.sym} 1480 -400 0 0 {name=l66 lab=s3p}
+C {lab_pin.sym} 1520 -370 0 0 {name=l67 lab=ei1}
+C {lab_pin.sym} 1520 -400 0 0 {name=l68 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -400 0 0 {name=QTM1
 model=npn13G2
 spiceprefix=X
 Nx=4}
-C {lab_pin.sym} 480 -630 0 0 {name=l75 lab=em2}
-C {lab_pin.sym} 440 -600 0 0 {name=l76 lab=vb_main}
-C {lab_pin.sym} 480 -570 0 0 {name=l77 lab=rt2}
-C {lab_pin.sym} 480 -600 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -600 0 0 {name=QTI2
-model=npn13G2
-spiceprefix=X
-Nx=4}
-C {lab_pin.sym} 740 -630 0 0 {name=l79 lab=ei2}
-C {lab_pin.sym} 700 -600 0 0 {name=l80 lab=vb_interp}
-C {lab_pin.sym} 740 -570 0 0 {name=l81 lab=rt2}
-C {lab_pin.sym} 740 -600 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/rppd.sym} 980 -600 0 0 {name=RT2
+C {lab_pin.sym} 1780 -430 0 0 {name=l69 lab=em1}
+C {lab_pin.sym} 1740 -400 0 0 {name=l70 lab=vb_main}
+C {lab_pin.sym} 1780 -370 0 0 {name=l71 lab=rm1}
+C {lab_pin.sym} 1780 -400 0 0 {name=l72 lab=vss}
+T {4x the reference in ring_tune} 1790 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2020 -400 0 0 {name=RTM1
 w=4e-6
-l=3.12e-6
+l=6.5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 980 -630 0 0 {name=l83 lab=rt2}
-C {lab_pin.sym} 980 -570 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -600 0 0 {name=CWP2
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1240 -630 0 0 {name=l85 lab=s2p}
-C {lab_pin.sym} 1240 -570 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -600 0 0 {name=CWN2
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1500 -630 0 0 {name=l87 lab=s2n}
-C {lab_pin.sym} 1500 -570 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 -600 0 0 {name=CWM2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1760 -630 0 0 {name=l89 lab=em2}
-C {lab_pin.sym} 1760 -570 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 -600 0 0 {name=CWI2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 2020 -630 0 0 {name=l91 lab=ei2}
-C {lab_pin.sym} 2020 -570 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/rppd.sym} 2280 -600 0 0 {name=RLP3
+C {lab_pin.sym} 2020 -430 0 0 {name=l73 lab=rm1}
+C {lab_pin.sym} 2020 -370 0 0 {name=l74 lab=rt1}
+T {own emitter resistor, the split follows resistor ratios} 2050 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2280 -400 0 0 {name=QTI1
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {lab_pin.sym} 2300 -430 0 0 {name=l75 lab=ei1}
+C {lab_pin.sym} 2260 -400 0 0 {name=l76 lab=vb_interp}
+C {lab_pin.sym} 2300 -370 0 0 {name=l77 lab=ri1}
+C {lab_pin.sym} 2300 -400 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/rppd.sym} 2540 -400 0 0 {name=RTI1
+w=4e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2540 -430 0 0 {name=l79 lab=ri1}
+C {lab_pin.sym} 2540 -370 0 0 {name=l80 lab=rt1}
+C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=RT1
 w=4e-6
 l=4.35e-6
 model=rppd
@@ -263,109 +213,205 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2280 -630 0 0 {name=l93 lab=vcc}
-C {lab_pin.sym} 2280 -570 0 0 {name=l94 lab=s3p}
-C {sg13g2_pr/rppd.sym} 2540 -600 0 0 {name=RLN3
-w=4e-6
-l=4.35e-6
+C {lab_pin.sym} 200 -630 0 0 {name=l81 lab=rt1}
+C {lab_pin.sym} 200 -570 0 0 {name=l82 lab=vss}
+T {shared drop, holds a starved tail under 1.6 V} 230 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 460 -600 0 0 {name=CWP1
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 460 -630 0 0 {name=l83 lab=s1p}
+C {lab_pin.sym} 460 -570 0 0 {name=l84 lab=vss}
+T {wire estimate} 490 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 -600 0 0 {name=CWN1
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 0 {name=l85 lab=s1n}
+C {lab_pin.sym} 720 -570 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 -600 0 0 {name=CWM1
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 980 -630 0 0 {name=l87 lab=em1}
+C {lab_pin.sym} 980 -570 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 -600 0 0 {name=CWI1
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 1240 -630 0 0 {name=l89 lab=ei1}
+C {lab_pin.sym} 1240 -570 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 -600 0 0 {name=RC2
+w=8e-6
+l=7.42e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2540 -630 0 0 {name=l95 lab=vcc}
-C {lab_pin.sym} 2540 -570 0 0 {name=l96 lab=s3n}
-C {sg13g2_pr/cap_cmim.sym} 200 -800 0 0 {name=CL3
+C {lab_pin.sym} 1500 -630 0 0 {name=l91 lab=vcc}
+C {lab_pin.sym} 1500 -570 0 0 {name=l92 lab=top2}
+C {sg13g2_pr/rppd.sym} 1760 -600 0 0 {name=RLP2
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1760 -630 0 0 {name=l93 lab=top2}
+C {lab_pin.sym} 1760 -570 0 0 {name=l94 lab=s2p}
+C {sg13g2_pr/rppd.sym} 2020 -600 0 0 {name=RLN2
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2020 -630 0 0 {name=l95 lab=top2}
+C {lab_pin.sym} 2020 -570 0 0 {name=l96 lab=s2n}
+C {sg13g2_pr/cap_cmim.sym} 2280 -600 0 0 {name=CL2
 model=cap_cmim
-w=10.4e-6
-l=10.4e-6
+w=6.2e-6
+l=6.2e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 200 -830 0 0 {name=l97 lab=s3p}
-C {lab_pin.sym} 200 -770 0 0 {name=l98 lab=s3n}
-C {sg13g2_pr/npn13G2.sym} 460 -800 0 0 {name=QM3A
+C {lab_pin.sym} 2280 -630 0 0 {name=l97 lab=s2p}
+C {lab_pin.sym} 2280 -570 0 0 {name=l98 lab=s2n}
+C {sg13g2_pr/npn13G2.sym} 2540 -600 0 0 {name=QM2A1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 480 -830 0 0 {name=l99 lab=s3n}
-C {lab_pin.sym} 440 -800 0 0 {name=l100 lab=s2p}
-C {lab_pin.sym} 480 -770 0 0 {name=l101 lab=em3}
-C {lab_pin.sym} 480 -800 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -800 0 0 {name=QM3B
+C {lab_pin.sym} 2560 -630 0 0 {name=l99 lab=s2n}
+C {lab_pin.sym} 2520 -600 0 0 {name=l100 lab=s1p}
+C {lab_pin.sym} 2560 -570 0 0 {name=l101 lab=em2}
+C {lab_pin.sym} 2560 -600 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -800 0 0 {name=QM2B1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 740 -830 0 0 {name=l103 lab=s3p}
-C {lab_pin.sym} 700 -800 0 0 {name=l104 lab=s2n}
-C {lab_pin.sym} 740 -770 0 0 {name=l105 lab=em3}
-C {lab_pin.sym} 740 -800 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 980 -800 0 0 {name=QI3A
+C {lab_pin.sym} 220 -830 0 0 {name=l103 lab=s2p}
+C {lab_pin.sym} 180 -800 0 0 {name=l104 lab=s1n}
+C {lab_pin.sym} 220 -770 0 0 {name=l105 lab=em2}
+C {lab_pin.sym} 220 -800 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 -800 0 0 {name=QM2A2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1000 -830 0 0 {name=l107 lab=s3n}
-C {lab_pin.sym} 960 -800 0 0 {name=l108 lab=s1p}
-C {lab_pin.sym} 1000 -770 0 0 {name=l109 lab=ei3}
-C {lab_pin.sym} 1000 -800 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 -800 0 0 {name=QI3B
+C {lab_pin.sym} 480 -830 0 0 {name=l107 lab=s2n}
+C {lab_pin.sym} 440 -800 0 0 {name=l108 lab=s1p}
+C {lab_pin.sym} 480 -770 0 0 {name=l109 lab=em2}
+C {lab_pin.sym} 480 -800 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 -800 0 0 {name=QM2B2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1260 -830 0 0 {name=l111 lab=s3p}
-C {lab_pin.sym} 1220 -800 0 0 {name=l112 lab=s1n}
-C {lab_pin.sym} 1260 -770 0 0 {name=l113 lab=ei3}
-C {lab_pin.sym} 1260 -800 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -800 0 0 {name=QTM3
+C {lab_pin.sym} 740 -830 0 0 {name=l111 lab=s2p}
+C {lab_pin.sym} 700 -800 0 0 {name=l112 lab=s1n}
+C {lab_pin.sym} 740 -770 0 0 {name=l113 lab=em2}
+C {lab_pin.sym} 740 -800 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 980 -800 0 0 {name=QM2A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1000 -830 0 0 {name=l115 lab=s2n}
+C {lab_pin.sym} 960 -800 0 0 {name=l116 lab=s1p}
+C {lab_pin.sym} 1000 -770 0 0 {name=l117 lab=em2}
+C {lab_pin.sym} 1000 -800 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 -800 0 0 {name=QM2B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1260 -830 0 0 {name=l119 lab=s2p}
+C {lab_pin.sym} 1220 -800 0 0 {name=l120 lab=s1n}
+C {lab_pin.sym} 1260 -770 0 0 {name=l121 lab=em2}
+C {lab_pin.sym} 1260 -800 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -800 0 0 {name=QI2A1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1520 -830 0 0 {name=l123 lab=s2n}
+C {lab_pin.sym} 1480 -800 0 0 {name=l124 lab=s4n}
+C {lab_pin.sym} 1520 -770 0 0 {name=l125 lab=ei2}
+C {lab_pin.sym} 1520 -800 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -800 0 0 {name=QI2B1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1780 -830 0 0 {name=l127 lab=s2p}
+C {lab_pin.sym} 1740 -800 0 0 {name=l128 lab=s4p}
+C {lab_pin.sym} 1780 -770 0 0 {name=l129 lab=ei2}
+C {lab_pin.sym} 1780 -800 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2020 -800 0 0 {name=QI2A2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2040 -830 0 0 {name=l131 lab=s2n}
+C {lab_pin.sym} 2000 -800 0 0 {name=l132 lab=s4n}
+C {lab_pin.sym} 2040 -770 0 0 {name=l133 lab=ei2}
+C {lab_pin.sym} 2040 -800 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 -800 0 0 {name=QI2B2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2300 -830 0 0 {name=l135 lab=s2p}
+C {lab_pin.sym} 2260 -800 0 0 {name=l136 lab=s4p}
+C {lab_pin.sym} 2300 -770 0 0 {name=l137 lab=ei2}
+C {lab_pin.sym} 2300 -800 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2540 -800 0 0 {name=QI2A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2560 -830 0 0 {name=l139 lab=s2n}
+C {lab_pin.sym} 2520 -800 0 0 {name=l140 lab=s4n}
+C {lab_pin.sym} 2560 -770 0 0 {name=l141 lab=ei2}
+C {lab_pin.sym} 2560 -800 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -1000 0 0 {name=QI2B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 -1030 0 0 {name=l143 lab=s2p}
+C {lab_pin.sym} 180 -1000 0 0 {name=l144 lab=s4p}
+C {lab_pin.sym} 220 -970 0 0 {name=l145 lab=ei2}
+C {lab_pin.sym} 220 -1000 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 -1000 0 0 {name=QTM2
 model=npn13G2
 spiceprefix=X
 Nx=4}
-C {lab_pin.sym} 1520 -830 0 0 {name=l115 lab=em3}
-C {lab_pin.sym} 1480 -800 0 0 {name=l116 lab=vb_main}
-C {lab_pin.sym} 1520 -770 0 0 {name=l117 lab=rt3}
-C {lab_pin.sym} 1520 -800 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -800 0 0 {name=QTI3
-model=npn13G2
-spiceprefix=X
-Nx=4}
-C {lab_pin.sym} 1780 -830 0 0 {name=l119 lab=ei3}
-C {lab_pin.sym} 1740 -800 0 0 {name=l120 lab=vb_interp}
-C {lab_pin.sym} 1780 -770 0 0 {name=l121 lab=rt3}
-C {lab_pin.sym} 1780 -800 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 -800 0 0 {name=RT3
+C {lab_pin.sym} 480 -1030 0 0 {name=l147 lab=em2}
+C {lab_pin.sym} 440 -1000 0 0 {name=l148 lab=vb_main}
+C {lab_pin.sym} 480 -970 0 0 {name=l149 lab=rm2}
+C {lab_pin.sym} 480 -1000 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RTM2
 w=4e-6
-l=3.12e-6
+l=6.5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2020 -830 0 0 {name=l123 lab=rt3}
-C {lab_pin.sym} 2020 -770 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2280 -800 0 0 {name=CWP3
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 2280 -830 0 0 {name=l125 lab=s3p}
-C {lab_pin.sym} 2280 -770 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2540 -800 0 0 {name=CWN3
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 2540 -830 0 0 {name=l127 lab=s3n}
-C {lab_pin.sym} 2540 -770 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -1000 0 0 {name=CWM3
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 200 -1030 0 0 {name=l129 lab=em3}
-C {lab_pin.sym} 200 -970 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 -1000 0 0 {name=CWI3
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 460 -1030 0 0 {name=l131 lab=ei3}
-C {lab_pin.sym} 460 -970 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RLP4
+C {lab_pin.sym} 720 -1030 0 0 {name=l151 lab=rm2}
+C {lab_pin.sym} 720 -970 0 0 {name=l152 lab=rt2}
+C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QTI2
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {lab_pin.sym} 1000 -1030 0 0 {name=l153 lab=ei2}
+C {lab_pin.sym} 960 -1000 0 0 {name=l154 lab=vb_interp}
+C {lab_pin.sym} 1000 -970 0 0 {name=l155 lab=ri2}
+C {lab_pin.sym} 1000 -1000 0 0 {name=l156 lab=vss}
+C {sg13g2_pr/rppd.sym} 1240 -1000 0 0 {name=RTI2
+w=4e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1240 -1030 0 0 {name=l157 lab=ri2}
+C {lab_pin.sym} 1240 -970 0 0 {name=l158 lab=rt2}
+C {sg13g2_pr/rppd.sym} 1500 -1000 0 0 {name=RT2
 w=4e-6
 l=4.35e-6
 model=rppd
@@ -373,105 +419,437 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 720 -1030 0 0 {name=l133 lab=vcc}
-C {lab_pin.sym} 720 -970 0 0 {name=l134 lab=s4p}
-C {sg13g2_pr/rppd.sym} 980 -1000 0 0 {name=RLN4
-w=4e-6
-l=4.35e-6
+C {lab_pin.sym} 1500 -1030 0 0 {name=l159 lab=rt2}
+C {lab_pin.sym} 1500 -970 0 0 {name=l160 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 -1000 0 0 {name=CWP2
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 1760 -1030 0 0 {name=l161 lab=s2p}
+C {lab_pin.sym} 1760 -970 0 0 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 -1000 0 0 {name=CWN2
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 2020 -1030 0 0 {name=l163 lab=s2n}
+C {lab_pin.sym} 2020 -970 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 -1000 0 0 {name=CWM2
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2280 -1030 0 0 {name=l165 lab=em2}
+C {lab_pin.sym} 2280 -970 0 0 {name=l166 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2540 -1000 0 0 {name=CWI2
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2540 -1030 0 0 {name=l167 lab=ei2}
+C {lab_pin.sym} 2540 -970 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=RC3
+w=8e-6
+l=7.42e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 980 -1030 0 0 {name=l135 lab=vcc}
-C {lab_pin.sym} 980 -970 0 0 {name=l136 lab=s4n}
-C {sg13g2_pr/cap_cmim.sym} 1240 -1000 0 0 {name=CL4
+C {lab_pin.sym} 200 -1230 0 0 {name=l169 lab=vcc}
+C {lab_pin.sym} 200 -1170 0 0 {name=l170 lab=top3}
+C {sg13g2_pr/rppd.sym} 460 -1200 0 0 {name=RLP3
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 460 -1230 0 0 {name=l171 lab=top3}
+C {lab_pin.sym} 460 -1170 0 0 {name=l172 lab=s3p}
+C {sg13g2_pr/rppd.sym} 720 -1200 0 0 {name=RLN3
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 720 -1230 0 0 {name=l173 lab=top3}
+C {lab_pin.sym} 720 -1170 0 0 {name=l174 lab=s3n}
+C {sg13g2_pr/cap_cmim.sym} 980 -1200 0 0 {name=CL3
 model=cap_cmim
-w=10.4e-6
-l=10.4e-6
+w=6.2e-6
+l=6.2e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1240 -1030 0 0 {name=l137 lab=s4p}
-C {lab_pin.sym} 1240 -970 0 0 {name=l138 lab=s4n}
-C {sg13g2_pr/npn13G2.sym} 1500 -1000 0 0 {name=QM4A
+C {lab_pin.sym} 980 -1230 0 0 {name=l175 lab=s3p}
+C {lab_pin.sym} 980 -1170 0 0 {name=l176 lab=s3n}
+C {sg13g2_pr/npn13G2.sym} 1240 -1200 0 0 {name=QM3A1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1520 -1030 0 0 {name=l139 lab=s4n}
-C {lab_pin.sym} 1480 -1000 0 0 {name=l140 lab=s3p}
-C {lab_pin.sym} 1520 -970 0 0 {name=l141 lab=em4}
-C {lab_pin.sym} 1520 -1000 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -1000 0 0 {name=QM4B
+C {lab_pin.sym} 1260 -1230 0 0 {name=l177 lab=s3n}
+C {lab_pin.sym} 1220 -1200 0 0 {name=l178 lab=s2p}
+C {lab_pin.sym} 1260 -1170 0 0 {name=l179 lab=em3}
+C {lab_pin.sym} 1260 -1200 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -1200 0 0 {name=QM3B1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1780 -1030 0 0 {name=l143 lab=s4p}
-C {lab_pin.sym} 1740 -1000 0 0 {name=l144 lab=s3n}
-C {lab_pin.sym} 1780 -970 0 0 {name=l145 lab=em4}
-C {lab_pin.sym} 1780 -1000 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -1000 0 0 {name=QI4A
+C {lab_pin.sym} 1520 -1230 0 0 {name=l181 lab=s3p}
+C {lab_pin.sym} 1480 -1200 0 0 {name=l182 lab=s2n}
+C {lab_pin.sym} 1520 -1170 0 0 {name=l183 lab=em3}
+C {lab_pin.sym} 1520 -1200 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -1200 0 0 {name=QM3A2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2040 -1030 0 0 {name=l147 lab=s4n}
-C {lab_pin.sym} 2000 -1000 0 0 {name=l148 lab=s2p}
-C {lab_pin.sym} 2040 -970 0 0 {name=l149 lab=ei4}
-C {lab_pin.sym} 2040 -1000 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -1000 0 0 {name=QI4B
+C {lab_pin.sym} 1780 -1230 0 0 {name=l185 lab=s3n}
+C {lab_pin.sym} 1740 -1200 0 0 {name=l186 lab=s2p}
+C {lab_pin.sym} 1780 -1170 0 0 {name=l187 lab=em3}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l188 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2020 -1200 0 0 {name=QM3B2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2300 -1030 0 0 {name=l151 lab=s4p}
-C {lab_pin.sym} 2260 -1000 0 0 {name=l152 lab=s2n}
-C {lab_pin.sym} 2300 -970 0 0 {name=l153 lab=ei4}
-C {lab_pin.sym} 2300 -1000 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -1000 0 0 {name=QTM4
+C {lab_pin.sym} 2040 -1230 0 0 {name=l189 lab=s3p}
+C {lab_pin.sym} 2000 -1200 0 0 {name=l190 lab=s2n}
+C {lab_pin.sym} 2040 -1170 0 0 {name=l191 lab=em3}
+C {lab_pin.sym} 2040 -1200 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 -1200 0 0 {name=QM3A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2300 -1230 0 0 {name=l193 lab=s3n}
+C {lab_pin.sym} 2260 -1200 0 0 {name=l194 lab=s2p}
+C {lab_pin.sym} 2300 -1170 0 0 {name=l195 lab=em3}
+C {lab_pin.sym} 2300 -1200 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2540 -1200 0 0 {name=QM3B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2560 -1230 0 0 {name=l197 lab=s3p}
+C {lab_pin.sym} 2520 -1200 0 0 {name=l198 lab=s2n}
+C {lab_pin.sym} 2560 -1170 0 0 {name=l199 lab=em3}
+C {lab_pin.sym} 2560 -1200 0 0 {name=l200 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -1400 0 0 {name=QI3A1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 -1430 0 0 {name=l201 lab=s3n}
+C {lab_pin.sym} 180 -1400 0 0 {name=l202 lab=s1p}
+C {lab_pin.sym} 220 -1370 0 0 {name=l203 lab=ei3}
+C {lab_pin.sym} 220 -1400 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 -1400 0 0 {name=QI3B1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 480 -1430 0 0 {name=l205 lab=s3p}
+C {lab_pin.sym} 440 -1400 0 0 {name=l206 lab=s1n}
+C {lab_pin.sym} 480 -1370 0 0 {name=l207 lab=ei3}
+C {lab_pin.sym} 480 -1400 0 0 {name=l208 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 -1400 0 0 {name=QI3A2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 740 -1430 0 0 {name=l209 lab=s3n}
+C {lab_pin.sym} 700 -1400 0 0 {name=l210 lab=s1p}
+C {lab_pin.sym} 740 -1370 0 0 {name=l211 lab=ei3}
+C {lab_pin.sym} 740 -1400 0 0 {name=l212 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 980 -1400 0 0 {name=QI3B2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1000 -1430 0 0 {name=l213 lab=s3p}
+C {lab_pin.sym} 960 -1400 0 0 {name=l214 lab=s1n}
+C {lab_pin.sym} 1000 -1370 0 0 {name=l215 lab=ei3}
+C {lab_pin.sym} 1000 -1400 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 -1400 0 0 {name=QI3A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1260 -1430 0 0 {name=l217 lab=s3n}
+C {lab_pin.sym} 1220 -1400 0 0 {name=l218 lab=s1p}
+C {lab_pin.sym} 1260 -1370 0 0 {name=l219 lab=ei3}
+C {lab_pin.sym} 1260 -1400 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -1400 0 0 {name=QI3B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1520 -1430 0 0 {name=l221 lab=s3p}
+C {lab_pin.sym} 1480 -1400 0 0 {name=l222 lab=s1n}
+C {lab_pin.sym} 1520 -1370 0 0 {name=l223 lab=ei3}
+C {lab_pin.sym} 1520 -1400 0 0 {name=l224 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -1400 0 0 {name=QTM3
 model=npn13G2
 spiceprefix=X
 Nx=4}
-C {lab_pin.sym} 2560 -1030 0 0 {name=l155 lab=em4}
-C {lab_pin.sym} 2520 -1000 0 0 {name=l156 lab=vb_main}
-C {lab_pin.sym} 2560 -970 0 0 {name=l157 lab=rt4}
-C {lab_pin.sym} 2560 -1000 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -1200 0 0 {name=QTI4
-model=npn13G2
-spiceprefix=X
-Nx=4}
-C {lab_pin.sym} 220 -1230 0 0 {name=l159 lab=ei4}
-C {lab_pin.sym} 180 -1200 0 0 {name=l160 lab=vb_interp}
-C {lab_pin.sym} 220 -1170 0 0 {name=l161 lab=rt4}
-C {lab_pin.sym} 220 -1200 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/rppd.sym} 460 -1200 0 0 {name=RT4
+C {lab_pin.sym} 1780 -1430 0 0 {name=l225 lab=em3}
+C {lab_pin.sym} 1740 -1400 0 0 {name=l226 lab=vb_main}
+C {lab_pin.sym} 1780 -1370 0 0 {name=l227 lab=rm3}
+C {lab_pin.sym} 1780 -1400 0 0 {name=l228 lab=vss}
+C {sg13g2_pr/rppd.sym} 2020 -1400 0 0 {name=RTM3
 w=4e-6
-l=3.12e-6
+l=6.5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 -1230 0 0 {name=l163 lab=rt4}
-C {lab_pin.sym} 460 -1170 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 -1200 0 0 {name=CWP4
+C {lab_pin.sym} 2020 -1430 0 0 {name=l229 lab=rm3}
+C {lab_pin.sym} 2020 -1370 0 0 {name=l230 lab=rt3}
+C {sg13g2_pr/npn13G2.sym} 2280 -1400 0 0 {name=QTI3
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {lab_pin.sym} 2300 -1430 0 0 {name=l231 lab=ei3}
+C {lab_pin.sym} 2260 -1400 0 0 {name=l232 lab=vb_interp}
+C {lab_pin.sym} 2300 -1370 0 0 {name=l233 lab=ri3}
+C {lab_pin.sym} 2300 -1400 0 0 {name=l234 lab=vss}
+C {sg13g2_pr/rppd.sym} 2540 -1400 0 0 {name=RTI3
+w=4e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2540 -1430 0 0 {name=l235 lab=ri3}
+C {lab_pin.sym} 2540 -1370 0 0 {name=l236 lab=rt3}
+C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=RT3
+w=4e-6
+l=4.35e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 -1630 0 0 {name=l237 lab=rt3}
+C {lab_pin.sym} 200 -1570 0 0 {name=l238 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 460 -1600 0 0 {name=CWP3
 model=cparasitic
 C=6f
 spiceprefix=X}
-C {lab_pin.sym} 720 -1230 0 0 {name=l165 lab=s4p}
-C {lab_pin.sym} 720 -1170 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 -1200 0 0 {name=CWN4
+C {lab_pin.sym} 460 -1630 0 0 {name=l239 lab=s3p}
+C {lab_pin.sym} 460 -1570 0 0 {name=l240 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 -1600 0 0 {name=CWN3
 model=cparasitic
 C=6f
 spiceprefix=X}
-C {lab_pin.sym} 980 -1230 0 0 {name=l167 lab=s4n}
-C {lab_pin.sym} 980 -1170 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -1200 0 0 {name=CWM4
+C {lab_pin.sym} 720 -1630 0 0 {name=l241 lab=s3n}
+C {lab_pin.sym} 720 -1570 0 0 {name=l242 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 -1600 0 0 {name=CWM3
 model=cparasitic
 C=2f
 spiceprefix=X}
-C {lab_pin.sym} 1240 -1230 0 0 {name=l169 lab=em4}
-C {lab_pin.sym} 1240 -1170 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 -1200 0 0 {name=CWI4
+C {lab_pin.sym} 980 -1630 0 0 {name=l243 lab=em3}
+C {lab_pin.sym} 980 -1570 0 0 {name=l244 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 -1600 0 0 {name=CWI3
 model=cparasitic
 C=2f
 spiceprefix=X}
-C {lab_pin.sym} 1500 -1230 0 0 {name=l171 lab=ei4}
-C {lab_pin.sym} 1500 -1170 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1240 -1630 0 0 {name=l245 lab=ei3}
+C {lab_pin.sym} 1240 -1570 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 -1600 0 0 {name=RC4
+w=8e-6
+l=7.42e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 -1630 0 0 {name=l247 lab=vcc}
+C {lab_pin.sym} 1500 -1570 0 0 {name=l248 lab=top4}
+C {sg13g2_pr/rppd.sym} 1760 -1600 0 0 {name=RLP4
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1760 -1630 0 0 {name=l249 lab=top4}
+C {lab_pin.sym} 1760 -1570 0 0 {name=l250 lab=s4p}
+C {sg13g2_pr/rppd.sym} 2020 -1600 0 0 {name=RLN4
+w=4e-6
+l=8.96e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2020 -1630 0 0 {name=l251 lab=top4}
+C {lab_pin.sym} 2020 -1570 0 0 {name=l252 lab=s4n}
+C {sg13g2_pr/cap_cmim.sym} 2280 -1600 0 0 {name=CL4
+model=cap_cmim
+w=6.2e-6
+l=6.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2280 -1630 0 0 {name=l253 lab=s4p}
+C {lab_pin.sym} 2280 -1570 0 0 {name=l254 lab=s4n}
+C {sg13g2_pr/npn13G2.sym} 2540 -1600 0 0 {name=QM4A1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2560 -1630 0 0 {name=l255 lab=s4n}
+C {lab_pin.sym} 2520 -1600 0 0 {name=l256 lab=s3p}
+C {lab_pin.sym} 2560 -1570 0 0 {name=l257 lab=em4}
+C {lab_pin.sym} 2560 -1600 0 0 {name=l258 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -1800 0 0 {name=QM4B1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 -1830 0 0 {name=l259 lab=s4p}
+C {lab_pin.sym} 180 -1800 0 0 {name=l260 lab=s3n}
+C {lab_pin.sym} 220 -1770 0 0 {name=l261 lab=em4}
+C {lab_pin.sym} 220 -1800 0 0 {name=l262 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 -1800 0 0 {name=QM4A2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 480 -1830 0 0 {name=l263 lab=s4n}
+C {lab_pin.sym} 440 -1800 0 0 {name=l264 lab=s3p}
+C {lab_pin.sym} 480 -1770 0 0 {name=l265 lab=em4}
+C {lab_pin.sym} 480 -1800 0 0 {name=l266 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 720 -1800 0 0 {name=QM4B2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 740 -1830 0 0 {name=l267 lab=s4p}
+C {lab_pin.sym} 700 -1800 0 0 {name=l268 lab=s3n}
+C {lab_pin.sym} 740 -1770 0 0 {name=l269 lab=em4}
+C {lab_pin.sym} 740 -1800 0 0 {name=l270 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 980 -1800 0 0 {name=QM4A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1000 -1830 0 0 {name=l271 lab=s4n}
+C {lab_pin.sym} 960 -1800 0 0 {name=l272 lab=s3p}
+C {lab_pin.sym} 1000 -1770 0 0 {name=l273 lab=em4}
+C {lab_pin.sym} 1000 -1800 0 0 {name=l274 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 -1800 0 0 {name=QM4B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1260 -1830 0 0 {name=l275 lab=s4p}
+C {lab_pin.sym} 1220 -1800 0 0 {name=l276 lab=s3n}
+C {lab_pin.sym} 1260 -1770 0 0 {name=l277 lab=em4}
+C {lab_pin.sym} 1260 -1800 0 0 {name=l278 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -1800 0 0 {name=QI4A1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1520 -1830 0 0 {name=l279 lab=s4n}
+C {lab_pin.sym} 1480 -1800 0 0 {name=l280 lab=s2p}
+C {lab_pin.sym} 1520 -1770 0 0 {name=l281 lab=ei4}
+C {lab_pin.sym} 1520 -1800 0 0 {name=l282 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1760 -1800 0 0 {name=QI4B1
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1780 -1830 0 0 {name=l283 lab=s4p}
+C {lab_pin.sym} 1740 -1800 0 0 {name=l284 lab=s2n}
+C {lab_pin.sym} 1780 -1770 0 0 {name=l285 lab=ei4}
+C {lab_pin.sym} 1780 -1800 0 0 {name=l286 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2020 -1800 0 0 {name=QI4A2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2040 -1830 0 0 {name=l287 lab=s4n}
+C {lab_pin.sym} 2000 -1800 0 0 {name=l288 lab=s2p}
+C {lab_pin.sym} 2040 -1770 0 0 {name=l289 lab=ei4}
+C {lab_pin.sym} 2040 -1800 0 0 {name=l290 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2280 -1800 0 0 {name=QI4B2
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2300 -1830 0 0 {name=l291 lab=s4p}
+C {lab_pin.sym} 2260 -1800 0 0 {name=l292 lab=s2n}
+C {lab_pin.sym} 2300 -1770 0 0 {name=l293 lab=ei4}
+C {lab_pin.sym} 2300 -1800 0 0 {name=l294 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2540 -1800 0 0 {name=QI4A3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2560 -1830 0 0 {name=l295 lab=s4n}
+C {lab_pin.sym} 2520 -1800 0 0 {name=l296 lab=s2p}
+C {lab_pin.sym} 2560 -1770 0 0 {name=l297 lab=ei4}
+C {lab_pin.sym} 2560 -1800 0 0 {name=l298 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 200 -2000 0 0 {name=QI4B3
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 -2030 0 0 {name=l299 lab=s4p}
+C {lab_pin.sym} 180 -2000 0 0 {name=l300 lab=s2n}
+C {lab_pin.sym} 220 -1970 0 0 {name=l301 lab=ei4}
+C {lab_pin.sym} 220 -2000 0 0 {name=l302 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 460 -2000 0 0 {name=QTM4
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {lab_pin.sym} 480 -2030 0 0 {name=l303 lab=em4}
+C {lab_pin.sym} 440 -2000 0 0 {name=l304 lab=vb_main}
+C {lab_pin.sym} 480 -1970 0 0 {name=l305 lab=rm4}
+C {lab_pin.sym} 480 -2000 0 0 {name=l306 lab=vss}
+C {sg13g2_pr/rppd.sym} 720 -2000 0 0 {name=RTM4
+w=4e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 720 -2030 0 0 {name=l307 lab=rm4}
+C {lab_pin.sym} 720 -1970 0 0 {name=l308 lab=rt4}
+C {sg13g2_pr/npn13G2.sym} 980 -2000 0 0 {name=QTI4
+model=npn13G2
+spiceprefix=X
+Nx=4}
+C {lab_pin.sym} 1000 -2030 0 0 {name=l309 lab=ei4}
+C {lab_pin.sym} 960 -2000 0 0 {name=l310 lab=vb_interp}
+C {lab_pin.sym} 1000 -1970 0 0 {name=l311 lab=ri4}
+C {lab_pin.sym} 1000 -2000 0 0 {name=l312 lab=vss}
+C {sg13g2_pr/rppd.sym} 1240 -2000 0 0 {name=RTI4
+w=4e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1240 -2030 0 0 {name=l313 lab=ri4}
+C {lab_pin.sym} 1240 -1970 0 0 {name=l314 lab=rt4}
+C {sg13g2_pr/rppd.sym} 1500 -2000 0 0 {name=RT4
+w=4e-6
+l=4.35e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 -2030 0 0 {name=l315 lab=rt4}
+C {lab_pin.sym} 1500 -1970 0 0 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 -2000 0 0 {name=CWP4
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 1760 -2030 0 0 {name=l317 lab=s4p}
+C {lab_pin.sym} 1760 -1970 0 0 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2020 -2000 0 0 {name=CWN4
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {lab_pin.sym} 2020 -2030 0 0 {name=l319 lab=s4n}
+C {lab_pin.sym} 2020 -1970 0 0 {name=l320 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 -2000 0 0 {name=CWM4
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2280 -2030 0 0 {name=l321 lab=em4}
+C {lab_pin.sym} 2280 -1970 0 0 {name=l322 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2540 -2000 0 0 {name=CWI4
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {lab_pin.sym} 2540 -2030 0 0 {name=l323 lab=ei4}
+C {lab_pin.sym} 2540 -1970 0 0 {name=l324 lab=vss}

@@ -473,48 +473,69 @@ spiceprefix=X
 Nx=1}
 C {lab_pin.sym} 480 -1030 0 0 {name=l164 lab=vb_main}
 C {lab_pin.sym} 440 -1000 0 0 {name=l165 lab=vb_main}
-C {lab_pin.sym} 480 -970 0 0 {name=l166 lab=eref}
+C {lab_pin.sym} 480 -970 0 0 {name=l166 lab=erm}
 C {lab_pin.sym} 480 -1000 0 0 {name=l167 lab=vss}
 T {reference, a quarter of each ring tail} 490 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 720 -1000 0 0 {name=QRI
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 -1030 0 0 {name=l168 lab=vb_interp}
-C {lab_pin.sym} 700 -1000 0 0 {name=l169 lab=vb_interp}
-C {lab_pin.sym} 740 -970 0 0 {name=l170 lab=eref}
-C {lab_pin.sym} 740 -1000 0 0 {name=l171 lab=vss}
-C {sg13g2_pr/rppd.sym} 980 -1000 0 0 {name=RR
+C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RRM
 w=1e-6
-l=3.12e-6
+l=6.5e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 980 -1030 0 0 {name=l172 lab=eref}
-C {lab_pin.sym} 980 -970 0 0 {name=l173 lab=vss}
-T {4x the shared ring tail resistor} 1010 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -1000 0 0 {name=MOFFM
+C {lab_pin.sym} 720 -1030 0 0 {name=l168 lab=erm}
+C {lab_pin.sym} 720 -970 0 0 {name=l169 lab=ert}
+T {4x the ring tail emitter resistor} 750 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QRI
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1000 -1030 0 0 {name=l170 lab=vb_interp}
+C {lab_pin.sym} 960 -1000 0 0 {name=l171 lab=vb_interp}
+C {lab_pin.sym} 1000 -970 0 0 {name=l172 lab=eri}
+C {lab_pin.sym} 1000 -1000 0 0 {name=l173 lab=vss}
+C {sg13g2_pr/rppd.sym} 1240 -1000 0 0 {name=RRI
+w=1e-6
+l=6.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1240 -1030 0 0 {name=l174 lab=eri}
+C {lab_pin.sym} 1240 -970 0 0 {name=l175 lab=ert}
+C {sg13g2_pr/rppd.sym} 1500 -1000 0 0 {name=RRT
+w=1e-6
+l=4.35e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 -1030 0 0 {name=l176 lab=ert}
+C {lab_pin.sym} 1500 -970 0 0 {name=l177 lab=vss}
+T {4x the shared ring tail resistor} 1530 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -1000 0 0 {name=MOFFM
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 -1030 0 0 {name=l174 lab=vb_main}
-C {lab_pin.sym} 1220 -1000 0 0 {name=l175 lab=enb}
-C {lab_pin.sym} 1260 -970 0 0 {name=l176 lab=vss}
-C {lab_pin.sym} 1260 -1000 0 0 {name=l177 lab=vss}
-T {power-down} 1270 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1000 0 0 {name=MOFFI
+C {lab_pin.sym} 1780 -1030 0 0 {name=l178 lab=vb_main}
+C {lab_pin.sym} 1740 -1000 0 0 {name=l179 lab=enb}
+C {lab_pin.sym} 1780 -970 0 0 {name=l180 lab=vss}
+C {lab_pin.sym} 1780 -1000 0 0 {name=l181 lab=vss}
+T {power-down} 1790 -960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -1000 0 0 {name=MOFFI
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1520 -1030 0 0 {name=l178 lab=vb_interp}
-C {lab_pin.sym} 1480 -1000 0 0 {name=l179 lab=enb}
-C {lab_pin.sym} 1520 -970 0 0 {name=l180 lab=vss}
-C {lab_pin.sym} 1520 -1000 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 2040 -1030 0 0 {name=l182 lab=vb_interp}
+C {lab_pin.sym} 2000 -1000 0 0 {name=l183 lab=enb}
+C {lab_pin.sym} 2040 -970 0 0 {name=l184 lab=vss}
+C {lab_pin.sym} 2040 -1000 0 0 {name=l185 lab=vss}

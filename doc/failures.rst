@@ -57,6 +57,18 @@ Hang with en high during the supply ramp
    Coupling raised the sensed node and switched the kick off at a near-zero current.
    The sense device now mirrors a copy of the core current against a 1 uA pull-up.
 
+No operating point of the bias cell at ss
+   The eight-emitter core device (one npn13G2 with Nx=8) drove its self-heating node to NaN during the Newton iterations from zero at 125 C, and every fallback failed.
+   It is now eight Nx=1 devices in parallel, which converge at every corner with the same operating point.
+
+Second DC solution of the start-up at ff
+   A start-up device that injected into the core's base node with its gate one threshold higher left a dead state at ff, with about 1e-14 A in the core.
+   The start-up now compares the mirror node against a reference stack of a threshold and two Vbe, so the kick turns off only once the core runs.
+
+Floating mirror nodes while disabled
+   The mirror gate and the core's collector node were held only by devices that were off.
+   A weak pull-up and two switches hold the mirror gate at vcc while the cell is disabled.
+
 Hold buffer offset
    The preset hold buffer leaves vctrl 10 to 13 mV from the tap (13.4 mV at ss, just over half a tap), an offset that follows the common mode.
    A longer input pair and other load sizes changed little. A buffer of higher gain is needed, and the relock model must use the measured error until then.
@@ -87,6 +99,10 @@ Skew of up and upb
 Parameter change ignored in .control
    ``alter`` with a brace expression inside ``.control`` was not applied, without a message.
    The bench uses ``.csparam``.
+
+Static phase offset of the detector and pump
+   The closed detector-and-pump test gave +2.8 fC a cycle at tt and +4.3 fC at ss at zero skew, about 45 ps and 59 ps of static phase offset, because the gate paths of UP and DN were built differently (upb from Q through an inv_2, dn from Q_N through an inv_1) and each switch pair opened its off branch before closing the vctrl branch.
+   The detector's output stage now takes up, upb, dn and dnb through identical paths (an inv_1, a cross-coupled inv_1 pair and an inv_4), and the reset comes straight from a nand2. The offset is now -6.1 ps at tt, -16.4 ps at ss and +4.5 ps at ff. A shorter overlap alone did not move the offset, and a latch on the flip-flop outputs made it worse.
 
 Divider
 -------

@@ -2,6 +2,7 @@
 
 PHASES = " ".join(f"ph_p{k}" for k in range(8)) + " " + " ".join(f"ph_n{k}" for k in range(8))
 TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
+FILTER_NODES = ["zero", *(f"xc1{letter}.1" for letter in "abcdefghi"), "xc2.1"]
 
 
 def tap_voltage(code):
@@ -68,17 +69,6 @@ destroy all""")
     return RING.replace("@start@", start).replace("@analysis@", "\n".join(steps))
 
 
-def ring_operating_point(code, tune):
-    """Every node of bias and ring at one setting, for the start of a larger deck."""
-    return RING.replace("@start@", "").replace("@analysis@", _setting(code, tune) + "\nop\nprint all")
-
-
-def initial(values, rename=lambda name: name):
-    """.ic lines for {node: volts}."""
-    pairs = [f"v({rename(name)})={volts:.6g}" for name, volts in values.items()]
-    return "\n".join(".ic " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-
-
 def pump_and_filter():
     """Pump currents at vctrl = vmid and the filter admittance, on the corner's devices."""
     return """
@@ -116,8 +106,8 @@ wrdata filter_admittance.txt yr yi
 """
 
 
-def lock(band, tap, tstop, ref_delay, corner_vdd, state="", probe_ref=False):
-    """The transistor core at its locked control values, started at the preset tap from the node voltages in state.
+def lock(band, tap, tstop, ref_delay, corner_vdd, probe_ref=False):
+    """The transistor core at its locked control values, powered up with vctrl at the preset tap.
 
     With probe_ref the core gets no reference edge and a second receiver times its delay from the source.
     """
@@ -144,9 +134,12 @@ xtie_fb_probe fb_probe vdd 0 sg13g2_tielo
 xrsrc_probe src ref_probe 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xpfd_probe vdd 0 ref_out fb_probe up_probe upb_probe dn_probe dnb_probe pfd
 """
+    filter_nodes = " ".join(f"v(xcore.xfilter.{node})={start:.4f}" for node in FILTER_NODES)
     return f"""
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
+* the whole core has no DC solution (every node goes to nan in the HBT thermal nodes), so it powers up
+* from zero like the chip
+vvcc vcc 0 pwl(0 0 2n {{vcc}})
+vvdd vdd 0 pwl(0 0 2n {{vdd}})
 
 * control inputs held by kit tie cells
 {tie_cells}
@@ -158,17 +151,10 @@ xrsrc {"quiet" if probe_ref else "src"} ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out pll_core
 {_sampler_loads()}
 {probe}
-* the whole core has no DC solution (every node goes to nan in the HBT thermal nodes), so the transient
-* starts with uic from the bias operating point solved with the ring alone, and vctrl at the tap
-{state}
-.ic v(xcore.vctrl) = {start:.4f} v(xcore.xfilter.zero) = {start:.4f}
-* a short charge into stage 1 starts the ring
-ikick 0 xcore.xring.s1p pulse(0 300u 0.5n 20p 20p 100p 1)
+* the kit capacitor holds its charge behind a series resistor, so its inner node needs the start value too
+.ic v(xcore.vctrl)={start:.4f} {filter_nodes}
 
 .save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {"v(src) v(ref_out)" if probe_ref else ""}
-* without a shunt a node held only by junctions goes to nan in the divider HBTs within 11 ns; 1 GOhm draws
-* 0.6 nA from vctrl, 1e-5 of the pump current
-.option rshunt=1e9
 .tran 8p {tstop:.6e} 0 8p uic
 
 .control

@@ -1,6 +1,8 @@
 """Settling run of the loop: bias, receiver, detector, pump, filter and preset on transistors, with the behavioural
 oscillator and dividers fitted to the corner's own tuning and divider figures."""
 
+import re
+
 import numpy as np
 
 from rovphase import measure, spice
@@ -75,11 +77,12 @@ def crossings(time, value, threshold):
 
 
 def start_phase(first_edge, frequency, delay):
-    """The oscillator's fb phase at time 0 that puts its first rising fb edge at first_edge."""
+    """(phase, release) of the oscillator that put its first rising fb edge at first_edge, a quarter cycle after
+    the release of its divider."""
+    if not first_edge > RATIO / frequency:
+        raise measure.MeasurementError(f"a first fb edge at {first_edge * 1e9:.3g} ns leaves no fb cycle before it")
     phase = -frequency * (first_edge - delay) / RATIO
-    if not -1 < phase - frequency * delay / RATIO < 0:
-        raise measure.MeasurementError(f"a first fb edge at {first_edge * 1e9:.3g} ns is not in the first fb cycle")
-    return phase
+    return phase - np.floor(phase), first_edge - RATIO / frequency / 4
 
 
 def correction(reference, feedback, time, vctrl):
@@ -107,7 +110,41 @@ def correction(reference, feedback, time, vctrl):
     return count_ok, sign_ok, errors, kicks
 
 
-def deck(tap, points, delay, ref_delay, phase, tstop, vdd, step=20e-12):
+def capacitor_states(netlist, cell, instance, volts):
+    """.ic line for the inner node of every kit cap_cmim in one cell, which uic would otherwise start at zero."""
+    match = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", netlist)
+    if not match:
+        raise spice.SimulationError(f"the netlist has no cell {cell}")
+    names = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+cap_cmim\b", match[0])
+    if not names:
+        raise spice.SimulationError(f"{cell} holds no cap_cmim")
+    return ".ic " + " ".join(f"v({instance}.{name.lower()}.1)={volts:.4f}" for name in names)
+
+
+def receiver(vdd, tstop=5e-9, ref_delay=2e-9):
+    """The reference path alone: receiver and detector, fb held low."""
+    return f"""
+vvdd vdd 0 {{vdd}}
+xtie_rst_n rst_n vdd 0 sg13g2_tiehi
+xtie_fb fb vdd 0 sg13g2_tielo
+vsrc src 0 pulse(0 {vdd} {ref_delay:.6e} {RISE:g} {RISE:g} {PERIOD / 2 - RISE:.6e} {PERIOD:g})
+xrsrc src ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
+xref_rx vdd 0 rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xwire_ref ref 0 cparasitic C=10f
+.option method=trap
+.tran 5p {tstop:.6e} 0 5p
+.meas tran receiver_delay trig v(src) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+
+.control
+set norefvalue
+run
+wrdata receiver_waves.txt v(src) v(ref)
+.endc
+"""
+
+
+def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", step=50e-12):
     ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low",
             **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)}}
     tie_cells = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if level == 'high' else 'lo'}"
@@ -115,7 +152,9 @@ def deck(tap, points, delay, ref_delay, phase, tstop, vdd, step=20e-12):
     low, middle, high = _checked_points(points)
     start = tap_voltage(tap)
     return f"""
-vvcc vcc 0 {{vcc}}
+* the bias has no operating point in this deck (NaN in its HBTs) and does not start from a uic state, so it
+* starts up from a vcc ramp, and the reference waits until it has settled (Icp is up about 170 ns after the ramp at tt)
+vvcc vcc 0 pwl(0 0 2n {{vcc}})
 vvdd vdd 0 {{vdd}}
 
 * control inputs held by kit tie cells
@@ -134,7 +173,7 @@ xfilter vctrl 0 loop_filter
 xpreset vdd 0 icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset
 
 * oscillator and dividers
-xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}
+xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}\n+ release={release:.6e}
 cvmid vmid 0 100f
 
 * wire loads as in pll_core
@@ -149,10 +188,12 @@ xwire_dnb dnb 0 cparasitic C=5f
 xwire_icp icp_ref 0 cparasitic C=20f
 xwire_icmp icmp_ref 0 cparasitic C=20f
 
+{state}
 .ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f} v(xosc.drift)=0
 .option method=trap
 .save v(ref) v(fb) v(vctrl) v(src)
-.tran {step / 2:g} {tstop:.6e} 0 {step:g}
+.tran {step / 2:g} {tstop:.6e} 0 {step:g} uic
+.meas tran vctrl_end find v(vctrl) at={tstop * 0.999:.6e}
 
 .control
 set norefvalue
@@ -162,27 +203,26 @@ wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
 """
 
 
-def run(corner, tap, points, delay, error=0.5e-9, tstop=1.5e-6, name="settling"):
+def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, name="settling"):
     """Run the settling deck from the preset tap with this initial phase error (positive: fb lags).
 
     Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
     """
     kit = ["sg13g2_tiehi", "sg13g2_tielo"]
-    levels = ["behavioural/oscillator.spice"]
-    start = float(frequency_at(points, tap_voltage(tap)))
-
-    # the first reference edge alone times the receiver, so the first fb edge can be placed after it
-    quiet = start_phase(6.3e-9, start, delay)
-    body = deck(tap, points, delay, 2e-9, quiet, 4.5e-9, corner.vdd)
-    _, _, probe_seconds = spice.run(corner, f"{name}_probe", body, levels=levels, kit=kit)
-    table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
+    _, _, probe_seconds = spice.run(corner, f"{name}_receiver", receiver(corner.vdd), levels=[], kit=kit)
+    table = spice.read_table(corner.folder / "receiver_waves.txt", ["src", "ref"])
+    sent = measure.rising_edges(table["time"], table["src"], corner.vdd / 2)
     received = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)
-    if received.size < 1:
-        raise spice.SimulationError(f"{name}_probe: the receiver gave no reference edge")
+    if sent.size < 1 or received.size < 1 or not 0 < received[0] - sent[0] < 1e-9:
+        raise spice.SimulationError(f"{name}_receiver: no reference edge through the receiver")
+    latency = received[0] - sent[0]
 
-    phase = start_phase(received[0] + error, start, delay)
-    body = deck(tap, points, delay, 2e-9, phase, tstop, corner.vdd)
-    _, _, seconds = spice.run(corner, name, body, levels=levels, kit=kit)
+    start = float(frequency_at(points, tap_voltage(tap)))
+    ref_delay = wait - RISE / 2
+    phase, release = start_phase(wait + latency + error, start, delay)
+    state = capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", tap_voltage(tap))
+    body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state)
+    _, _, seconds = spice.run(corner, name, body, levels=["behavioural/oscillator.spice"], kit=kit)
     table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
     reference = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)
     feedback = measure.rising_edges(table["time"], table["fb"], corner.vdd / 2)
@@ -191,3 +231,13 @@ def run(corner, tap, points, delay, error=0.5e-9, tstop=1.5e-6, name="settling")
         raise measure.MeasurementError(f"{name}: the first reference edge has no fb edge beside it")
     vctrl = np.interp(times, table["time"], table["vctrl"])
     return times, errors, vctrl, probe_seconds + seconds
+
+
+def cycles_needed(loop, error, offset, window=20e-12, hold=32, longest=400):
+    """Reference cycles for the model to settle inside the window from this start, and then hold there."""
+    _, predicted = loop.step_response(error, frequency_offset=offset, cycles=longest)
+    outside = np.flatnonzero(np.abs(predicted) > window)
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    if settled >= longest - hold:
+        raise measure.MeasurementError(f"the model does not settle within {longest} reference cycles")
+    return int(settled + 2 * hold)

@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-from rovphase import decks
 from rovphase.plots import lock_plot, tuning_plot
 
 
@@ -30,9 +29,3 @@ def test_plots_refuse_a_garbled_record(tmp_path):
     with pytest.raises(ValueError):
         lock_plot(record, tmp_path / "bad.png")
 
-
-def test_initial_state_lines():
-    lines = decks.initial({f"node{k}": 0.1 * k for k in range(10)}).splitlines()
-    assert len(lines) == 2
-    assert lines[0].startswith(".ic v(node0)=0 ")
-    assert "v(node9)=0.9" in lines[1]
