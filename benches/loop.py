@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Loop figures at one corner: block measurements and the model (loop), or the transistor lock run (lock)."""
+"""Loop figures at one corner: block measurements and the model (loop), or the settling run with the behavioural
+oscillator and ten reference cycles of the whole transistor core in its place (lock)."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rovphase import decks, measure, spice  # noqa: E402
+from rovphase import decks, measure, settling, spice  # noqa: E402
 from rovphase.model import Loop  # noqa: E402
 
 TARGET = 2.5e9
@@ -102,56 +102,102 @@ def pick_band_and_tap(corner):
     volts = np.interp(TARGET, [ends[0], middle[band], ends[1]], [0.4, 0.6, 0.8])
     tap = int(np.clip(round((volts - decks.TAP_LOW) / (decks.TAP_HIGH - decks.TAP_LOW) * (decks.TAPS - 1)), 0, 15))
     start = np.interp(decks.tap_voltage(tap), [0.4, 0.6, 0.8], [ends[0], middle[band], ends[1]])
-    return band, tap, gain, start
+    return band, tap, gain, start, (ends[0], middle[band], ends[1])
 
 
 def edges(table, name, vdd):
     return measure.rising_edges(table["time"], table[name], vdd / 2)
 
 
-def lock_mode(corner, tstop, error=0.5e-9):
-    band, tap, gain, start = pick_band_and_tap(corner)
-    figure("band_code", band)
-    figure("preset_tap", tap)
-    figure("f_start_ghz", start / 1e9)
+def divider_delay(table, vdd):
+    """Input-to-fb delay of the divider, summed over its stages."""
+    time = table["time"]
+    inputs = settling.crossings(time, table["divp"] - table["divn"], 0.0)
+    halves = settling.crossings(time, table["halfp"] - table["halfn"], 0.0)
+    clocks = settling.crossings(time, table["clk"], vdd / 2)
+    feedback = edges(table, "fb", vdd)
+    return (settling.stage_delay(inputs, halves) + settling.stage_delay(halves, clocks)
+            + settling.stage_delay(clocks, feedback))
 
-    # a run without reference edges times the first feedback edge once bias and ring have started
-    body = decks.lock(band, tap, POWER_UP + 30e-9, POWER_UP, corner.vdd, probe_ref=True)
-    _, _, probe_seconds = spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
-    names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out"]
+
+def probe_run(corner, band, tap, volts):
+    """The whole core powered up from vctrl = volts with no reference edge: the first feedback edge after
+    power-up, the receiver delay and the divider delay."""
+    body = decks.lock(band, tap, POWER_UP + 30e-9, POWER_UP, corner.vdd, probe_ref=True, start=volts)
+    _, _, seconds = spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out", "divp", "divn", "halfp", "halfn", "clk"]
     table = spice.read_table(corner.folder / "lock_waves.txt", names)
     first_fb = edges(table, "fb", corner.vdd)
     first_fb = first_fb[first_fb > POWER_UP]
     if first_fb.size < 1:
         raise spice.SimulationError(f"the divider gave no feedback edge in the {POWER_UP * 1e9:.0f} ns after power-up")
     receiver = edges(table, "ref_out", corner.vdd)[0] - edges(table, "src", corner.vdd)[0]
-    figure("receiver_delay_ps", receiver * 1e12)
-    delay = first_fb[0] - error - receiver - 40e-12
+    window = table["time"] > POWER_UP - 30e-9
+    delay = divider_delay({name: values[window] for name, values in table.items()}, corner.vdd)
+    return first_fb[0], receiver, delay, seconds
 
-    body = decks.lock(band, tap, tstop, delay, corner.vdd)
-    _, log, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
-    table = spice.read_table(corner.folder / "lock_waves.txt", names[:5])
-    times, errors = measure.phase_errors(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd))
-    cycles = measure.locked_cycles(errors)
 
-    window = table["time"] >= tstop - 32 / F_REF
+def check_run(corner, band, tap, volts, ref_delay, cycles):
+    """The whole core for some reference cycles from vctrl = volts: count and correction sign, and power."""
+    tstop = ref_delay + (cycles + 0.5) / F_REF
+    body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, start=volts)
+    _, _, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    table = spice.read_table(corner.folder / "lock_waves.txt", ["ref", "fb", "vctrl", "icc", "idd"])
+    count_ok, sign_ok, errors, _ = settling.correction(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd),
+                                                        table["time"], table["vctrl"])
+    last = table["time"] >= tstop - 4 / F_REF
     power = -(corner.vcc * table["icc"] + corner.vdd * table["idd"])
-    average = np.trapezoid(power[window], table["time"][window]) / np.ptp(table["time"][window])
+    average = np.trapezoid(power[last], table["time"][last]) / np.ptp(table["time"][last])
+    return count_ok, sign_ok, errors, average, seconds
 
-    # model from the same start
+
+def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
+    band, tap, _, start, points = pick_band_and_tap(corner)
+    figure("band_code", band)
+    figure("preset_tap", tap)
+    figure("f_start_ghz", start / 1e9)
     icp, (r, c1, c2), _ = pump_and_filter(corner)
-    loop = Loop(icp=icp, kvco=gain, r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
-    _, predicted = loop.step_response(errors[0], frequency_offset=start - TARGET, cycles=errors.size)
-    vctrl = np.interp(times, table["time"], table["vctrl"])
-    np.savetxt(corner.folder / "lock_phase_error.txt", np.column_stack([times, errors, predicted, vctrl]),
-               header="time_s phase_error_s model_s vctrl_v", comments="")
+    volts = settling.lock_voltage(points, TARGET)
+    loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
 
+    print("# transistor run, power-up: whole pll_core from the 2.5 GHz vctrl, no reference", file=sys.stderr)
+    first_fb, receiver, delay, probe_seconds = probe_run(corner, band, tap, volts)
+    figure("receiver_delay_ps", receiver * 1e12)
+    figure("divider_delay_ps", delay * 1e12)
+
+    print("# settling run: bias, ref_rx, pfd, charge_pump, loop_filter, filter_preset on transistors, "
+          "behavioural oscillator and divider", file=sys.stderr)
+    needed = settling.cycles_needed(loop, error, start - TARGET)
+    times, errors, vctrl, settling_seconds = settling.run(corner, tap, points, delay, error,
+                                                          tstop=250e-9 + needed / F_REF)
+    _, predicted = loop.step_response(errors[0], frequency_offset=settling.frequency_at(points, vctrl[0]) - TARGET,
+                                      cycles=errors.size)
+    np.savetxt(corner.folder / "lock_phase_error.txt", np.column_stack([times, errors, predicted, vctrl]),
+               header="time_s phase_error_s model_s vctrl_v (settling run, behavioural oscillator)", comments="")
     figure("phase_error_start_ps", errors[0] * 1e12)
     figure("phase_error_end_ps", errors[-1] * 1e12)
-    figure("locked_cycles", cycles)
     figure("model_error_pct", 100 * np.max(np.abs(errors - predicted)) / abs(errors[0]))
-    figure("power_mw", average * 1e3)
-    figure("cpu_minutes", (probe_seconds + seconds) / 60)
+    figure("settling_cpu_minutes", settling_seconds / 60)
+
+    print("# transistor run: whole pll_core, ten reference cycles from the 2.5 GHz vctrl", file=sys.stderr)
+    ref_delay = first_fb - check_error - receiver - 40e-12
+    count_ok, sign_ok, checked, power, check_seconds = check_run(corner, band, tap, volts, ref_delay, cycles)
+    figure("transistor_cycles", checked.size)
+    figure("transistor_error_start_ps", checked[0] * 1e12)
+    figure("transistor_error_end_ps", checked[-1] * 1e12)
+    figure("transistor_count_ok", int(count_ok))
+    figure("transistor_sign_ok", int(sign_ok))
+    figure("power_mw", power * 1e3)
+    figure("transistor_cpu_minutes", (probe_seconds + check_seconds) / 60)
+
+    locked = measure.locked_cycles(errors)
+    if not (count_ok and sign_ok):
+        print(f"transistor run: count {'right' if count_ok else 'wrong'}, correction sign "
+              f"{'right' if sign_ok else 'wrong'}, so the settling run does not stand for the lock run",
+              file=sys.stderr)
+        locked = 0
+    figure("locked_cycles", locked)
+    figure("cpu_minutes", (probe_seconds + settling_seconds + check_seconds) / 60)
 
 
 def main():
@@ -162,7 +208,7 @@ def main():
         if sys.argv[1] == "loop":
             loop_mode(corner)
         else:
-            lock_mode(corner, tstop=float(os.environ.get("ROVPHASE_LOCK_STOP", "1.8e-6")))
+            lock_mode(corner)
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"loop.py {sys.argv[1]}: {failure}")
 

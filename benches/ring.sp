@@ -24,6 +24,21 @@ vicmp vdd icmp_ref 0
 * and hold every node with a 10 GOhm shunt
 .nodeset v(xbias.vb1)=0.74 v(xbias.pg)=1.59 v(xbias.x)=2.03 v(xbias.n4)=1.49 v(vbn)=1.0
 + v(xbias.nref)=0.79 v(xbias.cr)=1.24 v(xbias.su)=2.17 v(xbias.c2)=0.66 v(xbias.e2)=0.055
++ v(xbias.su_mid)=1.27 v(xbias.su_low)=0.64 v(xbias.er)=0.235 v(xbias.en_hv)=2.5
+* the ring and buffer nodes too, because a first Newton step from zero drives the hbt
+* self-heating to NaN in some mismatch samples
+.nodeset v(xring.vb_main)=1.3 v(xring.vb_interp)=1.15 v(xring.s1p)=2.04 v(xring.s1n)=2.04
++ v(xring.xcore.top1)=2.29 v(xring.xcore.em1)=1.25 v(xring.xcore.ei1)=1.25 v(xring.xcore.rt1)=0.25
++ v(xring.s2p)=2.04 v(xring.s2n)=2.04 v(xring.xcore.top2)=2.29 v(xring.xcore.em2)=1.25
++ v(xring.xcore.ei2)=1.25 v(xring.xcore.rt2)=0.25 v(xring.s3p)=2.04 v(xring.s3n)=2.04
++ v(xring.xcore.top3)=2.29 v(xring.xcore.em3)=1.25 v(xring.xcore.ei3)=1.25 v(xring.xcore.rt3)=0.25
++ v(xring.s4p)=2.04 v(xring.s4n)=2.04 v(xring.xcore.top4)=2.29 v(xring.xcore.em4)=1.25
++ v(xring.xcore.ei4)=1.25 v(xring.xcore.rt4)=0.25 v(xring.xtune.pb)=1.56 v(xring.xtune.nd)=0.86
++ v(xring.xtune.pdm)=1.3 v(xring.xtune.pdi)=1.45 v(xring.xtune.ft)=1.32 v(ph_p0)=2.36 v(ph_p1)=2.36
++ v(ph_p2)=2.36 v(ph_p3)=2.36 v(ph_p4)=2.36 v(ph_p5)=2.36 v(ph_p6)=2.36 v(ph_p7)=2.36 v(ph_n0)=2.36
++ v(ph_n1)=2.36 v(ph_n2)=2.36 v(ph_n3)=2.36 v(ph_n4)=2.36 v(ph_n5)=2.36 v(ph_n6)=2.36 v(ph_n7)=2.36
++ v(xring.xph0.tail)=1.24 v(xring.xph1.tail)=1.24 v(xring.xph2.tail)=1.24 v(xring.xph3.tail)=1.24
++ v(xring.xph4.tail)=1.24 v(xring.xph5.tail)=1.24 v(xring.xph6.tail)=1.24 v(xring.xph7.tail)=1.24
 
 * band code
 vb0 band0 0 {vdd*bit0}

@@ -516,3 +516,39 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 4050 170 0 1 {name=l178 lab=vdump}
 C {lab_pin.sym} 4050 230 0 1 {name=l179 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -300 0 0 {name=MSTP
+l=2e-6
+w=0.5e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4420 -270 0 1 {name=l180 lab=start}
+C {lab_pin.sym} 4380 -300 0 0 {name=l181 lab=icp_ref}
+C {lab_pin.sym} 4420 -330 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 4420 -300 0 1 {name=l183 lab=vdd}
+T {start-up sense, 1/64 of the reference unit} 4460 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MSTN
+l=1e-6
+w=2e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4420 -30 0 1 {name=l184 lab=start}
+C {lab_pin.sym} 4380 0 0 0 {name=l185 lab=vbn}
+C {lab_pin.sym} 4420 30 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 4420 0 0 1 {name=l187 lab=vss}
+T {one third of the NMOS unit, holds start near vss in operation} 4460 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 0 0 0 {name=MST
+l=0.13e-6
+w=2e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4720 -30 0 1 {name=l188 lab=vbpc}
+C {lab_pin.sym} 4680 0 0 0 {name=l189 lab=start}
+C {lab_pin.sym} 4720 30 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 4720 0 0 1 {name=l191 lab=vss}
+T {pulls vbpc out of the zero-current state, off once vbn is up} 4760 -45 0 0 0.2 0.2 {}

@@ -123,6 +123,18 @@ Duty measured on the wrong edge
    The duty measure at ff picked an edge of the wrong sense, and the names ``step`` and ``stop`` clashed with ngspice commands.
    The measure anchors on a rising edge, and the loop variables were renamed.
 
+Divider missing edges at 3.8 GHz at ss
+   The divider bench failed at 3.8 GHz at ss, although every stage toggled correctly there. The bench released the reset while the converter's coupling capacitors were still charging (the converter misses edges for about 6 ns after vdd comes up), and its window ended before the fourth fb edge.
+   The bench releases the reset at 10 ns and measures after it, and the chain divides from 1.2 to 4.2 GHz (the ends of the sweep) at every corner.
+
+Tail bias node not off in power-down at 125 C
+   The hv NMOS that pulls div2_cml's tail node low in power-down was 1 um wide and left the node at 0.44 V against its 4.4 kOhm feed at ff and 125 C, so the tails stayed weakly on.
+   It is 4 um wide. With the tails fully off the collectors float higher, so the power-down Vce case is listed until the buffers' outputs fall in power-down.
+
+Drive tied to ground at power-up
+   A bench drive referred to ground held the bases above collectors still at 0 V at the start, and the transient stopped with the VBIC temperature at NaN.
+   The drive is referred to vcc and starts at 2 ns.
+
 Loop
 ----
 
@@ -137,6 +149,30 @@ Repeated time points in wrdata
 No operating point for the whole ring and divider
    With the first exports of the cells, bias, ring and div2_cml together gave no DC operating point (every node nan, and the VBIC self-heating node reported NaN), although each converged alone.
    The bias start-up and the cells were reworked by their owners, after which the same deck converges in 0.1 s at tt.
+
+No operating point for the whole core
+   The whole pll_core has no DC operating point at tt, with every node NaN, even after the bias cell converged alone at every corner. Splitting the multi-emitter tails into single devices and a 1 GOhm shunt on every node did not help, and the cause is not found.
+   The lock decks power the core up from zero on a 2 ns supply ramp instead, which needs no operating point. The cause is listed until it is found.
+
+Initial vctrl lost behind the capacitor's series resistor
+   An ``.ic`` on vctrl was lost, because the kit's cap_cmim holds its charge behind an internal 55 mOhm resistor.
+   The lock deck also sets the inner node of every filter capacitor.
+
+Charge pump reference without a start-up path
+   The pump's own bias loop has a zero-current state. With the supplies ramped from zero its reference came up about 100 ns after the bias cell, and in that time the pump pulled vctrl from 0.636 V to 0.257 V before the first reference edge.
+   A start-up path is added to the pump's reference (see the pump's notes), and the loop must hold vctrl through the preset until the first reference edge once the logic drives hold.
+
+Settling run without an operating point
+   The settling run (bias, pump, preset and filter on transistors, with the behavioural oscillator) had no operating point, with NaN in the bias cell's devices, and a start with uic from the bias operating point failed in the first time steps.
+   The run powers up from zero on a 2 ns supply ramp, and the reference starts at 250 ns, after the pump's reference is up.
+
+Behavioural oscillator without an operating point
+   The phase integrator's drift node found a DC solution of -5e6 V through its 1 TOhm leak.
+   The drift current is switched on at time zero, so the operating point sits at zero drift.
+
+Loop does not settle inside the lock window
+   In the settling run at tt the loop pulled in from +481 ps to a steady -33 ps, outside the 20 ps window, and it settled about twice as fast as the model with the measured Icp. With the latest detector, pump and bias cells the same run did not lock at all, and vctrl stayed at 0.638 V while the phase slipped.
+   The cause is not found. The bias cell did not start on a 2 ns supply ramp in some decks, which leaves the pump without current, and the detector's overlap pulse is about 0.5 ns, three times the plan's reset delay. Both are listed until the lock rows are met.
 
 Initial condition on a ring node
    An ``.ic`` on a ring node broke the operating point.

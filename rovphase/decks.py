@@ -2,6 +2,8 @@
 
 PHASES = " ".join(f"ph_p{k}" for k in range(8)) + " " + " ".join(f"ph_n{k}" for k in range(8))
 TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
+PROBES = ("v(src) v(ref_out) v(xcore.divp) v(xcore.divn) v(xcore.xdivider.halfp) v(xcore.xdivider.halfn) "
+          "v(xcore.xdivider.clk)")
 FILTER_NODES = ["zero", *(f"xc1{letter}.1" for letter in "abcdefghi"), "xc2.1"]
 
 
@@ -106,10 +108,11 @@ wrdata filter_admittance.txt yr yi
 """
 
 
-def lock(band, tap, tstop, ref_delay, corner_vdd, probe_ref=False):
-    """The transistor core at its locked control values, powered up with vctrl at the preset tap.
+def lock(band, tap, tstop, ref_delay, corner_vdd, probe_ref=False, start=None):
+    """The transistor core at its locked control values, powered up with vctrl at start (the preset tap if None).
 
-    With probe_ref the core gets no reference edge and a second receiver times its delay from the source.
+    With probe_ref the core gets no reference edge, a second receiver times its delay from the source, and the
+    divider's stages are recorded.
     """
     ties = {"rst_n": "high", "bias_en": "high", "ring_en": "high", "div_rst": "low",
             **{f"band{bit}": "high" if band >> bit & 1 else "low" for bit in range(4)},
@@ -120,7 +123,7 @@ def lock(band, tap, tstop, ref_delay, corner_vdd, probe_ref=False):
     ports = " ".join(f"{name}_{ties[name]}" for name in pins)
     tie_cells = "\n".join(f"xtie_{name} {name}_high vdd 0 sg13g2_tiehi" if ties[name] == "high"
                           else f"xtie_{name} {name}_low vdd 0 sg13g2_tielo" for name in pins)
-    start = tap_voltage(tap)
+    start = tap_voltage(tap) if start is None else start
     rise = 80e-12
     period = 6.4e-9
     probe = ""
@@ -154,12 +157,12 @@ xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out pll_core
 * the kit capacitor holds its charge behind a series resistor, so its inner node needs the start value too
 .ic v(xcore.vctrl)={start:.4f} {filter_nodes}
 
-.save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {"v(src) v(ref_out)" if probe_ref else ""}
+.save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
 .tran 8p {tstop:.6e} 0 8p uic
 
 .control
 set norefvalue
 run
-wrdata lock_waves.txt v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {"v(src) v(ref_out)" if probe_ref else ""}
+wrdata lock_waves.txt v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
 .endc
 """

@@ -7,7 +7,6 @@ import numpy as np
 
 from rovphase import measure, spice
 
-TUNING_VOLTS = (0.4, 0.6, 0.8)
 RATIO = 16
 F_REF = 156.25e6
 TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
@@ -203,7 +202,7 @@ wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
 """
 
 
-def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, name="settling"):
+def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, step=50e-12, name="settling"):
     """Run the settling deck from the preset tap with this initial phase error (positive: fb lags).
 
     Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
@@ -221,7 +220,7 @@ def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, na
     ref_delay = wait - RISE / 2
     phase, release = start_phase(wait + latency + error, start, delay)
     state = capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", tap_voltage(tap))
-    body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state)
+    body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state, step)
     _, _, seconds = spice.run(corner, name, body, levels=["behavioural/oscillator.spice"], kit=kit)
     table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
     reference = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)
