@@ -36,7 +36,16 @@ Temperature lost at reset
 
 Spacing and duty under mismatch
    With three mismatch samples at tt the spacing error reached 13 ps and the duty 45.8 to 54.6%, against 0.02 ps and 50.00% without mismatch.
-   The main and interpolating tails of a stage share one emitter node, so their split follows their Vbe difference exponentially, and the offsets of pairs and loads shift the crossings on slow edges. The fix is under way and is listed until the rows are met.
+   Runs with mismatch on one device group at a time showed the ring's pair transistors (4.1 ps rms) and the phase buffers' pairs (2.7 ps) ahead of the tail split (1.2 ps). The kit gives every npn13G2 the same 10% area spread whatever its Nx, so only separate devices in parallel average the offset, and the ring swung only 127 mV with a slope of 2 mV/ps.
+   The ring loads went from 300 to 600 Ohm with a smaller load capacitor (swing 225 mV, slope 4 mV/ps), each pair side of the ring is three Nx=1 devices and each side of the phase buffers four, and each tail has its own emitter resistor on a shared one. Over 17 samples at tt the spacing error is now 4.10 ps (mean plus 3 sigma, row 4 ps) and the duty 48.84 to 51.32%.
+
+Starved tail over the Vce limit at ff
+   With its own emitter resistor only, the interpolating tail of code 0 at vctrl 0.4 V reached 1.74 V at ff, because its resistor dropped nothing at near-zero current.
+   A shared 300 Ohm resistor under both tails and a 250 Ohm resistor between vcc and each stage's loads bring the worst tail to 1.465 V.
+
+Stale operating-point hints
+   After the bias start-up was reworked, the benches' ``.nodeset`` still held the start-up node at 0 V, and 15 of 20 ring samples found no operating point. In some samples the band search then ended off target without a message.
+   The hints follow the new bias cell. Three of 20 samples still fail inside the bias cell (a NaN in the self-heating of its core device), which is listed until the cell converges from any start.
 
 Bias and preset
 ---------------
