@@ -45,7 +45,7 @@ Every figure below comes from a schematic simulation (no layout is extracted yet
 At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 686 MHz/V at tt. The loop filter is 5.0 kOhm with 70 pF and 1.8 pF, and Icp is 61 uA.
 The transistor loop has not locked yet, so `make lock` shows where it stands rather than a result. Its bench runs the specification's two-run substitute, because the whole transistor core takes about 4 CPU seconds a nanosecond (314 ns took 21.0 CPU minutes at tt on one thread, against the plan's 20 minutes for the whole run) and a full lock run would take about two hours a corner: a settling run with a behavioural oscillator and dividers fitted to the corner's tuning, and ten reference cycles on transistors alone, which must show the right count and a correction of the right sign.
 
-The tuning plot below comes from the loop bench's sweep at tt (schematic), made before the last change of the ring's loads, which widened the range from 1.564 to 3.725 GHz to 1.478 to 3.993 GHz.
+The tuning plot below comes from the loop bench's sweep at tt (schematic), made before the last change of the ring's loads, which widened the tuning bench's range at tt from 1.564 to 3.725 GHz to 1.478 to 3.993 GHz.
 
 ![Tuning at tt](doc/plots/tuning_tt.png)
 
