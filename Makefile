@@ -1,12 +1,28 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 
-.PHONY: all netlists test lock closure signoff clean
+.PHONY: all netlists venv test lock tuning closure signoff clean
 
 all: netlists
+
+# xschem keeps its state under HOME, which may be empty or read-only on a fresh machine
+ifeq ($(shell [ -n "$$HOME" ] && [ -w "$$HOME" ] && echo yes),)
+export HOME := $(CURDIR)/build/home
+endif
+
+# the benches run python3 from PATH, so every target that runs Python puts the environment first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -19,11 +35,21 @@ build/spice/%.spice: cells/%.sch | build/spice
 build/spice:
 	mkdir -p $@
 
-test: netlists
+test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-lock: netlists
-	signoff sim $(CONFIG) lock --corner tt
+RUNS := build/signoff/rovphase.sim
+
+# the closed loop at tt, and its plot
+# the plot is made whether or not the rows are met, and the target then fails as the run did
+lock: netlists venv
+	status=0; signoff sim $(CONFIG) lock --corner tt || status=$$?; \
+	$(PYTHON) -m rovphase.plots lock $(RUNS).lock/spec/lock/tt/lock_phase_error.txt doc/plots/lock_tt.png && exit $$status
+
+# the ring's tuning at tt, and its plot
+tuning: netlists venv
+	status=0; signoff sim $(CONFIG) tuning --corner tt || status=$$?; \
+	$(PYTHON) -m rovphase.plots tuning $(RUNS).tuning/spec/tuning/tt/tuning_table.txt doc/plots/tuning_tt.png && exit $$status
 
 # behavioural blocks, the first closure of the loop
 closure:
@@ -32,7 +58,7 @@ closure:
 	cd build/closure && ngspice -b closure.sp > closure.log
 	@grep -i 'error' build/closure/closure.log && exit 1 || true
 
-signoff: netlists
+signoff: netlists venv
 	signoff run $(CONFIG)
 
 clean:

@@ -5,7 +5,7 @@ cml2cmos powered down: largest sg13_lv gate voltage with the inputs at vcc and v
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdd=1.2 vcc=2.5
+* vdd and vcc come from the corner
 .param vcc_high={max(vcc, 2.625)}
 .option method=trap
 

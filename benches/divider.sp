@@ -7,7 +7,7 @@ divider from a ring-like cml stage through div_buffer: fb frequency, division ra
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/divider.spice
 
-.param vdd=1.2 vcc=2.5 fin=2.5e9 release=10n
+.param fin=2.5e9 release=10n
 .option method=trap
 
 * supplies ramp from zero, vcc first, because the operating point at full supplies does not converge

@@ -2,7 +2,9 @@
 """Loop figures at one corner: block measurements and the model (loop), or the settling run with the behavioural
 oscillator and ten reference cycles of the whole transistor core in its place (lock)."""
 
+import dataclasses
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,37 +12,45 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rovphase import decks, measure, settling, spice  # noqa: E402
+import ring  # noqa: E402
+from rovphase import decks, measure, settling, spice, start  # noqa: E402
 from rovphase.model import Loop  # noqa: E402
 
 TARGET = 2.5e9
 N = 16
 F_REF = 156.25e6
 CODES = range(16)
-# the bias starts about 70 ns after the supply ramp and the pump reference about 100 ns after the bias
-POWER_UP = 250e-9
+TUNES = (0.4, 0.6, 0.8)
+# the ring and divider run regularly from about 5 ns after the kick
+RUNNING = 5e-9
+WAIT = 20e-9
+# the settling run lasts until the model has settled inside this window and held the lock count, because the
+# transistors undershoot a few ps further than the model and carry a few ps of static offset
+GUARD = 15e-12
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def tuning(corner, runs, name):
-    values, _, seconds = spice.run(corner, name, decks.tuning(runs), levels=["spice/ring.spice", "spice/divider.spice"])
-    found = []
-    for index, run in enumerate(runs):
-        frequency = values.get(f"f_{index}")
-        if frequency is None or not 0.5e9 < frequency < 10e9:
-            raise spice.SimulationError(f"{name}: no ring frequency for band {run[0]} at vctrl {run[1]} V")
+def frequencies(corner, state, runs):
+    """Ring frequency for each (band code, vctrl) pair, and the CPU seconds."""
+    found, seconds, period = [], 0.0, 1 / TARGET
+    for code, tune in runs:
+        frequency, _, spent = spice.frequency_run(corner, code, tune, state, period)
         found.append(frequency)
+        seconds += spent
+        period = 1 / frequency
     return np.array(found), seconds
 
 
 def pump_and_filter(corner):
-    values, _, seconds = spice.run(corner, "pump_filter", decks.pump_and_filter(), levels=[])
+    state = start.bias_state(corner, instance="xbias_up") + start.bias_state(corner, instance="xbias_dn")
+    values, _, seconds = spice.run(corner, "pump_currents", decks.pump_currents(state), levels=[])
     icp = (values["icp_up"] + values["icp_dn"]) / 2
     if not 1e-6 < icp < 1e-3 or abs(values["icp_up"] - values["icp_dn"]) > 0.1 * icp:
         raise spice.SimulationError(f"pump currents {values['icp_up']:.3g} and {values['icp_dn']:.3g} A are not a pump's")
+    _, _, more = spice.run(corner, "filter_admittance", decks.filter_admittance(), levels=[])
     table = np.loadtxt(corner.folder / "filter_admittance.txt", ndmin=2)
     omega = 2 * np.pi * table[:, 0]
     admittance = table[:, 1] + 1j * table[:, 3]
@@ -55,16 +65,16 @@ def pump_and_filter(corner):
     r, c1, c2 = np.exp(fit.x)
     if np.max(np.abs(fit.fun)) > 0.05:
         raise spice.SimulationError("the loop filter does not fit R in series with C1, and C2")
-    return icp, (r, c1, c2), seconds
+    return icp, (r, c1, c2), seconds + more
 
 
 def loop_mode(corner):
     runs = [(code, tune) for code in CODES for tune in (0.4, 0.8)]
-    frequencies, _ = tuning(corner, runs, "tuning")
-    low, high = frequencies[0::2], frequencies[1::2]
+    found, _ = frequencies(corner, start.bias_state(corner), runs)
+    low, high = found[0::2], found[1::2]
     gains = (high - low) / 0.4
     np.savetxt(corner.folder / "tuning_table.txt", np.column_stack([[code for code, _ in runs], [tune for _, tune in runs],
-               frequencies]), header="code vctrl_v frequency_hz", comments="")
+               found]), header="code vctrl_v frequency_hz", comments="")
     icp, (r, c1, c2), _ = pump_and_filter(corner)
 
     holding = [code for code in CODES if low[code] <= TARGET <= high[code]]
@@ -91,18 +101,21 @@ def loop_mode(corner):
     figure("filter_c2_pf", c2 * 1e12)
 
 
-def pick_band_and_tap(corner):
-    """Band whose vmid frequency is nearest 2.5 GHz, and the preset tap nearest the vctrl that gives 2.5 GHz."""
-    middle, _ = tuning(corner, [(code, 0.6) for code in CODES], "tuning_mid")
-    band = int(np.argmin(np.abs(middle - TARGET)))
-    ends, _ = tuning(corner, [(band, 0.4), (band, 0.8)], "tuning_band")
-    gain = (ends[1] - ends[0]) / 0.4
-    if gain <= 0:
+def pick_band_and_tap(corner, state):
+    """Band nearest 2.5 GHz at vmid, its frequencies at vctrl 0.4, 0.6 and 0.8 V, and the preset tap nearest the
+    vctrl that gives 2.5 GHz."""
+    middle, code = {}, 8
+    while code is not None:
+        middle[code] = frequencies(corner, state, [(code, TUNES[1])])[0][0]
+        code = ring.next_code(middle, ring.band_ratio(middle))
+    band = min(middle, key=lambda code: abs(np.log(middle[code] / TARGET)))
+    ends, _ = frequencies(corner, state, [(band, TUNES[0]), (band, TUNES[2])])
+    points = np.array([ends[0], middle[band], ends[1]])
+    if not np.all(np.diff(points) > 0):
         raise spice.SimulationError(f"band {band} does not rise with vctrl")
-    volts = np.interp(TARGET, [ends[0], middle[band], ends[1]], [0.4, 0.6, 0.8])
+    volts = settling.lock_voltage(points, TARGET)
     tap = int(np.clip(round((volts - decks.TAP_LOW) / (decks.TAP_HIGH - decks.TAP_LOW) * (decks.TAPS - 1)), 0, 15))
-    start = np.interp(decks.tap_voltage(tap), [0.4, 0.6, 0.8], [ends[0], middle[band], ends[1]])
-    return band, tap, gain, start, (ends[0], middle[band], ends[1])
+    return band, tap, float(settling.frequency_at(points, decks.tap_voltage(tap))), tuple(points)
 
 
 def edges(table, name, vdd):
@@ -120,27 +133,29 @@ def divider_delay(table, vdd):
             + settling.stage_delay(clocks, feedback))
 
 
-def probe_run(corner, band, tap, volts):
-    """The whole core powered up from vctrl = volts with no reference edge: the first feedback edge after
-    power-up, the receiver delay and the divider delay."""
-    body = decks.lock(band, tap, POWER_UP + 30e-9, POWER_UP, corner.vdd, probe_ref=True, start=volts)
+def probe_run(corner, band, tap, volts, state):
+    """The whole core from vctrl = volts with no reference edge: the first feedback edge once the ring and divider
+    run, the receiver delay and the divider delay."""
+    body = decks.lock(band, tap, RUNNING + 10e-9, RUNNING, corner.vdd, state, probe_ref=True, start=volts)
     _, _, seconds = spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out", "divp", "divn", "halfp", "halfn", "clk"]
     table = spice.read_table(corner.folder / "lock_waves.txt", names)
     first_fb = edges(table, "fb", corner.vdd)
-    first_fb = first_fb[first_fb > POWER_UP]
+    first_fb = first_fb[first_fb > RUNNING]
     if first_fb.size < 1:
-        raise spice.SimulationError(f"the divider gave no feedback edge in the {POWER_UP * 1e9:.0f} ns after power-up")
-    receiver = edges(table, "ref_out", corner.vdd)[0] - edges(table, "src", corner.vdd)[0]
-    window = table["time"] > POWER_UP - 30e-9
+        raise spice.SimulationError(f"the divider gave no feedback edge in the 10 ns after {RUNNING * 1e9:.0f} ns")
+    sent, received = edges(table, "src", corner.vdd), edges(table, "ref_out", corner.vdd)
+    if sent.size < 1 or received.size < 1 or not 0 < received[0] - sent[0] < 1e-9:
+        raise spice.SimulationError("no reference edge through the probe receiver")
+    window = table["time"] > RUNNING
     delay = divider_delay({name: values[window] for name, values in table.items()}, corner.vdd)
-    return first_fb[0], receiver, delay, seconds
+    return first_fb[0], received[0] - sent[0], delay, seconds
 
 
-def check_run(corner, band, tap, volts, ref_delay, cycles):
+def check_run(corner, band, tap, volts, state, ref_delay, cycles):
     """The whole core for some reference cycles from vctrl = volts: count and correction sign, and power."""
     tstop = ref_delay + (cycles + 0.5) / F_REF
-    body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, start=volts)
+    body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, state, start=volts)
     _, _, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     table = spice.read_table(corner.folder / "lock_waves.txt", ["ref", "fb", "vctrl", "icc", "idd"])
     count_ok, sign_ok, errors, _ = settling.correction(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd),
@@ -152,24 +167,36 @@ def check_run(corner, band, tap, volts, ref_delay, cycles):
 
 
 def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
-    band, tap, _, start, points = pick_band_and_tap(corner)
+    state = start.bias_state(corner)
+    band, tap, begin, points = pick_band_and_tap(corner, state)
     figure("band_code", band)
     figure("preset_tap", tap)
-    figure("f_start_ghz", start / 1e9)
+    figure("f_start_ghz", begin / 1e9)
     icp, (r, c1, c2), _ = pump_and_filter(corner)
     volts = settling.lock_voltage(points, TARGET)
     loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
 
-    print("# transistor run, power-up: whole pll_core from the 2.5 GHz vctrl, no reference", file=sys.stderr)
-    first_fb, receiver, delay, probe_seconds = probe_run(corner, band, tap, volts)
+    print("# transistor run: whole pll_core from its operating point at the 2.5 GHz vctrl, no reference", file=sys.stderr)
+    core_state = start.bias_state(corner, instance="xcore.xbias")
+    first_fb, receiver, delay, probe_seconds = probe_run(corner, band, tap, volts, core_state)
     figure("receiver_delay_ps", receiver * 1e12)
     figure("divider_delay_ps", delay * 1e12)
 
+    # the settling run and the transistor check run are independent, so they run side by side, each one ngspice
+    # process of one thread in its own folder
     print("# settling run: bias, ref_rx, pfd, charge_pump, loop_filter, filter_preset on transistors, "
           "behavioural oscillator and divider", file=sys.stderr)
-    needed = settling.cycles_needed(loop, error, start - TARGET)
-    times, errors, vctrl, settling_seconds = settling.run(corner, tap, points, delay, error,
-                                                          tstop=250e-9 + needed / F_REF)
+    print("# transistor run: whole pll_core, ten reference cycles from the 2.5 GHz vctrl", file=sys.stderr)
+    needed = settling.cycles_needed(loop, error, begin - TARGET, window=GUARD)
+    ref_delay = first_fb - check_error - receiver - 40e-12
+    core = dataclasses.replace(corner, folder=corner.folder / "core")
+    core.folder.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settling.run, corner, tap, points, delay, error, tstop=WAIT + needed / F_REF, wait=WAIT)
+        checked_run = pool.submit(check_run, core, band, tap, volts, core_state, ref_delay, cycles)
+        times, errors, vctrl, settling_seconds = settled.result()
+        count_ok, sign_ok, checked, power, check_seconds = checked_run.result()
+
     _, predicted = loop.step_response(errors[0], frequency_offset=settling.frequency_at(points, vctrl[0]) - TARGET,
                                       cycles=errors.size)
     np.savetxt(corner.folder / "lock_phase_error.txt", np.column_stack([times, errors, predicted, vctrl]),
@@ -179,9 +206,6 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     figure("model_error_pct", 100 * np.max(np.abs(errors - predicted)) / abs(errors[0]))
     figure("settling_cpu_minutes", settling_seconds / 60)
 
-    print("# transistor run: whole pll_core, ten reference cycles from the 2.5 GHz vctrl", file=sys.stderr)
-    ref_delay = first_fb - check_error - receiver - 40e-12
-    count_ok, sign_ok, checked, power, check_seconds = check_run(corner, band, tap, volts, ref_delay, cycles)
     figure("transistor_cycles", checked.size)
     figure("transistor_error_start_ps", checked[0] * 1e12)
     figure("transistor_error_end_ps", checked[-1] * 1e12)

@@ -5,7 +5,7 @@ filter preset: ladder taps, hold settling, injection, comparator offset and dela
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 
-.param vdd=1.2 vcc=2.5
+* vdd and vcc come from the corner
 .param step={vdd/45}
 .option method=trap
 

@@ -1,66 +1,178 @@
-charge pump: UP and DN current over the vctrl window
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+charge pump and detector: UP and DN current, static phase offset, overlap and dead zone
 
-.param vdd=1.2 vcc=2.5
-.param start=3u slot=1u
-.option method=trap
+* the default charge tolerance lets the zero-skew charge wander by 1 fC with the step size, and 1e-16 stalls the bias
+.option chgtol=1e-15
+
+.param start=2u slot=0.3u gap=0.3u per=6.4n edge=80p settle=10 cycles=5 window=3
+.param pulsed={start+10*slot+gap}
+.param middle={pulsed+settle*per+gap}
+.param skewed={middle+settle*per}
+.param low={skewed+6*cycles*per+gap}
+.param stop={low+settle*per}
 .csparam start={start}
 .csparam slot={slot}
+.csparam per={per}
+.csparam settle={settle}
+.csparam cycles={cycles}
+.csparam window={window}
+.csparam pulsed={pulsed}
+.csparam middle={middle}
+.csparam skewed={skewed}
+.csparam low={low}
+.csparam supply={vdd}
 
 * the bias cell finds no operating point at ss and ff, so the supplies ramp and every step is a transient
 vcc vcc 0 pwl(0 0 10n {vcc})
 vdd vdd 0 pwl(0 0 10n {vdd})
 
-* bias and pump
+* bias, detector and pump
 xbias vcc vdd 0 vdd vbn icp_ref icmp_ref bias
 xcmpload icmp_ref icmp_ref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xpfd vdd 0 ref fb up upb dn dnb pfd
 xpump vdd 0 icp_ref vdd up upb dn dnb vctrl charge_pump
 
-* UP alone in even slots, DN alone in odd slots
-vup up 0 pulse(0 {vdd} {start} 1n 1n {slot-1n} {2*slot})
-vupb upb 0 pulse({vdd} 0 {start} 1n 1n {slot-1n} {2*slot})
-vdn dn 0 pulse(0 {vdd} {start+slot} 1n 1n {slot-1n} {2*slot})
-vdnb dnb 0 pulse({vdd} 0 {start+slot} 1n 1n {slot-1n} {2*slot})
 
-* vctrl held through about 20 Ohm of rppd, 0.4 to 0.8 V in 0.1 V steps
+* current slots, UP alone in even slots and DN alone in odd slots
+* each slot opens with two edges 5 ns apart: the first resets the other side, the second sets this one
+vrefm1 refsrc r1 pulse(0 {vdd} {start} {edge} {edge} 2n {2*slot} 5)
+vrefm2 r1 r2 pulse(0 {vdd} {start+5n} {edge} {edge} 2n {2*slot} 5)
+vfbm1 fbsrc f1 pulse(0 {vdd} {start+slot} {edge} {edge} 2n {2*slot} 5)
+vfbm2 f1 f2 pulse(0 {vdd} {start+slot+5n} {edge} {edge} 2n {2*slot} 5)
+
+* 156.25 MHz bursts after idle gaps: zero skew at 0.8 V, zero skew and fb skews of -20 to 20 ps at 0.6 V, zero skew at 0.4 V
+vrefh r2 r3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
+vrefm r3 r4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle+6*cycles})
+vrefl r4 0 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+vfbh f2 f3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
+vfbm f3 f4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle})
+vfbs1 f4 f5 pulse(0 {vdd} {skewed-20p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs2 f5 f6 pulse(0 {vdd} {skewed+cycles*per-10p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs3 f6 f7 pulse(0 {vdd} {skewed+2*cycles*per-5p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs4 f7 f8 pulse(0 {vdd} {skewed+3*cycles*per+5p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs5 f8 f9 pulse(0 {vdd} {skewed+4*cycles*per+10p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs6 f9 f10 pulse(0 {vdd} {skewed+5*cycles*per+20p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbl f10 0 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+
+* source resistance of the reference and divider outputs
+xrref refsrc ref 0 rppd w=1e-6 l=1e-6 m=1 b=0
+xrfb fbsrc fb 0 rppd w=1e-6 l=1e-6 m=1 b=0
+
+* vctrl held through about 20 Ohm of rppd, moved only between bursts
 vhold hold 0 pwl(0 0.4 {start+2*slot} 0.4 {start+2*slot+1n} 0.5 {start+4*slot} 0.5 {start+4*slot+1n} 0.6
-+ {start+6*slot} 0.6 {start+6*slot+1n} 0.7 {start+8*slot} 0.7 {start+8*slot+1n} 0.8)
++ {start+6*slot} 0.6 {start+6*slot+1n} 0.7 {start+8*slot} 0.7 {start+8*slot+1n} 0.8
++ {middle-gap+10n} 0.8 {middle-gap+11n} 0.6 {low-gap+10n} 0.6 {low-gap+11n} 0.4)
 xrhold hold vctrl 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
-.tran 1n {start+10*slot}
+* start from all nodes at zero with the supplies, because the operating point at ff stops on a NaN in the bias HBTs
+.tran 1n {stop} uic
 
 .control
 run
+let failed = 0
+
+* currents
 let iup = vector(5)
 let idn = vector(5)
 let step = 0
 while step < 5
-  unlet iup_now idn_now vup_now vdn_now
   let from = start + step * 2 * slot + 0.7 * slot
   let to = from + 0.29 * slot
+  let iup_now = 1e99
+  let idn_now = 1e99
   meas tran iup_now avg i(vhold) from=$&from to=$&to
-  meas tran vup_now avg v(vctrl) from=$&from to=$&to
   let from = from + slot
   let to = to + slot
   meas tran idn_now avg i(vhold) from=$&from to=$&to
-  meas tran vdn_now avg v(vctrl) from=$&from to=$&to
+  if iup_now = 1e99 or idn_now = 1e99
+    let failed = failed + 1
+  end
   let iup[step] = iup_now * 1e6
   let idn[step] = -idn_now * 1e6
-  let up_now = iup[step]
-  let dn_now = idn[step]
-  echo "vctrl $&vup_now V up $&up_now uA, vctrl $&vdn_now V dn $&dn_now uA"
   let step = step + 1
 end
-
 let mismatch = 200 * abs(iup - idn) / (iup + idn)
-let icp_up_ua = iup[2]
-let icp_dn_ua = idn[2]
-let match_max_pct = vecmax(mismatch)
-print icp_up_ua icp_dn_ua match_max_pct
+
+* net charge a cycle in fC over the last cycles of each burst: 0.8, 0.6 and 0.4 V, then the six skews
+let ends = vector(9)
+let ends[0] = pulsed + settle * per
+let ends[1] = middle + settle * per
+let ends[2] = low + settle * per
+let index = 0
+while index < 6
+  let ends[index + 3] = skewed + (index + 1) * cycles * per
+  let index = index + 1
+end
+let charge = vector(9)
+let index = 0
+while index < 9
+  let to = ends[index] - 1n
+  let from = to - window * per
+  let q_now = 1e99
+  meas tran q_now integ i(vhold) from=$&from to=$&to
+  if q_now = 1e99
+    let failed = failed + 1
+  end
+  let charge[index] = q_now * 1e15 / window
+  let index = index + 1
+end
+
+* static offset, charge over the pump current at that vctrl
+let offset = vector(3)
+let offset[0] = 2000 * charge[0] / (iup[4] + idn[4])
+let offset[1] = 2000 * charge[1] / (iup[2] + idn[2])
+let offset[2] = 2000 * charge[2] / (iup[0] + idn[0])
+
+* dead zone: distance of the six skews from the line through the 20 ps points
+let skew = vector(6)
+let skew[0] = -20
+let skew[1] = -10
+let skew[2] = -5
+let skew[3] = 5
+let skew[4] = 10
+let skew[5] = 20
+let skewed_charge = vector(6)
+let index = 0
+while index < 6
+  let skewed_charge[index] = charge[index + 3]
+  let index = index + 1
+end
+let slope = (skewed_charge[5] - skewed_charge[0]) / 40
+let line = skewed_charge[0] + (skew + 20) * slope
+let deadzone = 100 * abs(skewed_charge - line) / (20 * abs(slope))
+
+* overlap of UP and DN on the last zero-skew cycle at 0.6 V
+let from = middle + (settle - 1) * per - 1n
+let half = supply / 2
+let up_on = 1e99
+let up_off = 1e99
+let dn_on = 1e99
+let dn_off = 1e99
+meas tran up_on when v(up)=$&half rise=1 td=$&from
+meas tran up_off when v(up)=$&half fall=1 td=$&from
+meas tran dn_on when v(dn)=$&half rise=1 td=$&from
+meas tran dn_off when v(dn)=$&half fall=1 td=$&from
+if up_on = 1e99 or up_off = 1e99 or dn_on = 1e99 or dn_off = 1e99
+  let failed = failed + 1
+end
+let first_off = up_off
+if dn_off < up_off
+  let first_off = dn_off
+end
+let last_on = up_on
+if dn_on > up_on
+  let last_on = dn_on
+end
+
+if failed = 0
+  let icp_up_ua = iup[2]
+  let icp_dn_ua = idn[2]
+  let match_max_pct = vecmax(mismatch)
+  let offset_max_ps = vecmax(abs(offset))
+  let overlap_ps = 1e12 * (first_off - last_on)
+  let deadzone_error_pct = vecmax(deadzone)
+  print icp_up_ua icp_dn_ua match_max_pct offset_max_ps overlap_ps deadzone_error_pct
+else
+  echo "$&failed measures failed, no figures"
+end
 .endc
 .end

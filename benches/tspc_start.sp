@@ -2,7 +2,7 @@ tspc_div8 start-up: first out edge after reset release, from every stage state
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vdd=1.2 period=800p state1=0 state2=0 state3=0
+.param period=800p state1=0 state2=0 state3=0
 .option method=trap
 
 vdd vdd 0 {vdd}

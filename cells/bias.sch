@@ -134,35 +134,35 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1320 -70 0 0 {name=l42 lab=vcc}
 C {lab_pin.sym} 1280 -40 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1320 -10 0 0 {name=l44 lab=su}
+C {lab_pin.sym} 1320 -10 0 0 {name=l44 lab=kick}
 C {lab_pin.sym} 1320 -40 0 0 {name=l45 lab=vcc}
-T {about 1 uA into the start-up diode} 1340 0 0 0 0.2 0.2 {}
+T {weak pull-up, about 1 uA, holds kick high while the core is off} 1340 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -40 0 0 {name=M6
-l=2u
-w=10u
+l=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 -70 0 0 {name=l46 lab=su}
-C {lab_pin.sym} 1680 -40 0 1 {name=l47 lab=su}
-C {lab_pin.sym} 1720 -10 0 0 {name=l48 lab=su_mid}
+C {lab_pin.sym} 1720 -70 0 0 {name=l46 lab=kick}
+C {lab_pin.sym} 1680 -40 0 1 {name=l47 lab=nref}
+C {lab_pin.sym} 1720 -10 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 1720 -40 0 0 {name=l49 lab=vss}
-T {with Q7 and Q8 holds su at one threshold and two Vbe} 1740 0 0 0 0.2 0.2 {}
+T {sinks several uA once nref carries the core current, far above M5 at every corner, so kick sits near vss} 1740 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -40 0 0 {name=M7
-l=2u
-w=1u
+l=0.5u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 -70 0 0 {name=l50 lab=pg}
-C {lab_pin.sym} 2080 -40 0 1 {name=l51 lab=su}
-C {lab_pin.sym} 2120 -10 0 0 {name=l52 lab=n4}
+C {lab_pin.sym} 2080 -40 0 1 {name=l51 lab=kick}
+C {lab_pin.sym} 2120 -10 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 2120 -40 0 0 {name=l53 lab=vss}
-T {tenth of M6, kicks while n4 is below two Vbe, off once the core runs at 20 uA} 2140 0 0 0 0.2 0.2 {}
+T {pulls pg down while kick is high, small so that pg overshoots little} 2140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=M8
 l=0.5u
 w=1u
@@ -184,7 +184,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 190 0 0 {name=l58 lab=su}
+C {lab_pin.sym} 520 190 0 0 {name=l58 lab=kick}
 C {lab_pin.sym} 480 220 0 1 {name=l59 lab=en_b}
 C {lab_pin.sym} 520 250 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 520 220 0 0 {name=l61 lab=vss}
@@ -382,26 +382,6 @@ C {lab_pin.sym} 880 1000 0 1 {name=l117 lab=en_hv}
 C {lab_pin.sym} 920 1030 0 0 {name=l118 lab=pg}
 C {lab_pin.sym} 920 1000 0 0 {name=l119 lab=vcc}
 T {ties the mirror gate to vcc while disabled, so no node floats} 940 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1300 1000 0 0 {name=Q7
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1320 970 0 0 {name=l120 lab=su_mid}
-C {lab_pin.sym} 1280 1000 0 1 {name=l121 lab=su_mid}
-C {lab_pin.sym} 1320 1030 0 0 {name=l122 lab=su_low}
-C {lab_pin.sym} 1320 1000 0 0 {name=l123 lab=vss}
-T {start-up reference diode, 1 uA} 1340 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1700 1000 0 0 {name=Q8
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 1720 970 0 0 {name=l124 lab=su_low}
-C {lab_pin.sym} 1680 1000 0 1 {name=l125 lab=su_low}
-C {lab_pin.sym} 1720 1030 0 0 {name=l126 lab=vss}
-C {lab_pin.sym} 1720 1000 0 0 {name=l127 lab=vss}
-T {start-up reference diode, 1 uA} 1740 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 1260 0 0 {name=Q9
 model=npn13G2
 spiceprefix=X

@@ -22,8 +22,6 @@ C {ipin.sym} -300 -580 0 0 {name=p8 lab=dnb}
 C {lab_pin.sym} -300 -580 0 1 {name=l8 lab=dnb}
 C {iopin.sym} -300 -520 0 0 {name=p9 lab=vctrl}
 C {lab_pin.sym} -300 -520 0 1 {name=l9 lab=vctrl}
-C {code_shown.sym} -300 -1300 0 0 {name=units only_toplevel=false value=".param icp_units=3"}
-T {Icp = icp_units x 20 uA, set here only} -300 -1360 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -700 0 0 {name=xen VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} -40 -700 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 40 -700 0 1 {name=l11 lab=enb}
@@ -180,19 +178,19 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=MP5
 l=1e-6
 w=16e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l64 lab=upc}
 C {lab_pin.sym} 1280 -300 0 0 {name=l65 lab=vbpu}
 C {lab_pin.sym} 1320 -330 0 1 {name=l66 lab=vdd}
 C {lab_pin.sym} 1320 -300 0 1 {name=l67 lab=vdd}
-T {icp_units units of the reference slice} 1360 -345 0 0 0.2 0.2 {}
+T {three units of the reference slice, Icp = 60 uA} 1360 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -100 0 0 {name=MP6
 l=1e-6
 w=16e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 1 {name=l68 lab=ups}
@@ -201,20 +199,21 @@ C {lab_pin.sym} 1320 -130 0 1 {name=l70 lab=upc}
 C {lab_pin.sym} 1320 -100 0 1 {name=l71 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=MSU
 l=0.13e-6
-w=4e-6
+w=2e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 130 0 1 {name=l72 lab=vctrl}
 C {lab_pin.sym} 1280 100 0 0 {name=l73 lab=upb}
 C {lab_pin.sym} 1320 70 0 1 {name=l74 lab=ups}
 C {lab_pin.sym} 1320 100 0 1 {name=l75 lab=vdd}
+T {narrow switches: less channel charge, so the offset stays flat over vctrl} 1340 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MSUX
 l=0.13e-6
-w=4e-6
+w=2e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1620 130 0 1 {name=l76 lab=vdump}
@@ -224,20 +223,21 @@ C {lab_pin.sym} 1620 100 0 1 {name=l79 lab=vdd}
 T {off branch parks on vdump} 1660 55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 400 0 0 {name=MSD
 l=0.13e-6
-w=2e-6
+w=1e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l80 lab=vctrl}
 C {lab_pin.sym} 1280 400 0 0 {name=l81 lab=dn}
 C {lab_pin.sym} 1320 430 0 1 {name=l82 lab=dns}
 C {lab_pin.sym} 1320 400 0 1 {name=l83 lab=vss}
+T {half the PMOS width, as its mobility ratio} 1340 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MSDX
 l=0.13e-6
-w=2e-6
+w=1e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l84 lab=vdump}
@@ -248,7 +248,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 600 0 0 {name=MN6
 l=1e-6
 w=6e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l88 lab=dns}
@@ -259,7 +259,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MN5
 l=1e-6
 w=6e-6
 ng=1
-m=\{icp_units\}
+m=3
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l92 lab=dnc}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 1920 -130 0 1 {name=l102 lab=upcr}
 C {lab_pin.sym} 1920 -100 0 1 {name=l103 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 100 0 0 {name=MSUR
 l=0.13e-6
-w=4e-6
+w=2e-6
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1920 70 0 1 {name=l106 lab=upsr}
 C {lab_pin.sym} 1920 100 0 1 {name=l107 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=MSDR
 l=0.13e-6
-w=2e-6
+w=1e-6
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -453,7 +453,7 @@ C {lab_pin.sym} 3020 -570 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 3020 -600 0 1 {name=l157 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -300 0 0 {name=MPL1
 l=0.5e-6
-w=16e-6
+w=24e-6
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -464,12 +464,13 @@ C {lab_pin.sym} 3520 -330 0 1 {name=l160 lab=vdd}
 C {lab_pin.sym} 3520 -300 0 1 {name=l161 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -300 0 0 {name=MPL2
 l=0.5e-6
-w=16e-6
+w=24e-6
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 3820 -270 0 1 {name=l162 lab=vdump}
+C {lab_pin.sym} 3820 -270 0 1 {name=l162 lab=o1}
+T {wide load in weak inversion keeps o1 high enough for the pair at vctrl 0.8 V} 3560 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3780 -300 0 0 {name=l163 lab=ao}
 C {lab_pin.sym} 3820 -330 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 3820 -300 0 1 {name=l165 lab=vdd}
@@ -481,10 +482,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l166 lab=ao}
-C {lab_pin.sym} 3480 0 0 0 {name=l167 lab=vctrl}
+C {lab_pin.sym} 3480 0 0 0 {name=l167 lab=vdump}
 C {lab_pin.sym} 3520 30 0 1 {name=l168 lab=tail}
 C {lab_pin.sym} 3520 0 0 1 {name=l169 lab=vss}
-T {wide NMOS pair in weak inversion, input reaches down to 0.4 V} 3560 -45 0 0 0.2 0.2 {}
+T {wide NMOS pair in weak inversion, input reaches down to 0.4 V, vdump on the diode side} 3560 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3800 0 0 0 {name=MNI2
 l=0.5e-6
 w=20e-6
@@ -492,22 +493,78 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 1 {name=l170 lab=vdump}
-C {lab_pin.sym} 3780 0 0 0 {name=l171 lab=vdump}
+C {lab_pin.sym} 3820 -30 0 1 {name=l170 lab=o1}
+C {lab_pin.sym} 3780 0 0 0 {name=l171 lab=vctrl}
 C {lab_pin.sym} 3820 30 0 1 {name=l172 lab=tail}
 C {lab_pin.sym} 3820 0 0 1 {name=l173 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3650 300 0 0 {name=MNT
 l=1e-6
 w=6e-6
 ng=1
-m=6
+m=2
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 3670 270 0 1 {name=l174 lab=tail}
 C {lab_pin.sym} 3630 300 0 0 {name=l175 lab=vbn}
 C {lab_pin.sym} 3670 330 0 1 {name=l176 lab=vss}
 C {lab_pin.sym} 3670 300 0 1 {name=l177 lab=vss}
-T {tail from the pump mirror, so the drive follows Icp} 3710 255 0 0 0.2 0.2 {}
+T {two units, 20 uA a side} 3710 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -300 0 0 {name=MPO
+l=0.5e-6
+w=24e-6
+ng=1
+m=6
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4120 -270 0 1 {name=l192 lab=vdump}
+C {lab_pin.sym} 4080 -300 0 0 {name=l193 lab=o1}
+C {lab_pin.sym} 4120 -330 0 1 {name=l194 lab=vdd}
+C {lab_pin.sym} 4120 -300 0 1 {name=l195 lab=vdd}
+T {six loads for six sink units, so o1 rests at the load diode and the offset stays under 2 mV} 4160 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 0 0 0 {name=MNO
+l=1e-6
+w=6e-6
+ng=1
+m=6
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 4120 -30 0 1 {name=l196 lab=vdump}
+C {lab_pin.sym} 4080 0 0 0 {name=l197 lab=vbn}
+C {lab_pin.sym} 4120 30 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 4120 0 0 1 {name=l199 lab=vss}
+T {120 uA, twice Icp, so the output stage can sink a whole branch} 4160 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4400 300 0 0 {name=RM
+w=1e-6
+l=8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 4400 270 0 1 {name=l200 lab=o1}
+C {lab_pin.sym} 4400 330 0 1 {name=l201 lab=oz}
+T {about 2 kOhm, moves the Miller zero into the left half plane} 4460 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4400 500 0 0 {name=CM
+model=cap_cmim
+w=26e-6
+l=26e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 4400 470 0 1 {name=l202 lab=oz}
+C {lab_pin.sym} 4400 530 0 1 {name=l203 lab=vdump}
+T {Miller capacitor, about 1 pF, holds the phase margin with CDUMP on the output} 4460 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -300 0 0 {name=MPOFF3
+l=0.13e-6
+w=1e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4720 -270 0 1 {name=l204 lab=o1}
+C {lab_pin.sym} 4680 -300 0 0 {name=l205 lab=en}
+C {lab_pin.sym} 4720 -330 0 1 {name=l206 lab=vdd}
+C {lab_pin.sym} 4720 -300 0 1 {name=l207 lab=vdd}
+T {en low turns the output stage off} 4760 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4050 200 0 0 {name=CDUMP
 model=cap_cmim
 w=20e-6
@@ -516,6 +573,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 4050 170 0 1 {name=l178 lab=vdump}
 C {lab_pin.sym} 4050 230 0 1 {name=l179 lab=vss}
+T {holds vdump through the switching kicks, faster than the amplifier} 4110 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -300 0 0 {name=MSTP
 l=2e-6
 w=0.5e-6

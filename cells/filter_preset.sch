@@ -1548,7 +1548,7 @@ C {lab_pin.sym} 1320 5130 0 0 {name=l434 lab=bt}
 C {lab_pin.sym} 1280 5160 0 1 {name=l435 lab=nb}
 C {lab_pin.sym} 1320 5190 0 0 {name=l436 lab=vss}
 C {lab_pin.sym} 1320 5160 0 0 {name=l437 lab=vss}
-T {100 uA slews 45 pF at 2 V/us} 1340 5200 0 0 0.2 0.2 {}
+T {100 uA slews the 71.8 pF filter at 1.4 V/us} 1340 5200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 5160 0 0 {name=M84
 l=4u
 w=80u
@@ -1612,7 +1612,7 @@ C {lab_pin.sym} 920 5390 0 0 {name=l454 lab=bout}
 C {lab_pin.sym} 880 5420 0 1 {name=l455 lab=hold}
 C {lab_pin.sym} 920 5450 0 0 {name=l456 lab=vctrl}
 C {lab_pin.sym} 920 5420 0 0 {name=l457 lab=vss}
-T {about 150 Ohm into 45 pF} 940 5460 0 0 0.2 0.2 {}
+T {about 150 Ohm into the 71.8 pF filter} 940 5460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 5420 0 0 {name=M89
 l=0.13u
 w=40u

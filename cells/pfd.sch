@@ -46,27 +46,41 @@ T {D held high through a tie cell} 60 -545 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -300 0 0 {name=xfu VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 -320 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 210 -300 0 0 {name=l11 lab=one}
-C {lab_pin.sym} 210 -280 0 0 {name=l12 lab=rstb}
+C {lab_pin.sym} 210 -280 0 0 {name=l12 lab=rstdb}
 C {lab_pin.sym} 390 -320 0 1 {name=l13 lab=qu}
 C {lab_pin.sym} 390 -300 0 1 {name=l14 lab=qub}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=xfd VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 210 -20 0 0 {name=l15 lab=fb}
 C {lab_pin.sym} 210 0 0 0 {name=l16 lab=one}
-C {lab_pin.sym} 210 20 0 0 {name=l17 lab=rstb}
+C {lab_pin.sym} 210 20 0 0 {name=l17 lab=rstdb}
 C {lab_pin.sym} 390 -20 0 1 {name=l18 lab=qd}
 C {lab_pin.sym} 390 0 0 1 {name=l19 lab=qdb}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 500 0 0 {name=xnand VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 640 480 0 0 {name=l20 lab=qu}
 C {lab_pin.sym} 640 520 0 0 {name=l21 lab=qd}
 C {lab_pin.sym} 760 500 0 1 {name=l22 lab=rstb}
-T {no added delay, the flops alone give 350 ps of overlap at tt} 760 455 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 -320 0 0 {name=xput VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 -320 0 0 {name=l23 lab=qu}
-C {lab_pin.sym} 540 -320 0 1 {name=l24 lab=put}
-T {inv_1 keeps the flop outputs light} 560 -365 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 -160 0 0 {name=xpuc VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 -160 0 0 {name=l25 lab=qub}
-C {lab_pin.sym} 540 -160 0 1 {name=l26 lab=puc}
+T {the flops alone reset in about 350 ps at tt, too slow for the overlap} 760 455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 500 0 0 {name=xdl1 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 860 500 0 0 {name=l47 lab=rstb}
+C {lab_pin.sym} 940 500 0 1 {name=l48 lab=rd1}
+T {reset delay chain, sets about 150 ps of UP and DN overlap at tt} 860 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 500 0 0 {name=xdl2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1060 500 0 0 {name=l49 lab=rd1}
+C {lab_pin.sym} 1140 500 0 1 {name=l50 lab=rstdb}
+T {inv_2 drives both flops and the four gates} 1060 455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1300 500 0 0 {name=xdl3 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1260 500 0 0 {name=l51 lab=rstdb}
+C {lab_pin.sym} 1340 500 0 1 {name=l52 lab=rst}
+T {inv_2 brings rst early enough that upb rises with dn falling, which cancels the UP charge excess} 1260 455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 500 -320 0 0 {name=xput VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 -340 0 0 {name=l23 lab=qu}
+C {lab_pin.sym} 440 -300 0 0 {name=l53 lab=rstdb}
+C {lab_pin.sym} 560 -320 0 1 {name=l24 lab=put}
+T {gates end UP before the flops reset; _2 strength flips the latch inside the pulse} 560 -365 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 500 -160 0 0 {name=xpuc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 -180 0 0 {name=l25 lab=qub}
+C {lab_pin.sym} 440 -140 0 0 {name=l54 lab=rst}
+C {lab_pin.sym} 560 -160 0 1 {name=l26 lab=puc}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 -320 0 0 {name=xlu1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 760 -320 0 0 {name=l27 lab=put}
 C {lab_pin.sym} 840 -320 0 1 {name=l28 lab=puc}
@@ -81,13 +95,15 @@ T {inv_4 gives fast switch edges} 1160 -365 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1100 -160 0 0 {name=xouc VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1060 -160 0 0 {name=l33 lab=puc}
 C {lab_pin.sym} 1140 -160 0 1 {name=l34 lab=upb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 80 0 0 {name=xpdt VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 80 0 0 {name=l35 lab=qd}
-C {lab_pin.sym} 540 80 0 1 {name=l36 lab=pdt}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 500 80 0 0 {name=xpdt VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 60 0 0 {name=l35 lab=qd}
+C {lab_pin.sym} 440 100 0 0 {name=l55 lab=rstdb}
+C {lab_pin.sym} 560 80 0 1 {name=l36 lab=pdt}
 T {same cells as the up side, so upb and dn match} 560 35 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 240 0 0 {name=xpdc VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 460 240 0 0 {name=l37 lab=qdb}
-C {lab_pin.sym} 540 240 0 1 {name=l38 lab=pdc}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 500 240 0 0 {name=xpdc VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 440 220 0 0 {name=l37 lab=qdb}
+C {lab_pin.sym} 440 260 0 0 {name=l56 lab=rst}
+C {lab_pin.sym} 560 240 0 1 {name=l38 lab=pdc}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 800 80 0 0 {name=xld1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 760 80 0 0 {name=l39 lab=pdt}
 C {lab_pin.sym} 840 80 0 1 {name=l40 lab=pdc}

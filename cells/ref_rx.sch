@@ -29,12 +29,14 @@ C {lab_pin.sym} 160 -300 0 0 {name=l11 lab=refb}
 C {lab_pin.sym} 240 -300 0 1 {name=l12 lab=ref}
 T {drives the detector and the divider clock} 260 -345 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 500 -300 0 0 {name=xdivr VDD=vdd VSS=vss prefix=sg13g2_ }
+T {ref over two, the logic clock; minimum cell, 78 MHz} 420 -375 0 0 0.2 0.2 {}
 C {lab_pin.sym} 410 -320 0 0 {name=l13 lab=ref}
 C {lab_pin.sym} 410 -300 0 0 {name=l14 lab=clk_ctrl_n}
 C {lab_pin.sym} 410 -280 0 0 {name=l15 lab=rst_n}
 C {lab_pin.sym} 590 -320 0 1 {name=l16 lab=clk_ctrl}
 C {lab_pin.sym} 590 -300 0 1 {name=l17 lab=clk_ctrl_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 500 0 0 0 {name=xdivf VDD=vdd VSS=vss prefix=sg13g2_ }
+T {fb over two for the band-search count; minimum cell, light load on fb} 420 55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 410 -20 0 0 {name=l18 lab=fb}
 C {lab_pin.sym} 410 0 0 0 {name=l19 lab=fb_cnt_n}
 C {lab_pin.sym} 410 20 0 0 {name=l20 lab=rst_n}

@@ -96,3 +96,63 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - flow bench constraints and logic bench (not built yet, listed in signoff/pending)
 
 The reviewers also worked through and found sound the phase mapping of the buffers, the power budget of 66 mW, the jitter budget of 2.7 ps, a reference spur near -65 dBc, the filter area and the length of the lock run.
+
+Review of the first-cut cells
+-----------------------------
+
+A reading of the first-cut cells, with each finding measured on the cells as they then stood, gave the items CR-1 to CR-9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - CR-1
+     - blocker
+     - 18 of 20 ring samples and every tuning run at ss found no operating point, and failed runs printed garbage (spacing_error_ps 2.8e11) instead of stopping. ngspice starts every VBIC junction from the saturation current at TNOM, so at 125 C the first Newton iterate sends a self-heating node to NaN.
+     - The ring, tuning, drift and loop benches are command benches. Each solves the bias cell alone along a temperature continuation from 27 C and starts its decks from the bias core's ``.ic`` lines. Search windows are sized from the period found so far, and a bench exits with an error when an operating point, a transient or a measure fails.
+     - ring, tuning, drift, loop and lock benches at tt, ss and ff in CI
+   * - CR-2
+     - major
+     - The pump's five-transistor dump follower sat 88 to 295 mV off vctrl with one branch on (ss), a static phase offset of 3 to 37 ps. A settling run at tt stopped at -33 ps.
+     - A two-stage Miller-compensated dump amplifier holds vdump within 0.7 mV of vctrl idle at tt (1.7 mV at ss). The UP and DN switches are halved, which flattens the offset over vctrl, and the detector's rst comes from an inv_2 so that both pulses end together. The offset is 5.7 ps at tt, 13.1 ps at ss and 2.8 ps at ff, still over 10 ps at ss.
+     - pump bench offset_max_ps at every corner (project row pump_offset, at most 10 ps); lock bench settling run
+   * - CR-3
+     - major
+     - The detector had no reset input and no reset delay. Its overlap was 480 ps at ss against the plan's 150 ps, and in standby a stale UP of up to one reference period would kick the loop at changeover.
+     - A kit inverter chain delays the flip-flops' reset, and nand2 and nor2 gates end UP and DN before the slower flip-flop reset. Overlap is 146 ps at tt, 204 ps at ss and 107 ps at ff. The reset input from the divider reset waits for the control logic, which drives it.
+     - pump bench overlap_ps and deadzone_error_pct at every corner; the reset input is listed in signoff/pending
+   * - CR-4
+     - major
+     - With ring_en low at ff, -40 C and vcc 2.625 V, 21 of 157 npn13G2 devices exceed 1.6 V of Vce in standby, and the ring-level off switches pull 1.1 mA from vbn.
+     - Not repaired yet. Switching the CML loads' supply or cascoding the tails is planned, with a standby bench.
+     - none yet, listed in signoff/pending
+   * - CR-5
+     - major
+     - vmid is vdd/2 through about 15 kOhm and 1.4 pF, so vdd ripple reaches the ring at an estimated 250 MHz/V, and at vdd 1.14 V the ladder's tap 0 falls to 0.38 V.
+     - Not repaired yet. vmid is to be filtered well inside the loop bandwidth, with the taps kept inside 0.4 to 0.8 V at every supply.
+     - none yet, listed in signoff/pending
+   * - CR-6
+     - major
+     - The bias did not always start. On a 2 ns supply ramp vbn reached 1 V only after about 1 us, and the whole core was still dead 100 ns after power-up, where the lock script assumed 70 ns.
+     - A weakly pulled-up kick node pulls the core's gate line low until the core's own current switches the kick off, so every reference current is within 10% of its final value 73 to 87 ns after a 2 ns or 20 us ramp or a late enable. The lock bench's transistor runs start from the core's operating point with the bias core's ``.ic`` lines and a kick into the ring, and the detector's reset is held through that operating point.
+     - powerup bench start_max_ns at every corner (project row bias_start); lock bench at every corner
+   * - CR-7
+     - major
+     - In a hand settling run at tt the loop settled about twice as fast as the model (52%).
+     - Not reproduced from a running start. With the bias up from the operating point and Icp and Kvco measured at the corner in the same run, the settling run at tt agrees with the model within 4.3% of the step (see the failures note on the loop settling).
+     - lock bench model_error_pct at every corner
+   * - CR-8
+     - minor
+     - filter_preset's comments gave 45 pF and 2 V/us for a 71.8 pF filter, the pfd comment gave 350 ps of overlap, and ref_rx's flip-flops carried no reason.
+     - The comments give 71.8 pF and 1.4 V/us, the measured overlap, and the reason for each flip-flop.
+     - reading of the cells
+   * - CR-9
+     - major
+     - In a clean clone with an empty HOME, ``make test`` stopped at ``No module named pytest``, because only the CI script made the Python environment.
+     - The Makefile builds build/venv from a pinned requirements file for every target that runs Python, and the CI script calls the same targets.
+     - CI on a clean clone with an empty HOME

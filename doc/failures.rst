@@ -111,7 +111,7 @@ Parameter change ignored in .control
 
 Static phase offset of the detector and pump
    The closed detector-and-pump test gave +2.8 fC a cycle at tt and +4.3 fC at ss at zero skew, about 45 ps and 59 ps of static phase offset, because the gate paths of UP and DN were built differently (upb from Q through an inv_2, dn from Q_N through an inv_1) and each switch pair opened its off branch before closing the vctrl branch.
-   The detector's output stage now takes up, upb, dn and dnb through identical paths (an inv_1, a cross-coupled inv_1 pair and an inv_4), and the reset comes straight from a nand2. The offset is now -6.1 ps at tt, -16.4 ps at ss and +4.5 ps at ff. A shorter overlap alone did not move the offset, and a latch on the flip-flop outputs made it worse.
+   The detector's output stage now takes up, upb, dn and dnb through identical paths (an inv_1, a cross-coupled inv_1 pair and an inv_4), and the reset comes straight from a nand2. That gave -6.1 ps at tt, -16.4 ps at ss and +4.5 ps at ff. A shorter overlap alone did not move the offset, and a latch on the flip-flop outputs made it worse. The later repairs are in the entries on the dump follower and on the offset inside the loop.
 
 Divider
 -------
@@ -160,8 +160,16 @@ No operating point for the whole ring and divider
    The bias start-up and the cells were reworked by their owners, after which the same deck converges in 0.1 s at tt.
 
 No operating point for the whole core
-   The whole pll_core has no DC operating point at tt, with every node NaN, even after the bias cell converged alone at every corner. Splitting the multi-emitter tails into single devices and a 1 GOhm shunt on every node did not help, and the cause is not found.
-   The lock decks power the core up from zero on a 2 ns supply ramp instead, which needs no operating point. The cause is listed until it is found.
+   The whole pll_core had no DC operating point at tt, with every node NaN, even after the bias cell converged alone at every corner. Splitting the multi-emitter tails into single devices and a 1 GOhm shunt on every node did not help.
+   The cause is the VBIC start guess (see the next entry). With the bias core's ``.ic`` lines from a prep run of the bias cell alone, the whole core converges at tt and at ss (125 C) through ngspice's dynamic gmin stepping, in about 80 CPU s. With KLU the same operating point fails, so the core decks keep the default solver.
+
+No operating point at ss in the ring decks
+   18 of 20 ring samples and every tuning run at ss found no operating point, and the failed runs printed figures such as 2.8e11 ps instead of stopping. ngspice 45 starts every VBIC junction from a voltage computed with the saturation current at TNOM, so at 125 C the first Newton iterate drives a self-heating node to NaN, and gmin and source stepping restart from the same guess.
+   The ring, tuning, drift and loop benches became command benches. Each first solves the bias cell alone along a temperature continuation from 27 C, and hands the bias core's node voltages to its decks as ``.ic`` lines, which hold only during the transient's operating point. A bench exits with an error when an operating point, a transient or a measurement fails. The search windows are sized from the period found so far, because at ss the lowest codes' sixth edge fell after the old fixed 6 ns window.
+
+Detector latched at the operating point
+   Started from its operating point, the whole core's detector held DN on from the first time step, because the operating point leaves its flip-flops in an arbitrary state, and the pump pulled vctrl from 0.56 V to 0.27 V in 30 ns before any reference edge.
+   The lock decks hold the detector's reset (rstb) low through the operating point with an ``.ic``, so both flip-flops start cleared.
 
 Initial vctrl lost behind the capacitor's series resistor
    An ``.ic`` on vctrl was lost, because the kit's cap_cmim holds its charge behind an internal 55 mOhm resistor.
@@ -172,16 +180,48 @@ Charge pump reference without a start-up path
    A start-up path is added to the pump's reference (see the pump's notes), and the loop must hold vctrl through the preset until the first reference edge once the logic drives hold.
 
 Settling run without an operating point
-   The settling run (bias, pump, preset and filter on transistors, with the behavioural oscillator) had no operating point, with NaN in the bias cell's devices, and a start with uic from the bias operating point failed in the first time steps.
-   The run powers up from zero on a 2 ns supply ramp, and the reference starts at 250 ns, after the pump's reference is up.
+   The settling run (bias, pump, preset and filter on transistors, with the behavioural oscillator) had no operating point, with NaN in the bias cell's devices, and a start with uic from the bias operating point failed in the first time steps. It then powered up from zero and waited 250 ns for the pump's reference, but in some decks the bias did not start at all in that time.
+   The run now starts from its operating point with the bias core's ``.ic`` lines, and the first reference edge comes 20 ns after it.
 
 Behavioural oscillator without an operating point
    The phase integrator's drift node found a DC solution of -5e6 V through its 1 TOhm leak.
    The drift current is switched on at time zero, so the operating point sits at zero drift.
 
 Loop does not settle inside the lock window
-   In the settling run at tt the loop pulled in from +481 ps to a steady -33 ps, outside the 20 ps window, and it settled about twice as fast as the model with the measured Icp. With the latest detector, pump and bias cells the same run did not lock at all, and vctrl stayed at 0.638 V while the phase slipped.
-   The cause is not found. The bias cell did not start on a 2 ns supply ramp in some decks, which leaves the pump without current, and the detector's overlap pulse is about 0.5 ns, three times the plan's reset delay. Both are listed until the lock rows are met.
+   In a settling run at tt the loop pulled in from +481 ps to a steady -33 ps, outside the 20 ps window, and it settled about twice as fast as the model with the measured Icp. With a later set of cells the same run did not lock at all, and vctrl stayed at 0.638 V while the phase slipped.
+   That run powered up from zero and waited 250 ns for the pump's reference, while the bias cell of the time needed about 1 us to start, so the pump's current was not the one the model was given. Started from the operating point, with Icp and Kvco measured in the same bench, the settling run at tt follows the model within a few percent of the step. The steady offset came from the pump's dump follower (see the next entries).
+
+Dump follower offset
+   The pump's five-transistor follower had about 1/gm of output resistance. Each millivolt between vdump and vctrl moves about 0.09 fC a cycle through the switch-node capacitance, which gave static offsets of 3 to 37 ps.
+   A two-stage Miller-compensated amplifier holds vdump within a few millivolts of vctrl. About 1 fC a cycle is left at ss and ff, of a sign that changes with corner and vctrl.
+
+Static phase offset inside the loop
+   The settling run at tt held -30 ps while the pump bench gave 7 ps. Most of the gap was numerical: with a 50 ps step and the default charge tolerance, the pump's zero-skew charge read 1.35 fC a cycle instead of 0.57 fC. The real residue came from the detector, where upb (through the nor2 path and rst) ended UP about 19 ps after dn ended DN, and from channel charge of the wide switches, which varied with vctrl.
+   The switch widths are halved, which flattens the offset over vctrl, and rst comes from an inv_2, so that both pulses end together. The settling deck runs with a tight truncation error (see the entry on settling errors).
+
+Reset gates lost against the latch
+   The first reset gates of the detector (nand2_1 and nor2_1, and a reset reaching the nor2 one stage early) could not flip the inv_1 latch within 150 ps, so pulses were swallowed or upb never crossed mid-supply.
+   The gates are nand2_2 and nor2_2, and the nor2 takes the reset one stage later.
+
+Pulsed charge that followed the time step
+   With the default chgtol the pump bench's zero-skew charge moved by 1 to 2 fC with the maximum time step.
+   The bench runs with chgtol 1e-15 and averages three cycles.
+
+Benches at nominal supply at every corner
+   The pump, divider, cml2cmos_off, preset and tspc_start decks set vdd and vcc in their own .param lines after the corner's header, and ngspice keeps the last definition, so they ran at 1.2 V and 2.5 V at ss and ff.
+   The decks take vdd and vcc from the corner alone.
+
+Bias start-up took 1 us
+   The bias cell's 1 uA start-up current first charged a threshold-plus-two-Vbe stack before its weak kick device could act, so vbn reached 1 V about 1 us after the supply ramp.
+   A small node pulled up weakly drives a pull-down on the core's gate line directly, and the core's own current switches it off. A wide kick device let the gate line overshoot, and a capacitor from vcc to the kick node slowed the late-enable case to 169 ns at ss, so neither was kept.
+
+Power-up transient stopped in the bias at ss
+   The power-up bench stopped with "timestep too small" in the bias cell's replica devices at 125 C, where the npn13G2 turns on fast, and trap rang by 7% in the measured supply currents.
+   The bench runs with reltol 1e-4, a 0.5 ns step for the fast ramps, and gear integration.
+
+Settling errors that followed the time step
+   The settling run's phase errors were 4 to 14 ps off those of a run with a 5 ps step and chgtol 1e-16, and moved irregularly from cycle to cycle, because the behavioural fb edge sets no breakpoint and the default truncation error control let 50 ps steps straddle it. Near lock the jumps broke the lock count, which asks for steps under 2 ps.
+   The settling deck runs with trtol 1, KLU and a 100 ps largest step, which keeps the errors of the first 20 cycles within 2 ps of the fine run at the CPU cost of the old deck. chgtol 1e-15 as well brings them within 0.2 ps at 1.7 times the CPU, which the CI time does not allow at every corner.
 
 Initial condition on a ring node
    An ``.ic`` on a ring node broke the operating point.

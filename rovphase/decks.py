@@ -16,69 +16,15 @@ def _sampler_loads(prefix=""):
                      for k in range(8) for side in "pn")
 
 
-def _setting(code, tune):
-    return "\n".join([*(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(4)), f"alterparam tune = {tune}", "reset"])
-
-
-RING = f"""
-.param b0 = 0 b1 = 0 b2 = 0 b3 = 0 tune = 0.6
+def pump_currents(state):
+    """Pump UP and DN currents into vctrl = vmid, each pump with its own bias, from a short transient, because the
+    .ic lines of both bias instances (xbias_up and xbias_dn, in state) hold only in a transient's operating point."""
+    return f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vrst rst 0 0
-vb0 band0 0 {{vdd * b0}}
-vb1 band1 0 {{vdd * b1}}
-vb2 band2 0 {{vdd * b2}}
-vb3 band3 0 {{vdd * b3}}
 
-* bias, with the pump and preset references as loads
-xbias vcc vdd 0 en vbn icp_ref icmp_ref bias
-vicp vdd icp_ref 0
-vicmp vdd icmp_ref 0
-
-* vctrl through the filter resistance, vmid from an rppd divider
-vtune tune 0 {{tune}}
-xrtune tune vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
-xctune vctrl 0 cap_cmim w=31e-6 l=31e-6 m=1
-xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
-xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1
-
-xring vcc vdd 0 vbn en band0 band1 band2 band3 vctrl vmid {PHASES} divp divn ring
-{_sampler_loads()}
-
-* the divider input is left unloaded: with its emitter followers here the operating point fails
-@start@
-.control
-set norefvalue
-@analysis@
-.endc
-"""
-
-
-def tuning(runs):
-    """Ring frequency for each (band code, vctrl) pair, printed as f_I = Hz in the order given."""
-    steps = []
-    for index, (code, tune) in enumerate(runs):
-        steps.append(_setting(code, tune) + f"""
-tran 8p 10n 0 8p
-meas tran ta when v(ph_p0) = v(ph_n0) rise = 1 from = 4n
-meas tran tb when v(ph_p0) = v(ph_n0) rise = 8 from = 4n
-let f_{index} = 7 / (tb - ta)
-echo "f_{index} = $&f_{index}"
-destroy all""")
-    start = ("\n* a short charge into stage 1 starts the ring at once; an .ic there leaves no operating point\n"
-             "ikick 0 xring.s1p pulse(0 300u 0.5n 20p 20p 100p 1)\n")
-    return RING.replace("@start@", start).replace("@analysis@", "\n".join(steps))
-
-
-def pump_and_filter():
-    """Pump currents at vctrl = vmid and the filter admittance, on the corner's devices."""
-    return """
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-ven en 0 {vdd}
-
-* up only and down only, each pump with its own bias
+* up only and down only
 xbias_up vcc vdd 0 en vbn_up icp_up icmp_up bias
 vicmp_up vdd icmp_up 0
 xpump_up vdd 0 icp_up en vdd 0 0 vdd out_up charge_pump
@@ -88,31 +34,45 @@ vicmp_dn vdd icmp_dn 0
 xpump_dn vdd 0 icp_dn en 0 vdd vdd 0 out_dn charge_pump
 vout_dn out_dn 0 0.6
 
-* filter driven by a unit current
+{state}
+.control
+set norefvalue
+tran 0.1n 20n
+meas tran up_now avg i(vout_up) from=10n to=20n
+meas tran dn_now avg i(vout_dn) from=10n to=20n
+let up = up_now
+let dn = -dn_now
+echo "icp_up = $&up"
+echo "icp_dn = $&dn"
+.endc
+"""
+
+
+def filter_admittance():
+    """Admittance of the loop filter from 1 kHz to 10 GHz, written to filter_admittance.txt."""
+    return """
 xfilter vf 0 loop_filter
 ifilter 0 vf dc 0 ac 1
 rdc vf 0 1e12
 
 .control
 set norefvalue
-op
-let up = i(vout_up)
-let dn = -i(vout_dn)
-echo "icp_up = $&up"
-echo "icp_dn = $&dn"
 ac dec 20 1k 10g
 let yr = real(1 / v(vf))
 let yi = imag(1 / v(vf))
 wrdata filter_admittance.txt yr yi
+let points = length(frequency)
+echo "points = $&points"
 .endc
 """
 
 
-def lock(band, tap, tstop, ref_delay, corner_vdd, probe_ref=False, start=None):
-    """The transistor core at its locked control values, powered up with vctrl at start (the preset tap if None).
+def lock(band, tap, tstop, ref_delay, corner_vdd, state, probe_ref=False, start=None, kick=0.5e-9):
+    """The transistor core at its locked control values, started from its operating point with vctrl at start
+    (the preset tap if None) and the ring kicked at kick.
 
-    With probe_ref the core gets no reference edge, a second receiver times its delay from the source, and the
-    divider's stages are recorded.
+    state holds the bias core's .ic lines. With probe_ref the core gets no reference edge, a second receiver times
+    its delay from the source, and the divider's stages are recorded.
     """
     ties = {"rst_n": "high", "bias_en": "high", "ring_en": "high", "div_rst": "low",
             **{f"band{bit}": "high" if band >> bit & 1 else "low" for bit in range(4)},
@@ -139,10 +99,8 @@ xpfd_probe vdd 0 ref_out fb_probe up_probe upb_probe dn_probe dnb_probe pfd
 """
     filter_nodes = " ".join(f"v(xcore.xfilter.{node})={start:.4f}" for node in FILTER_NODES)
     return f"""
-* the whole core has no DC solution (every node goes to nan in the HBT thermal nodes), so it powers up
-* from zero like the chip
-vvcc vcc 0 pwl(0 0 2n {{vcc}})
-vvdd vdd 0 pwl(0 0 2n {{vdd}})
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
 
 * control inputs held by kit tie cells
 {tie_cells}
@@ -154,15 +112,25 @@ xrsrc {"quiet" if probe_ref else "src"} ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out pll_core
 {_sampler_loads()}
 {probe}
-* the kit capacitor holds its charge behind a series resistor, so its inner node needs the start value too
+* the operating point leaves the ring balanced, so a short charge into stage 1 starts it
+ikick 0 xcore.xring.s1p pulse(0 300u {kick:.4e} 20p 20p 100p 1)
+
+* bias core and loop filter at their starting values; the kit capacitor's inner node needs its value too
+{state}
 .ic v(xcore.vctrl)={start:.4f} {filter_nodes}
 
+* detector reset held through the operating point, so that neither pump branch is on before the first edge
+.ic v(xcore.xpfd.rstb)=0
+
 .save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
-.tran 8p {tstop:.6e} 0 8p uic
+.tran 8p {tstop:.6e} 0 8p
 
 .control
 set norefvalue
 run
+rusage time
 wrdata lock_waves.txt v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
+let points = length(time)
+echo "points = $&points"
 .endc
 """

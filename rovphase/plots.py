@@ -16,14 +16,14 @@ def _load(record, columns):
     return data
 
 
-def lock_plot(record, output, title="transistor loop at tt"):
+def lock_plot(record, output, title="settling run at tt, behavioural oscillator and divider"):
     """Phase error at each reference edge, with the model, and vctrl where the record has it."""
     data = _load(record, 2)
     with_vctrl = data.shape[1] > 3
     figure, axes = plt.subplots(2 if with_vctrl else 1, 1, figsize=(7, 5 if with_vctrl else 3.6), sharex=True,
                                 constrained_layout=True, squeeze=False)
     error = axes[0, 0]
-    error.plot(data[:, 0] * 1e6, data[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
+    error.plot(data[:, 0] * 1e6, data[:, 1] * 1e12, ".-", markersize=3, linewidth=0.8, label="settling run")
     if data.shape[1] > 2:
         error.plot(data[:, 0] * 1e6, data[:, 2] * 1e12, linewidth=1.2, label="phase-domain model")
     error.axhspan(-20, 20, color="0.9", zorder=0, label="lock window, 20 ps")

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from rovphase import measure, spice
+from rovphase import measure, spice, start
 
 RATIO = 16
 F_REF = 156.25e6
@@ -114,7 +114,8 @@ def capacitor_states(netlist, cell, instance, volts):
     match = re.search(rf"(?ims)^\.subckt {cell}\s.*?^\.ends", netlist)
     if not match:
         raise spice.SimulationError(f"the netlist has no cell {cell}")
-    names = re.findall(r"(?im)^(x\w+)\s+\S+\s+\S+\s+cap_cmim\b", match[0])
+    names = [line.split()[0] for line in spice.logical_lines(match[0])
+             if re.match(r"(?i)^x\w+\s+\S+\s+\S+\s+cap_cmim\b", line)]
     if not names:
         raise spice.SimulationError(f"{cell} holds no cap_cmim")
     return ".ic " + " ".join(f"v({instance}.{name.lower()}.1)={volts:.4f}" for name in names)
@@ -143,7 +144,7 @@ wrdata receiver_waves.txt v(src) v(ref)
 """
 
 
-def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", step=50e-12):
+def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", step=100e-12):
     ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low",
             **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)}}
     tie_cells = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if level == 'high' else 'lo'}"
@@ -151,9 +152,7 @@ def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", st
     low, middle, high = _checked_points(points)
     start = tap_voltage(tap)
     return f"""
-* the bias has no operating point in this deck (NaN in its HBTs) and does not start from a uic state, so it
-* starts up from a vcc ramp, and the reference waits until it has settled (Icp is up about 170 ns after the ramp at tt)
-vvcc vcc 0 pwl(0 0 2n {{vcc}})
+vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 
 * control inputs held by kit tie cells
@@ -189,9 +188,11 @@ xwire_icmp icmp_ref 0 cparasitic C=20f
 
 {state}
 .ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f} v(xosc.drift)=0
-.option method=trap
+* the behavioural fb edge sets no breakpoint, so a tight truncation error places it: with trtol 1 the phase errors
+* stay within 2 ps of a run with a 5 ps step and chgtol 1e-16, where the default trtol left them 4 to 14 ps off
+.option method=trap trtol=1 klu
 .save v(ref) v(fb) v(vctrl) v(src)
-.tran {step / 2:g} {tstop:.6e} 0 {step:g} uic
+.tran {step / 2:g} {tstop:.6e} 0 {step:g}
 .meas tran vctrl_end find v(vctrl) at={tstop * 0.999:.6e}
 
 .control
@@ -202,7 +203,7 @@ wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
 """
 
 
-def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, step=50e-12, name="settling"):
+def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=20e-9, step=100e-12, name="settling"):
     """Run the settling deck from the preset tap with this initial phase error (positive: fb lags).
 
     Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
@@ -216,10 +217,11 @@ def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, st
         raise spice.SimulationError(f"{name}_receiver: no reference edge through the receiver")
     latency = received[0] - sent[0]
 
-    start = float(frequency_at(points, tap_voltage(tap)))
+    frequency = float(frequency_at(points, tap_voltage(tap)))
     ref_delay = wait - RISE / 2
-    phase, release = start_phase(wait + latency + error, start, delay)
+    phase, release = start_phase(wait + latency + error, frequency, delay)
     state = capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", tap_voltage(tap))
+    state += "\n" + start.bias_state(corner)
     body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state, step)
     _, _, seconds = spice.run(corner, name, body, levels=["behavioural/oscillator.spice"], kit=kit)
     table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
@@ -232,11 +234,12 @@ def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=250e-9, st
     return times, errors, vctrl, probe_seconds + seconds
 
 
-def cycles_needed(loop, error, offset, window=20e-12, hold=32, longest=400):
-    """Reference cycles for the model to settle inside the window from this start, and then hold there."""
+def cycles_needed(loop, error, offset, window=20e-12, hold=32, margin=10, longest=400):
+    """Reference cycles for the model to settle inside the window from this start, and then hold there with a
+    margin of some cycles."""
     _, predicted = loop.step_response(error, frequency_offset=offset, cycles=longest)
     outside = np.flatnonzero(np.abs(predicted) > window)
     settled = 0 if outside.size == 0 else outside[-1] + 1
     if settled >= longest - hold:
         raise measure.MeasurementError(f"the model does not settle within {longest} reference cycles")
-    return int(settled + 2 * hold)
+    return int(settled + hold + margin)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rovphase import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/ring.spice", "spice/divider.spice", "spice/pll_core.spice"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -88,19 +90,19 @@ def check_log(text, name="ngspice"):
 
 
 def run(corner, name, body, levels=LEVELS, kit=()):
-    """Write and run a deck with one thread. Returns (values, log path, CPU seconds)."""
+    """Write and run a deck with one thread. Returns (values, log path, CPU seconds of this ngspice process)."""
     deck = write_deck(corner, name, body, levels, kit)
     log = deck.with_suffix(".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = os.times()
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=environment, check=False)
-    after = os.times()
-    seconds = after.children_user + after.children_system - before.children_user - before.children_system
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
+                                   stderr=subprocess.STDOUT, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
     return check_log(text, name), log, seconds
 
 
@@ -115,3 +117,287 @@ def read_table(path, names):
     table = {"time": data[:, 0]}
     table.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
     return table
+
+
+def logical_lines(text):
+    """Lines of SPICE text with continuations joined and comments left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    return lines
+
+
+def instance_parts(words):
+    """(nodes, master) of an instance line split into words: the master is the last word before the parameters."""
+    end = len(words)
+    for index, word in enumerate(words):
+        if "=" in word or (index + 1 < len(words) and words[index + 1].startswith("=")):
+            end = index
+            break
+    if end < 2:
+        raise SimulationError(f"instance {words[0]} names no subcircuit or model")
+    return words[1:end - 1], words[end - 1]
+
+
+def instance_master(words):
+    """Subcircuit or model name of an instance line split into words."""
+    return instance_parts(words)[1]
+
+
+def subcircuits(text):
+    """{name: (ports, instance lines split into words)} of every subcircuit in SPICE text, in lower case."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current and words[0][0] in "xmqrcdlvie":
+            current[2].append(words)
+    return found
+
+
+def leaf_devices(text, instance_line):
+    """Every device under one instance, as (path, master, nodes) with ngspice's flat names."""
+    cells = subcircuits(text)
+    found = []
+
+    def expand(words, prefix, net):
+        names, master = instance_parts(words)
+        path = prefix + words[0]
+        nodes = [net(word) for word in names]
+        if words[0].startswith("x") and master in cells:
+            ports, body = cells[master]
+            if len(ports) != len(nodes):
+                raise SimulationError(f"{path} gives {len(nodes)} nodes to {master}, which has {len(ports)}")
+            outer = dict(zip(ports, nodes))
+            for child in body:
+                expand(child, path + ".", lambda name, outer=outer, path=path: outer.get(name, "0" if name == "0"
+                                                                                         else f"{path}.{name}"))
+        else:
+            found.append((path, master, nodes))
+
+    expand(instance_line.lower().split(), "", lambda name: name)
+    return found
+
+
+def npn_pairs(text, instance_line):
+    """Distinct (collector, emitter) node pairs of the npn13G2 devices under one instance, with a device's path."""
+    pairs = {}
+    for path, master, nodes in leaf_devices(text, instance_line):
+        if master.startswith("npn13g2"):
+            pairs.setdefault((nodes[0], nodes[2]), path)
+    if not pairs:
+        raise SimulationError("no npn13G2 under " + instance_line.split()[0])
+    return pairs
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+# the bias cell on DC supplies with its reference outputs shorted to vdd, first in every deck that takes the bias
+# prep's .ic lines, because mismatch is drawn in instance order
+BIAS = """xbias vcc vdd 0 en vbn icp_ref icmp_ref bias
+vicp vdd icp_ref 0
+vicmp vdd icmp_ref 0
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+ven en 0 {vdd}"""
+PHASES = [f"ph_p{k}" for k in range(8)] + [f"ph_n{k}" for k in range(8)]
+RING = "xring vcc vdd 0 vbn en band0 band1 band2 band3 vctrl vmid " + " ".join(PHASES) + " divp divn ring"
+RING_LEVELS = ["spice/ring.spice"]
+KICK = 0.1e-9
+LOWEST, HIGHEST = 0.5e9, 10e9
+
+
+@dataclasses.dataclass
+class RingRun:
+    """One transient of the ring bench. start holds .ic lines; with kick False the ring must already be running."""
+    code: int
+    tune: float
+    step: float
+    stop: float
+    start: str
+    temp: float = None
+    kick: bool = True
+    probes: tuple = ()
+
+
+def ring_body(setting):
+    """The ring with its tuning, phase and divider buffers, sampler loads and divider input, for one run."""
+    bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {setting.code >> bit & 1}}}" for bit in range(4))
+    loads = "\n".join(f"xload_{name[3:]} {name} 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1" for name in PHASES)
+    kick = "ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)" if setting.kick else ""
+    probes = " ".join(f"v({node})" for node in dict.fromkeys([*PHASES, *setting.probes]))
+    temp = "" if setting.temp is None else f"option temp = {setting.temp:g}"
+    return f"""
+* the bias comes first, as in the bias prep, so that both draw the same mismatch
+{BIAS}
+
+* band code
+{bits}
+
+* vctrl through a filter-like source impedance, vmid from an rppd divider of vdd
+vtune tune 0 {setting.tune:.6g}
+xrtune tune vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
+xctune vctrl 0 cap_cmim w=31e-6 l=31e-6 m=1
+xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
+xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1
+
+{RING}
+
+* sampler loads
+{loads}
+
+* divider clock input, emitter followers on unit sinks
+xqfp vcc divp dfp 0 npn13G2 Nx=1
+xqsp dfp vbn dsp 0 npn13G2 Nx=1
+xrsp dsp 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+xqfn vcc divn dfn 0 npn13G2 Nx=1
+xqsn dfn vbn dsn 0 npn13G2 Nx=1
+xrsn dsn 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
+
+{kick}
+.option rshunt=1e10 klu
+{setting.start}
+.save {probes}
+.control
+{temp}
+tran {setting.step:.4g} {setting.stop:.6g} 0 {setting.step:.4g}
+wrdata ring_waves.txt {probes}
+wrnodev ring_state.ic
+let points = length(time)
+echo "points = $&points"
+.endc
+"""
+
+
+def ring_run(corner, setting):
+    """Run one ring transient. Returns its waveforms {node: array} with 'time', and the CPU seconds."""
+    for name in ("ring_waves.txt", "ring_state.ic"):
+        (corner.folder / name).unlink(missing_ok=True)
+    values, _, seconds = run(corner, "ring", ring_body(setting), levels=RING_LEVELS)
+    with open(corner.folder / "ring_runs.txt", "a") as record:
+        record.write(f"band {setting.code} vctrl {setting.tune:.4f} temp {setting.temp} step {setting.step:.3e} "
+                     f"stop {setting.stop:.3e} points {values.get('points', 0):.0f} cpu {seconds:.2f}\n")
+    nodes = list(dict.fromkeys([*PHASES, *setting.probes]))
+    table = read_table(corner.folder / "ring_waves.txt", nodes)
+    for node in nodes:
+        if not np.all(np.isfinite(table[node])):
+            raise SimulationError(f"v({node}) is not finite in the ring run at band {setting.code}, vctrl {setting.tune} V")
+    return table, seconds
+
+
+def ring_state(corner, devices):
+    """.ic lines of every node of the last ring run, less the inner nodes of resistors (no diagonal under KLU)."""
+    path = corner.folder / "ring_state.ic"
+    if not path.is_file():
+        raise SimulationError("the ring run wrote no state")
+    resistors = {device for device, master in devices.items() if master.startswith(("rppd", "rsil", "rhigh"))}
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("*"):
+            continue
+        match = re.match(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
+        try:
+            value = float(match[2]) if match else np.nan
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            raise SimulationError(f"the ring state holds {line.strip()[:80]}")
+        if match[1].lower().rpartition(".")[0] not in resistors:
+            lines.append(line.strip())
+    return "\n".join(lines) + "\n"
+
+
+def bench_devices(text, body):
+    """{path: master} of every device of a deck body, subcircuits expanded from text."""
+    devices = {}
+    for line in logical_lines(body):
+        if line[0].lower() == "x":
+            devices.update((path, master) for path, master, _ in leaf_devices(text, line))
+    return devices
+
+
+def ring_edges(table, phase=0, start=0.0):
+    """Rising crossings of v(ph_pK) - v(ph_nK) through zero after start."""
+    edges = measure.rising_edges(table["time"], table[f"ph_p{phase}"] - table[f"ph_n{phase}"], 0.0)
+    return edges[edges >= start]
+
+
+def frequency_run(corner, code, tune, start, period, temp=None, probes=(), steps=50, skipped=3, periods=2):
+    """Ring frequency at one setting, from a window and step sized for a period guess.
+
+    A window that catches too few edges or an unsettled ring, or a ring much faster than the guess, is run again with
+    the window and step sized from what the run caught. Returns the frequency, the waveforms and the CPU seconds.
+    """
+    seconds, extra = 0.0, 0
+    for attempt in range(3):
+        stop = KICK + (skipped + extra + periods + 0.5) * period * 1.15
+        table, spent = ring_run(corner, RingRun(code, tune, period / steps, stop, start, temp=temp, probes=probes))
+        seconds += spent
+        edges = ring_edges(table)
+        caught = np.diff(edges[1:])
+        if edges.size < skipped + periods + 1:
+            period = 1.3 * caught.max() if caught.size else 2 * period
+        elif caught.max() < 0.7 * period:
+            period = caught.max()
+        elif not settled(edges, periods):
+            extra += 3
+        else:
+            break
+    return ring_frequency(table, skipped, periods), table, seconds
+
+
+def settled(edges, periods, spread=0.005):
+    used = np.diff(edges[-periods - 1:])
+    return used.max() / used.min() - 1 <= spread
+
+
+def ring_frequency(table, skipped=3, periods=2, spread=0.005):
+    """Frequency from the last periods of the window, after the first skipped edges, which the kick and the
+    start-up disturb.
+
+    Raises when the window holds too few edges, when the periods differ by more than spread, or when the result lies
+    outside 0.5 to 10 GHz.
+    """
+    edges = ring_edges(table)
+    if edges.size < skipped + periods + 1:
+        raise SimulationError(f"{edges.size} ring edges in {table['time'][-1] * 1e9:.2f} ns, "
+                              f"{skipped + periods + 1} needed")
+    used = np.diff(edges[-periods - 1:])
+    if not settled(edges, periods, spread):
+        raise SimulationError(f"the ring periods {', '.join(f'{p * 1e12:.1f}' for p in used)} ps have not settled")
+    frequency = 1 / used.mean()
+    if not LOWEST < frequency < HIGHEST:
+        raise SimulationError(f"ring frequency {frequency / 1e9:.4g} GHz is outside 0.5 to 10 GHz")
+    return frequency
+
+
+def vce_max(table, pairs, start=0.0):
+    """Largest collector-emitter voltage of the pairs after start, and the device that has it."""
+    keep = table["time"] >= start
+    if not np.any(keep):
+        raise SimulationError("no samples for the Vce check")
+    worst, device = -np.inf, None
+    for (collector, emitter), path in pairs.items():
+        high = table[collector][keep] if collector != "0" else 0.0
+        low = table[emitter][keep] if emitter != "0" else 0.0
+        value = float(np.max(high - low))
+        if not np.isfinite(value):
+            raise SimulationError(f"the collector-emitter voltage of {path} is not finite")
+        if value > worst:
+            worst, device = value, path
+    return worst, device

@@ -105,8 +105,8 @@ def test_cycles_needed_follows_the_loop_speed():
     slow = Loop(icp=30e-6, kvco=650e6, r=5e3, c1=70e-12, c2=1.8e-12)
     needed = settling.cycles_needed(fast, 0.5e-9, -5e6)
     _, predicted = fast.step_response(0.5e-9, frequency_offset=-5e6, cycles=needed)
-    assert np.all(np.abs(predicted[-64:]) <= 20e-12)
-    assert abs(predicted[needed - 65]) > 20e-12
+    assert np.all(np.abs(predicted[-42:]) <= 20e-12)
+    assert abs(predicted[needed - 43]) > 20e-12
     assert settling.cycles_needed(slow, 0.5e-9, -5e6) > needed
     with pytest.raises(MeasurementError):
         settling.cycles_needed(Loop(icp=1e-9, kvco=650e6, r=5e3, c1=70e-12, c2=1.8e-12), 0.5e-9, 0.0)

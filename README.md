@@ -19,33 +19,38 @@ The blocks, their ports and the tail-current convention are described in doc/blo
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision, the others from `signoff sim signoff/rovphase.toml BENCH --corner tt` while the cells were designed. signoff/pending lists every row that the sign-off run does not meet, with its reason.
+Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision (@RUN@), the others from `signoff sim signoff/rovphase.toml BENCH --corner tt`. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
-| Row | Limit | Figure at tt | Run | Status |
-|---|---|---|---|---|
-| Adjacent phase spacing error, 3 sigma | at most 4 ps | 4.10 ps over 17 of 20 samples (2.85 ps at ff) | ring bench, mismatch, CI | unmet, and most ss samples find no operating point |
-| Duty cycle, 3 sigma | 48 to 52% | 48.84 to 51.32% over 17 of 20 samples | ring bench, mismatch, CI | met at tt and ff, not measured at ss |
-| Lowest frequency of the lowest band | at most 2.3 GHz | 1.478 GHz (1.848 GHz at ff) | tuning bench, CI | met at tt and ff, not measured at ss |
-| Highest frequency of the highest band | at least 2.7 GHz | 3.993 GHz (5.090 GHz at ff) | tuning bench, CI | met at tt and ff, not measured at ss |
-| Smallest overlap of adjacent bands | at least 0.5% | 3.33% (4.37% at ff) | tuning bench, CI | met at tt and ff, not measured at ss |
-| Phase margin (model) | at least 50 deg | 63.7 deg (band 1) | loop bench, measured Kvco and Icp, before the last ring change | unmet: the bench finds no operating point in CI |
-| Closed-loop bandwidth (model) | at most 15.6 MHz | 4.26 MHz (band 15), 2.65 MHz at the 2.5 GHz band | loop bench, before the last ring change | unmet: the bench finds no operating point in CI |
-| Relock from standby (model) | at most 2 us | not built | | unmet |
-| Integrated jitter, 1 to 78 MHz | at most 3.5 ps | not built | | unmet |
-| Reference spur | at most -35 dBc | not built | | unmet |
-| Lock on transistors | at least 32 cycles | not reached | lock bench | unmet |
-| Model against transistors | at most 20% | not reached | lock bench | unmet |
-| Power, both supplies | at most 90 mW | not measured in lock (38.7 mW in a transistor run before lock) | lock bench | unmet |
-| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% (0.76% at ss) | pump bench, CI | met at every corner |
-| First fb edge after reset release | exactly 8 cycles | 8 from every start state, -40 and 125 C | tspc_start bench, CI | met at every corner |
-| Divider range | 1.2 to 3.8 GHz | 1.2 to 4.2 GHz, the ends of the sweep | divider bench, CI | met at every corner |
-| Largest LV gate voltage in cml2cmos, powered down | at most 1.26 V | 1.2600004 V at ff | cml2cmos_off bench, CI | unmet by 0.4 uV at ff |
-| Band held from -40 to 125 C at a fixed code | 2.5 GHz inside the band | 5.56% below and 1.42% above at tt, before the last ring change | drift bench | unmet: its band search fails since that change |
+| Row | Limit | tt | ss | ff | Run | Status |
+|---|---|---|---|---|---|---|
+| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 3.99 ps | 6.34 ps | 2.79 ps | ring bench, CI | unmet at ss |
+| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 48.78 to 51.17% | 48.01 to 51.79% | 49.16 to 50.86% | ring bench, CI | met |
+| Lowest frequency of the lowest band | at most 2.3 GHz | 1.476 GHz | 1.203 GHz | 1.846 GHz | tuning bench, CI | met |
+| Highest frequency of the highest band | at least 2.7 GHz | 3.989 GHz | 3.156 GHz | 5.089 GHz | tuning bench, CI | met |
+| Smallest overlap of adjacent bands | at least 0.5% | 3.30% | 2.08% | 4.34% | tuning bench, CI | met |
+| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.34 V | 1.35 V | 1.55 V | tuning bench, CI | met (standby is not covered) |
+| Phase margin, worst band (model) | at least 50 deg | 67.1 deg | 68.9 deg | 64.3 deg | loop bench, CI | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 5.64 MHz | 5.25 MHz | 5.82 MHz | loop bench, CI | met |
+| Relock from standby (model) | at most 2 us | not built | | | | unmet |
+| Integrated jitter, 1 to 78 MHz | at most 3.5 ps | not built | | | | unmet |
+| Reference spur | at most -35 dBc | not built | | | | unmet |
+| Lock on transistors, cycles held in the 20 ps window | at least 32 | 0 | 6 | 44 | lock bench, CI | unmet: a steady offset of -29 ps at tt |
+| Model against transistors, phase step | at most 20% | 5.5% | 4.9% | 3.8% | lock bench, CI | met |
+| Power, both supplies, in the transistor run | at most 90 mW | 38.5 mW | | | lock bench, CI | met |
+| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 0.64% | 0.09% | pump bench, CI | met |
+| Static phase offset of detector and pump (project row) | at most 10 ps | 7.3 ps | 22.5 ps | 15.0 ps | pump bench, CI | unmet at ss and ff |
+| Bias start after a 2 ns or 20 us ramp or a late enable (project row) | at most 200 ns | 80 ns | 87 ns | 73 ns | powerup bench, CI | met |
+| First fb edge after reset release, -40 and 125 C | exactly 8 cycles | 8 | 8 | 8 | tspc_start bench, CI | met |
+| Divider range | 1.2 to 3.8 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | divider bench, CI (the ends of the sweep) | met |
+| Largest LV gate voltage in cml2cmos, powered down, vcc 2.625 V | at most 1.26 V | 1.2000006 V | 1.1400008 V | 1.2600004 V | cml2cmos_off bench, CI | unmet by 0.4 uV at ff |
+| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C | at least 0% | 7.87% | 10.55% | 6.11% | drift bench, CI | met |
+| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C | at least 0% | -2.80% | -4.07% | -2.67% | drift bench, CI | unmet |
 
-At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 686 MHz/V at tt. The loop filter is 5.0 kOhm with 70 pF and 1.8 pF, and Icp is 61 uA.
-The transistor loop has not locked yet, so `make lock` shows where it stands rather than a result. Its bench runs the specification's two-run substitute, because the whole transistor core takes about 4 CPU seconds a nanosecond (314 ns took 21.0 CPU minutes at tt on one thread, against the plan's 20 minutes for the whole run) and a full lock run would take about two hours a corner: a settling run with a behavioural oscillator and dividers fitted to the corner's tuning, and ten reference cycles on transistors alone, which must show the right count and a correction of the right sign.
+At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 684 MHz/V at tt. The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.4 uA (loop bench, CI).
 
-The tuning plot below comes from the loop bench's sweep at tt (schematic), made before the last change of the ring's loads, which widened the tuning bench's range at tt from 1.564 to 3.725 GHz to 1.478 to 3.993 GHz.
+The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. @LOCKCPU@
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ![Tuning at tt](doc/plots/tuning_tt.png)
 
@@ -55,7 +60,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK'
 `signoff` judges every row of the specification at the typical, slow and fast corners.
 Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-Run the closed loop at tt, with its plot:
+Run the closed loop at tt, with its plot (about 20 CPU minutes on one thread):
 
     make lock
 
@@ -63,8 +68,9 @@ Run the tests:
 
     make test
 
-`make netlists` exports every xschem cell to build/spice, `make closure` runs the loop on behavioural blocks, and `make signoff` runs the whole sign-off.
-`.ci/run` installs the Python packages, builds, runs the tests and then `signoff run signoff/rovphase.toml`, and prints signoff/pending.
+`make netlists` exports every xschem cell to build/spice, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, and `make signoff` runs the whole sign-off.
+Every target that runs Python first builds its own environment in build/venv from requirements.txt.
+`.ci/run` installs make, builds, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## Layout of the repository
 
