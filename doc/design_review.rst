@@ -144,7 +144,7 @@ A reading of the first-cut cells, with each finding measured on the cells as the
    * - CR-7
      - major
      - In a hand settling run at tt the loop settled about twice as fast as the model (52%).
-     - Not reproduced from a running start. With the bias up from the operating point and Icp and Kvco measured at the corner in the same run, the settling run at tt agrees with the model within 4.3% of the step (see the failures note on the loop settling).
+     - Not reproduced from a running start. The disagreeing run powered up from zero and waited 250 ns while the bias of the time needed about 1 us to start. That run was not repeated, so its cause is not isolated beyond this. Started from the operating point, with Icp and Kvco measured at the corner in the same bench, the settling run agrees with the model within 4.0% of the step at tt, 2.3% at ss and 3.5% at ff.
      - lock bench model_error_pct at every corner
    * - CR-8
      - minor

@@ -189,7 +189,7 @@ Behavioural oscillator without an operating point
 
 Loop does not settle inside the lock window
    In a settling run at tt the loop pulled in from +481 ps to a steady -33 ps, outside the 20 ps window, and it settled about twice as fast as the model with the measured Icp. With a later set of cells the same run did not lock at all, and vctrl stayed at 0.638 V while the phase slipped.
-   That run powered up from zero and waited 250 ns for the pump's reference, while the bias cell of the time needed about 1 us to start, so the pump's current was not the one the model was given. Started from the operating point, with Icp and Kvco measured in the same bench, the settling run at tt follows the model within a few percent of the step. The steady offset came from the pump's dump follower (see the next entries).
+   That run powered up from zero and waited 250 ns for the pump's reference, while the bias cell of the time needed about 1 us to start. It was not repeated, so the cause of the disagreement is not isolated further. Started from the operating point, with Icp and Kvco measured in the same bench, the settling run follows the model within 4% of the step at every corner. The steady offset came from the pump's dump follower, the detector's gate paths and the settling deck's time step (see the next entries).
 
 Dump follower offset
    The pump's five-transistor follower had about 1/gm of output resistance. Each millivolt between vdump and vctrl moves about 0.09 fC a cycle through the switch-node capacitance, which gave static offsets of 3 to 37 ps.

@@ -19,7 +19,7 @@ The blocks, their ports and the tail-current convention are described in doc/blo
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision (@RUN@), the others from `signoff sim signoff/rovphase.toml BENCH --corner tt`. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision (the run of 21 December 2026, 34 minutes and 196 CPU minutes on 8 cores), the others from `signoff sim signoff/rovphase.toml BENCH --corner tt`. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -29,16 +29,16 @@ Every figure below comes from a schematic simulation (no layout is extracted yet
 | Highest frequency of the highest band | at least 2.7 GHz | 3.989 GHz | 3.156 GHz | 5.089 GHz | tuning bench, CI | met |
 | Smallest overlap of adjacent bands | at least 0.5% | 3.30% | 2.08% | 4.34% | tuning bench, CI | met |
 | Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.34 V | 1.35 V | 1.55 V | tuning bench, CI | met (standby is not covered) |
-| Phase margin, worst band (model) | at least 50 deg | 67.1 deg | 68.9 deg | 64.3 deg | loop bench, CI | met |
-| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 5.64 MHz | 5.25 MHz | 5.82 MHz | loop bench, CI | met |
+| Phase margin, worst band (model) | at least 50 deg | 67.1 deg | 68.8 deg | 64.3 deg | loop bench, CI | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 5.62 MHz | 5.22 MHz | 5.80 MHz | loop bench, CI | met |
 | Relock from standby (model) | at most 2 us | not built | | | | unmet |
 | Integrated jitter, 1 to 78 MHz | at most 3.5 ps | not built | | | | unmet |
 | Reference spur | at most -35 dBc | not built | | | | unmet |
-| Lock on transistors, cycles held in the 20 ps window | at least 32 | 0 | 6 | 44 | lock bench, CI | unmet: a steady offset of -29 ps at tt |
-| Model against transistors, phase step | at most 20% | 5.5% | 4.9% | 3.8% | lock bench, CI | met |
-| Power, both supplies, in the transistor run | at most 90 mW | 38.5 mW | | | lock bench, CI | met |
-| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 0.64% | 0.09% | pump bench, CI | met |
-| Static phase offset of detector and pump (project row) | at most 10 ps | 7.3 ps | 22.5 ps | 15.0 ps | pump bench, CI | unmet at ss and ff |
+| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 50 | 70 | 48 | lock bench, CI | met |
+| Model against the settling run, 0.5 ns phase step | at most 20% | 4.0% | 2.3% | 3.5% | lock bench, CI | met |
+| Power, both supplies, in the transistor check run | at most 90 mW | 38.5 mW | | | lock bench, CI | met |
+| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI | met |
+| Static phase offset of detector and pump (project row) | at most 10 ps | 5.7 ps | 13.1 ps | 2.8 ps | pump bench, CI | unmet at ss |
 | Bias start after a 2 ns or 20 us ramp or a late enable (project row) | at most 200 ns | 80 ns | 87 ns | 73 ns | powerup bench, CI | met |
 | First fb edge after reset release, -40 and 125 C | exactly 8 cycles | 8 | 8 | 8 | tspc_start bench, CI | met |
 | Divider range | 1.2 to 3.8 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | divider bench, CI (the ends of the sweep) | met |
@@ -46,9 +46,11 @@ Every figure below comes from a schematic simulation (no layout is extracted yet
 | Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C | at least 0% | 7.87% | 10.55% | 6.11% | drift bench, CI | met |
 | Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C | at least 0% | -2.80% | -4.07% | -2.67% | drift bench, CI | unmet |
 
-At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 684 MHz/V at tt. The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.4 uA (loop bench, CI).
+At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 684 MHz/V at tt. The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA (loop bench, CI).
 
-The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. @LOCKCPU@
+The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 7 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines.
+At tt the lock bench took 24.3 CPU minutes in CI (13.7 in the settling run, 10.6 in the two whole-core runs), against the plan's 20, and about 17 minutes of wall time, because the settling run and the transistor check run run side by side, each as one ngspice process of one thread. At ss and ff it took 31.0 and 32.3 CPU minutes, and it sets the length of the whole CI run.
+The lock plot below comes from `make lock` (the same bench at tt, schematic), and the tuning plot from `make tuning`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -60,7 +62,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK'
 `signoff` judges every row of the specification at the typical, slow and fast corners.
 Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-Run the closed loop at tt, with its plot (about 20 CPU minutes on one thread):
+Run the closed loop at tt, with its plot (about 24 CPU minutes, 17 minutes of wall time):
 
     make lock
 
