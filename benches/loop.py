@@ -44,9 +44,9 @@ def frequencies(corner, state, runs):
     return np.array(found), seconds
 
 
-def pump_and_filter(corner):
-    state = start.bias_state(corner, instance="xbias_up") + start.bias_state(corner, instance="xbias_dn")
-    values, _, seconds = spice.run(corner, "pump_currents", decks.pump_currents(state), levels=[])
+def pump_and_filter(corner, state):
+    both = start.for_instance(state, "xbias_up") + start.for_instance(state, "xbias_dn")
+    values, _, seconds = spice.run(corner, "pump_currents", decks.pump_currents(both), levels=[])
     icp = (values["icp_up"] + values["icp_dn"]) / 2
     if not 1e-6 < icp < 1e-3 or abs(values["icp_up"] - values["icp_dn"]) > 0.1 * icp:
         raise spice.SimulationError(f"pump currents {values['icp_up']:.3g} and {values['icp_dn']:.3g} A are not a pump's")
@@ -70,12 +70,13 @@ def pump_and_filter(corner):
 
 def loop_mode(corner):
     runs = [(code, tune) for code in CODES for tune in (0.4, 0.8)]
-    found, _ = frequencies(corner, start.bias_state(corner), runs)
+    state = start.bias_state(corner)
+    found, _ = frequencies(corner, state, runs)
     low, high = found[0::2], found[1::2]
     gains = (high - low) / 0.4
     np.savetxt(corner.folder / "tuning_table.txt", np.column_stack([[code for code, _ in runs], [tune for _, tune in runs],
                found]), header="code vctrl_v frequency_hz", comments="")
-    icp, (r, c1, c2), _ = pump_and_filter(corner)
+    icp, (r, c1, c2), _ = pump_and_filter(corner, state)
 
     holding = [code for code in CODES if low[code] <= TARGET <= high[code]]
     if not holding:
@@ -172,12 +173,12 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     figure("band_code", band)
     figure("preset_tap", tap)
     figure("f_start_ghz", begin / 1e9)
-    icp, (r, c1, c2), _ = pump_and_filter(corner)
+    icp, (r, c1, c2), _ = pump_and_filter(corner, state)
     volts = settling.lock_voltage(points, TARGET)
     loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
 
     print("# transistor run: whole pll_core from its operating point at the 2.5 GHz vctrl, no reference", file=sys.stderr)
-    core_state = start.bias_state(corner, instance="xcore.xbias")
+    core_state = start.for_instance(state, "xcore.xbias")
     first_fb, receiver, delay, probe_seconds = probe_run(corner, band, tap, volts, core_state)
     figure("receiver_delay_ps", receiver * 1e12)
     figure("divider_delay_ps", delay * 1e12)
@@ -192,7 +193,8 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     core = dataclasses.replace(corner, folder=corner.folder / "core")
     core.folder.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling.run, corner, tap, points, delay, error, tstop=WAIT + needed / F_REF, wait=WAIT)
+        settled = pool.submit(settling.run, corner, tap, points, delay, state, error, tstop=WAIT + needed / F_REF,
+                              wait=WAIT)
         checked_run = pool.submit(check_run, core, band, tap, volts, core_state, ref_delay, cycles)
         times, errors, vctrl, settling_seconds = settled.result()
         count_ok, sign_ok, checked, power, check_seconds = checked_run.result()

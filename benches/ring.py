@@ -158,7 +158,7 @@ def main():
         error = spacing_error(period, spacing)
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"ring.py: {failure}")
-    core = start.parse_nodes(state)
+    core = spice.parse_nodes(state)
     print(f"ring at {corner.name}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}: band {code}, vctrl {volts:.4f} V, {1e-9 / period:.4f} GHz, "
           f"bias pg {core.get('xbias.pg', float('nan')):.5f} V, spacings "
           f"{' '.join(f'{s * 1e12:.2f}' for s in spacing)} ps, largest Vce {vce:.3f} V at {device}, "

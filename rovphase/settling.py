@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from rovphase import measure, spice, start
+from rovphase import measure, spice
 
 RATIO = 16
 F_REF = 156.25e6
@@ -203,8 +203,9 @@ wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
 """
 
 
-def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=20e-9, step=100e-12, name="settling"):
-    """Run the settling deck from the preset tap with this initial phase error (positive: fb lags).
+def run(corner, tap, points, delay, bias, error=0.5e-9, tstop=1.25e-6, wait=20e-9, step=100e-12, name="settling"):
+    """Run the settling deck from the preset tap with this initial phase error (positive: fb lags). bias holds
+    the .ic lines of the bias core (instance xbias) from start.bias_state.
 
     Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
     """
@@ -221,7 +222,7 @@ def run(corner, tap, points, delay, error=0.5e-9, tstop=1.25e-6, wait=20e-9, ste
     ref_delay = wait - RISE / 2
     phase, release = start_phase(wait + latency + error, frequency, delay)
     state = capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", tap_voltage(tap))
-    state += "\n" + start.bias_state(corner)
+    state += "\n" + bias
     body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state, step)
     _, _, seconds = spice.run(corner, name, body, levels=["behavioural/oscillator.spice"], kit=kit)
     table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])

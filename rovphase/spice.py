@@ -1,6 +1,7 @@
 """Deck writer and ngspice runner for the loop benches."""
 
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -104,6 +105,34 @@ def run(corner, name, body, levels=LEVELS, kit=()):
     if process.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
     return check_log(text, name), log, seconds
+
+
+NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def parse_nodes(text):
+    """Node voltages of a wrnodev file as {node: volts}. Refuses garbled, repeated or non-finite entries."""
+    nodes = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE_LINE.match(line)
+        if not match:
+            raise SimulationError(f"not a node voltage: {line[:80]}")
+        name = match[1].lower()
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SimulationError(f"{name} has no value: {match[2]}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {match[2]}")
+        if name in nodes:
+            raise SimulationError(f"{name} is given twice")
+        nodes[name] = value
+    if not nodes:
+        raise SimulationError("no node voltages")
+    return nodes
 
 
 def read_table(path, names):
@@ -306,20 +335,9 @@ def ring_state(corner, devices):
     if not path.is_file():
         raise SimulationError("the ring run wrote no state")
     resistors = {device for device, master in devices.items() if master.startswith(("rppd", "rsil", "rhigh"))}
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("*"):
-            continue
-        match = re.match(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", line.strip(), re.I)
-        try:
-            value = float(match[2]) if match else np.nan
-        except ValueError:
-            value = np.nan
-        if not np.isfinite(value):
-            raise SimulationError(f"the ring state holds {line.strip()[:80]}")
-        if match[1].lower().rpartition(".")[0] not in resistors:
-            lines.append(line.strip())
-    return "\n".join(lines) + "\n"
+    nodes = parse_nodes(path.read_text(errors="replace"))
+    return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items()
+                   if node.rpartition(".")[0] not in resistors)
 
 
 def bench_devices(text, body):

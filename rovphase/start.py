@@ -8,7 +8,6 @@ that operating point, and a transient without uic then runs free.
 """
 
 import math
-import re
 
 from rovphase import spice
 
@@ -18,7 +17,6 @@ LOAD = 200e-6
 MOVED = 1e-3
 FEWEST = 10
 
-NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.I)
 
 
 def continuation(temp):
@@ -46,31 +44,6 @@ alter iload dc = {LOAD:g}
 wrnodev bias_loaded.ic
 .endc
 """
-
-
-def parse_nodes(text):
-    """Node voltages of a wrnodev file as {node: volts}. Refuses garbled, repeated or non-finite entries."""
-    nodes = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = NODE_LINE.match(line)
-        if not match:
-            raise spice.SimulationError(f"not a node voltage: {line[:80]}")
-        name = match[1].lower()
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise spice.SimulationError(f"{name} has no value: {match[2]}") from None
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{name} is {match[2]}")
-        if name in nodes:
-            raise spice.SimulationError(f"{name} is given twice")
-        nodes[name] = value
-    if not nodes:
-        raise spice.SimulationError("no node voltages")
-    return nodes
 
 
 def cell_devices(netlist, cell="bias"):
@@ -139,8 +112,17 @@ def bias_state(corner, instance=INSTANCE, temp=None):
         path = corner.folder / name
         if not path.is_file():
             raise spice.SimulationError(f"the bias prep wrote no {name}")
-        solutions.append(parse_nodes(path.read_text(errors="replace")))
+        solutions.append(spice.parse_nodes(path.read_text(errors="replace")))
     if not 0.3 < solutions[0].get("vbn", 0) < 2:
         raise spice.SimulationError(f"the bias prep left vbn at {solutions[0].get('vbn')} V")
     devices = cell_devices(corner.netlist.read_text(errors="replace"))
     return core_lines(*solutions, devices, prefix=instance)
+
+
+def for_instance(state, instance):
+    """The bias core's .ic lines of the prep's instance, moved to another instance path of the same corner."""
+    head = f".ic v({INSTANCE}."
+    lines = state.splitlines()
+    if not lines or not all(line.startswith(head) for line in lines):
+        raise spice.SimulationError(f"the bias state holds a line outside {INSTANCE}")
+    return "\n".join(f".ic v({instance}." + line[len(head):] for line in lines) + "\n"

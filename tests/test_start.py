@@ -1,6 +1,6 @@
 import pytest
 
-from rovphase import start
+from rovphase import spice, start
 from rovphase.spice import SimulationError
 
 FREE = """* Intermediate Transient Solution
@@ -50,7 +50,7 @@ XC1 x vss cap_cmim w=26e-6 l=26e-6 m=1
 
 
 def solutions():
-    free = start.parse_nodes(FREE)
+    free = spice.parse_nodes(FREE)
     loaded = dict(free)
     loaded.update(MOVED)
     return free, loaded
@@ -61,7 +61,7 @@ def lines_of(text):
 
 
 def test_parse_nodes_reads_a_wrnodev_file():
-    nodes = start.parse_nodes(FREE)
+    nodes = spice.parse_nodes(FREE)
     assert len(nodes) == 23
     assert nodes["xbias.pg"] == pytest.approx(1.45818)
     assert nodes["xbias.xq2.s1"] == pytest.approx(3.21039e-8)
@@ -79,7 +79,7 @@ def test_parse_nodes_reads_a_wrnodev_file():
 ])
 def test_parse_nodes_refuses_garbled_text(text):
     with pytest.raises(SimulationError):
-        start.parse_nodes(text)
+        spice.parse_nodes(text)
 
 
 def test_cell_devices_reads_one_subcircuit():
@@ -132,3 +132,15 @@ def test_prep_places_the_bias_first():
     instances = [line for line in body.splitlines() if line and line[0].lower() in "xvi"]
     assert instances[0].startswith("xbias ")
     assert "dc temp 27 125 7" in body and "wrnodev bias_loaded.ic" in body
+
+
+def test_for_instance_moves_every_line():
+    state = ".ic v(xbias.pg) = 1.45818\n.ic v(xbias.xq2.t) = 0.0133282\n"
+    assert start.for_instance(state, "xcore.xbias") == (".ic v(xcore.xbias.pg) = 1.45818\n"
+                                                        ".ic v(xcore.xbias.xq2.t) = 0.0133282\n")
+
+
+@pytest.mark.parametrize("state", ["", ".ic v(vbn) = 0.99\n", ".ic v(xbias.pg) = 1.4\n.ic v(xbiasx.pg) = 1.4\n"])
+def test_for_instance_refuses_lines_outside_the_bias(state):
+    with pytest.raises(SimulationError):
+        start.for_instance(state, "xcore.xbias")
