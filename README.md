@@ -19,7 +19,7 @@ The blocks, their ports and the tail-current convention are described in doc/blo
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision (the run of 21 December 2026, which took 36 minutes and 202 CPU minutes on 8 cores, over the aim of 30 minutes and 200 CPU minutes), the others from `signoff sim signoff/rovphase.toml BENCH --corner tt`. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` on a clean clone of this revision (the runs of 21 December 2026, which gave the same figures and took 36 and 41 minutes, 202 and 235 CPU minutes, on 8 cores, over the aim of 30 minutes and 200 CPU minutes), the others from `signoff sim signoff/rovphase.toml BENCH --corner tt`. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from a schematic simulation (no layout is extracted yet
 At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 684 MHz/V at tt. The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA (loop bench, CI).
 
 The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 7 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines.
-At tt the lock bench took 24.4 CPU minutes in CI (13.5 in the settling run, 10.9 in the two whole-core runs), against the plan's 20, and about 17 minutes of wall time, because the settling run and the transistor check run run side by side, each as one ngspice process of one thread. At ss and ff it took 32.5 and 33.6 CPU minutes, and it sets the length of the whole CI run.
+At tt the lock bench took 24.4 CPU minutes in the first of those runs (13.5 in the settling run, 10.9 in the two whole-core runs) and 29.3 in the second, against the plan's 20, and about 17 minutes of wall time, because the settling run and the transistor check run run side by side, each as one ngspice process of one thread. At ss and ff it took 32.5 to 37.0 and 33.6 to 37.5 CPU minutes, and it sets the length of the whole CI run.
 The lock plot below comes from `make lock` (the same bench at tt, schematic), and the tuning plot from `make tuning`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
