@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 
-.PHONY: all netlists venv test lock tuning closure signoff clean
+.PHONY: all netlists venv test lock tuning closure logic wake crossings signoff clean
 
 all: netlists
 
@@ -57,6 +57,27 @@ closure:
 	sed 's#\.\./#$(CURDIR)/#' benches/closure_behavioural.sp > build/closure/closure.sp
 	cd build/closure && ngspice -b closure.sp > closure.log
 	@grep -i 'error' build/closure/closure.log && exit 1 || true
+
+# the control logic in Icarus around the behavioural loop, and its reset test
+logic: venv
+	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# reset, bias wait, register writes and wake with the control logic in the loop, a long run outside sign-off
+CORNER ?= tt
+wake: netlists venv
+	signoff sim benches/wake.toml wake --corner $(CORNER) --out build/signoff/wake_$(CORNER)
+
+# the shortest bench of each block at the crossings of the ranges, outside sign-off, without mismatch samples
+# each bench keeps its own folder and log, and the target fails when any of them did
+CROSSING_BENCHES := divider tuning preset tspc_start powerup pump ring standby cml2cmos_off
+CROSSING_CORNERS := slow_cold,fast_hot_low,slow_transistors_fast_passives,fast_transistors_slow_passives
+CROSSING_JOBS ?= 3
+crossings: netlists venv
+	@mkdir -p build/signoff
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P $(CROSSING_JOBS) -I{} sh -c \
+	  'signoff sim benches/crossings.toml {} --corner $(CROSSING_CORNERS) --samples 0 -j 1 \
+	   --out build/signoff/crossings_{} > build/signoff/crossings_{}.log 2>&1 \
+	   || { echo "crossings: {} failed or missed a row, see build/signoff/crossings_{}.log"; exit 1; }'
 
 signoff: netlists venv
 	signoff run $(CONFIG)

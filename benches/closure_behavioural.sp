@@ -9,6 +9,9 @@ rovphase loop closed on behavioural blocks
 .include ../behavioural/div2_cml.spice
 .include ../behavioural/cml2cmos.spice
 .include ../behavioural/tspc_div8.spice
+* the switch stubs come before the levels, whose own switch cells ngspice then ignores
+.include ../behavioural/ring_switch.spice
+.include ../behavioural/divider_switch.spice
 .include ../behavioural/ref_rx.spice
 .include ../behavioural/pfd.spice
 .include ../behavioural/charge_pump.spice

@@ -7,7 +7,7 @@ divider from a ring-like cml stage through div_buffer: fb frequency, division ra
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/divider.spice
 
-.param fin=2.5e9 release=10n
+.param fin=2.5e9 release=40n
 .option method=trap
 
 * supplies ramp from zero, vcc first, because the operating point at full supplies does not converge
@@ -16,7 +16,7 @@ vcc vcc 0 pwl(0 0 1n {vcc})
 vdd vdd 0 pwl(0 0 1n 0 2n {vdd})
 ven en 0 pwl(0 0 1n 0 2n {vdd})
 
-* reset held until the cml2cmos coupling caps have charged, which takes about 6 ns after vdd
+* reset held until the divider's supply header is on and cml2cmos is ready after en
 vrst rst 0 pwl(0 0 1n 0 2n {vdd} {release} {vdd} {release+50p} 0)
 
 * unit-tail replica for vbn
@@ -58,7 +58,7 @@ xwire fbb 0 cparasitic c=2f
 * 1.6 GHz
 let f = 2.5e9
 let time_step = 5p
-let time_stop = 10n + 84 / f
+let time_stop = 40n + 84 / f
 tran $&time_step $&time_stop
 let vmid = v(vdd)[length(v(vdd)) - 1] / 2
 set vmid = "$&vmid"
@@ -66,8 +66,8 @@ set vmid = "$&vmid"
 * fb and converter duty at the nominal input
 let rise2 = -1
 let rise4 = -1
-meas tran rise2 when v(fb)=$vmid rise=2 td=10n
-meas tran rise4 when v(fb)=$vmid rise=4 td=10n
+meas tran rise2 when v(fb)=$vmid rise=2 td=40n
+meas tran rise4 when v(fb)=$vmid rise=4 td=40n
 if rise2 > 0 and rise4 > rise2
   let fb_mhz = 2 / (rise4 - rise2) / 1e6
 else
@@ -77,9 +77,9 @@ print fb_mhz
 let clk_rise = -1
 let clk_fall = -1
 let clk_next = -1
-meas tran clk_rise when v(xdut.clk)=$vmid rise=1 td=12n
+meas tran clk_rise when v(xdut.clk)=$vmid rise=1 td=42n
 meas tran clk_fall when v(xdut.clk)=$vmid fall=1 td=$&clk_rise
-meas tran clk_next when v(xdut.clk)=$vmid rise=2 td=12n
+meas tran clk_next when v(xdut.clk)=$vmid rise=2 td=42n
 if clk_rise > 0 and clk_fall > clk_rise and clk_next > clk_fall
   let clk_duty_pct = 100 * (clk_fall - clk_rise) / (clk_next - clk_rise)
 else
@@ -94,7 +94,7 @@ let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 let vce = vecmax(v(xbuffer.tail) - v(xbuffer.te))
 let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 foreach follower ckp ckn
-  let vce = vecmax(v(vcc) - v(xdut.xdiv2.$follower))
+  let vce = vecmax(v(xdut.vccd) - v(xdut.xdiv2.$follower))
   let vce_max_v = vce_max_v + (vce gt vce_max_v) * (vce - vce_max_v)
 end
 foreach k 1 2 3 4
@@ -145,15 +145,15 @@ foreach direction 1 -1
       if f > 3.125e9
         let time_step = 1 / f / 64
       end
-      let time_stop = 10n + 84 / f
+      let time_stop = 40n + 84 / f
       alterparam fin = $&f
       reset
       tran $&time_step $&time_stop
       let f = $fghz * 1e9
       let rise2 = -1
       let rise4 = -1
-      meas tran rise2 when v(fb)=$vmid rise=2 td=10n
-      meas tran rise4 when v(fb)=$vmid rise=4 td=10n
+      meas tran rise2 when v(fb)=$vmid rise=2 td=40n
+      meas tran rise4 when v(fb)=$vmid rise=4 td=40n
       let ratio = (rise4 - rise2) * f / 32
       if rise2 > 0 and rise4 > rise2 and abs(ratio - 1) < 0.005
         if $direction > 0

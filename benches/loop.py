@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ring  # noqa: E402
-from rovphase import decks, measure, settling, spice, start  # noqa: E402
+from rovphase import decks, measure, relock, settling, spice, start, wake  # noqa: E402
 from rovphase.model import Loop  # noqa: E402
 
 TARGET = 2.5e9
@@ -27,6 +27,9 @@ WAIT = 20e-9
 # the settling run lasts until the model has settled inside this window and held the lock count, because the
 # transistors undershoot a few ps further than the model and carry a few ps of static offset
 GUARD = 15e-12
+# phase error at the changeover after a wake: the first fb edge lags by the release path and the divider (0.83 ns in
+# the wake run at tt), and the divider's retiming moves it by up to one of its input cycles (0.8 ns)
+START_ERRORS = (-0.8e-9, 1.6e-9)
 
 
 def figure(name, value):
@@ -91,6 +94,8 @@ def loop_mode(corner):
         print(f"band {code}: kvco {gains[code] / 1e6:.0f} MHz/V, margin {margins[-1]:.1f} deg, "
               f"bandwidth {bandwidths[-1] / 1e6:.2f} MHz", file=sys.stderr)
 
+    relock_us, coldstart_us = wake_times(corner, state, low, high, icp, (r, c1, c2))
+
     figure("phase_margin_deg", measure.worst(margins, largest=False))
     figure("bandwidth_mhz", measure.worst(bandwidths) / 1e6)
     figure("kvco_mhzv", gains[centre] / 1e6)
@@ -100,6 +105,43 @@ def loop_mode(corner):
     figure("filter_r_kohm", r / 1e3)
     figure("filter_c1_pf", c1 * 1e12)
     figure("filter_c2_pf", c2 * 1e12)
+    figure("relock_us", relock_us * 1e6)
+    figure("coldstart_us", coldstart_us * 1e6)
+
+
+def preset_levels(corner, state):
+    """vctrl held by the preset at each of its codes."""
+    values, _, _ = spice.run(corner, "preset_hold", decks.preset_hold(state, corner.vdd), levels=[])
+    try:
+        return np.array([values[f"held_{code}"] for code in range(decks.TAPS)])
+    except KeyError as missing:
+        raise spice.SimulationError(f"preset_hold printed no {missing.args[0]}") from None
+
+
+def wake_times(corner, state, low, high, icp, passives):
+    """Relock from standby and cold start at this corner, each the worst over the bands that hold 2.5 GHz with the
+    lowest and the highest lock voltage, the preset error at that voltage of either sign, and the ends of the phase
+    error at the changeover."""
+    sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)
+    held = preset_levels(corner, state)
+    gains = (high - low) / (TUNES[2] - TUNES[0])
+    volts = TUNES[0] + (TARGET - low) / gains
+    holding = [code for code in CODES if TUNES[0] <= volts[code] <= TUNES[2]]
+    if not holding:
+        raise spice.SimulationError("no band holds 2.5 GHz")
+    ends = {min(holding, key=lambda code: volts[code]), max(holding, key=lambda code: volts[code])}
+    relocks, coldstarts = [], []
+    for code in sorted(ends):
+        loop = Loop(icp=icp, kvco=gains[code], r=passives[0], c1=passives[1], c2=passives[2], n=N, f_ref=F_REF)
+        error = relock.preset_error(held, volts[code])
+        middle = low[code] + gains[code] * (held[decks.TAPS // 2] - TUNES[0]) - TARGET
+        for phase in START_ERRORS:
+            for sign in (-1, 1):
+                relocks.append(relock.relock_time(loop, sequence, phase, sign * gains[code] * error))
+            coldstarts.append(relock.coldstart_time(loop, sequence, phase, middle))
+        print(f"band {code}: lock at {volts[code]:.3f} V, preset error {error * 1e3:.1f} mV, "
+              f"relock {max(relocks) * 1e6:.3f} us", file=sys.stderr)
+    return measure.worst(relocks), measure.worst(coldstarts)
 
 
 def pick_band_and_tap(corner, state):
@@ -226,15 +268,40 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     figure("cpu_minutes", (probe_seconds + settling_seconds + check_seconds) / 60)
 
 
+def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
+    """The wake run with the control logic: reset, bias wait, register writes of the band and preset codes, and
+    the fall of standby, with the oscillator and dividers behavioural as in the settling run."""
+    state = start.bias_state(corner)
+    band, tap, _, points = pick_band_and_tap(corner, state)
+    figure("band_code", band)
+    figure("preset_tap", tap)
+    volts = settling.lock_voltage(points, TARGET)
+    _, _, delay, _ = probe_run(corner, band, tap, volts, start.for_instance(state, "xcore.xbias"))
+
+    sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)
+    standby_falls = release + (sequence.bias_wait + 2 * sequence.synchroniser) * relock.CLOCK + margin
+    tstop = standby_falls + (sequence.wake() + sequence.lock()) * relock.CLOCK + after
+    vvp = wake.compile_logic(corner.folder)
+    kit = ["sg13g2_buf_1"]
+    body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, vvp=vvp.name)
+    _, _, seconds = spice.run(corner, "wake", body, levels=["behavioural/oscillator_reset.spice"], kit=kit)
+    table = spice.read_table(corner.folder / "wake_waves.txt", wake.WAVES)
+    fell, changeover, locked, settled, edges, errors = wake.timeline(table, corner.vdd)
+    np.savetxt(corner.folder / "wake_phase_error.txt", np.column_stack([edges - fell, errors]),
+               header="time_after_standby_s phase_error_s (wake run, behavioural oscillator)", comments="")
+    figure("changeover_us", (changeover - fell) * 1e6)
+    figure("locked_cycle", int(round((locked - fell) * F_REF)))
+    figure("wake_relock_us", (max(locked, settled) - fell) * 1e6)
+    figure("wake_cpu_minutes", seconds / 60)
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "lock"):
-        sys.exit("usage: loop.py loop|lock")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "lock", "wake"):
+        sys.exit("usage: loop.py loop|lock|wake")
     try:
         corner = spice.Corner.from_environment()
-        if sys.argv[1] == "loop":
-            loop_mode(corner)
-        else:
-            lock_mode(corner)
+        modes = {"loop": loop_mode, "lock": lock_mode, "wake": wake_mode}
+        modes[sys.argv[1]](corner)
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"loop.py {sys.argv[1]}: {failure}")
 

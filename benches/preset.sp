@@ -5,8 +5,8 @@ filter preset: ladder taps, hold settling, injection, comparator offset and dela
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 
-* vdd and vcc come from the corner
-.param step={vdd/45}
+* vdd and vcc come from the corner, and the comparator drive follows the design taps
+.param first=0.428 step={0.338/15}
 .option method=trap
 
 vcc vcc 0 pwl(0 0 10n {vcc})
@@ -28,14 +28,28 @@ va3 pa3 0 pwl(0 {vdd} 6u {vdd} 6.02u 0 7.5u 0 7.52u {vdd})
 * comparator side: vctrl swept around every tap
 xbiasb vcc vdd 0 vdd vbnb icp_refb icmp_refb bias
 vicpb vdd icp_refb 0
-xpresetb vdd 0 icmp_refb 0 pb0 pb1 pb2 pb3 vctrlb vmidb cmpb filter_preset
+xpresetb vdd 0 icmp_refb holdb pb0 pb1 pb2 pb3 vctrlb vmidb cmpb filter_preset
 cmpload cmpb 0 5f
+
+* a short hold charges the vmid filter before the sweep, as the sequencer's hold does at start-up
+vholdb holdb 0 pwl(0 0 1.5u 0 1.52u {vdd} 2.5u {vdd} 2.52u 0)
+
+* supply side: its own 1.2 V domain stepped by 30 mV with the hold gate closed, then rippled at the loop
+* bandwidth with the gate open
+xbiasc vcc vddc 0 vddc vbnc icp_refc icmp_refc bias
+vicpc vddc icp_refc 0
+xpresetc vddc 0 icmp_refc holdc pc 0 pc 0 vctrlc vmidc cmpc filter_preset
+xfilterc vctrlc 0 loop_filter
+vripple vddc vddcdc 0 sin(0 10m 5.2meg 13u)
+vddc vddcdc 0 pwl(0 0 10n {vdd} 6u {vdd} 6.02u {vdd+0.03} 11u {vdd+0.03} 11.02u {vdd})
+vholdc holdc 0 pwl(0 0 2u 0 2.02u {vdd} 12u {vdd} 12.02u 0)
+vpc pc 0 {vdd}
 
 vb0 pb0 0 pwl(0 0 3.98u 0 4u {vdd} 4.98u {vdd} 5u 0 5.98u 0 6u {vdd} 6.98u {vdd} 7u 0 7.98u 0 8u {vdd} 8.98u {vdd} 9u 0 9.98u 0 10u {vdd} 10.98u {vdd} 11u 0 11.98u 0 12u {vdd} 12.98u {vdd} 13u 0 13.98u 0 14u {vdd} 14.98u {vdd} 15u 0 15.98u 0 16u {vdd} 16.98u {vdd} 17u 0 17.98u 0 18u {vdd} 18.98u {vdd} 19u 0 20.98u 0 21u {vdd})
 vb1 pb1 0 pwl(0 0 4.98u 0 5u {vdd} 6.98u {vdd} 7u 0 8.98u 0 9u {vdd} 10.98u {vdd} 11u 0 12.98u 0 13u {vdd} 14.98u {vdd} 15u 0 16.98u 0 17u {vdd} 18.98u {vdd} 19u 0 20.98u 0 21u {vdd})
 vb2 pb2 0 pwl(0 0 6.98u 0 7u {vdd} 10.98u {vdd} 11u 0 14.98u 0 15u {vdd} 18.98u {vdd} 19u 0 20.98u 0 21u {vdd})
 vb3 pb3 0 pwl(0 0 10.98u 0 11u {vdd} 18.98u {vdd} 19u 0 19.98u 0 20u {vdd})
-vdrive vctrlb 0 pwl(0 {0.4-0.02} 3.05u {(15+0)*step-0.02} 3.45u {(15+0)*step+0.02} 3.5u {(15+0)*step+0.02} 3.9u {(15+0)*step-0.02} 4.05u {(15+1)*step-0.02} 4.45u {(15+1)*step+0.02} 4.5u {(15+1)*step+0.02} 4.9u {(15+1)*step-0.02} 5.05u {(15+2)*step-0.02} 5.45u {(15+2)*step+0.02} 5.5u {(15+2)*step+0.02} 5.9u {(15+2)*step-0.02} 6.05u {(15+3)*step-0.02} 6.45u {(15+3)*step+0.02} 6.5u {(15+3)*step+0.02} 6.9u {(15+3)*step-0.02} 7.05u {(15+4)*step-0.02} 7.45u {(15+4)*step+0.02} 7.5u {(15+4)*step+0.02} 7.9u {(15+4)*step-0.02} 8.05u {(15+5)*step-0.02} 8.45u {(15+5)*step+0.02} 8.5u {(15+5)*step+0.02} 8.9u {(15+5)*step-0.02} 9.05u {(15+6)*step-0.02} 9.45u {(15+6)*step+0.02} 9.5u {(15+6)*step+0.02} 9.9u {(15+6)*step-0.02} 10.05u {(15+7)*step-0.02} 10.45u {(15+7)*step+0.02} 10.5u {(15+7)*step+0.02} 10.9u {(15+7)*step-0.02} 11.05u {(15+8)*step-0.02} 11.45u {(15+8)*step+0.02} 11.5u {(15+8)*step+0.02} 11.9u {(15+8)*step-0.02} 12.05u {(15+9)*step-0.02} 12.45u {(15+9)*step+0.02} 12.5u {(15+9)*step+0.02} 12.9u {(15+9)*step-0.02} 13.05u {(15+10)*step-0.02} 13.45u {(15+10)*step+0.02} 13.5u {(15+10)*step+0.02} 13.9u {(15+10)*step-0.02} 14.05u {(15+11)*step-0.02} 14.45u {(15+11)*step+0.02} 14.5u {(15+11)*step+0.02} 14.9u {(15+11)*step-0.02} 15.05u {(15+12)*step-0.02} 15.45u {(15+12)*step+0.02} 15.5u {(15+12)*step+0.02} 15.9u {(15+12)*step-0.02} 16.05u {(15+13)*step-0.02} 16.45u {(15+13)*step+0.02} 16.5u {(15+13)*step+0.02} 16.9u {(15+13)*step-0.02} 17.05u {(15+14)*step-0.02} 17.45u {(15+14)*step+0.02} 17.5u {(15+14)*step+0.02} 17.9u {(15+14)*step-0.02} 18.05u {(15+15)*step-0.02} 18.45u {(15+15)*step+0.02} 18.5u {(15+15)*step+0.02} 18.9u {(15+15)*step-0.02} 19.05u {(15+0)*step-0.01} 19.3u {(15+0)*step-0.01} 19.301u {(15+0)*step+0.01} 19.7u {(15+0)*step+0.01} 19.701u {(15+0)*step-0.01} 19.99u {(15+0)*step-0.01} 20.05u {(15+8)*step-0.01} 20.3u {(15+8)*step-0.01} 20.301u {(15+8)*step+0.01} 20.7u {(15+8)*step+0.01} 20.701u {(15+8)*step-0.01} 20.99u {(15+8)*step-0.01} 21.05u {(15+15)*step-0.01} 21.3u {(15+15)*step-0.01} 21.301u {(15+15)*step+0.01} 21.7u {(15+15)*step+0.01} 21.701u {(15+15)*step-0.01} 21.99u {(15+15)*step-0.01})
+vdrive vctrlb 0 pwl(0 {first-0.02} 3.05u {first+(0)*step-0.02} 3.45u {first+(0)*step+0.02} 3.5u {first+(0)*step+0.02} 3.9u {first+(0)*step-0.02} 4.05u {first+(1)*step-0.02} 4.45u {first+(1)*step+0.02} 4.5u {first+(1)*step+0.02} 4.9u {first+(1)*step-0.02} 5.05u {first+(2)*step-0.02} 5.45u {first+(2)*step+0.02} 5.5u {first+(2)*step+0.02} 5.9u {first+(2)*step-0.02} 6.05u {first+(3)*step-0.02} 6.45u {first+(3)*step+0.02} 6.5u {first+(3)*step+0.02} 6.9u {first+(3)*step-0.02} 7.05u {first+(4)*step-0.02} 7.45u {first+(4)*step+0.02} 7.5u {first+(4)*step+0.02} 7.9u {first+(4)*step-0.02} 8.05u {first+(5)*step-0.02} 8.45u {first+(5)*step+0.02} 8.5u {first+(5)*step+0.02} 8.9u {first+(5)*step-0.02} 9.05u {first+(6)*step-0.02} 9.45u {first+(6)*step+0.02} 9.5u {first+(6)*step+0.02} 9.9u {first+(6)*step-0.02} 10.05u {first+(7)*step-0.02} 10.45u {first+(7)*step+0.02} 10.5u {first+(7)*step+0.02} 10.9u {first+(7)*step-0.02} 11.05u {first+(8)*step-0.02} 11.45u {first+(8)*step+0.02} 11.5u {first+(8)*step+0.02} 11.9u {first+(8)*step-0.02} 12.05u {first+(9)*step-0.02} 12.45u {first+(9)*step+0.02} 12.5u {first+(9)*step+0.02} 12.9u {first+(9)*step-0.02} 13.05u {first+(10)*step-0.02} 13.45u {first+(10)*step+0.02} 13.5u {first+(10)*step+0.02} 13.9u {first+(10)*step-0.02} 14.05u {first+(11)*step-0.02} 14.45u {first+(11)*step+0.02} 14.5u {first+(11)*step+0.02} 14.9u {first+(11)*step-0.02} 15.05u {first+(12)*step-0.02} 15.45u {first+(12)*step+0.02} 15.5u {first+(12)*step+0.02} 15.9u {first+(12)*step-0.02} 16.05u {first+(13)*step-0.02} 16.45u {first+(13)*step+0.02} 16.5u {first+(13)*step+0.02} 16.9u {first+(13)*step-0.02} 17.05u {first+(14)*step-0.02} 17.45u {first+(14)*step+0.02} 17.5u {first+(14)*step+0.02} 17.9u {first+(14)*step-0.02} 18.05u {first+(15)*step-0.02} 18.45u {first+(15)*step+0.02} 18.5u {first+(15)*step+0.02} 18.9u {first+(15)*step-0.02} 19.05u {first+(0)*step-0.015} 19.3u {first+(0)*step-0.015} 19.301u {first+(0)*step+0.015} 19.7u {first+(0)*step+0.015} 19.701u {first+(0)*step-0.015} 19.99u {first+(0)*step-0.015} 20.05u {first+(8)*step-0.015} 20.3u {first+(8)*step-0.015} 20.301u {first+(8)*step+0.015} 20.7u {first+(8)*step+0.015} 20.701u {first+(8)*step-0.015} 20.99u {first+(8)*step-0.015} 21.05u {first+(15)*step-0.015} 21.3u {first+(15)*step-0.015} 21.301u {first+(15)*step+0.015} 21.7u {first+(15)*step+0.015} 21.701u {first+(15)*step-0.015} 21.99u {first+(15)*step-0.015})
 
 .control
 tran 1n 22u uic
@@ -158,16 +172,19 @@ let steps[11] = taps[12] - taps[11]
 let steps[12] = taps[13] - taps[12]
 let steps[13] = taps[14] - taps[13]
 let steps[14] = taps[15] - taps[14]
-let tap_low_v = taps[0]
-let tap_high_v = taps[15]
+let tap_low_v = vecmin(taps)
+let tap_high_v = vecmax(taps)
 let step_min_mv = 1000*vecmin(steps)
 let step_max_mv = 1000*vecmax(steps)
-let vmid_v = v(vmidb)[length(vmidb)-1]
+meas tran vmid_v find v(vmidc) at=5.9u
+meas tran vmid_high find v(vmidc) at=10.9u
+let vmid_supply_mv_per_v = 1000*(vmid_high - vmid_v)/0.03
 let offset_max_mv = 1000*vecmax(abs(offsets))
 let trip_width_max_mv = 1000*vecmax(widths)
 print tap_low_v tap_high_v step_min_mv step_max_mv vmid_v offset_max_mv trip_width_max_mv
+print vmid_supply_mv_per_v
 
-* comparator delay at 10 mV overdrive
+* comparator delay for steps 15 mV either side of the design tap
 meas tran rise0 trig v(vctrlb) val=$&tap0 rise=1 td=19.2u targ v(cmpb) val=$&half rise=1 td=19.2u
 meas tran fall0 trig v(vctrlb) val=$&tap0 fall=1 td=19.6u targ v(cmpb) val=$&half fall=1 td=19.6u
 meas tran rise8 trig v(vctrlb) val=$&tap8 rise=1 td=20.2u targ v(cmpb) val=$&half rise=1 td=20.2u
@@ -224,5 +241,21 @@ let leak_mv_per_us = 1000*(drift_end - drift_start)/(21.99 - 12)
 print settle_from_zero_us settle_one_tap_us settle_full_range_us
 print error_from_zero_0u5_mv zero_node_error_0u5_mv error_one_tap_0u5_mv error_full_range_0u5_mv
 print hold_overshoot_mv hold_error_mv injection_mv leak_mv_per_us
+
+* ripple at vmid against the supply's, over 31 whole cycles with the mean and any slope taken out first
+linearize v(vddc) v(vmidc)
+let window = (time ge 16u)*(time le 21.9615u)
+let share = mean(window)
+let tmean = mean(window*time)/share
+let tvar = mean(window*(time - tmean)^2)/share
+let omega = 2*pi*5.2e6
+let vin = v(vddc) - mean(window*v(vddc))/share
+let vin = window*(vin - (mean(window*(time - tmean)*vin)/share/tvar)*(time - tmean))
+let vout = v(vmidc) - mean(window*v(vmidc))/share
+let vout = window*(vout - (mean(window*(time - tmean)*vout)/share/tvar)*(time - tmean))
+let ripple_in = 2*sqrt((mean(vin*sin(omega*time))/share)^2 + (mean(vin*cos(omega*time))/share)^2)
+let ripple_out = 2*sqrt((mean(vout*sin(omega*time))/share)^2 + (mean(vout*cos(omega*time))/share)^2)
+let vmid_ripple_db = 20*log10(ripple_out/ripple_in)
+print ripple_in ripple_out vmid_ripple_db
 .endc
 .end

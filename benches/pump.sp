@@ -1,4 +1,4 @@
-charge pump and detector: UP and DN current, static phase offset, overlap and dead zone
+charge pump and detector: UP and DN current, static phase offset, overlap, dead zone and divider reset
 
 * the default charge tolerance lets the zero-skew charge wander by 1 fC with the step size, and 1e-16 stalls the bias
 .option chgtol=1e-15
@@ -8,7 +8,8 @@ charge pump and detector: UP and DN current, static phase offset, overlap and de
 .param middle={pulsed+settle*per+gap}
 .param skewed={middle+settle*per}
 .param low={skewed+6*cycles*per+gap}
-.param stop={low+settle*per}
+.param reset={low+settle*per+gap} lead=2 standby=6 after=3 retime=0.3n
+.param stop={reset+(lead+standby+after)*per}
 .csparam start={start}
 .csparam slot={slot}
 .csparam per={per}
@@ -19,6 +20,10 @@ charge pump and detector: UP and DN current, static phase offset, overlap and de
 .csparam middle={middle}
 .csparam skewed={skewed}
 .csparam low={low}
+.csparam reset={reset}
+.csparam lead={lead}
+.csparam standby={standby}
+.csparam stop={stop}
 .csparam supply={vdd}
 
 * the bias cell finds no operating point at ss and ff, so the supplies ramp and every step is a transient
@@ -28,7 +33,7 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 * bias, detector and pump
 xbias vcc vdd 0 vdd vbn icp_ref icmp_ref bias
 xcmpload icmp_ref icmp_ref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb up upb dn dnb div_rst pfd
 xpump vdd 0 icp_ref vdd up upb dn dnb vctrl charge_pump
 
 
@@ -42,7 +47,7 @@ vfbm2 f1 f2 pulse(0 {vdd} {start+slot+5n} {edge} {edge} 2n {2*slot} 5)
 * 156.25 MHz bursts after idle gaps: zero skew at 0.8 V, zero skew and fb skews of -20 to 20 ps at 0.6 V, zero skew at 0.4 V
 vrefh r2 r3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
 vrefm r3 r4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle+6*cycles})
-vrefl r4 0 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+vrefl r4 r5 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
 vfbh f2 f3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
 vfbm f3 f4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle})
 vfbs1 f4 f5 pulse(0 {vdd} {skewed-20p} {edge} {edge} {per/2-edge} {per} {cycles})
@@ -51,24 +56,40 @@ vfbs3 f6 f7 pulse(0 {vdd} {skewed+2*cycles*per-5p} {edge} {edge} {per/2-edge} {p
 vfbs4 f7 f8 pulse(0 {vdd} {skewed+3*cycles*per+5p} {edge} {edge} {per/2-edge} {per} {cycles})
 vfbs5 f8 f9 pulse(0 {vdd} {skewed+4*cycles*per+10p} {edge} {edge} {per/2-edge} {per} {cycles})
 vfbs6 f9 f10 pulse(0 {vdd} {skewed+5*cycles*per+20p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbl f10 0 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+vfbl f10 f11 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
 
-* source resistance of the reference and divider outputs
+* divider reset at 0.6 V, with ref running throughout and fb stopped for the standby cycles
+* div_rst switches retime after a reference edge as the clk_ctrl register drives it, and fb restarts aligned with ref
+vrefr r5 0 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead+standby+after})
+vfbr1 f11 f12 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead})
+vfbr2 f12 0 pulse(0 {vdd} {reset+(lead+standby)*per} {edge} {edge} {per/2-edge} {per} {after})
+vrst rstsrc 0 pulse(0 {vdd} {reset+(lead-1)*per+retime} {edge} {edge} {standby*per-edge} {stop} 1)
+
+* source resistance of the reference, divider and reset outputs
 xrref refsrc ref 0 rppd w=1e-6 l=1e-6 m=1 b=0
 xrfb fbsrc fb 0 rppd w=1e-6 l=1e-6 m=1 b=0
+xrrst rstsrc div_rst 0 rppd w=1e-6 l=1e-6 m=1 b=0
 
 * vctrl held through about 20 Ohm of rppd, moved only between bursts
 vhold hold 0 pwl(0 0.4 {start+2*slot} 0.4 {start+2*slot+1n} 0.5 {start+4*slot} 0.5 {start+4*slot+1n} 0.6
 + {start+6*slot} 0.6 {start+6*slot+1n} 0.7 {start+8*slot} 0.7 {start+8*slot+1n} 0.8
-+ {middle-gap+10n} 0.8 {middle-gap+11n} 0.6 {low-gap+10n} 0.6 {low-gap+11n} 0.4)
++ {middle-gap+10n} 0.8 {middle-gap+11n} 0.6 {low-gap+10n} 0.6 {low-gap+11n} 0.4
++ {reset-gap+10n} 0.4 {reset-gap+11n} 0.6)
 xrhold hold vctrl 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
 * start from all nodes at zero with the supplies, because the operating point at ff stops on a NaN in the bias HBTs
-.tran 1n {stop} uic
+* with steps of up to 1 ns the bias HBTs at ff also met a NaN on the ramp or in mid-run and stopped the transient
+.tran 1n {stop} 0 0.25n uic
 
 .control
 run
 let failed = 0
+
+* an aborted transient still leaves its vectors, and measures clipped to them
+let last = length(time) - 1
+if time[last] < stop * 0.9999
+  let failed = failed + 1
+end
 
 * currents
 let iup = vector(5)
@@ -163,6 +184,32 @@ if dn_on > up_on
   let last_on = dn_on
 end
 
+* charge a cycle while div_rst is high and in the first cycle after its release
+let reset_charge = vector(standby + 1)
+let index = 0
+while index < standby + 1
+  let from = reset + (lead + index) * per - 1n
+  let to = from + per
+  let q_now = 1e99
+  meas tran q_now integ i(vhold) from=$&from to=$&to
+  if q_now = 1e99
+    let failed = failed + 1
+  end
+  let reset_charge[index] = q_now * 1e15
+  let index = index + 1
+end
+
+* both sides must answer the first aligned edges after the release, or a dead detector would pass
+let from = reset + (lead + standby) * per - 1n
+let to = from + 2n
+let up_peak = 0
+let dn_peak = 0
+meas tran up_peak max v(up) from=$&from to=$&to
+meas tran dn_peak max v(dn) from=$&from to=$&to
+if up_peak < half or dn_peak < half
+  let failed = failed + 1
+end
+
 if failed = 0
   let icp_up_ua = iup[2]
   let icp_dn_ua = idn[2]
@@ -170,7 +217,8 @@ if failed = 0
   let offset_max_ps = vecmax(abs(offset))
   let overlap_ps = 1e12 * (first_off - last_on)
   let deadzone_error_pct = vecmax(deadzone)
-  print icp_up_ua icp_dn_ua match_max_pct offset_max_ps overlap_ps deadzone_error_pct
+  let reset_charge_fc = vecmax(abs(reset_charge))
+  print icp_up_ua icp_dn_ua match_max_pct offset_max_ps overlap_ps deadzone_error_pct reset_charge_fc
 else
   echo "$&failed measures failed, no figures"
 end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring tuning at one corner: band range, overlap, gain, frequency at vmid and npn13G2 Vce, from the corner's cells."""
+"""Ring tuning at one corner from the corner's cells: band range, overlap, gain, frequency at vmid, vdd pushing and
+npn13G2 Vce."""
 
 import sys
 from pathlib import Path
@@ -15,6 +16,10 @@ TUNES = (0.4, 0.6, 0.8)
 TARGET = 2.5e9
 # the slowest band at ss runs near 1 GHz, so the first window is sized for it
 FIRST_PERIOD = 1 / 0.9e9
+SUPPLIES = (1.14, 1.26)
+# both supply runs measure the same edges of the same window, so the kick's settling cancels in the difference
+SUPPLY_SKIPPED = 3
+SUPPLY_PERIODS = 4
 
 
 def figure(name, value):
@@ -44,6 +49,36 @@ def sweep(corner, state, pairs):
     return frequencies, worst, device, seconds
 
 
+def pushing_code(frequencies):
+    """The band whose frequency at vctrl 0.6 V lies nearest 2.5 GHz."""
+    middle = np.asarray(frequencies, dtype=float)[:, 1]
+    return int(np.argmin(np.abs(middle - TARGET)))
+
+
+def pushing(low, high, supplies=SUPPLIES):
+    """Size of the frequency change per volt of vdd in MHz/V, from the frequencies at the two supplies."""
+    found = np.array([low, high], dtype=float)
+    if not np.all(np.isfinite(found)) or np.any((found <= spice.LOWEST) | (found >= spice.HIGHEST)):
+        raise measure.MeasurementError(f"supply run frequencies {low} and {high} Hz are not ring frequencies")
+    if not supplies[1] - supplies[0] > 0.01:
+        raise measure.MeasurementError(f"supplies {supplies} are not two distinct rising values")
+    return abs(high - low) / (supplies[1] - supplies[0]) / 1e6
+
+
+def supply_sweep(corner, state, code, frequency):
+    """Ring frequency at vctrl 0.6 V in one band at each supply, vmid made by filter_preset."""
+    lines = state + start.for_instance(state, "xbiasmid")
+    period = 1 / frequency
+    stop = spice.KICK + (SUPPLY_SKIPPED + SUPPLY_PERIODS + 0.5) * period * 1.15
+    found, seconds = [], 0.0
+    for supply in SUPPLIES:
+        setting = spice.RingRun(code, TUNES[1], period / 50, stop, lines, supply=supply)
+        table, spent = spice.ring_run(corner, setting)
+        seconds += spent
+        found.append(spice.ring_frequency(table, SUPPLY_SKIPPED, SUPPLY_PERIODS))
+    return found, seconds
+
+
 def figures(frequencies):
     """The tuning figures from the frequency table (codes by vctrl 0.4, 0.6 and 0.8 V), in print order."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -65,12 +100,18 @@ def main():
         state = start.bias_state(corner)
         frequencies, vce, device, seconds = sweep(corner, state, ring_pairs(corner))
         found = figures(frequencies)
+        band = pushing_code(frequencies)
+        supplied, spent = supply_sweep(corner, state, band, frequencies[band, 1])
+        seconds += spent
+        found["vdd_pushing_mhzv"] = pushing(*supplied)
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"tuning.py: {failure}")
     rows = [(code, tune, frequencies[code, column]) for code in CODES for column, tune in enumerate(TUNES)]
     np.savetxt(corner.folder / "tuning_table.txt", rows, header="code vctrl_v frequency_hz", comments="")
     print(f"tuning at {corner.name}: largest Vce {vce:.3f} V at {device}, {spice.cpu_seconds():.0f} CPU s "
-          f"({seconds:.0f} in ring runs)", file=sys.stderr)
+          f"({seconds:.0f} in ring runs); band {band} at vctrl 0.6 V runs "
+          f"{', '.join(f'{value / 1e9:.6f}' for value in supplied)} GHz at vdd "
+          f"{', '.join(f'{value:g}' for value in SUPPLIES)} V", file=sys.stderr)
     for name, value in found.items():
         figure(name, value)
     figure("vce_max_v", vce)

@@ -113,7 +113,7 @@ C {lab_pin.sym} 2900 -330 0 0 {name=l31 lab=ob}
 C {lab_pin.sym} 2900 -270 0 0 {name=l32 lab=gb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -40 0 0 {name=MDA
 l=0.13e-6
-w=0.3e-6
+w=3e-6
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -123,7 +123,7 @@ C {lab_pin.sym} 120 -10 0 0 {name=l33 lab=ga}
 C {lab_pin.sym} 80 -40 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 120 -70 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 120 -40 0 0 {name=l36 lab=vdd}
-T {ga to vdd while en is low} 140 5 0 0 0.2 0.2 {}
+T {ga to vdd while en is low, wide enough to hold ga near vdd against the supply step of div2_cml on wake} 140 5 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=MDB
 l=0.13e-6
 w=0.3e-6

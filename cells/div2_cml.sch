@@ -500,7 +500,7 @@ m=1
 }
 C {lab_pin.sym} 2500 970 0 0 {name=l154 lab=vbn}
 C {lab_pin.sym} 2500 1030 0 0 {name=l155 lab=tail}
-T {4.4 kOhm, limits the vbn load in power-down to 0.25 mA} 2540 1045 0 0 0.2 0.2 {}
+T {4.4 kOhm, series isolation of vbn} 2540 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1000 0 0 {name=MPD
 l=0.45e-6
 w=4e-6
@@ -513,7 +513,7 @@ C {lab_pin.sym} 2920 970 0 0 {name=l156 lab=tail}
 C {lab_pin.sym} 2880 1000 0 0 {name=l157 lab=en_n}
 C {lab_pin.sym} 2920 1030 0 0 {name=l158 lab=vss}
 C {lab_pin.sym} 2920 1000 0 0 {name=l159 lab=vss}
-T {4 um, holds the tail bases near 0.1 V while en is low, also at 125 C} 2940 1045 0 0 0.2 0.2 {}
+T {holds the tail bases at vss while en is low} 2940 1045 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 100 1260 0 0 {name=x1
 VDD=vdd
 VSS=vss

@@ -26,524 +26,846 @@ C {opin.sym} -200 -460 0 1 {name=p10 lab=vmid}
 C {lab_pin.sym} -200 -460 0 0 {name=l10 lab=vmid}
 C {opin.sym} -200 -500 0 1 {name=p11 lab=cmp_out}
 C {lab_pin.sym} -200 -500 0 0 {name=l11 lab=cmp_out}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 2600 -300 0 0 {name=R1
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 -330 0 0 {name=l12 lab=bot1}
-C {lab_pin.sym} 100 -270 0 0 {name=l13 lab=vss}
-T {45 units of 1.33 kOhm, 20 uA from vdd} 140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R2
+C {lab_pin.sym} 2600 -330 0 0 {name=l470 lab=bot1}
+C {lab_pin.sym} 2600 -270 0 0 {name=l471 lab=vss}
+T {2.61 kOhm units, 19 put tap 0 near 0.43 V} 2640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 -300 0 0 {name=R2
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -330 0 0 {name=l14 lab=bot2}
-C {lab_pin.sym} 500 -270 0 0 {name=l15 lab=bot1}
-C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=R3
+C {lab_pin.sym} 3000 -330 0 0 {name=l472 lab=bot2}
+C {lab_pin.sym} 3000 -270 0 0 {name=l473 lab=bot1}
+C {sg13g2_pr/rppd.sym} 3400 -300 0 0 {name=R3
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 -330 0 0 {name=l16 lab=bot3}
-C {lab_pin.sym} 900 -270 0 0 {name=l17 lab=bot2}
-C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=R4
+C {lab_pin.sym} 3400 -330 0 0 {name=l474 lab=bot3}
+C {lab_pin.sym} 3400 -270 0 0 {name=l475 lab=bot2}
+C {sg13g2_pr/rppd.sym} 3800 -300 0 0 {name=R4
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 -330 0 0 {name=l18 lab=bot4}
-C {lab_pin.sym} 1300 -270 0 0 {name=l19 lab=bot3}
-C {sg13g2_pr/rppd.sym} 1700 -300 0 0 {name=R5
+C {lab_pin.sym} 3800 -330 0 0 {name=l476 lab=bot4}
+C {lab_pin.sym} 3800 -270 0 0 {name=l477 lab=bot3}
+C {sg13g2_pr/rppd.sym} 4200 -300 0 0 {name=R5
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 -330 0 0 {name=l20 lab=bot5}
-C {lab_pin.sym} 1700 -270 0 0 {name=l21 lab=bot4}
-C {sg13g2_pr/rppd.sym} 2100 -300 0 0 {name=R6
+C {lab_pin.sym} 4200 -330 0 0 {name=l478 lab=bot5}
+C {lab_pin.sym} 4200 -270 0 0 {name=l479 lab=bot4}
+C {sg13g2_pr/rppd.sym} 4600 -300 0 0 {name=R6
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 -330 0 0 {name=l22 lab=bot6}
-C {lab_pin.sym} 2100 -270 0 0 {name=l23 lab=bot5}
-C {sg13g2_pr/rppd.sym} 100 -40 0 0 {name=R7
+C {lab_pin.sym} 4600 -330 0 0 {name=l480 lab=bot6}
+C {lab_pin.sym} 4600 -270 0 0 {name=l481 lab=bot5}
+C {sg13g2_pr/rppd.sym} 2600 -40 0 0 {name=R7
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 -70 0 0 {name=l24 lab=bot7}
-C {lab_pin.sym} 100 -10 0 0 {name=l25 lab=bot6}
-C {sg13g2_pr/rppd.sym} 500 -40 0 0 {name=R8
+C {lab_pin.sym} 2600 -70 0 0 {name=l482 lab=bot7}
+C {lab_pin.sym} 2600 -10 0 0 {name=l483 lab=bot6}
+C {sg13g2_pr/rppd.sym} 3000 -40 0 0 {name=R8
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -70 0 0 {name=l26 lab=bot8}
-C {lab_pin.sym} 500 -10 0 0 {name=l27 lab=bot7}
-C {sg13g2_pr/rppd.sym} 900 -40 0 0 {name=R9
+C {lab_pin.sym} 3000 -70 0 0 {name=l484 lab=bot8}
+C {lab_pin.sym} 3000 -10 0 0 {name=l485 lab=bot7}
+C {sg13g2_pr/rppd.sym} 3400 -40 0 0 {name=R9
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 -70 0 0 {name=l28 lab=bot9}
-C {lab_pin.sym} 900 -10 0 0 {name=l29 lab=bot8}
-C {sg13g2_pr/rppd.sym} 1300 -40 0 0 {name=R10
+C {lab_pin.sym} 3400 -70 0 0 {name=l486 lab=bot9}
+C {lab_pin.sym} 3400 -10 0 0 {name=l487 lab=bot8}
+C {sg13g2_pr/rppd.sym} 3800 -40 0 0 {name=R10
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 -70 0 0 {name=l30 lab=bot10}
-C {lab_pin.sym} 1300 -10 0 0 {name=l31 lab=bot9}
-C {sg13g2_pr/rppd.sym} 1700 -40 0 0 {name=R11
+C {lab_pin.sym} 3800 -70 0 0 {name=l488 lab=bot10}
+C {lab_pin.sym} 3800 -10 0 0 {name=l489 lab=bot9}
+C {sg13g2_pr/rppd.sym} 4200 -40 0 0 {name=R11
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 -70 0 0 {name=l32 lab=bot11}
-C {lab_pin.sym} 1700 -10 0 0 {name=l33 lab=bot10}
-C {sg13g2_pr/rppd.sym} 2100 -40 0 0 {name=R12
+C {lab_pin.sym} 4200 -70 0 0 {name=l490 lab=bot11}
+C {lab_pin.sym} 4200 -10 0 0 {name=l491 lab=bot10}
+C {sg13g2_pr/rppd.sym} 4600 -40 0 0 {name=R12
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 -70 0 0 {name=l34 lab=bot12}
-C {lab_pin.sym} 2100 -10 0 0 {name=l35 lab=bot11}
-C {sg13g2_pr/rppd.sym} 100 220 0 0 {name=R13
+C {lab_pin.sym} 4600 -70 0 0 {name=l492 lab=bot12}
+C {lab_pin.sym} 4600 -10 0 0 {name=l493 lab=bot11}
+C {sg13g2_pr/rppd.sym} 2600 220 0 0 {name=R13
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 190 0 0 {name=l36 lab=bot13}
-C {lab_pin.sym} 100 250 0 0 {name=l37 lab=bot12}
-C {sg13g2_pr/rppd.sym} 500 220 0 0 {name=R14
+C {lab_pin.sym} 2600 190 0 0 {name=l494 lab=bot13}
+C {lab_pin.sym} 2600 250 0 0 {name=l495 lab=bot12}
+C {sg13g2_pr/rppd.sym} 3000 220 0 0 {name=R14
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 190 0 0 {name=l38 lab=bot14}
-C {lab_pin.sym} 500 250 0 0 {name=l39 lab=bot13}
-C {sg13g2_pr/rppd.sym} 900 220 0 0 {name=R15
+C {lab_pin.sym} 3000 190 0 0 {name=l496 lab=bot14}
+C {lab_pin.sym} 3000 250 0 0 {name=l497 lab=bot13}
+C {sg13g2_pr/rppd.sym} 3400 220 0 0 {name=R15
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 190 0 0 {name=l40 lab=tap0}
-C {lab_pin.sym} 900 250 0 0 {name=l41 lab=bot14}
-C {sg13g2_pr/rppd.sym} 1300 220 0 0 {name=R16
+C {lab_pin.sym} 3400 190 0 0 {name=l498 lab=bot15}
+C {lab_pin.sym} 3400 250 0 0 {name=l499 lab=bot14}
+C {sg13g2_pr/rppd.sym} 3800 220 0 0 {name=R16
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 190 0 0 {name=l42 lab=tap1}
-C {lab_pin.sym} 1300 250 0 0 {name=l43 lab=tap0}
-C {sg13g2_pr/rppd.sym} 1700 220 0 0 {name=R17
+C {lab_pin.sym} 3800 190 0 0 {name=l500 lab=bot16}
+C {lab_pin.sym} 3800 250 0 0 {name=l501 lab=bot15}
+C {sg13g2_pr/rppd.sym} 4200 220 0 0 {name=R17
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 190 0 0 {name=l44 lab=tap2}
-C {lab_pin.sym} 1700 250 0 0 {name=l45 lab=tap1}
-C {sg13g2_pr/rppd.sym} 2100 220 0 0 {name=R18
+C {lab_pin.sym} 4200 190 0 0 {name=l502 lab=bot17}
+C {lab_pin.sym} 4200 250 0 0 {name=l503 lab=bot16}
+C {sg13g2_pr/rppd.sym} 4600 220 0 0 {name=R18
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 190 0 0 {name=l46 lab=tap3}
-C {lab_pin.sym} 2100 250 0 0 {name=l47 lab=tap2}
-C {sg13g2_pr/rppd.sym} 100 480 0 0 {name=R19
+C {lab_pin.sym} 4600 190 0 0 {name=l504 lab=bot18}
+C {lab_pin.sym} 4600 250 0 0 {name=l505 lab=bot17}
+C {sg13g2_pr/rppd.sym} 2600 480 0 0 {name=R19
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 450 0 0 {name=l48 lab=tap4}
-C {lab_pin.sym} 100 510 0 0 {name=l49 lab=tap3}
-C {sg13g2_pr/rppd.sym} 500 480 0 0 {name=R20
+C {lab_pin.sym} 2600 450 0 0 {name=l506 lab=tap0}
+C {lab_pin.sym} 2600 510 0 0 {name=l507 lab=bot18}
+C {sg13g2_pr/rppd.sym} 3000 480 0 0 {name=R20
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 450 0 0 {name=l50 lab=tap5}
-C {lab_pin.sym} 500 510 0 0 {name=l51 lab=tap4}
-C {sg13g2_pr/rppd.sym} 900 480 0 0 {name=R21
+C {lab_pin.sym} 3000 450 0 0 {name=l508 lab=tap1}
+C {lab_pin.sym} 3000 510 0 0 {name=l509 lab=tap0}
+T {one unit a step, 22.7 mV at 8.7 uA} 3040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 480 0 0 {name=R21
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 450 0 0 {name=l52 lab=tap6}
-C {lab_pin.sym} 900 510 0 0 {name=l53 lab=tap5}
-C {sg13g2_pr/rppd.sym} 1300 480 0 0 {name=R22
+C {lab_pin.sym} 3400 450 0 0 {name=l510 lab=tap2}
+C {lab_pin.sym} 3400 510 0 0 {name=l511 lab=tap1}
+C {sg13g2_pr/rppd.sym} 3800 480 0 0 {name=R22
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 450 0 0 {name=l54 lab=tap7}
-C {lab_pin.sym} 1300 510 0 0 {name=l55 lab=tap6}
-C {sg13g2_pr/rppd.sym} 1700 480 0 0 {name=R23
+C {lab_pin.sym} 3800 450 0 0 {name=l512 lab=tap3}
+C {lab_pin.sym} 3800 510 0 0 {name=l513 lab=tap2}
+C {sg13g2_pr/rppd.sym} 4200 480 0 0 {name=R23
 w=2e-6
-l=4.87e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 450 0 0 {name=l56 lab=vmid}
-C {lab_pin.sym} 1700 510 0 0 {name=l57 lab=tap7}
-T {half units put vmid at the centre} 1740 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 480 0 0 {name=R24
+C {lab_pin.sym} 4200 450 0 0 {name=l514 lab=tap4}
+C {lab_pin.sym} 4200 510 0 0 {name=l515 lab=tap3}
+C {sg13g2_pr/rppd.sym} 4600 480 0 0 {name=R24
 w=2e-6
-l=4.87e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 450 0 0 {name=l58 lab=tap8}
-C {lab_pin.sym} 2100 510 0 0 {name=l59 lab=vmid}
-C {sg13g2_pr/rppd.sym} 100 740 0 0 {name=R25
+C {lab_pin.sym} 4600 450 0 0 {name=l516 lab=tap5}
+C {lab_pin.sym} 4600 510 0 0 {name=l517 lab=tap4}
+C {sg13g2_pr/rppd.sym} 2600 740 0 0 {name=R25
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 710 0 0 {name=l60 lab=tap9}
-C {lab_pin.sym} 100 770 0 0 {name=l61 lab=tap8}
-C {sg13g2_pr/rppd.sym} 500 740 0 0 {name=R26
+C {lab_pin.sym} 2600 710 0 0 {name=l518 lab=tap6}
+C {lab_pin.sym} 2600 770 0 0 {name=l519 lab=tap5}
+C {sg13g2_pr/rppd.sym} 3000 740 0 0 {name=R26
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 710 0 0 {name=l62 lab=tap10}
-C {lab_pin.sym} 500 770 0 0 {name=l63 lab=tap9}
-C {sg13g2_pr/rppd.sym} 900 740 0 0 {name=R27
+C {lab_pin.sym} 3000 710 0 0 {name=l520 lab=tap7}
+C {lab_pin.sym} 3000 770 0 0 {name=l521 lab=tap6}
+C {sg13g2_pr/rppd.sym} 3400 740 0 0 {name=R27
 w=2e-6
-l=10e-6
+l=9.8e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 710 0 0 {name=l64 lab=tap11}
-C {lab_pin.sym} 900 770 0 0 {name=l65 lab=tap10}
-C {sg13g2_pr/rppd.sym} 1300 740 0 0 {name=R28
+C {lab_pin.sym} 3400 710 0 0 {name=l522 lab=mid}
+C {lab_pin.sym} 3400 770 0 0 {name=l523 lab=tap7}
+T {half units put the middle at vmid} 3440 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3800 740 0 0 {name=R28
 w=2e-6
-l=10e-6
+l=9.8e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 710 0 0 {name=l66 lab=tap12}
-C {lab_pin.sym} 1300 770 0 0 {name=l67 lab=tap11}
-C {sg13g2_pr/rppd.sym} 1700 740 0 0 {name=R29
+C {lab_pin.sym} 3800 710 0 0 {name=l524 lab=tap8}
+C {lab_pin.sym} 3800 770 0 0 {name=l525 lab=mid}
+C {sg13g2_pr/rppd.sym} 4200 740 0 0 {name=R29
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 710 0 0 {name=l68 lab=tap13}
-C {lab_pin.sym} 1700 770 0 0 {name=l69 lab=tap12}
-C {sg13g2_pr/rppd.sym} 2100 740 0 0 {name=R30
+C {lab_pin.sym} 4200 710 0 0 {name=l526 lab=tap9}
+C {lab_pin.sym} 4200 770 0 0 {name=l527 lab=tap8}
+C {sg13g2_pr/rppd.sym} 4600 740 0 0 {name=R30
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 710 0 0 {name=l70 lab=tap14}
-C {lab_pin.sym} 2100 770 0 0 {name=l71 lab=tap13}
-C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=R31
+C {lab_pin.sym} 4600 710 0 0 {name=l528 lab=tap10}
+C {lab_pin.sym} 4600 770 0 0 {name=l529 lab=tap9}
+C {sg13g2_pr/rppd.sym} 2600 1000 0 0 {name=R31
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 970 0 0 {name=l72 lab=tap15}
-C {lab_pin.sym} 100 1030 0 0 {name=l73 lab=tap14}
-C {sg13g2_pr/rppd.sym} 500 1000 0 0 {name=R32
+C {lab_pin.sym} 2600 970 0 0 {name=l530 lab=tap11}
+C {lab_pin.sym} 2600 1030 0 0 {name=l531 lab=tap10}
+C {sg13g2_pr/rppd.sym} 3000 1000 0 0 {name=R32
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 970 0 0 {name=l74 lab=top1}
-C {lab_pin.sym} 500 1030 0 0 {name=l75 lab=tap15}
-C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=R33
+C {lab_pin.sym} 3000 970 0 0 {name=l532 lab=tap12}
+C {lab_pin.sym} 3000 1030 0 0 {name=l533 lab=tap11}
+C {sg13g2_pr/rppd.sym} 3400 1000 0 0 {name=R33
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 970 0 0 {name=l76 lab=top2}
-C {lab_pin.sym} 900 1030 0 0 {name=l77 lab=top1}
-C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=R34
+C {lab_pin.sym} 3400 970 0 0 {name=l534 lab=tap13}
+C {lab_pin.sym} 3400 1030 0 0 {name=l535 lab=tap12}
+C {sg13g2_pr/rppd.sym} 3800 1000 0 0 {name=R34
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 970 0 0 {name=l78 lab=top3}
-C {lab_pin.sym} 1300 1030 0 0 {name=l79 lab=top2}
-C {sg13g2_pr/rppd.sym} 1700 1000 0 0 {name=R35
+C {lab_pin.sym} 3800 970 0 0 {name=l536 lab=tap14}
+C {lab_pin.sym} 3800 1030 0 0 {name=l537 lab=tap13}
+C {sg13g2_pr/rppd.sym} 4200 1000 0 0 {name=R35
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 970 0 0 {name=l80 lab=top4}
-C {lab_pin.sym} 1700 1030 0 0 {name=l81 lab=top3}
-C {sg13g2_pr/rppd.sym} 2100 1000 0 0 {name=R36
+C {lab_pin.sym} 4200 970 0 0 {name=l538 lab=tap15}
+C {lab_pin.sym} 4200 1030 0 0 {name=l539 lab=tap14}
+C {sg13g2_pr/rppd.sym} 4600 1000 0 0 {name=R36
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 970 0 0 {name=l82 lab=top5}
-C {lab_pin.sym} 2100 1030 0 0 {name=l83 lab=top4}
-C {sg13g2_pr/rppd.sym} 100 1260 0 0 {name=R37
+C {lab_pin.sym} 4600 970 0 0 {name=l540 lab=top1}
+C {lab_pin.sym} 4600 1030 0 0 {name=l541 lab=tap15}
+T {12 units: Vbe plus 12 units of the PTAT drop is flat over temperature} 4640 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 1260 0 0 {name=R37
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 1230 0 0 {name=l84 lab=top6}
-C {lab_pin.sym} 100 1290 0 0 {name=l85 lab=top5}
-C {sg13g2_pr/rppd.sym} 500 1260 0 0 {name=R38
+C {lab_pin.sym} 2600 1230 0 0 {name=l542 lab=top2}
+C {lab_pin.sym} 2600 1290 0 0 {name=l543 lab=top1}
+C {sg13g2_pr/rppd.sym} 3000 1260 0 0 {name=R38
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 1230 0 0 {name=l86 lab=top7}
-C {lab_pin.sym} 500 1290 0 0 {name=l87 lab=top6}
-C {sg13g2_pr/rppd.sym} 900 1260 0 0 {name=R39
+C {lab_pin.sym} 3000 1230 0 0 {name=l544 lab=top3}
+C {lab_pin.sym} 3000 1290 0 0 {name=l545 lab=top2}
+C {sg13g2_pr/rppd.sym} 3400 1260 0 0 {name=R39
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 1230 0 0 {name=l88 lab=top8}
-C {lab_pin.sym} 900 1290 0 0 {name=l89 lab=top7}
-C {sg13g2_pr/rppd.sym} 1300 1260 0 0 {name=R40
+C {lab_pin.sym} 3400 1230 0 0 {name=l546 lab=top4}
+C {lab_pin.sym} 3400 1290 0 0 {name=l547 lab=top3}
+C {sg13g2_pr/rppd.sym} 3800 1260 0 0 {name=R40
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 1230 0 0 {name=l90 lab=top9}
-C {lab_pin.sym} 1300 1290 0 0 {name=l91 lab=top8}
-C {sg13g2_pr/rppd.sym} 1700 1260 0 0 {name=R41
+C {lab_pin.sym} 3800 1230 0 0 {name=l548 lab=top5}
+C {lab_pin.sym} 3800 1290 0 0 {name=l549 lab=top4}
+C {sg13g2_pr/rppd.sym} 4200 1260 0 0 {name=R41
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1700 1230 0 0 {name=l92 lab=top10}
-C {lab_pin.sym} 1700 1290 0 0 {name=l93 lab=top9}
-C {sg13g2_pr/rppd.sym} 2100 1260 0 0 {name=R42
+C {lab_pin.sym} 4200 1230 0 0 {name=l550 lab=top6}
+C {lab_pin.sym} 4200 1290 0 0 {name=l551 lab=top5}
+C {sg13g2_pr/rppd.sym} 4600 1260 0 0 {name=R42
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2100 1230 0 0 {name=l94 lab=top11}
-C {lab_pin.sym} 2100 1290 0 0 {name=l95 lab=top10}
-C {sg13g2_pr/rppd.sym} 100 1520 0 0 {name=R43
+C {lab_pin.sym} 4600 1230 0 0 {name=l552 lab=top7}
+C {lab_pin.sym} 4600 1290 0 0 {name=l553 lab=top6}
+C {sg13g2_pr/rppd.sym} 2600 1520 0 0 {name=R43
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 1490 0 0 {name=l96 lab=top12}
-C {lab_pin.sym} 100 1550 0 0 {name=l97 lab=top11}
-C {sg13g2_pr/rppd.sym} 500 1520 0 0 {name=R44
+C {lab_pin.sym} 2600 1490 0 0 {name=l554 lab=top8}
+C {lab_pin.sym} 2600 1550 0 0 {name=l555 lab=top7}
+C {sg13g2_pr/rppd.sym} 3000 1520 0 0 {name=R44
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 1490 0 0 {name=l98 lab=top13}
-C {lab_pin.sym} 500 1550 0 0 {name=l99 lab=top12}
-C {sg13g2_pr/rppd.sym} 900 1520 0 0 {name=R45
+C {lab_pin.sym} 3000 1490 0 0 {name=l556 lab=top9}
+C {lab_pin.sym} 3000 1550 0 0 {name=l557 lab=top8}
+C {sg13g2_pr/rppd.sym} 3400 1520 0 0 {name=R45
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 900 1490 0 0 {name=l100 lab=top14}
-C {lab_pin.sym} 900 1550 0 0 {name=l101 lab=top13}
-C {sg13g2_pr/rppd.sym} 1300 1520 0 0 {name=R46
+C {lab_pin.sym} 3400 1490 0 0 {name=l558 lab=top10}
+C {lab_pin.sym} 3400 1550 0 0 {name=l559 lab=top9}
+C {sg13g2_pr/rppd.sym} 3800 1520 0 0 {name=R46
 w=2e-6
-l=10e-6
+l=20e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1300 1490 0 0 {name=l102 lab=vdd}
-C {lab_pin.sym} 1300 1550 0 0 {name=l103 lab=top14}
-C {sg13g2_pr/cap_cmim.sym} 1700 1520 0 0 {name=C1
+C {lab_pin.sym} 3800 1490 0 0 {name=l560 lab=top11}
+C {lab_pin.sym} 3800 1550 0 0 {name=l561 lab=top10}
+C {sg13g2_pr/rppd.sym} 4200 1520 0 0 {name=R47
+w=2e-6
+l=20e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4200 1490 0 0 {name=l562 lab=dio}
+C {lab_pin.sym} 4200 1550 0 0 {name=l563 lab=top11}
+C {sg13g2_pr/npn13G2.sym} 4600 1520 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 4620 1490 0 0 {name=l564 lab=dio}
+C {lab_pin.sym} 4580 1520 0 1 {name=l565 lab=dio}
+C {lab_pin.sym} 4620 1550 0 0 {name=l566 lab=vss}
+C {lab_pin.sym} 4620 1520 0 0 {name=l567 lab=vss}
+T {Vbe at 11 uA, the falling part of the ladder top} 4640 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1780 0 0 {name=M90
+l=4u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 1750 0 0 {name=l568 lab=vdd}
+C {lab_pin.sym} 2580 1780 0 1 {name=l569 lab=pref}
+C {lab_pin.sym} 2620 1810 0 0 {name=l570 lab=dio}
+C {lab_pin.sym} 2620 1780 0 0 {name=l571 lab=vdd}
+T {feeds the diode, copy of M71} 2640 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1780 0 0 {name=M91
+l=4u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 1750 0 0 {name=l572 lab=vdd}
+C {lab_pin.sym} 2980 1780 0 1 {name=l573 lab=pref}
+C {lab_pin.sym} 3020 1810 0 0 {name=l574 lab=s2}
+C {lab_pin.sym} 3020 1780 0 0 {name=l575 lab=vdd}
+T {PTAT current into tap 15, copy of M71} 3040 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 1780 0 0 {name=M92
+l=0.5u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 1750 0 0 {name=l576 lab=s2}
+C {lab_pin.sym} 3380 1780 0 1 {name=l577 lab=pcas}
+C {lab_pin.sym} 3420 1810 0 0 {name=l578 lab=tap15}
+C {lab_pin.sym} 3420 1780 0 0 {name=l579 lab=vdd}
+T {wide cascode, 0.15 V left to tap 15 at 1.14 V} 3440 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 1780 0 0 {name=M93
+l=0.5u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 1750 0 0 {name=l580 lab=s71}
+C {lab_pin.sym} 3780 1780 0 1 {name=l581 lab=pcas}
+C {lab_pin.sym} 3820 1810 0 0 {name=l582 lab=pref}
+C {lab_pin.sym} 3820 1780 0 0 {name=l583 lab=vdd}
+T {cascode of M71, same as the tap 15 one} 3840 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1780 0 0 {name=M94
+l=0.5u
+w=20u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 1750 0 0 {name=l584 lab=s72}
+C {lab_pin.sym} 4180 1780 0 1 {name=l585 lab=pcas}
+C {lab_pin.sym} 4220 1810 0 0 {name=l586 lab=nb}
+C {lab_pin.sym} 4220 1780 0 0 {name=l587 lab=vdd}
+T {cascode of M72, nb gets exactly the reference} 4240 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 1780 0 0 {name=M95
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4620 1750 0 0 {name=l588 lab=vdd}
+C {lab_pin.sym} 4580 1780 0 1 {name=l589 lab=pcas}
+C {lab_pin.sym} 4620 1810 0 0 {name=l590 lab=pcas}
+C {lab_pin.sym} 4620 1780 0 0 {name=l591 lab=vdd}
+T {cascode gate about 0.65 V under vdd} 4640 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 2040 0 0 {name=R48
+w=1e-6
+l=200e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2600 2010 0 0 {name=l592 lab=pcas}
+C {lab_pin.sym} 2600 2070 0 0 {name=l593 lab=pcasr}
+T {about 5 uA for the cascode gate} 2640 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 2040 0 0 {name=R49
+w=1e-6
+l=200e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3000 2010 0 0 {name=l594 lab=pcasr}
+C {lab_pin.sym} 3000 2070 0 0 {name=l595 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2040 0 0 {name=M96
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 2010 0 0 {name=l596 lab=pref}
+C {lab_pin.sym} 3380 2040 0 1 {name=l597 lab=refg}
+C {lab_pin.sym} 3420 2070 0 0 {name=l598 lab=icmp_ref}
+C {lab_pin.sym} 3420 2040 0 0 {name=l599 lab=vss}
+T {cascode, icmp_ref 0.3 V at every supply} 3440 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 2040 0 0 {name=M97
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3820 2010 0 0 {name=l600 lab=refg}
+C {lab_pin.sym} 3780 2040 0 1 {name=l601 lab=refg}
+C {lab_pin.sym} 3820 2070 0 0 {name=l602 lab=vss}
+C {lab_pin.sym} 3820 2040 0 0 {name=l603 lab=vss}
+T {narrow diode, gate 0.6 V} 3840 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 2040 0 0 {name=M98
+l=4u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4220 2010 0 0 {name=l604 lab=vdd}
+C {lab_pin.sym} 4180 2040 0 1 {name=l605 lab=pref}
+C {lab_pin.sym} 4220 2070 0 0 {name=l606 lab=refg}
+C {lab_pin.sym} 4220 2040 0 0 {name=l607 lab=vdd}
+T {copy of M71 into the diode} 4240 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4600 2040 0 0 {name=R50
+w=1e-6
+l=385e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4600 2010 0 0 {name=l608 lab=vdd}
+C {lab_pin.sym} 4600 2070 0 0 {name=l609 lab=refs}
+T {start-up, 3 uA with the mirror off} 4640 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 2300 0 0 {name=R51
+w=1e-6
+l=385e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2600 2270 0 0 {name=l610 lab=refs}
+C {lab_pin.sym} 2600 2330 0 0 {name=l611 lab=refg}
+C {sg13g2_pr/rppd.sym} 3000 2300 0 0 {name=R52
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3000 2270 0 0 {name=l612 lab=lp1}
+C {lab_pin.sym} 3000 2330 0 0 {name=l613 lab=mid}
+T {491 kOhm with C1 puts the vmid pole at 43 kHz} 3040 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 2300 0 0 {name=R53
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3400 2270 0 0 {name=l614 lab=lp2}
+C {lab_pin.sym} 3400 2330 0 0 {name=l615 lab=lp1}
+C {sg13g2_pr/rppd.sym} 3800 2300 0 0 {name=R54
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3800 2270 0 0 {name=l616 lab=lp3}
+C {lab_pin.sym} 3800 2330 0 0 {name=l617 lab=lp2}
+C {sg13g2_pr/rppd.sym} 4200 2300 0 0 {name=R55
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4200 2270 0 0 {name=l618 lab=lp4}
+C {lab_pin.sym} 4200 2330 0 0 {name=l619 lab=lp3}
+C {sg13g2_pr/rppd.sym} 4600 2300 0 0 {name=R56
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4600 2270 0 0 {name=l620 lab=lp5}
+C {lab_pin.sym} 4600 2330 0 0 {name=l621 lab=lp4}
+C {sg13g2_pr/rppd.sym} 2600 2560 0 0 {name=R57
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2600 2530 0 0 {name=l622 lab=lp6}
+C {lab_pin.sym} 2600 2590 0 0 {name=l623 lab=lp5}
+C {sg13g2_pr/rppd.sym} 3000 2560 0 0 {name=R58
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3000 2530 0 0 {name=l624 lab=lp7}
+C {lab_pin.sym} 3000 2590 0 0 {name=l625 lab=lp6}
+C {sg13g2_pr/rppd.sym} 3400 2560 0 0 {name=R59
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3400 2530 0 0 {name=l626 lab=lp8}
+C {lab_pin.sym} 3400 2590 0 0 {name=l627 lab=lp7}
+C {sg13g2_pr/rppd.sym} 3800 2560 0 0 {name=R60
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3800 2530 0 0 {name=l628 lab=lp9}
+C {lab_pin.sym} 3800 2590 0 0 {name=l629 lab=lp8}
+C {sg13g2_pr/rppd.sym} 4200 2560 0 0 {name=R61
+w=1e-6
+l=190e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 4200 2530 0 0 {name=l630 lab=vmid}
+C {lab_pin.sym} 4200 2590 0 0 {name=l631 lab=lp9}
+C {sg13g2_pr/cap_cmim.sym} 4600 2560 0 0 {name=C1
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=70e-6
+l=70e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1700 1490 0 0 {name=l104 lab=vmid}
-C {lab_pin.sym} 1700 1550 0 0 {name=l105 lab=vss}
-T {filters vdd noise on vmid, pole near 10 MHz} 1740 1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4600 2530 0 0 {name=l632 lab=vmid}
+C {lab_pin.sym} 4600 2590 0 0 {name=l633 lab=vss}
+T {7.5 pF} 4640 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2820 0 0 {name=M99
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 2790 0 0 {name=l634 lab=vmid}
+C {lab_pin.sym} 2580 2820 0 1 {name=l635 lab=hold}
+C {lab_pin.sym} 2620 2850 0 0 {name=l636 lab=mid}
+C {lab_pin.sym} 2620 2820 0 0 {name=l637 lab=vss}
+T {bypass during hold, so vmid settles with the ladder} 2640 2860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2820 0 0 {name=M100
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 2790 0 0 {name=l638 lab=mid}
+C {lab_pin.sym} 2980 2820 0 1 {name=l639 lab=hold_b}
+C {lab_pin.sym} 3020 2850 0 0 {name=l640 lab=vmid}
+C {lab_pin.sym} 3020 2820 0 0 {name=l641 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1520 0 0 {name=M1
 l=0.13u
 w=1u
@@ -1387,29 +1709,29 @@ C {lab_pin.sym} 880 4640 0 1 {name=l383 lab=preset3_b}
 C {lab_pin.sym} 920 4670 0 0 {name=l384 lab=m2_1}
 C {lab_pin.sym} 920 4640 0 0 {name=l385 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4640 0 0 {name=M71
-l=1u
-w=4u
+l=4u
+w=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1320 4610 0 0 {name=l386 lab=vdd}
-C {lab_pin.sym} 1280 4640 0 1 {name=l387 lab=icmp_ref}
-C {lab_pin.sym} 1320 4670 0 0 {name=l388 lab=icmp_ref}
+C {lab_pin.sym} 1280 4640 0 1 {name=l387 lab=pref}
+C {lab_pin.sym} 1320 4670 0 0 {name=l388 lab=s71}
 C {lab_pin.sym} 1320 4640 0 0 {name=l389 lab=vdd}
-T {10 uA sunk by bias} 1340 4680 0 0 0.2 0.2 {}
+T {10 uA reference, low Vsg leaves the cascodes room at 1.14 V} 1340 4680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 4640 0 0 {name=M72
-l=1u
-w=4u
+l=4u
+w=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1720 4610 0 0 {name=l390 lab=vdd}
-C {lab_pin.sym} 1680 4640 0 1 {name=l391 lab=icmp_ref}
-C {lab_pin.sym} 1720 4670 0 0 {name=l392 lab=nb}
+C {lab_pin.sym} 1680 4640 0 1 {name=l391 lab=pref}
+C {lab_pin.sym} 1720 4670 0 0 {name=l392 lab=s72}
 C {lab_pin.sym} 1720 4640 0 0 {name=l393 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 4640 0 0 {name=M73
 l=1u

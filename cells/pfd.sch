@@ -20,6 +20,8 @@ C {opin.sym} -300 -640 0 0 {name=p7 lab=dn}
 C {lab_pin.sym} -300 -640 0 1 {name=l7 lab=dn}
 C {opin.sym} -300 -580 0 0 {name=p8 lab=dnb}
 C {lab_pin.sym} -300 -580 0 1 {name=l8 lab=dnb}
+C {ipin.sym} -300 -520 0 0 {name=p9 lab=div_rst}
+C {lab_pin.sym} -300 -520 0 1 {name=l57 lab=div_rst}
 C {sg13g2_stdcells/sg13g2_tiehi.sym} 0 -500 0 0 {name=xtie VDD=vdd VSS=vss prefix=sg13g2_ }
 [
 v {xschem version=3.4.7 file_version=1.2}
@@ -59,15 +61,17 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 700 500 0 0 {name=xnand VDD=vdd VSS=vss p
 C {lab_pin.sym} 640 480 0 0 {name=l20 lab=qu}
 C {lab_pin.sym} 640 520 0 0 {name=l21 lab=qd}
 C {lab_pin.sym} 760 500 0 1 {name=l22 lab=rstb}
-T {the flops alone reset in about 350 ps at tt, too slow for the overlap} 760 455 0 0 0.2 0.2 {}
+T {nand2_1 starts the reset once both flops are set, and its small inputs keep qu and qd light} 560 585 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 500 0 0 {name=xdl1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 860 500 0 0 {name=l47 lab=rstb}
 C {lab_pin.sym} 940 500 0 1 {name=l48 lab=rd1}
 T {reset delay chain, sets about 150 ps of UP and DN overlap at tt} 860 560 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 1100 500 0 0 {name=xdl2 VDD=vdd VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} 1060 500 0 0 {name=l49 lab=rd1}
-C {lab_pin.sym} 1140 500 0 1 {name=l50 lab=rstdb}
-T {inv_2 drives both flops and the four gates} 1060 455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 1100 500 0 0 {name=xdl2 VDD=vdd VSS=vss prefix=sg13g2_ }
+C {lab_pin.sym} 1040 480 0 0 {name=l58 lab=div_rst}
+C {lab_pin.sym} 1040 520 0 0 {name=l49 lab=rd1}
+C {lab_pin.sym} 1160 500 0 1 {name=l50 lab=rstdb}
+T {nor2_2 drives both flops and the four gates, and holds the flops reset while div_rst is high} 1060 415 0 0 0.2 0.2 {}
+T {div_rst enters here because a gate stack at rstb lengthened the overlap by about 20 ps. rd1 drives B, the PMOS next to rstdb, for the same reason} 1060 435 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1300 500 0 0 {name=xdl3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1260 500 0 0 {name=l51 lab=rstdb}
 C {lab_pin.sym} 1340 500 0 1 {name=l52 lab=rst}

@@ -42,8 +42,8 @@ Leaf cells
      - vdd vss rst_n ref_in fb ref clk_ctrl fb_cnt
      - ``ref`` to the detector, ``clk_ctrl`` = ref/2, ``fb_cnt`` = fb/2
    * - pfd
-     - vdd vss ref fb up upb dn dnb
-     - rising edges, ``up`` when ref leads
+     - vdd vss ref fb up upb dn dnb div_rst
+     - rising edges, ``up`` when ref leads, both flip-flops held clear while ``div_rst`` is high
    * - charge_pump
      - vdd vss icp_ref en up upb dn dnb vctrl
      - ``up`` sources current into vctrl
@@ -52,7 +52,7 @@ Leaf cells
      - R in series with C1, and C2, to vss
    * - filter_preset
      - vdd vss icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out
-     - tap = 0.4 V + code x 0.4 V / 15, ``hold`` connects vctrl to the tap, ``cmp_out`` high when vctrl is above the tap
+     - tap = 0.428 V + code x 22.5 mV by design, from a PTAT current into an npn13G2 diode, not from vdd; ``hold`` connects vctrl to the tap, ``cmp_out`` high when vctrl is above the tap; ``vmid`` behind a 43 kHz rppd and cap_cmim filter
 
 Tail convention
 ---------------
@@ -74,7 +74,15 @@ SPICE levels
      - vcc vdd vss vbn en band0 band1 band2 band3 vctrl vmid ph_p0 .. ph_p7 ph_n0 .. ph_n7 divp divn
    * - divider
      - vcc vdd vss vbn en rst inp inn fb
+   * - ring_switch
+     - vcc vdd vss vbn en vccs vbr
+   * - divider_switch
+     - vcc vdd vss vbn en vccd vbd ready
    * - pll_core
      - vcc vdd vss ref_in rst_n bias_en ring_en div_rst band0 .. band3 preset0 .. preset3 hold cp_en ph_p0 .. ph_p7 ph_n0 .. ph_n7 fb clk_ctrl fb_cnt cmp_out
 
 Phase buffer k takes ring stage (k mod 4) + 1, crossed for k of 4 and above, so phase k lags phase k-1 by 50 ps at 2.5 GHz.
+
+The ring level runs every cell from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``.
+In standby (``en`` low) a sg13_hv_pmos header opens each supply and pulls it to vss, and a series sg13_hv_pmos opens ``vbn``, so no npn13G2 collector is left at vcc over an off tail and the power-down switches draw nothing from ``vbn``.
+The headers drop 4 to 7 mV in operation. ``ready`` enables cml2cmos only once the divider's header is on, because the supply step of div2_cml would otherwise lift its sg13_lv gates above vdd through the coupling capacitors.

@@ -1,43 +1,353 @@
 Control logic
 =============
 
-rovphase_ctrl is synthesisable SystemVerilog clocked by ``clk_ctrl`` (78.125 MHz, the reference divided by two).
+rovphase_ctrl is synthesisable SystemVerilog clocked by ``clk_ctrl`` (78.125 MHz, the reference divided by two, 12.8 ns).
 It holds the start-up sequencer, the band search, lock and loss-of-lock detection, preset tracking, standby and relock, and the register block.
-It is not built yet. The rules below are binding on it, and each has a case in its self-checking bench.
+The module is one file, ``rtl/rovphase_ctrl.sv``, with its own timescale, so it can be read by Icarus, by yosys (read_slang) and by ngspice through d_cosim.
+
+``rst_n`` is asynchronous and active low. It is released through a two-flop synchroniser, and every flip-flop of the module is reset by the synchronised reset.
+``standby`` and ``cmp_out`` pass through two-flop synchronisers.
+Every output that the analog core takes comes straight from a flip-flop.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 60
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ctrl
+     - in
+     - logic clock, reference divided by two
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - standby
+     - in
+     - powers down the ring, the buffers and the dividers while high
+   * - fb_cnt
+     - in
+     - feedback divided by two (the ring divided by 32), asynchronous to clk_ctrl
+   * - cmp_out
+     - in
+     - comparator, high when vctrl is above the preset tap
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - in
+     - register write port, sampled on the rising edge of clk_ctrl
+   * - bias_en
+     - out
+     - bias enable, high from the first cycle after reset
+   * - ring_en
+     - out
+     - ring, buffer and divider enable
+   * - div_rst
+     - out
+     - divider and detector reset
+   * - band[3:0]
+     - out
+     - band code of ring_tune
+   * - preset[3:0]
+     - out
+     - tap of the preset ladder
+   * - hold
+     - out
+     - preset holds vctrl at the tap
+   * - cp_en
+     - out
+     - charge pump enable
+   * - locked, cal_fail
+     - out
+     - status
+   * - reg_rdata[7:0]
+     - out
+     - register read data, combinational from reg_addr and the registers
 
 Start-up and band search
 ------------------------
 
-After reset the sequencer enables the bias and waits 2 us, then enables the ring and dividers with the preset holding vctrl at vmid and the pump off.
+After reset the sequencer enables the bias and waits 2 us, then enables the ring and dividers with the preset holding vctrl at tap 8 (0.613 V, the upper of the two taps beside vmid) and the pump off.
 The band search is a successive approximation over the 4-bit code, most significant bit first.
-Each trial waits 0.5 us and then counts ``fb_cnt`` edges over 128 ``clk_ctrl`` cycles against a target of 128.
+Each trial waits 0.5 us and then counts rising edges of ``fb_cnt`` over 128 ``clk_ctrl`` cycles against a target of 128.
+A count above the target means that the ring is fast, so the bit is cleared.
 
 The approximation ends on the highest code whose count is not above the target, which can lie up to one band step low.
-After the fourth trial the logic therefore counts both that code and the next code up, and keeps the one whose count is nearer 128.
-``cal_fail`` is raised only when the kept code's count lies outside its fine range (a register whose default comes from the tuning bench), or when the loop then fails to lock within 20 us.
-After ``cal_fail`` the search stops until a reset or a register write starts it again, and the loop is left at the nearest code.
+A fifth window therefore counts that code, and a sixth counts the next code up (unless the code is 15).
+The code whose count is nearer 128 is kept, and on a tie the lower code is kept.
+``cal_fail`` is raised when the kept code's count lies outside the fine range, or when the loop then fails to lock within 20 us.
+After ``cal_fail`` the search stops until a reset or a register write starts it again, and the loop is left running at the kept code.
+
+The changeover follows the search.
+``div_rst`` is raised for one cycle and released on a ``clk_ctrl`` edge, and on the next edge ``hold`` falls and ``cp_en`` rises together.
+The lock detection restarts at the changeover.
+
+Fine range
+----------
+
+The fine-range registers hold the lowest and the highest count, at the search tap, of a band that reaches 2.5 GHz with vctrl between 0.4 and 0.8 V.
+A band with count c at the tap reaches 2.5 GHz for c between 128 f(tap)/f(0.8 V) and 128 f(tap)/f(0.4 V).
+The defaults come from the tuning tables of the schematic at tt, ss and ff (tuning bench, sign-off run of commit 13fdc36), over every band whose range covers 2.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bands covering 2.5 GHz
+     - Lowest count reached
+     - Highest count reached
+   * - tt
+     - 8, 9
+     - 121.6
+     - 135.5
+   * - ss
+     - 12, 13
+     - 121.8
+     - 136.5
+   * - ff
+     - 4, 5
+     - 121.1
+     - 133.4
+
+A window reads its count rounded either way, so the defaults are 120 and 137, one count outside the extremes on the low side and the rounded-up extreme on the high side.
 
 Lock detection
 --------------
 
-``fb_cnt`` drives a free-running Gray counter that crosses into the ``clk_ctrl`` domain through two-flop synchronisers.
-The logic keeps the running difference between ``clk_ctrl`` cycles and ``fb_cnt`` edges.
-Lock is declared once the difference has stayed within one edge for 32 cycles, and a calibrated flag is set with it.
-Loss of lock is a drift of two edges from the locked value. It sets a sticky status bit and restarts the search.
+``fb_cnt`` drives two free-running 5-bit Gray counters, one on its rising and one on its falling edge, reset by the synchronised reset.
+Each crosses into the ``clk_ctrl`` domain through a two-flop synchroniser and is decoded there.
+An edge is therefore 6.4 ns of feedback phase, and a 1% slip moves two edges in 1.3 us.
+The logic keeps the running difference between twice the ``clk_ctrl`` cycles and the edges.
+
+The difference is zeroed 8 cycles after the changeover, when the synchronisers show the restarted divider, and that reference is kept for the whole lock attempt.
+After the settling timer of 1 us from the changeover the lock count runs, and ``locked`` is asserted once the difference has stayed within one edge of the reference for 32 cycles.
+The calibrated flag is set with it.
+The reference is not taken again when the count restarts, because a fresh reference would accept a loop running 1.6% low, which drifts only one edge in 32 cycles.
+Such a loop has drifted more than two edges by the end of the settling timer, so its count never completes.
+
+Loss of lock is a drift of two edges from the value at which lock was declared.
+It sets a sticky status bit, drops ``locked`` and starts the search.
+
 While locked the preset code moves one tap every 64 cycles toward the comparator's answer.
+The stored code then alternates between the two taps either side of vctrl, so it lies within one tap (26.7 mV) of the lock voltage, and the nearer of the two within half a tap.
 
 Standby and wake
 ----------------
 
-In standby the ring, the buffers and the dividers are off, and the bias, the preset ladder and the logic stay on.
-The band code and the preset code stay in registers.
-On wake the divider is held in reset until a reference edge, and the preset and the pump change over on the next reference edge.
-The lock count starts only after a settling timer of 1 us from that changeover, because the count is otherwise met at once and ``locked`` would rise on a loop that has not settled.
+In standby ``ring_en``, ``cp_en`` and ``locked`` are low, ``hold`` and ``div_rst`` are high, and ``bias_en`` stays high.
+The outputs follow ``standby`` three cycles after it changes, two of them in its synchroniser.
+The band code and the preset code stay in their registers, and the preset holds vctrl at its tap.
+A standby that arrives during the 2 us bias wait is taken when the wait ends.
+
+On wake with the calibrated flag set, the ring starts at the stored code with the divider held in reset for 0.1 us (8 cycles).
+The divider is then released on a ``clk_ctrl`` edge, the preset and the pump change over on the next, and the lock detection runs as after a search.
 A wake with the calibrated flag clear, or a wake that does not lock within 20 us, starts the band search, so a standby entered during a search trial cannot leave the part on a trial code.
 The calibrated flag is cleared by reset and by the start of a search.
+From the fall of ``standby`` to ``locked`` a settled loop takes 123 cycles (1.57 us): 2 in the synchroniser, 8 of ring start, 3 to the changeover, and 110 of settling timer and lock count.
 
-Register port
--------------
+A write to the band register loads the code and sets the calibrated flag.
+In standby or during the bias wait the code waits for the wake, and while running it starts the same relock sequence at once.
+A code stored elsewhere can be restored in this way and the search skipped.
 
-``clk_ctrl`` is an output port, and ``reg_addr``, ``reg_wdata`` and ``reg_we`` are sampled on its rising edge.
-Their setup and hold times and the output delay of ``reg_rdata`` are specified and constrained against that port, so a user can time the register port from the clock that samples it.
+State sequence
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 8 8 54
+
+   * - State
+     - ring_en
+     - div_rst
+     - hold
+     - cp_en
+     - Next
+   * - bias wait
+     - 0
+     - 1
+     - 1
+     - 0
+     - after 156 cycles: standby when requested, relock when a band was written, else search
+   * - search
+     - 1
+     - 0
+     - 1
+     - 0
+     - six trials of 39 + 128 cycles (five at code 15), then align
+   * - align
+     - 1
+     - 1
+     - 1
+     - 0
+     - release after 1 cycle (after a search) or 8 cycles (wake, band write)
+   * - release
+     - 1
+     - 0
+     - 1
+     - 0
+     - run on the next cycle, or failed when the kept count is outside the fine range
+   * - run
+     - 1
+     - 0
+     - 0
+     - 1
+     - locked after the settling timer and the lock count; at 20 us failed (after a search) or search (after a wake or band write)
+   * - locked
+     - 1
+     - 0
+     - 0
+     - 1
+     - search on a drift of two edges
+   * - failed
+     - 1
+     - 0
+     - 0
+     - 1
+     - search on a control write, relock on a band write
+   * - standby
+     - 0
+     - 1
+     - 1
+     - 0
+     - on wake, relock when calibrated, else search
+
+Standby is taken from every state except the bias wait, and a control write starts a search from every running state.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Cycles
+     - Time
+   * - bias wait
+     - 156
+     - 2.0 us
+   * - trial wait
+     - 39
+     - 0.5 us
+   * - count window
+     - 128
+     - 1.64 us
+   * - ring start on wake
+     - 8
+     - 0.1 us
+   * - reference of the difference, after the changeover
+     - 8
+     - 0.1 us
+   * - settling timer, after the changeover
+     - 78
+     - 1.0 us
+   * - lock count
+     - 32
+     - 0.41 us
+   * - lock time-out, after the changeover
+     - 1563
+     - 20 us
+   * - preset tracking step
+     - 64
+     - 0.82 us
+
+Registers
+---------
+
+``reg_addr``, ``reg_wdata`` and ``reg_we`` are sampled on the rising edge of ``clk_ctrl``, so a write held for one cycle is always taken.
+``reg_rdata`` is combinational from ``reg_addr`` and the registers, and a read has no side effect.
+Unused addresses read zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 8 10 10 52
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+     - Function
+   * - 0x0
+     - control
+     - 0
+     - 0
+     - W
+     - writing 1 starts a band search and clears cal_fail; in standby the next wake searches
+   * - 0x1
+     - status
+     - 4:0
+     - 0x00
+     - R, bit 2 W1C
+     - 0 locked, 1 cal_fail, 2 lost (sticky loss of lock), 3 calibrated, 4 searching
+   * - 0x2
+     - band
+     - 3:0
+     - 8
+     - R/W
+     - band code; a write sets the calibrated flag and clears cal_fail
+   * - 0x3
+     - preset
+     - 3:0
+     - 8
+     - R/W
+     - preset tap
+   * - 0x4
+     - fine_low
+     - 7:0
+     - 120
+     - R/W
+     - lowest count of the fine range
+   * - 0x5
+     - fine_high
+     - 7:0
+     - 137
+     - R/W
+     - highest count of the fine range
+   * - 0x6
+     - count
+     - 7:0
+     - 0
+     - R
+     - count of the kept code at the last search, 255 above that
+
+``clk_ctrl`` is an output port of the PLL.
+The setup and hold times of the register port and the output delay of ``reg_rdata`` are specified and constrained against that port, so a user can time the register port from the clock that samples it.
+
+Testbench
+---------
+
+The logic bench (``benches/logic.py``) runs the module in Icarus under cocotb.
+A phase-domain loop (``rovphase/behaviour.py``) turns the logic's outputs into ``fb_cnt`` edges and ``cmp_out``, with the ring from a tuning table, the preset ladder, and the pump and filter of the loop model (Icp 60 uA, R 8 kOhm, C1 71.8 pF, C2 1.5 pF) propagated exactly between reference edges.
+vctrl is clamped to 0.3 to 0.9 V, where the ring tunes.
+Each case counts as passed when every one of its checks holds.
+A separate Icarus test drives X on every input before and during reset, releases reset with defined inputs, and counts the output bits that are X or Z afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 48 20
+
+   * - Case
+     - Finding covered
+   * - cold start with the tuning tables of tt, ss and ff
+     - DR-8
+   * - band 12% beyond code 15: one cal_fail, no further search, restart by a control write
+     - DR-8
+   * - code 7 at 2.407 GHz and code 8 at 2.520 GHz ends on code 8 and locks
+     - R2-1
+   * - 3% below code 15, and the right band at code 0, lock without cal_fail
+     - DR-8
+   * - loop railed 1.6% and 2.4% low never locked
+     - DR-5
+   * - exact lock held for 10,000 cycles without loss of lock
+     - DR-5
+   * - loss of lock after a 15% frequency step: sticky bit, new search, relock
+     - DR-5
+   * - standby and wake: locked after the settling timer, no search, relock under 2 us
+     - DR-10, R2-2
+   * - wake on a band that no longer reaches 2.5 GHz: search after 20 us
+     - R2-3
+   * - standby during a search trial: the wake searches again
+     - R2-3
+   * - one-cycle writes with ``fb_cnt`` rising at each edge of ``clk_ctrl``, wake into lock from written codes
+     - R2-5

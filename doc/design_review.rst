@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it and were given only the requirement and the plan.
 The findings DR-1 to DR-11 were checked against the kit's model files and the loop equation before the plan was changed, and no limit was eased.
-A second reading of the plan, with nothing simulated, added the cases R2-1 to R2-5. Each was worked through against the plan as written and holds for it, and R2-4 still waits for its run on the transistors.
+A second reading of the plan, with nothing simulated, added the cases R2-1 to R2-5. Each was worked through against the plan as written and holds for it. The transistor run of R2-4 (the drift bench) shows the high side still short, as listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - major
      - A lock detector that compared frequency over 32-cycle windows declared lock on a loop railed 1.6 to 2.4% low and never saw loss of lock.
      - Slip detection on a Gray count of fb_cnt, lock after 32 cycles within one edge, loss of lock at two edges of drift.
-     - logic bench cases (the logic is not built yet, listed in signoff/pending)
+     - logic bench cases: loop railed 1.6% and 2.4% low, exact lock held for 10,000 cycles, loss of lock after a frequency step
    * - DR-6
      - major
      - Emitter followers from VCC drove sg13_lv gates directly in cml2cmos, so with the follower bias off the gates rose to 1.9 to 2.4 V.
@@ -53,7 +53,7 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - major
      - The band search never counted code 0, raised cal_fail one edge off at code 15, and repeated forever when the band lay beyond code 15.
      - A fifth window counts the final code, cal_fail outside the code's fine range or after 20 us without lock, and the search then waits for reset or a register write.
-     - logic bench cases (the logic is not built yet)
+     - logic bench cases: cold start at tt, ss and ff, band 12% beyond code 15, 3% below code 15, right band at code 0
    * - DR-9
      - major
      - With the filter passives and Icp at their corners the phase margin fell to 48 degrees.
@@ -63,7 +63,7 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - major
      - Relock ignored the preset error and the lock count, so `locked` returned 1.76 to 2.17 us after wake.
      - The preset tracks vctrl through the comparator while locked, and the lock count restarts at the changeover edge.
-     - loop bench relock_us (model, not built yet); logic bench standby case (not built yet)
+     - loop bench relock_us (model) at every corner, with lock points at both ends of the band window; logic bench standby and wake case
    * - DR-11
      - minor
      - At ss the pump could not hold its current near the top of a 0.3 to 0.9 V range, which gave a static phase offset of about 80 ps.
@@ -73,27 +73,27 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - major
      - The successive approximation ends on the highest code not above 2.5 GHz, up to one step low. A part with code 8 at 2.520 GHz and code 7 at 2.407 GHz ends on code 7, 93 MHz low, beyond the guaranteed reach of 85 MHz, and raises cal_fail although code 8 would lock.
      - After the fourth trial the logic counts the resulting code and the next code up and keeps the one whose count is nearer 128, and the cal_fail test applies to that code.
-     - logic bench case (not built yet, listed in signoff/pending)
+     - logic bench case with code 7 at 2.407 GHz and code 8 at 2.520 GHz
    * - R2-2
      - major
      - On wake the lock count restarts at the changeover, is met at once because the loop starts within 0.8 ns, and `locked` rises 0.41 us later with about 15% of the initial error left at the low-gain corner, so the relock row could pass on an unsettled loop.
      - The lock count starts after a settling timer of about 1 us from the changeover, and relock_us ends at the later of `locked` and the phase error staying within 20 ps.
-     - loop bench relock_us and logic bench standby case (not built yet, listed in signoff/pending)
+     - loop bench relock_us (model); logic bench standby and wake case
    * - R2-3
      - major
      - Standby during a band-search trial keeps the trial code. On wake the ring starts more than 10% off, lock is never declared, loss of lock cannot fire without a locked value, and the part stays wrong with neither `locked` nor `cal_fail`.
      - A calibrated flag is set at lock and cleared by reset or a new search. A wake without the flag, or a wake that does not lock within a time-out, starts the band search.
-     - logic bench case (not built yet, listed in signoff/pending)
+     - logic bench cases: standby during a search trial, wake on a band that no longer reaches 2.5 GHz
    * - R2-4
      - major
      - The band is chosen once, at the start-up temperature. A warm-up from -40 to 125 C moves rppd alone by about 2.8%, which can exceed what the fine range leaves after half a step, so vctrl leaves 0.4 to 0.8 V and the loop can lose lock.
      - The fine range on each side must cover half a step plus the measured -40 to 125 C drift at a fixed code, or ring_tune compensates the drift.
-     - fixed-code temperature run of the tuning bench (not run yet, listed in signoff/pending)
+     - drift bench (the band chosen at 27 C, run at -40 and 125 C): drift_reach_low is met, drift_reach_high is not and is listed in signoff/pending
    * - R2-5
      - minor
      - The register port is sampled on clk_ctrl, which is not a port, so a user clocked by ref_in cannot meet its setup and hold, and a one-cycle write is missed in one of the two divider phases.
      - clk_ctrl becomes an output port, and the register port's setup, hold and output delays are specified and constrained against it.
-     - flow bench constraints and logic bench (not built yet, listed in signoff/pending)
+     - logic bench case with one-cycle writes in both phases of fb_cnt; the flow's constraints are not written yet (listed in signoff/pending)
 
 The reviewers also worked through and found sound the phase mapping of the buffers, the power budget of 66 mW, the jitter budget of 2.7 ps, a reference spur near -65 dBc, the filter area and the length of the lock run.
 
@@ -124,18 +124,18 @@ A reading of the first-cut cells, with each finding measured on the cells as the
    * - CR-3
      - major
      - The detector had no reset input and no reset delay. Its overlap was 480 ps at ss against the plan's 150 ps, and in standby a stale UP of up to one reference period would kick the loop at changeover.
-     - A kit inverter chain delays the flip-flops' reset, and nand2 and nor2 gates end UP and DN before the slower flip-flop reset. Overlap is 146 ps at tt, 204 ps at ss and 107 ps at ff. The reset input from the divider reset waits for the control logic, which drives it.
-     - pump bench overlap_ps and deadzone_error_pct at every corner; the reset input is listed in signoff/pending
+     - A kit inverter chain delays the flip-flops' reset, and nand2 and nor2 gates end UP and DN before the slower flip-flop reset. The middle stage of the chain is a nor2 that also takes the divider reset (div_rst), so both flip-flops are held clear while the divider is held, and both are released by the same register of the control logic. Overlap is 148 ps at tt, 206 ps at ss and 107 ps at ff. An a21oi in place of the nand2 was tried first and moved the overlap to 229 ps and the static offset to 16.1 ps at ss, because its extra stack node loads rstb.
+     - pump bench overlap_ps, deadzone_error_pct and reset_charge_fc at every corner (project row pump_reset_charge: 0.29, 0.68 and 0.03 fC at tt, ss and ff, against 393 to 464 fC of stale UP from the detector without the input)
    * - CR-4
      - major
      - With ring_en low at ff, -40 C and vcc 2.625 V, 21 of 157 npn13G2 devices exceed 1.6 V of Vce in standby, and the ring-level off switches pull 1.1 mA from vbn.
-     - Not repaired yet. Switching the CML loads' supply or cascoding the tails is planned, with a standby bench.
-     - none yet, listed in signoff/pending
+     - The ring level and div2_cml run from supplies switched by sg13_hv_pmos headers (4 to 7 mV of drop in operation), which are opened and pulled to vss in standby, and a series sg13_hv_pmos opens vbn to the ring and divider cells. cml2cmos is enabled only once the divider's header is on, and its input clamp is wider. In standby the largest Vce is 0.31 V at any corner and the off switches draw under 5 nA from vbn (1.2 mA before). The ring's spacing, duty, range, overlap and Vce figures at tt and ss moved by under 0.1%.
+     - standby bench vce_max_v and lv_gate_over_vdd_mv at -40 and 125 C and vcc 2.625 V at every corner (project rows standby_vce and standby_lv_gate); ring and tuning benches
    * - CR-5
      - major
      - vmid is vdd/2 through about 15 kOhm and 1.4 pF, so vdd ripple reaches the ring at an estimated 250 MHz/V, and at vdd 1.14 V the ladder's tap 0 falls to 0.38 V.
-     - Not repaired yet. vmid is to be filtered well inside the loop bandwidth, with the taps kept inside 0.4 to 0.8 V at every supply.
-     - none yet, listed in signoff/pending
+     - The ladder no longer hangs from vdd. A PTAT copy of the comparator reference current, cascoded against vdd, flows through the ladder into an npn13G2 diode, so the taps run from 0.428 to 0.766 V by design and from 0.423 to 0.778 V over the corners, both supplies and -40 to 125 C. vmid comes through 491 kOhm of rppd and 7.5 pF of cap_cmim (a 43 kHz pole), bypassed by a transmission gate while hold is high so that it settles at start-up. vmid moves 3.3 to 12.8 mV per volt of vdd, 3 to 8 MHz/V at the ring. The ring's own vdd pushing is still 32 to 145 MHz/V, which comes from ring_tune's band switches, whose gates take the band bits at vdd; that is listed in signoff/pending.
+     - preset bench tap_low_v and tap_high_v at every corner (project rows preset_tap_low and preset_tap_high) and its vmid supply figures; tuning bench vdd_pushing_mhzv (project row vdd_pushing, unmet)
    * - CR-6
      - major
      - The bias did not always start. On a 2 ns supply ramp vbn reached 1 V only after about 1 us, and the whole core was still dead 100 ns after power-up, where the lock script assumed 70 ns.

@@ -47,6 +47,14 @@ Stale operating-point hints
    After the bias start-up was reworked, the benches' ``.nodeset`` still held the start-up node at 0 V, and 15 of 20 ring samples found no operating point. In some samples the band search then ended off target without a message.
    The hints follow the new bias cell. Three of 20 samples still fail inside the bias cell (a NaN in the self-heating of its core device), which is listed until the cell converges from any start.
 
+Ring frequency that follows vdd through the band switches
+   With vmid held by an ideal source, the ring at band 9 moved 85 MHz/V with vdd at tt. The band bits and the enable alone gave +104 MHz/V and the vdd pins -19 MHz/V. The band DAC's switch gates take the band bits at vdd and each switch sits in series with its unit source, so the likely cause is unit currents that follow the switch drop; it was not isolated further.
+   Not repaired yet. The unit sources need enough headroom, or a cascode, that the switch resistance no longer sets their current (project row vdd_pushing, listed in signoff/pending).
+
+Operating point of the ring with its supply switch
+   With the ring level behind its supply header, 2 to 4 of 20 ring samples at tt found no operating point, because Newton started the switched supply and bias line at 0 V.
+   The level gives both lines a .nodeset at their operating values, which is a starting guess only and holds nothing in standby. The root cause was not found.
+
 Bias and preset
 ---------------
 
@@ -113,8 +121,24 @@ Static phase offset of the detector and pump
    The closed detector-and-pump test gave +2.8 fC a cycle at tt and +4.3 fC at ss at zero skew, about 45 ps and 59 ps of static phase offset, because the gate paths of UP and DN were built differently (upb from Q through an inv_2, dn from Q_N through an inv_1) and each switch pair opened its off branch before closing the vctrl branch.
    The detector's output stage now takes up, upb, dn and dnb through identical paths (an inv_1, a cross-coupled inv_1 pair and an inv_4), and the reset comes straight from a nand2. That gave -6.1 ps at tt, -16.4 ps at ss and +4.5 ps at ff. A shorter overlap alone did not move the offset, and a latch on the flip-flop outputs made it worse. The later repairs are in the entries on the dump follower and on the offset inside the loop.
 
+Divider reset through an a21oi
+   The divider reset was first taken into the detector through an a21oi in place of the reset nand2. Its extra stack node loaded rstb, which moved the overlap from 146 to 164 ps and the static offset from 5.7 to 8.3 ps at tt, and to 229 ps and 16.1 ps at ss.
+   The reset now enters at the middle stage of the delay chain, a nor2 of the delayed reset and div_rst, which leaves the overlap and the offset where they were.
+
+Figures from a stopped pump transient
+   At ff and -40 C the pump bench's transient stopped with a time step too small in the bias cell on its supply ramp, and the bench still printed figures, because its measures were clipped to the data that existed.
+   The deck now fails unless the transient reaches its end, and the largest step is 0.25 ns, with which every corner runs through. The step limit moved the static offset by about 1 ps at tt.
+
 Divider
 -------
+
+LV gates lifted on wake
+   With div2_cml behind its supply header, the supply step on wake coupled through cml2cmos's input capacitors and lifted an sg13_lv gate to 1.77 V.
+   cml2cmos now keeps its input clamps on until the header gate is low (the ready signal), and the clamp is ten times wider; the largest LV gate is then 1.281 V at ff and -40 C, 21 mV over vdd for a few ns, which is listed in signoff/pending.
+
+No fb in the divider bench after the supply switch
+   The divider bench released its reset 10 ns after the enable, but cml2cmos became ready 23 to 64 ns after it, because the header's gate was pulled down by an 8 um device against about 4 mm of header gate.
+   The pull-down is now as wide as the ring's (40 um), and the bench releases its reset 40 ns after the enable.
 
 Nine cycles to the first fb edge at ss
    The reset was released 170 ps before a rising clock edge, inside the reset recovery time of the kit flip-flop that retimes it at ss, so the release took the next edge.

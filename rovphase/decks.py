@@ -1,14 +1,12 @@
 """Deck bodies for the loop benches. Each runs after the header, the cells and the SPICE levels."""
 
+from rovphase.settling import TAP_HIGH, TAP_LOW, TAPS, tap_voltage  # noqa: F401
+
 PHASES = " ".join(f"ph_p{k}" for k in range(8)) + " " + " ".join(f"ph_n{k}" for k in range(8))
-TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
 PROBES = ("v(src) v(ref_out) v(xcore.divp) v(xcore.divn) v(xcore.xdivider.halfp) v(xcore.xdivider.halfn) "
           "v(xcore.xdivider.clk)")
 FILTER_NODES = ["zero", *(f"xc1{letter}.1" for letter in "abcdefghi"), "xc2.1"]
 
-
-def tap_voltage(code):
-    return TAP_LOW + code * (TAP_HIGH - TAP_LOW) / (TAPS - 1)
 
 
 def _sampler_loads(prefix=""):
@@ -94,8 +92,9 @@ vquiet quiet 0 0
 xrx_probe vdd 0 rst_n_probe ref_probe fb_probe ref_out clk_probe fbcnt_probe ref_rx
 xtie_probe rst_n_probe vdd 0 sg13g2_tiehi
 xtie_fb_probe fb_probe vdd 0 sg13g2_tielo
+xtie_div_rst_probe div_rst_probe vdd 0 sg13g2_tielo
 xrsrc_probe src ref_probe 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
-xpfd_probe vdd 0 ref_out fb_probe up_probe upb_probe dn_probe dnb_probe pfd
+xpfd_probe vdd 0 ref_out fb_probe up_probe upb_probe dn_probe dnb_probe div_rst_probe pfd
 """
     filter_nodes = " ".join(f"v(xcore.xfilter.{node})={start:.4f}" for node in FILTER_NODES)
     return f"""
@@ -132,5 +131,32 @@ rusage time
 wrdata lock_waves.txt v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
 let points = length(time)
 echo "points = $&points"
+.endc
+"""
+
+
+def preset_hold(state, vdd, codes=range(TAPS)):
+    """vctrl that the preset's hold buffer gives at each code, with the loop filter on vctrl and the bias cell's own
+    comparator current, printed as held_CODE. state holds the bias core's .ic lines (instance xbias)."""
+    runs = []
+    for code in codes:
+        bits = "\n".join(f"alter vpreset{bit} dc = {vdd if code >> bit & 1 else 0:g}" for bit in range(4))
+        runs.append(f"{bits}\ntran 0.1n 2n\nmeas tran held_{code} find v(vctrl) at=2n")
+    return f"""
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+xbias vcc vdd 0 en vbn icp_ref icmp_ref bias
+vicp vdd icp_ref 0
+
+xpreset vdd 0 icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset
+xfilter vctrl 0 loop_filter
+vhold hold 0 {{vdd}}
+{chr(10).join(f"vpreset{bit} preset{bit} 0 0" for bit in range(4))}
+
+{state}
+.control
+set norefvalue
+{chr(10).join(runs)}
 .endc
 """

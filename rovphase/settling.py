@@ -9,9 +9,30 @@ from rovphase import measure, spice
 
 RATIO = 16
 F_REF = 156.25e6
-TAP_LOW, TAP_HIGH, TAPS = 0.4, 0.8, 16
+# design taps of the preset ladder
+TAP_LOW, TAP_HIGH, TAPS = 0.428, 0.766, 16
 PERIOD = 1 / F_REF
 RISE = 80e-12
+
+# the transistor blocks around the behavioural oscillator, and the wire loads between them as in pll_core
+BLOCKS = """* transistor blocks
+xbias vcc vdd 0 bias_en vbn icp_ref icmp_ref bias
+xref_rx vdd 0 rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
+xpfd vdd 0 ref fb up upb dn dnb div_rst pfd
+xpump vdd 0 icp_ref cp_en up upb dn dnb vctrl charge_pump
+xfilter vctrl 0 loop_filter
+xpreset vdd 0 icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset"""
+WIRES = """* wire loads as in pll_core
+xwire_vctrl vctrl 0 cparasitic C=30f
+xwire_vmid vmid 0 cparasitic C=20f
+xwire_ref ref 0 cparasitic C=10f
+xwire_fb fb 0 cparasitic C=10f
+xwire_up up 0 cparasitic C=5f
+xwire_upb upb 0 cparasitic C=5f
+xwire_dn dn 0 cparasitic C=5f
+xwire_dnb dnb 0 cparasitic C=5f
+xwire_icp icp_ref 0 cparasitic C=20f
+xwire_icmp icmp_ref 0 cparasitic C=20f"""
 
 
 def tap_voltage(code):
@@ -127,10 +148,11 @@ def receiver(vdd, tstop=5e-9, ref_delay=2e-9):
 vvdd vdd 0 {{vdd}}
 xtie_rst_n rst_n vdd 0 sg13g2_tiehi
 xtie_fb fb vdd 0 sg13g2_tielo
+xtie_div_rst div_rst vdd 0 sg13g2_tielo
 vsrc src 0 pulse(0 {vdd} {ref_delay:.6e} {RISE:g} {RISE:g} {PERIOD / 2 - RISE:.6e} {PERIOD:g})
 xrsrc src ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xref_rx vdd 0 rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
-xpfd vdd 0 ref fb up upb dn dnb pfd
+xpfd vdd 0 ref fb up upb dn dnb div_rst pfd
 xwire_ref ref 0 cparasitic C=10f
 .option method=trap
 .tran 5p {tstop:.6e} 0 5p
@@ -145,7 +167,7 @@ wrdata receiver_waves.txt v(src) v(ref)
 
 
 def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", step=100e-12):
-    ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low",
+    ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low", "div_rst": "low",
             **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)}}
     tie_cells = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if level == 'high' else 'lo'}"
                           for name, level in ties.items())
@@ -162,29 +184,13 @@ vvdd vdd 0 {{vdd}}
 vsrc src 0 pulse(0 {vdd} {ref_delay:.6e} {RISE:g} {RISE:g} {PERIOD / 2 - RISE:.6e} {PERIOD:g})
 xrsrc src ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 
-* transistor blocks
-xbias vcc vdd 0 bias_en vbn icp_ref icmp_ref bias
-xref_rx vdd 0 rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
-xpfd vdd 0 ref fb up upb dn dnb pfd
-xpump vdd 0 icp_ref cp_en up upb dn dnb vctrl charge_pump
-xfilter vctrl 0 loop_filter
-xpreset vdd 0 icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset
+{BLOCKS}
 
 * oscillator and dividers
 xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}\n+ release={release:.6e}
 cvmid vmid 0 100f
 
-* wire loads as in pll_core
-xwire_vctrl vctrl 0 cparasitic C=30f
-xwire_vmid vmid 0 cparasitic C=20f
-xwire_ref ref 0 cparasitic C=10f
-xwire_fb fb 0 cparasitic C=10f
-xwire_up up 0 cparasitic C=5f
-xwire_upb upb 0 cparasitic C=5f
-xwire_dn dn 0 cparasitic C=5f
-xwire_dnb dnb 0 cparasitic C=5f
-xwire_icp icp_ref 0 cparasitic C=20f
-xwire_icmp icmp_ref 0 cparasitic C=20f
+{WIRES}
 
 {state}
 .ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f} v(xosc.drift)=0

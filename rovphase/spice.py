@@ -253,7 +253,11 @@ LOWEST, HIGHEST = 0.5e9, 10e9
 
 @dataclasses.dataclass
 class RingRun:
-    """One transient of the ring bench. start holds .ic lines; with kick False the ring must already be running."""
+    """One transient of the ring bench. start holds .ic lines; with kick False the ring must already be running.
+
+    With supply set, vdd and the band bits move to that level and vmid comes from filter_preset on a bias instance
+    of its own (xbiasmid, which needs its own .ic lines in start), with the hold gate open.
+    """
     code: int
     tune: float
     step: float
@@ -262,6 +266,16 @@ class RingRun:
     temp: float = None
     kick: bool = True
     probes: tuple = ()
+    supply: float = None
+
+
+def vmid_source(setting):
+    if setting.supply is None:
+        return """xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
+xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1"""
+    return """xbiasmid vcc vdd 0 en vbnmid icp_refmid icmp_refmid bias
+vicpmid vdd icp_refmid 0
+xpreset vdd 0 icmp_refmid 0 0 0 0 vdd vctrl vmid cmp_out filter_preset"""
 
 
 def ring_body(setting):
@@ -271,6 +285,9 @@ def ring_body(setting):
     kick = "ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)" if setting.kick else ""
     probes = " ".join(f"v({node})" for node in dict.fromkeys([*PHASES, *setting.probes]))
     temp = "" if setting.temp is None else f"option temp = {setting.temp:g}"
+    # a supply run moves every source that follows vdd, the band bits included, without a costly reset
+    moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1)]
+    supply = "" if setting.supply is None else "".join(f"alter {name} dc = {setting.supply:.6g}\n" for name in moved)
     return f"""
 * the bias comes first, as in the bias prep, so that both draw the same mismatch
 {BIAS}
@@ -282,8 +299,7 @@ def ring_body(setting):
 vtune tune 0 {setting.tune:.6g}
 xrtune tune vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
 xctune vctrl 0 cap_cmim w=31e-6 l=31e-6 m=1
-xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
-xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1
+{vmid_source(setting)}
 
 {RING}
 
@@ -303,7 +319,7 @@ xrsn dsn 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 {setting.start}
 .save {probes}
 .control
-{temp}
+{supply}{temp}
 tran {setting.step:.4g} {setting.stop:.6g} 0 {setting.step:.4g}
 wrdata ring_waves.txt {probes}
 wrnodev ring_state.ic

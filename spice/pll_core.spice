@@ -12,7 +12,7 @@ xring vcc vdd vss vbn ring_en band0 band1 band2 band3 vctrl vmid
 xdivider vcc vdd vss vbn ring_en div_rst divp divn fb divider
 
 xref_rx vdd vss rst_n ref_in fb ref clk_ctrl fb_cnt ref_rx
-xpfd vdd vss ref fb up upb dn dnb pfd
+xpfd vdd vss ref fb up upb dn dnb div_rst pfd
 xpump vdd vss icp_ref cp_en up upb dn dnb vctrl charge_pump
 xfilter vctrl vss loop_filter
 xpreset vdd vss icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out filter_preset

@@ -75,9 +75,9 @@ def ics(deck):
 
 
 def test_tap_voltage_spans_the_preset_range():
-    assert decks.tap_voltage(0) == pytest.approx(0.4)
-    assert decks.tap_voltage(15) == pytest.approx(0.8)
-    assert decks.tap_voltage(6) == pytest.approx(0.56)
+    assert decks.tap_voltage(0) == pytest.approx(0.428)
+    assert decks.tap_voltage(15) == pytest.approx(0.766)
+    assert decks.tap_voltage(6) == pytest.approx(0.428 + 6 * 0.338 / 15)
     assert [decks.tap_voltage(code) for code in range(16)] == [settling.tap_voltage(code) for code in range(16)]
 
 
@@ -103,7 +103,7 @@ def test_lock_starting_state():
     deck = decks.lock(9, 6, 63.5e-9, 21.7e-9, 1.2, STATE)
     assert STATE in deck.splitlines()
     assert ics(deck)["xcore.xpfd.rstb"] == "0"
-    assert float(ics(deck)["xcore.vctrl"]) == pytest.approx(0.56)
+    assert float(ics(deck)["xcore.vctrl"]) == pytest.approx(decks.tap_voltage(6), abs=1e-4)
     started = ics(decks.lock(9, 6, 63.5e-9, 21.7e-9, 1.2, STATE, start=0.6231))
     assert {node: float(value) for node, value in started.items() if node.startswith("xcore.xfilter.")} == \
         {f"xcore.xfilter.{node}": 0.6231 for node in decks.FILTER_NODES}

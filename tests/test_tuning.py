@@ -62,3 +62,34 @@ def test_figures_refuse_a_frequency_that_is_not_finite_or_out_of_range(value):
     frequencies[7, 1] = value
     with pytest.raises(MeasurementError):
         tuning.figures(frequencies)
+
+
+def test_pushing_of_a_known_change():
+    assert tuning.pushing(2.5e9, 2.5012e9) == pytest.approx(10.0)
+    assert tuning.pushing(2.5e9, 2.5006e9, supplies=(1.14, 1.26)) == pytest.approx(5.0)
+
+
+def test_pushing_is_a_size_in_either_direction():
+    assert tuning.pushing(2.5012e9, 2.5e9) == pytest.approx(10.0)
+    assert tuning.pushing(2.5e9, 2.5e9) == 0.0
+
+
+@pytest.mark.parametrize("low, high", [(np.nan, 2.5e9), (2.5e9, np.inf), (0.0, 2.5e9), (2.5e9, 12e9), (-2.5e9, 2.5e9)])
+def test_pushing_refuses_a_frequency_that_is_not_a_ring_frequency(low, high):
+    with pytest.raises(MeasurementError):
+        tuning.pushing(low, high)
+
+
+@pytest.mark.parametrize("supplies", [(1.2, 1.2), (1.26, 1.14)])
+def test_pushing_refuses_supplies_that_do_not_rise(supplies):
+    with pytest.raises(MeasurementError):
+        tuning.pushing(2.5e9, 2.501e9, supplies=supplies)
+
+
+@pytest.mark.parametrize("code", [0, 7, 15])
+def test_pushing_band_is_the_one_nearest_2g5(code):
+    frequencies = table()
+    frequencies[:, 1] = 2.0e9
+    frequencies[code, 1] = 2.49e9
+    frequencies[(code + 5) % 16, 1] = 2.52e9
+    assert tuning.pushing_code(frequencies) == code

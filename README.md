@@ -58,7 +58,7 @@ The lock plot below comes from `make lock` (the same bench at tt, schematic), an
 
 ## Use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK's OSDI models, xschem, GNU make, Python 3 with NumPy, SciPy, Matplotlib and pytest, and the sign-off command `signoff`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK's OSDI models and d_cosim for Icarus, Icarus Verilog 13, xschem, GNU make, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and the sign-off command `signoff`.
 `signoff` judges every row of the specification at the typical, slow and fast corners.
 Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -70,7 +70,8 @@ Run the tests:
 
     make test
 
-`make netlists` exports every xschem cell to build/spice, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, and `make signoff` runs the whole sign-off.
+`make netlists` exports every xschem cell to build/spice, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, `make logic` runs the control logic's testbench and reset test in Icarus, and `make signoff` runs the whole sign-off.
+`make wake` (with `CORNER=tt`, `ss` or `ff`) runs the control logic itself in the loop through ngspice's d_cosim, from reset through the bias wait, register writes of the band and preset codes, and a wake from standby into lock, which takes longer than the sign-off run allows.
 Every target that runs Python first builds its own environment in build/venv from requirements.txt.
 `.ci/run` installs make, builds, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
@@ -82,7 +83,8 @@ Every target that runs Python first builds its own environment in build/venv fro
 | spice | the SPICE levels ring, divider and pll_core |
 | benches | ngspice testbenches and the loop script |
 | behavioural | behavioural stand-ins for the first closure and the settling run |
-| rovphase | Python runner, measurements, phase-domain model and plots |
+| rtl | the control logic, rovphase_ctrl, in SystemVerilog |
+| rovphase | Python runner, measurements, phase-domain model, relock model, the logic testbench's loop, and plots |
 | signoff | sign-off configuration, the specification's limits and the pending list |
 | doc | block reference, design review, control logic, design failures, plots |
-| tests | pytest tests of the measurements, the model and the behavioural closure |
+| tests | pytest tests of the measurements, the models and the behavioural closure; tuning tables for the logic testbench in tests/cases; planted faults in tests/faults |
