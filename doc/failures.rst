@@ -140,6 +140,10 @@ No fb in the divider bench after the supply switch
    The divider bench released its reset 10 ns after the enable, but cml2cmos became ready 23 to 64 ns after it, because the header's gate was pulled down by an 8 um device against about 4 mm of header gate.
    The pull-down is now as wide as the ring's (40 um), and the bench releases its reset 40 ns after the enable.
 
+Divider above 3 GHz at slow and cold
+   At the crossings slow_cold and slow transistors with fast passives, the divider gave fewer than two fb edges at 3.5 GHz, where the sign-off corners divide up to 4.2 GHz.
+   Not repaired yet. The ring reaches 3.36 GHz at slow_cold, so div2_cml needs more speed there (listed in signoff/pending).
+
 Nine cycles to the first fb edge at ss
    The reset was released 170 ps before a rising clock edge, inside the reset recovery time of the kit flip-flop that retimes it at ss, so the release took the next edge.
    The bench releases the reset 250 ps after a rising edge. In the PLL a release less than about 200 ps before an edge moves the count by one cycle, which the logic must respect.
@@ -234,6 +238,10 @@ Pulsed charge that followed the time step
 Benches at nominal supply at every corner
    The pump, divider, cml2cmos_off, preset and tspc_start decks set vdd and vcc in their own .param lines after the corner's header, and ngspice keeps the last definition, so they ran at 1.2 V and 2.5 V at ss and ff.
    The decks take vdd and vcc from the corner alone.
+
+Power-up transient stopped at fast, hot and low supply
+   At ff, 125 C and vdd 1.14 V the power-up bench stopped with a time step too small in the bias cell (xbias.xq2) on its 2 ns supply ramp, which reltol 1e-4, the 0.5 ns step and gear integration do not prevent there.
+   Not repaired yet (listed in signoff/pending).
 
 Bias start-up took 1 us
    The bias cell's 1 uA start-up current first charged a threshold-plus-two-Vbe stack before its weak kick device could act, so vbn reached 1 V about 1 us after the supply ramp.
