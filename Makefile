@@ -5,7 +5,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 
-.PHONY: all netlists venv test lock tuning closure logic wake crossings signoff clean
+.PHONY: all netlists venv test lock tuning closure logic wake preset crossings signoff layout budget clean
 
 all: netlists
 
@@ -67,6 +67,10 @@ CORNER ?= tt
 wake: netlists venv
 	signoff sim benches/wake.toml wake --corner $(CORNER) --out build/signoff/wake_$(CORNER)
 
+# the whole preset bench over every tap (hold settling, injection, comparator), a long run outside sign-off
+preset: netlists venv
+	signoff sim benches/crossings.toml preset --corner $(CORNER) --out build/signoff/preset_$(CORNER)
+
 # the shortest bench of each block at the crossings of the ranges, outside sign-off, without mismatch samples
 # each bench keeps its own folder and log, and the target fails when any of them did
 CROSSING_BENCHES := divider tuning preset tspc_start powerup pump ring standby cml2cmos_off
@@ -81,6 +85,21 @@ crossings: netlists venv
 
 signoff: netlists venv
 	signoff run $(CONFIG)
+
+# the drawn ring core: kit PCells from KLayout, the block from Magic, and its picture
+# a Tcl error ends Magic's script with a zero exit code, so the GDS is removed first and must exist at the end
+layout: venv
+	@mkdir -p build/layout doc/plots
+	rm -f build/layout/pcells.gds build/layout/ring_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/layout/pcells.gds -r layout/pcells.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/ring_core.gds || { echo "Magic wrote no ring_core.gds (see build/layout/magic.log)"; exit 1; }
+	$(PYTHON) layout/plot.py build/layout/ring_core.gds doc/plots/ring_core_layout.png
+
+# linear mismatch budget of the phase spacing and duty at ss, from the ring bench without samples
+budget: netlists venv
+	signoff sim $(CONFIG) ring --corner ss --samples 0 -j 1 --out build/signoff/budget
+	$(PYTHON) benches/mismatch_budget.py build/signoff/budget/spec/ring/ss -j 4
 
 clean:
 	rm -rf build

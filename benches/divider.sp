@@ -7,27 +7,28 @@ divider from a ring-like cml stage through div_buffer: fb frequency, division ra
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/divider.spice
 
-.param fin=2.5e9 release=40n
+.param fin=2.5e9 release=40n powered=0
 .option method=trap
 
-* supplies ramp from zero, vcc first, because the operating point at full supplies does not converge
-* at the slow corner
-vcc vcc 0 pwl(0 0 1n {vcc})
-vdd vdd 0 pwl(0 0 1n 0 2n {vdd})
-ven en 0 pwl(0 0 1n 0 2n {vdd})
+* supplies ramp from zero, vcc first, in the nominal run
+* the sweep sets powered to start from the operating point at full supplies with the divider in reset,
+* which converges at every corner and saves the 40 ns wake of the supply header in each run
+vcc vcc 0 pwl(0 {powered*vcc} 1n {vcc})
+vdd vdd 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd})
+ven en 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd})
 
 * reset held until the divider's supply header is on and cml2cmos is ready after en
-vrst rst 0 pwl(0 0 1n 0 2n {vdd} {release} {vdd} {release+50p} 0)
+vrst rst 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd} {release} {vdd} {release+50p} 0)
 
 * unit-tail replica for vbn
-ibias vcc vbn pwl(0 0 1n 100u)
+ibias vcc vbn pwl(0 {powered*100u} 1n 100u)
 xqreplica vbn vbn replica 0 npn13G2 Nx=1
 xrreplica replica 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 
 * ring-like cml stage, switched by trapezoids with 20% edges through rppd
 * the drive is referred to vcc and starts after the ramp, because drive levels fixed to ground put
 * the bases above collectors still at 0 V and the transient failed
-vlow low vcc pwl(0 0 1n -1.1)
+vlow low vcc pwl(0 {-powered*1.1} 1n -1.1)
 vsourcep sourcep low pulse(0 0.4 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
 vsourcen sourcen low pulse(0.4 0 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
 xrsp sourcep basep 0 rppd w=2e-6 l=2e-6 b=0 m=1
@@ -131,6 +132,13 @@ if abs(fb_mhz * 1e6 * 16 / 2.5e9 - 1) < 0.005
   set fdiv_max = 2.5
   set fdiv_min = 2.5
 end
+
+* sweep points powered from t = 0
+* reset is released 1 ns after the drive starts, and the fb period is already 16 input periods within
+* 0.01% from the first edge on at tt
+alterparam powered = 1
+set release = 3n
+alterparam release = $release
 foreach direction 1 -1
   if $direction > 0
     set points = ( 3.0 3.5 3.8 4.2 )
@@ -145,15 +153,15 @@ foreach direction 1 -1
       if f > 3.125e9
         let time_step = 1 / f / 64
       end
-      let time_stop = 40n + 84 / f
+      let time_stop = $release + 84 / f
       alterparam fin = $&f
       reset
       tran $&time_step $&time_stop
       let f = $fghz * 1e9
       let rise2 = -1
       let rise4 = -1
-      meas tran rise2 when v(fb)=$vmid rise=2 td=40n
-      meas tran rise4 when v(fb)=$vmid rise=4 td=40n
+      meas tran rise2 when v(fb)=$vmid rise=2 td=$release
+      meas tran rise4 when v(fb)=$vmid rise=4 td=$release
       let ratio = (rise4 - rise2) * f / 32
       if rise2 > 0 and rise4 > rise2 and abs(ratio - 1) < 0.005
         if $direction > 0

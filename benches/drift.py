@@ -17,6 +17,8 @@ TARGET = 2.5e9
 CHOICE_TEMP = 27
 TEMPS = (-40, 125)
 TUNES = (0.4, 0.6, 0.8)
+# vmid from an rppd divider of vdd: with the preset ladder and its own bias, one tt run found no operating point at 125 C
+LADDER = False
 
 
 def figure(name, value):
@@ -49,7 +51,8 @@ def choose_band(corner, state):
     """The highest band at or below 2.5 GHz at vmid and 27 C (band 0 when every band runs faster)."""
     middle, code, guess = {}, 8, TARGET
     while code is not None:
-        middle[code], _, _ = spice.frequency_run(corner, code, TUNES[1], state, 1 / guess, temp=CHOICE_TEMP)
+        middle[code], _, _ = spice.frequency_run(corner, code, TUNES[1], state, 1 / guess, temp=CHOICE_TEMP,
+                                                 ladder=LADDER)
         last, code = code, next_code(middle, ring.band_ratio(middle))
         if code is not None:
             guess = middle[last] * ring.band_ratio(middle) ** (code - last)
@@ -65,7 +68,8 @@ def held(corner, code, frequency):
         state = start.bias_state(corner, temp=temp)
         period = 1.1 / frequency
         for column, tune in enumerate(TUNES):
-            table[row, column], _, _ = spice.frequency_run(corner, code, tune, state, period, temp=temp)
+            table[row, column], _, _ = spice.frequency_run(corner, code, tune, state, period, temp=temp,
+                                                               ladder=LADDER)
             period = 1 / table[row, column]
     return table
 

@@ -23,6 +23,9 @@ TOLERANCE = 0.004
 REACH = 0.04
 FINE_STEPS = 200
 CYCLES = 1
+# vmid from an rppd divider of vdd halves each run's CPU time; the search finds the vctrl of 2.5 GHz against it,
+# so vmid moves only the printed vctrl, not the spacing, duty or Vce at 2.5 GHz
+LADDER = False
 
 
 def figure(name, value):
@@ -107,7 +110,7 @@ def tune(corner, state):
     """
     middle, code, guess = {}, 8, TARGET
     while code is not None:
-        middle[code], _, _ = spice.frequency_run(corner, code, MIDDLE, state, 1 / guess)
+        middle[code], _, _ = spice.frequency_run(corner, code, MIDDLE, state, 1 / guess, ladder=LADDER)
         last, code = code, next_code(middle, band_ratio(middle))
         if code is not None:
             guess = middle[last] * band_ratio(middle) ** (code - last)
@@ -121,7 +124,7 @@ def tune(corner, state):
         if volts + step < TUNE_LOW or volts + step > TUNE_HIGH:
             raise measure.MeasurementError(f"band {code} would need vctrl {volts + step:.3f} V for 2.5 GHz")
         volts, earlier, before = volts + step, frequency, volts
-        frequency, _, _ = spice.frequency_run(corner, code, volts, state, 1 / TARGET)
+        frequency, _, _ = spice.frequency_run(corner, code, volts, state, 1 / TARGET, ladder=LADDER)
         if abs(frequency / TARGET - 1) < TOLERANCE:
             return code, volts, frequency
         if (frequency - earlier) / (volts - before) > 0.05 * TARGET:
@@ -132,13 +135,13 @@ def tune(corner, state):
 def fine(corner, code, volts, frequency, pairs):
     """Spacing, duty and Vce from a fine run that continues the last ring run's state."""
     period = 1 / frequency
-    body = spice.ring_body(spice.RingRun(code, volts, 1, 1, ""))
+    body = spice.ring_body(spice.RingRun(code, volts, 1, 1, "", ladder=LADDER))
     devices = spice.bench_devices(corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text(), body)
     state = spice.ring_state(corner, devices)
     probes = tuple(dict.fromkeys(node for pair in pairs for node in pair if node != "0"))
     settle = 0.2 * period
     setting = spice.RingRun(code, volts, period / FINE_STEPS, settle + (CYCLES + 1.1) * period, state,
-                            kick=False, probes=probes)
+                            kick=False, probes=probes, ladder=LADDER)
     table, seconds = spice.ring_run(corner, setting)
     differences = [table[f"ph_p{k}"] - table[f"ph_n{k}"] for k in range(8)]
     period, spacing, duty = phase_timing(table["time"], differences, settle)

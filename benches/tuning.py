@@ -66,13 +66,12 @@ def pushing(low, high, supplies=SUPPLIES):
 
 
 def supply_sweep(corner, state, code, frequency):
-    """Ring frequency at vctrl 0.6 V in one band at each supply, vmid made by filter_preset."""
-    lines = state + start.for_instance(state, "xbiasmid")
+    """Ring frequency at vctrl 0.6 V in one band at each supply."""
     period = 1 / frequency
     stop = spice.KICK + (SUPPLY_SKIPPED + SUPPLY_PERIODS + 0.5) * period * 1.15
     found, seconds = [], 0.0
     for supply in SUPPLIES:
-        setting = spice.RingRun(code, TUNES[1], period / 50, stop, lines, supply=supply)
+        setting = spice.RingRun(code, TUNES[1], period / 50, stop, state, supply=supply)
         table, spent = spice.ring_run(corner, setting)
         seconds += spent
         found.append(spice.ring_frequency(table, SUPPLY_SKIPPED, SUPPLY_PERIODS))

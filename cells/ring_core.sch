@@ -28,47 +28,36 @@ C {opin.sym} 0 -500 0 1 {name=p11 lab=s4p}
 C {lab_pin.sym} 0 -500 0 0 {name=l11 lab=s4p}
 C {opin.sym} 0 -540 0 1 {name=p12 lab=s4n}
 C {lab_pin.sym} 0 -540 0 0 {name=l12 lab=s4n}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=RC1
-w=8e-6
-l=7.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 200 -230 0 0 {name=l13 lab=vcc}
-C {lab_pin.sym} 200 -170 0 0 {name=l14 lab=top1}
-T {250 Ohm common-mode drop, lowers the next tails} 230 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 460 -200 0 0 {name=RLP1
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 -230 0 0 {name=l15 lab=top1}
+C {lab_pin.sym} 460 -230 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} 460 -170 0 0 {name=l16 lab=s1p}
-T {600 Ohm load, wide and long for 0.3 % matching} 490 -160 0 0 0.2 0.2 {}
+T {1040 Ohm load, a larger swing against the pairs' Vbe offsets, 35 um2 for 0.3 % matching} 490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RLN1
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 720 -230 0 0 {name=l17 lab=top1}
+C {lab_pin.sym} 720 -230 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 720 -170 0 0 {name=l18 lab=s1n}
 C {sg13g2_pr/cap_cmim.sym} 980 -200 0 0 {name=CL1
 model=cap_cmim
-w=6.2e-6
-l=6.2e-6
+w=3.4e-6
+l=3.4e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 -230 0 0 {name=l19 lab=s1p}
 C {lab_pin.sym} 980 -170 0 0 {name=l20 lab=s1n}
-T {differential load, sets the band range} 1010 -160 0 0 0.2 0.2 {}
+T {differential load that sets the band range, sized with the extracted wiring of the drawn core} 1010 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QM1A1
 model=npn13G2
 spiceprefix=X
@@ -216,65 +205,30 @@ m=1}
 C {lab_pin.sym} 200 -630 0 0 {name=l81 lab=rt1}
 C {lab_pin.sym} 200 -570 0 0 {name=l82 lab=vss}
 T {shared drop, holds a starved tail under 1.6 V} 230 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 460 -600 0 0 {name=CWP1
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 460 -630 0 0 {name=l83 lab=s1p}
-C {lab_pin.sym} 460 -570 0 0 {name=l84 lab=vss}
-T {wire estimate} 490 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 -600 0 0 {name=CWN1
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 720 -630 0 0 {name=l85 lab=s1n}
-C {lab_pin.sym} 720 -570 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 -600 0 0 {name=CWM1
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 980 -630 0 0 {name=l87 lab=em1}
-C {lab_pin.sym} 980 -570 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -600 0 0 {name=CWI1
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1240 -630 0 0 {name=l89 lab=ei1}
-C {lab_pin.sym} 1240 -570 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 -600 0 0 {name=RC2
-w=8e-6
-l=7.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1500 -630 0 0 {name=l91 lab=vcc}
-C {lab_pin.sym} 1500 -570 0 0 {name=l92 lab=top2}
 C {sg13g2_pr/rppd.sym} 1760 -600 0 0 {name=RLP2
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1760 -630 0 0 {name=l93 lab=top2}
+C {lab_pin.sym} 1760 -630 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 1760 -570 0 0 {name=l94 lab=s2p}
 C {sg13g2_pr/rppd.sym} 2020 -600 0 0 {name=RLN2
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2020 -630 0 0 {name=l95 lab=top2}
+C {lab_pin.sym} 2020 -630 0 0 {name=l95 lab=vcc}
 C {lab_pin.sym} 2020 -570 0 0 {name=l96 lab=s2n}
 C {sg13g2_pr/cap_cmim.sym} 2280 -600 0 0 {name=CL2
 model=cap_cmim
-w=6.2e-6
-l=6.2e-6
+w=3.4e-6
+l=3.4e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2280 -630 0 0 {name=l97 lab=s2p}
@@ -421,64 +375,30 @@ b=0
 m=1}
 C {lab_pin.sym} 1500 -1030 0 0 {name=l159 lab=rt2}
 C {lab_pin.sym} 1500 -970 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 -1000 0 0 {name=CWP2
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1760 -1030 0 0 {name=l161 lab=s2p}
-C {lab_pin.sym} 1760 -970 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 -1000 0 0 {name=CWN2
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 2020 -1030 0 0 {name=l163 lab=s2n}
-C {lab_pin.sym} 2020 -970 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2280 -1000 0 0 {name=CWM2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 2280 -1030 0 0 {name=l165 lab=em2}
-C {lab_pin.sym} 2280 -970 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2540 -1000 0 0 {name=CWI2
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 2540 -1030 0 0 {name=l167 lab=ei2}
-C {lab_pin.sym} 2540 -970 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=RC3
-w=8e-6
-l=7.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 200 -1230 0 0 {name=l169 lab=vcc}
-C {lab_pin.sym} 200 -1170 0 0 {name=l170 lab=top3}
 C {sg13g2_pr/rppd.sym} 460 -1200 0 0 {name=RLP3
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 460 -1230 0 0 {name=l171 lab=top3}
+C {lab_pin.sym} 460 -1230 0 0 {name=l171 lab=vcc}
 C {lab_pin.sym} 460 -1170 0 0 {name=l172 lab=s3p}
 C {sg13g2_pr/rppd.sym} 720 -1200 0 0 {name=RLN3
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 720 -1230 0 0 {name=l173 lab=top3}
+C {lab_pin.sym} 720 -1230 0 0 {name=l173 lab=vcc}
 C {lab_pin.sym} 720 -1170 0 0 {name=l174 lab=s3n}
 C {sg13g2_pr/cap_cmim.sym} 980 -1200 0 0 {name=CL3
 model=cap_cmim
-w=6.2e-6
-l=6.2e-6
+w=3.4e-6
+l=3.4e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 -1230 0 0 {name=l175 lab=s3p}
@@ -625,64 +545,30 @@ b=0
 m=1}
 C {lab_pin.sym} 200 -1630 0 0 {name=l237 lab=rt3}
 C {lab_pin.sym} 200 -1570 0 0 {name=l238 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 460 -1600 0 0 {name=CWP3
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 460 -1630 0 0 {name=l239 lab=s3p}
-C {lab_pin.sym} 460 -1570 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 -1600 0 0 {name=CWN3
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 720 -1630 0 0 {name=l241 lab=s3n}
-C {lab_pin.sym} 720 -1570 0 0 {name=l242 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 980 -1600 0 0 {name=CWM3
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 980 -1630 0 0 {name=l243 lab=em3}
-C {lab_pin.sym} 980 -1570 0 0 {name=l244 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1240 -1600 0 0 {name=CWI3
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 1240 -1630 0 0 {name=l245 lab=ei3}
-C {lab_pin.sym} 1240 -1570 0 0 {name=l246 lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 -1600 0 0 {name=RC4
-w=8e-6
-l=7.42e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1500 -1630 0 0 {name=l247 lab=vcc}
-C {lab_pin.sym} 1500 -1570 0 0 {name=l248 lab=top4}
 C {sg13g2_pr/rppd.sym} 1760 -1600 0 0 {name=RLP4
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1760 -1630 0 0 {name=l249 lab=top4}
+C {lab_pin.sym} 1760 -1630 0 0 {name=l249 lab=vcc}
 C {lab_pin.sym} 1760 -1570 0 0 {name=l250 lab=s4p}
 C {sg13g2_pr/rppd.sym} 2020 -1600 0 0 {name=RLN4
-w=4e-6
-l=8.96e-6
+w=3e-6
+l=11.76e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2020 -1630 0 0 {name=l251 lab=top4}
+C {lab_pin.sym} 2020 -1630 0 0 {name=l251 lab=vcc}
 C {lab_pin.sym} 2020 -1570 0 0 {name=l252 lab=s4n}
 C {sg13g2_pr/cap_cmim.sym} 2280 -1600 0 0 {name=CL4
 model=cap_cmim
-w=6.2e-6
-l=6.2e-6
+w=3.4e-6
+l=3.4e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2280 -1630 0 0 {name=l253 lab=s4p}
@@ -829,27 +715,3 @@ b=0
 m=1}
 C {lab_pin.sym} 1500 -2030 0 0 {name=l315 lab=rt4}
 C {lab_pin.sym} 1500 -1970 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 -2000 0 0 {name=CWP4
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 1760 -2030 0 0 {name=l317 lab=s4p}
-C {lab_pin.sym} 1760 -1970 0 0 {name=l318 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2020 -2000 0 0 {name=CWN4
-model=cparasitic
-C=6f
-spiceprefix=X}
-C {lab_pin.sym} 2020 -2030 0 0 {name=l319 lab=s4n}
-C {lab_pin.sym} 2020 -1970 0 0 {name=l320 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2280 -2000 0 0 {name=CWM4
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 2280 -2030 0 0 {name=l321 lab=em4}
-C {lab_pin.sym} 2280 -1970 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2540 -2000 0 0 {name=CWI4
-model=cparasitic
-C=2f
-spiceprefix=X}
-C {lab_pin.sym} 2540 -2030 0 0 {name=l323 lab=ei4}
-C {lab_pin.sym} 2540 -1970 0 0 {name=l324 lab=vss}

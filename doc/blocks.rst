@@ -19,7 +19,7 @@ Leaf cells
      - ``vbn`` biases every npn13G2 tail and follower sink outside the ring. ``icp_ref`` sinks 20 uA and ``icmp_ref`` sinks 10 uA from the 1.2 V domain (both PTAT, 27 C values).
    * - ring_core
      - vcc vss vb_main vb_interp s1p s1n s2p s2n s3p s3n s4p s4n
-     - four stages, outputs high at VCC
+     - four stages, outputs high at VCC; the one drawn block (see Ring core layout), simulated from its extraction
    * - ring_tune
      - vcc vdd vss vbn en band0 band1 band2 band3 vctrl vmid vb_main vb_interp
      - frequency rises with the band code and with vctrl

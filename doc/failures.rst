@@ -39,6 +39,16 @@ Spacing and duty under mismatch
    Runs with mismatch on one device group at a time showed the ring's pair transistors (4.1 ps rms) and the phase buffers' pairs (2.7 ps) ahead of the tail split (1.2 ps). The kit gives every npn13G2 the same 10% area spread whatever its Nx, so only separate devices in parallel average the offset, and the ring swung only 127 mV with a slope of 2 mV/ps.
    The ring loads went from 300 to 600 Ohm with a smaller load capacitor (swing 225 mV, slope 4 mV/ps), each pair side of the ring is three Nx=1 devices and each side of the phase buffers four, and each tail has its own emitter resistor on a shared one. Over 17 samples at tt the spacing error is now 4.10 ps (mean plus 3 sigma, row 4 ps) and the duty 48.84 to 51.32%.
 
+Ring slowed by its extracted wiring
+   Drawn and extracted, each ring output carried about 42 fF of wiring against the 6 fF estimate of the schematic, and the ring ran at 0.85 to 0.91 of its schematic frequency over the corners (tuning bench), so 2.5 GHz moved up one band at every corner and sat in band 14 of 15 at ss.
+   The load capacitors were cut, first from 6.2 to 5.6 um square, and with the larger loads below to 3.4 um, which puts 2.5 GHz back in band 9 at tt, 12 at ss and 6 at ff.
+
+Spacing and duty under mismatch on the extracted core
+   On the extracted core at ss the 20 ring samples gave a spacing error of 5.8 ps and a duty of 47.6 to 52.3%, so the duty rows, met on the schematic by 0.01%, were missed.
+   A linear mismatch budget (make budget: one run per device group with a known error, combined with the kit's mismatch spreads) gave 5.17 ps and 1.90% at ss, against 5.2 ps and about 2% from the samples, with the ring's pairs (3.5 ps) and the phase buffers' pairs (3.4 ps) far ahead of the loads (0.9 ps) and the tails (0.7 ps). Sample runs of a fourth device a side in the ring's pairs, of loads with four times the area and of 25% more swing stayed within the 20-sample spread of about 1 ps. Twelve devices a side in the phase buffers loaded the ring so much that tt needed band 11 even with 3.6 um capacitors, which leaves no range at ss. Eight a side cut the buffers' share to 2.8 ps but raised the ring pairs' share to 4.2 ps (budget 5.35 ps), so neither was kept.
+   The offsets act through the slope of the ring signal, so the ring now swings more: 1040 Ohm loads of the same area (3 by 11.76 um) with 3.4 um capacitors, for which the budget gave 3.97 ps and 1.42% on an edited extraction of the earlier drawing. The larger load drop sets the output common mode that the 250 Ohm resistor from vcc used to set, within 30 mV, so that resistor was removed.
+   On the redrawn core, 60 samples at ss gave 5.97 ps and a duty of 48.22 to 51.88%, and the ring bench's 20 samples 6.49 ps and 47.95 to 51.96% (signoff sim, extracted layout). The duty now holds over 60 samples, but the spacing error does not follow the budget and shows no gain over the earlier drawing's 5.2 ps in 20 samples: the budget misses a share of it that was not found. The spacing row stays open (signoff/pending).
+
 Starved tail over the Vce limit at ff
    With its own emitter resistor only, the interpolating tail of code 0 at vctrl 0.4 V reached 1.74 V at ff, because its resistor dropped nothing at near-zero current.
    A shared 300 Ohm resistor under both tails and a 250 Ohm resistor between vcc and each stage's loads bring the worst tail to 1.465 V.

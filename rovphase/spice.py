@@ -255,8 +255,9 @@ LOWEST, HIGHEST = 0.5e9, 10e9
 class RingRun:
     """One transient of the ring bench. start holds .ic lines; with kick False the ring must already be running.
 
-    With supply set, vdd and the band bits move to that level and vmid comes from filter_preset on a bias instance
-    of its own (xbiasmid, which needs its own .ic lines in start), with the hold gate open.
+    vmid comes from filter_preset on a bias instance of its own (xbiasmid), with the hold gate open. A start that
+    holds only the bias prep's lines gets them for xbiasmid too. With ladder False, an rppd divider of vdd makes vmid
+    instead, at less than half the CPU time of a run. With supply set, vdd and the band bits move to that level.
     """
     code: int
     tune: float
@@ -267,15 +268,26 @@ class RingRun:
     kick: bool = True
     probes: tuple = ()
     supply: float = None
+    ladder: bool = True
 
 
 def vmid_source(setting):
-    if setting.supply is None:
+    if not setting.ladder:
         return """xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
 xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1"""
     return """xbiasmid vcc vdd 0 en vbnmid icp_refmid icmp_refmid bias
 vicpmid vdd icp_refmid 0
 xpreset vdd 0 icmp_refmid 0 0 0 0 vdd vctrl vmid cmp_out filter_preset"""
+
+
+def ring_start(start, instance="xbiasmid"):
+    """The run's .ic lines, with the bias prep's lines repeated for the vmid bias when start holds only those."""
+    from rovphase import start as prep
+
+    lines = [line for line in start.splitlines() if line.strip()]
+    if lines and all(line.startswith(f".ic v({prep.INSTANCE}.") for line in lines):
+        return start + prep.for_instance(start, instance)
+    return start
 
 
 def ring_body(setting):
@@ -295,7 +307,7 @@ def ring_body(setting):
 * band code
 {bits}
 
-* vctrl through a filter-like source impedance, vmid from an rppd divider of vdd
+* vctrl through a filter-like source impedance
 vtune tune 0 {setting.tune:.6g}
 xrtune tune vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
 xctune vctrl 0 cap_cmim w=31e-6 l=31e-6 m=1
@@ -316,7 +328,7 @@ xrsn dsn 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 
 {kick}
 .option rshunt=1e10 klu
-{setting.start}
+{ring_start(setting.start) if setting.ladder else setting.start}
 .save {probes}
 .control
 {supply}{temp}
@@ -371,7 +383,8 @@ def ring_edges(table, phase=0, start=0.0):
     return edges[edges >= start]
 
 
-def frequency_run(corner, code, tune, start, period, temp=None, probes=(), steps=50, skipped=3, periods=2):
+def frequency_run(corner, code, tune, start, period, temp=None, probes=(), steps=50, skipped=3, periods=2,
+                  ladder=True):
     """Ring frequency at one setting, from a window and step sized for a period guess.
 
     A window that catches too few edges or an unsettled ring, or a ring much faster than the guess, is run again with
@@ -380,7 +393,8 @@ def frequency_run(corner, code, tune, start, period, temp=None, probes=(), steps
     seconds, extra = 0.0, 0
     for attempt in range(3):
         stop = KICK + (skipped + extra + periods + 0.5) * period * 1.15
-        table, spent = ring_run(corner, RingRun(code, tune, period / steps, stop, start, temp=temp, probes=probes))
+        table, spent = ring_run(corner, RingRun(code, tune, period / steps, stop, start, temp=temp, probes=probes,
+                                                   ladder=ladder))
         seconds += spent
         edges = ring_edges(table)
         caught = np.diff(edges[1:])

@@ -45,3 +45,18 @@ def test_read_table_splits_wrdata_columns(tmp_path):
         read_table(path, ["a", "b", "c"])
     with pytest.raises(SimulationError):
         read_table(tmp_path / "missing.txt", ["a"])
+
+
+def test_ring_start_repeats_the_bias_prep_for_the_vmid_bias():
+    from rovphase.spice import ring_start
+
+    prep = ".ic v(xbias.pg) = 1.45\n.ic v(xbias.x) = 0.8\n"
+    assert ring_start(prep) == prep + ".ic v(xbiasmid.pg) = 1.45\n.ic v(xbiasmid.x) = 0.8\n"
+
+
+def test_ring_start_keeps_a_whole_ring_state():
+    from rovphase.spice import ring_start
+
+    state = ".ic v(xbias.pg) = 1.45\n.ic v(xbiasmid.pg) = 1.45\n.ic v(xring.s1p) = 2.1\n"
+    assert ring_start(state) == state
+    assert ring_start("") == ""

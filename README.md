@@ -70,7 +70,7 @@ The lock plot below comes from `make lock` (the same bench at tt, schematic, run
 
 ## Use
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK's OSDI models and d_cosim for Icarus, Icarus Verilog 13, xschem, GNU make, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and the sign-off command `signoff`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK's OSDI models and d_cosim for Icarus, Icarus Verilog 13, xschem, Magic, KLayout, GNU make, Python 3 with NumPy, SciPy, Matplotlib, pytest, cocotb and the klayout module, and the sign-off command `signoff`.
 `signoff` judges every row of the specification at the typical, slow and fast corners.
 Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -82,16 +82,17 @@ Run the tests:
 
     make test
 
-`make netlists` exports every xschem cell to build/spice, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, `make logic` runs the control logic's testbench and reset test in Icarus, and `make signoff` runs the whole sign-off.
+`make netlists` exports every xschem cell to build/spice, `make layout` draws the ring core with Magic into build/layout and renews its picture, `make budget` runs the linear mismatch budget of the phase spacing and duty at ss, `make preset` runs the whole preset bench over every tap, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, `make logic` runs the control logic's testbench and reset test in Icarus, and `make signoff` runs the whole sign-off.
 `make wake` (with `CORNER=tt`, `ss` or `ff`) runs the control logic itself in the loop through ngspice's d_cosim, from reset through the bias wait, register writes of the band and preset codes, and a wake from standby into lock, which takes longer than the sign-off run allows.
 Every target that runs Python first builds its own environment in build/venv from requirements.txt.
-`.ci/run` installs make, builds, runs the tests and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`.ci/run` installs make, builds the netlists and the layout, runs the tests and then `signoff run` on each configuration in signoff/ (the whole PLL in signoff/rovphase.toml, the drawn ring core in signoff/ring_core.toml), and prints signoff/pending.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf cells, one block a file |
+| layout | the Magic script of the drawn ring core, the kit PCells it places, and its picture |
 | spice | the SPICE levels ring, divider and pll_core |
 | benches | ngspice testbenches and the loop script |
 | behavioural | behavioural stand-ins for the first closure and the settling run |
