@@ -152,9 +152,16 @@ def fine(corner, code, volts, frequency, pairs):
     return period, spacing, duty, vce, device, seconds
 
 
-def main():
+def main(arguments=sys.argv[1:]):
     try:
         corner = spice.Corner.from_environment()
+        if arguments[:1] == ["--schematic"] and len(arguments) == 2:
+            # a configuration that lists the drawn core alone takes the other blocks from their schematics
+            netlist = corner.folder / "cells_with_schematics.spice"
+            netlist.write_text(corner.netlist.read_text() + "\n" + spice.schematic_cells(arguments[1].split(",")))
+            corner.netlist = netlist
+        elif arguments:
+            raise spice.SimulationError(f"unknown arguments {' '.join(arguments)} (use --schematic CELL,CELL)")
         state = start.bias_state(corner)
         code, volts, frequency = tune(corner, state)
         period, spacing, duty, vce, device, _ = fine(corner, code, volts, frequency, ring_pairs(corner))

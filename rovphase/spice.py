@@ -64,6 +64,27 @@ def kit_cells(names):
     return "\n".join(found)
 
 
+def schematic_cells(names, folder=ROOT / "build/spice"):
+    """Subcircuits of xschem netlists in folder, with the kit's standard cells they use, as SPICE text."""
+    parts, kit = [], set()
+    for name in names:
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist (make netlists)")
+        lines = path.read_text().splitlines()
+        heads = [index for index, line in enumerate(lines) if line.startswith(f"**.subckt {name} ")]
+        ends = [index for index, line in enumerate(lines) if line.strip() == "**.ends"]
+        if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+            raise SimulationError(f"{path} holds no single subcircuit {name}")
+        body = [line for line in lines[heads[0] + 1:ends[0]] if line.strip() and not line.startswith("*")]
+        kit.update(instance_master(line.lower().split()) for line in body
+                   if line[0] in "xX" and instance_master(line.lower().split()).startswith("sg13g2_"))
+        parts += [".subckt " + lines[heads[0]][len("**.subckt "):], *body, f".ends {name}"]
+    if kit:
+        parts.append(kit_cells(sorted(kit)))
+    return "\n".join(parts) + "\n"
+
+
 def write_deck(corner, name, body, levels=LEVELS, kit=()):
     """Header, cells, the project's SPICE levels and the body, as NAME.sp in the corner's folder."""
     parts = [f"{name} at {corner.name}", corner.header.read_text(), corner.netlist.read_text()]

@@ -60,3 +60,35 @@ def test_ring_start_keeps_a_whole_ring_state():
     state = ".ic v(xbias.pg) = 1.45\n.ic v(xbiasmid.pg) = 1.45\n.ic v(xring.s1p) = 2.1\n"
     assert ring_start(state) == state
     assert ring_start("") == ""
+
+
+XSCHEM_CELL = """** sch_path: /somewhere/cells/demo.sch
+**.subckt demo a b
+*.iopin a
+*.iopin b
+XR1 a mid vss rppd w=1e-6 l=2e-6 m=1 b=0
+XI1 b mid vdd vss sg13g2_inv_1
+**.ends
+.end
+"""
+
+
+def test_schematic_cells_wraps_an_xschem_netlist(tmp_path, monkeypatch):
+    from rovphase import spice
+
+    (tmp_path / "demo.spice").write_text(XSCHEM_CELL)
+    monkeypatch.setattr(spice, "kit_cells", lambda names: "* kit " + " ".join(names))
+    text = spice.schematic_cells(["demo"], tmp_path)
+    assert text.splitlines()[:4] == [".subckt demo a b", "XR1 a mid vss rppd w=1e-6 l=2e-6 m=1 b=0",
+                                     "XI1 b mid vdd vss sg13g2_inv_1", ".ends demo"]
+    assert "* kit sg13g2_inv_1" in text
+
+
+def test_schematic_cells_refuses_a_missing_or_garbled_netlist(tmp_path):
+    from rovphase import spice
+
+    with pytest.raises(SimulationError):
+        spice.schematic_cells(["absent"], tmp_path)
+    (tmp_path / "demo.spice").write_text(XSCHEM_CELL.replace("**.ends\n", ""))
+    with pytest.raises(SimulationError):
+        spice.schematic_cells(["demo"], tmp_path)
