@@ -15,58 +15,65 @@ ref_in ─► ref_rx ─┬──────────► pfd ─► charge_p
 
 Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 The ring and CML blocks run from vcc (2.5 V) and the rest from vdd (1.2 V), each 5% either way, over -40 to 125 C.
-The blocks, their ports and the tail-current convention are described in doc/blocks.rst, the control logic in doc/control.rst, the review of the plan and of the first-cut cells in doc/design_review.rst, the crossing runs in doc/crossings.rst and the design failures in doc/failures.rst.
+The blocks, their ports and the tail-current convention are described in doc/blocks.rst, the control logic in doc/control.rst, the review of the plan and of the first-cut cells in doc/design_review.rst, the crossing runs in doc/crossings.rst, the drawn ring core in doc/layout.rst and the design failures in doc/failures.rst.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is extracted yet). Figures marked CI come from `signoff run signoff/rovphase.toml` in `.ci/run` on a clean clone with an empty HOME, of revision 10212b2 and again of fe4b8b1 (the same circuits, benches and figures), which both ended SIGNOFF OPEN. The second run had the machine to itself and took 41.5 minutes and 279 CPU minutes on 8 cores, over the aim of 30 minutes and 200 CPU minutes; the first shared the machine with the crossing runs and took 57 minutes. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. Figures marked CI come from `.ci/run` on a clean clone of revision daf0101 with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN, in 43 minutes and 281 CPU minutes on 8 cores with the machine to itself, over the aim of 30 minutes and 200 CPU minutes. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 3.98 ps | 6.36 ps | 2.79 ps | ring bench, CI | unmet at ss |
-| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 48.78 to 51.18% | 48.01 to 51.80% | 49.16 to 50.86% | ring bench, CI | met |
-| Lowest frequency of the lowest band | at most 2.3 GHz | 1.476 GHz | 1.202 GHz | 1.846 GHz | tuning bench, CI | met |
-| Highest frequency of the highest band | at least 2.7 GHz | 3.988 GHz | 3.153 GHz | 5.089 GHz | tuning bench, CI | met |
-| Smallest overlap of adjacent bands | at least 0.5% | 3.31% | 2.07% | 4.34% | tuning bench, CI | met |
-| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.33 V | 1.34 V | 1.55 V | tuning bench, CI | met |
-| Phase margin, worst band (model) | at least 50 deg | 67.1 deg | 68.8 deg | 64.3 deg | loop bench, CI | met |
-| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 5.61 MHz | 5.21 MHz | 5.80 MHz | loop bench, CI | met |
-| Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI | met |
-| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.3 us | 16.7 us | 16.3 us | loop bench, CI | met |
+| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 4.24 ps | 6.49 ps | 2.91 ps | ring bench, CI, extracted | unmet at tt and ss |
+| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 48.64 to 51.31% | 47.95 to 51.96% | 49.03 to 50.91% | ring bench, CI, extracted | unmet at ss |
+| Systematic phase spacing error of the core at 2.5 GHz, no mismatch (ring_core row) | at most 1 ps | 0.12 to 0.21 ps over the corners | | | core bench, CI, extracted | met |
+| Lowest frequency of the lowest band | at most 2.3 GHz | 1.166 GHz | 0.979 GHz | 1.428 GHz | tuning bench, CI, extracted | met |
+| Highest frequency of the highest band | at least 2.7 GHz | 4.247 GHz | 3.281 GHz | 5.432 GHz | tuning bench, CI, extracted | met |
+| Smallest overlap of adjacent bands | at least 0.5% | 3.81% | 2.31% | 4.79% | tuning bench, CI, extracted | met |
+| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.42 V | 1.33 V | 1.55 V | tuning bench, CI, extracted | met |
+| Phase margin, worst band (model) | at least 50 deg | 66.6 deg | 68.9 deg | 62.4 deg | loop bench, CI, extracted | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 6.07 MHz | 5.50 MHz | 6.37 MHz | loop bench, CI, extracted | met |
+| Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
+| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.3 us | 16.3 us | loop bench, CI, extracted | met |
 | Integrated jitter, 1 to 78 MHz | at most 3.5 ps | not built | | | | unmet |
 | Reference spur | at most -35 dBc | not built | | | | unmet |
-| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 72 | 51 | lock bench, CI | met |
-| Model against the settling run, 0.5 ns phase step | at most 20% | 3.8% | 2.3% | 3.1% | lock bench, CI | met |
-| Power, both supplies, in the transistor check run | at most 90 mW | 38.5 mW | | | lock bench, CI | met |
+| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 43 | 59 | 68 | lock bench, CI, extracted | met |
+| Model against the settling run, 0.5 ns phase step | at most 20% | 3.5% | 4.9% | 4.3% | lock bench, CI, extracted | met |
+| Power, both supplies, in the transistor check run | at most 90 mW | 38.6 mW | | | lock bench, CI, extracted | met |
 | Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 16, 0 | | | logic bench, CI (no corner) | met |
-| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI | met |
-| Static phase offset of detector and pump (project row) | at most 10 ps | 4.5 ps | 11.9 ps | 3.7 ps | pump bench, CI | unmet at ss |
-| Pump charge a cycle with the divider reset high and just after it (project row) | at most 1 fC | 0.29 fC | 0.68 fC | 0.03 fC | pump bench, CI | met |
-| Bias start after a 2 ns or 20 us ramp or a late enable (project row) | at most 200 ns | 80 ns | 136 ns | 73 ns | powerup bench, CI | met |
-| First fb edge after reset release, -40 and 125 C | exactly 8 cycles | 8 | 8 | 8 | tspc_start bench, CI | met |
-| Divider range | 1.2 to 3.8 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | divider bench, CI (the ends of the sweep) | met |
-| Largest LV gate voltage in cml2cmos, powered down, vcc 2.625 V | at most 1.26 V | 1.2000006 V | 1.1400009 V | 1.2600003 V | cml2cmos_off bench, CI | unmet by 0.3 uV at ff |
-| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 0.29 V | 0.31 V | 0.27 V | standby bench, CI | met |
-| Largest LV gate above vdd in standby (project row) | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI | met |
-| Preset taps (project rows) | 0.4 to 0.8 V | 0.428 to 0.766 V | 0.433 to 0.776 V | 0.424 to 0.758 V | preset bench, CI | met |
-| Ring frequency per volt of vdd near 2.5 GHz (project row) | at most 8 MHz/V | 78 MHz/V | 145 MHz/V | 32 MHz/V | tuning bench, CI | unmet |
-| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C | at least 0% | 7.89% | 10.58% | 6.13% | drift bench, CI | met |
-| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C | at least 0% | -2.83% | -4.14% | -2.69% | drift bench, CI | unmet |
+| UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI, schematic | met |
+| Static phase offset of detector and pump (project row) | at most 10 ps | 4.5 ps | 11.9 ps | 3.7 ps | pump bench, CI, schematic | unmet at ss |
+| Pump charge a cycle with the divider reset high and just after it (project row) | at most 1 fC | 0.29 fC | 0.68 fC | 0.03 fC | pump bench, CI, schematic | met |
+| Bias start after a 2 ns or 20 us ramp or a late enable (project row) | at most 200 ns | 80 ns | 136 ns | 73 ns | powerup bench, CI, schematic | met |
+| First fb edge after reset release, -40 and 125 C | exactly 8 cycles | 8 | 8 | 8 | tspc_start bench, CI, schematic | met |
+| Divider range | 1.2 to 3.8 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | 1.2 to 4.2 GHz | divider bench, CI, schematic (the ends of the sweep) | met |
+| Largest LV gate voltage in cml2cmos, powered down, vcc 2.625 V | at most 1.26 V | 1.2000006 V | 1.1400009 V | 1.2600003 V | cml2cmos_off bench, CI, schematic | unmet by 0.3 uV at ff |
+| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 0.27 V | 0.29 V | 0.25 V | standby bench, CI, extracted | met |
+| Largest LV gate above vdd in standby (project row) | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
+| Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.428 to 0.766 V | 0.433 to 0.777 V | 0.423 to 0.758 V | preset_taps bench, CI, schematic | met |
+| Ring frequency per volt of vdd near 2.5 GHz (project row) | at most 8 MHz/V | 101 MHz/V | 204 MHz/V | 27 MHz/V | tuning bench, CI, extracted | unmet |
+| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C | at least 0% | 7.75% | 5.85% | 12.18% | drift bench, CI, extracted | met |
+| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C | at least 0% | -2.38% | -0.40% | -4.13% | drift bench, CI, extracted | unmet |
 
-At 2.5 GHz the ring runs at band code 9 near vctrl 0.56 V with an oscillator gain of 684 MHz/V at tt. The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA (loop bench, CI).
+At 2.5 GHz the extracted ring runs in band 9 at tt (between bands 8 and 9 at vctrl 0.6 V), band 12 at ss and band 6 at ff, with an oscillator gain of 795 MHz/V at tt (742 at ss, 1043 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt; they were not changed for the extracted ring, whose measured gain keeps the phase margin and bandwidth above (loop bench, CI).
 
-The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. In the second CI run the lock bench took 29.2, 35.2 and 36.3 CPU minutes at tt, ss and ff, and it sets the length of the whole run.
+The first drawing of the core, with the schematic's sizes, ran at 0.865 to 0.908 of the schematic's frequency at tt, 0.880 to 0.909 at ss and 0.853 to 0.903 at ff (lowest and highest frequencies of the tuning table; `signoff sim` of the tuning bench on the working tree with the first drawing, against the schematic with its 6 fF wire estimates; the ss pair has vmid from the preset ladder in both runs, and the tt and ff schematic figures come from the CI run of fe4b8b1, with vmid from a divider). The stage was then re-sized on the extraction (1040 Ohm loads, no common-mode resistor, 3.4 um load capacitors), which put 2.5 GHz back in the designed bands and widened the range (see Ring core layout, and Design failures, Ring).
+
+The phase spacing under mismatch is the open row of the ring. Its linear budget (`make budget` at ss on the same working tree, extracted core) gives 3.92 ps, with the ring's pairs (2.6 ps) and the phase buffers' pairs (2.4 ps) ahead of the loads (1.0 ps), but 60 mismatch samples give 5.97 ps (`signoff sim` of the ring bench with 60 samples at ss, on the working tree with the design of daf0101), so the budget misses a share: it models the kit's npn13G2 area spread as a Vbe offset only, without the change of the device's capacitances on the ring nodes.
+
+The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The lock bench sets the length of the whole sign-off run.
 
 Relock from standby is 123 clk_ctrl cycles of the logic's own sequence (standby synchroniser, ring start, divider release, changeover, the 1 us settling timer and the 32-cycle lock count) as long as the loop settles within the settling timer, which the model finds at every corner for lock points at both ends of the band window, the measured preset error of either sign, and a start from 0.8 ns early to 1.6 ns late.
-`make wake` runs the control logic itself in the loop through ngspice's d_cosim, on the settling run's blocks: reset with standby high, the bias wait of 2 us, register writes of the band and preset codes, and the fall of standby. At tt and at ss `locked` rose 246 reference cycles (1.572 us) after standby fell, against 1.574 us from the model, and the phase error, which started 0.83 ns (tt) and 1.15 ns (ss) late at the changeover, stayed within 20 ps from 0.57 us and 0.87 us after the wake. Those two runs took 35 CPU minutes each and were made on the working tree before the last changes of this revision (the design tap voltages of the new preset ladder and the divider header's pull-down), so the ss run started 23 mV below its lock voltage; they were not repeated on this revision.
+`make wake` runs the control logic itself in the loop through ngspice's d_cosim, on the settling run's blocks: reset with standby high, the bias wait of 2 us, register writes of the band and preset codes, and the fall of standby. At tt and at ss `locked` rose 246 reference cycles (1.572 us) after standby fell, against 1.574 us from the model, and the phase error, which started 0.83 ns (tt) and 1.15 ns (ss) late at the changeover, stayed within 20 ps from 0.57 us and 0.87 us after the wake. Those two runs took 35 CPU minutes each and were made on the schematic ring of an earlier revision (before the preset ladder's design taps, the divider header's pull-down and the drawn core); they were not repeated since.
 
-The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
-The lock plot below comes from `make lock` (the same bench at tt, schematic, run on the working tree shortly before this revision was committed), and the tuning plot from `make tuning` on an earlier revision, before the ring level's supply switch, which moved the tuning figures by under 0.1%.
+The plots below come from the CI run of daf0101 at tt (extracted core): the lock transient of the settling run and the tuning table. The layout picture is drawn by `make layout`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-![Tuning at tt](doc/plots/tuning_tt.png)
+![Tuning at tt, extracted core](doc/plots/tuning_tt.png)
+
+![Ring core layout](doc/plots/ring_core_layout.png)
 
 ## Use
 
