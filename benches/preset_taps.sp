@@ -10,7 +10,7 @@ vcc vcc 0 pwl(0 0 10n {vcc})
 vdd vdd 0 pwl(0 0 10n {vdd})
 
 * code 0 and code 15, each on its own bias
-* a short hold charges the vmid filter, as the sequencer's hold does at start-up
+* a short hold, as the sequencer gives at start-up; without it the taps still moved by 1.7 mV between 2.5 and 3 us
 vhold hold 0 pwl(0 0 1.5u 0 1.52u {vdd} 2.5u {vdd} 2.52u 0)
 xbiaslow vcc vdd 0 vdd vbnlow icp_reflow icmp_reflow bias
 vicplow vdd icp_reflow 0

@@ -23,7 +23,7 @@ TOLERANCE = 0.004
 REACH = 0.04
 FINE_STEPS = 200
 CYCLES = 1
-# vmid from an rppd divider of vdd halves each run's CPU time; the search finds the vctrl of 2.5 GHz against it,
+# vmid from an rppd divider of vdd cuts each run's CPU time by more than half; the search finds the vctrl of 2.5 GHz against it,
 # so vmid moves only the printed vctrl, not the spacing, duty or Vce at 2.5 GHz
 LADDER = False
 
