@@ -30,7 +30,7 @@ Sign-off and extraction
 -----------------------
 
 ``signoff run signoff/ring_core.toml`` checks the drawn block against the kit's KLayout DRC deck and against its schematic with Magic and netgen, and extracts its wiring capacitance, which every bench that holds the ring then simulates (``signoff/rovphase.toml`` gives ring_core its layout).
-The configuration lists the drawn core alone, and its own row, core_spacing, runs the ring bench on the extracted core with ring_tune, the bias and the phase and divider buffers taken from their schematics, at 2.5 GHz without mismatch: 0.12 to 0.21 ps over the three corners against 1 ps (CI run of daf0101).
+The configuration lists the drawn core alone, and its own row, core_spacing, runs the ring bench on the extracted core with ring_tune, the bias and the phase and divider buffers taken from their schematics, at 2.5 GHz without mismatch: 0.12 to 0.21 ps over the three corners against 1 ps (CI runs of daf0101 and 5f14633).
 The planted fault ``tests/faults/layout_missing_crossing.patch`` leaves the crossing out of stage 1, and the LVS check must catch it.
 
 .. list-table:: Drawn block (extracted layout of the committed script, ``signoff run signoff/ring_core.toml`` and ``signoff extract``)

@@ -19,7 +19,7 @@ The blocks, their ports and the tail-current convention are described in doc/blo
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. Figures marked CI come from `.ci/run` on a clean clone of revision daf0101 with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN, in 43 minutes and 281 CPU minutes on 8 cores with the machine to itself, over the aim of 30 minutes and 200 CPU minutes. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. Figures marked CI come from `.ci/run` on a clean clone of revision 5f14633 with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN, in 44 minutes and 289 CPU minutes on 8 cores with the machine to itself (the run of daf0101 before it gave the same figures in 43 minutes), over the aim of 30 minutes and 200 CPU minutes. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -50,6 +50,7 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 0.27 V | 0.29 V | 0.25 V | standby bench, CI, extracted | met |
 | Largest LV gate above vdd in standby (project row) | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
 | Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.428 to 0.766 V | 0.433 to 0.777 V | 0.423 to 0.758 V | preset_taps bench, CI, schematic | met |
+| Move of either end tap over the last 0.25 us of that run (project row) | at most 0.5 mV | 0.030 mV | 0.050 mV | 0.013 mV | preset_taps bench, CI, schematic | met |
 | Ring frequency per volt of vdd near 2.5 GHz (project row) | at most 8 MHz/V | 101 MHz/V | 204 MHz/V | 27 MHz/V | tuning bench, CI, extracted | unmet |
 | Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C | at least 0% | 7.75% | 5.85% | 12.18% | drift bench, CI, extracted | met |
 | Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C | at least 0% | -2.38% | -0.40% | -4.13% | drift bench, CI, extracted | unmet |
@@ -67,7 +68,7 @@ Relock from standby is 123 clk_ctrl cycles of the logic's own sequence (standby 
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
-The plots below come from the CI run of daf0101 at tt (extracted core): the lock transient of the settling run and the tuning table. The layout picture is drawn by `make layout`.
+The plots below come from the CI run of daf0101 at tt (extracted core; the run of 5f14633 gave the same figures): the lock transient of the settling run and the tuning table. The layout picture is drawn by `make layout`.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
