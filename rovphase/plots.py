@@ -63,4 +63,8 @@ if __name__ == "__main__":
     plots = {"lock": lock_plot, "tuning": tuning_plot}
     if len(sys.argv) != 4 or sys.argv[1] not in plots:
         sys.exit("usage: python3 -m rovphase.plots lock|tuning RECORD PNG")
-    plots[sys.argv[1]](sys.argv[2], sys.argv[3])
+    # a run that stopped early leaves no record, and says so in its own log
+    try:
+        plots[sys.argv[1]](sys.argv[2], sys.argv[3])
+    except (OSError, ValueError) as failure:
+        sys.exit(f"no {sys.argv[1]} plot: the run wrote no usable record ({failure})")

@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -29,3 +33,12 @@ def test_plots_refuse_a_garbled_record(tmp_path):
     with pytest.raises(ValueError):
         lock_plot(record, tmp_path / "bad.png")
 
+
+
+def test_missing_record_is_reported_without_a_traceback(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "rovphase.plots", "lock", str(tmp_path / "none.txt"),
+                          str(tmp_path / "lock.png")], capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert run.returncode != 0
+    assert "wrote no usable record" in run.stderr
+    assert "Traceback" not in run.stderr
+    assert not (tmp_path / "lock.png").exists()
