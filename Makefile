@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all netlists venv test lock tuning closure logic wake preset crossings signoff layout budget clean
+.PHONY: all netlists venv test lock tuning closure logic flow wake preset crossings signoff layout budget clean
 
 all: netlists
 
@@ -62,6 +62,10 @@ closure:
 # the control logic in Icarus around the behavioural loop, and its reset test
 logic: venv
 	signoff sim $(CONFIG) logic --out build/signoff/logic
+
+# the control logic through the stock OpenROAD flow to the routed block, in build/flow
+flow:
+	python3 flow/run.py
 
 # reset, bias wait, register writes and wake with the control logic in the loop, a long run outside sign-off
 CORNER ?= tt
