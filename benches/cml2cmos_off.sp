@@ -25,21 +25,26 @@ xwire outb 0 cparasitic c=6f
 
 .control
 tran 1n 5u
-let lv_gate_max_v = 0
-foreach gate ga gb oa ob pa pb en_n
-  let peak = vecmax(v(xdut.$gate))
-  if peak > lv_gate_max_v
-    let lv_gate_max_v = peak
-  end
+
+* gates of every sg13_lv device, the converter's, its enable and the load inverter's
+let gate = max(v(en), v(out))
+foreach node ga gb oa ob pa pb en_n
+  let gate = max(gate, v(xdut.$node))
 end
-let peak = vecmax(v(en))
-if peak > lv_gate_max_v
-  let lv_gate_max_v = peak
-end
-let peak = vecmax(v(out))
-if peak > lv_gate_max_v
-  let lv_gate_max_v = peak
-end
+let lv_gate_max_v = vecmax(gate)
 print lv_gate_max_v
+
+* vcc up with vdd still off, where the oxide limit alone applies
+* the vdd ramp from 2 to 3 us and the first microsecond after it are bounded by neither row, only printed above
+let vdd_off = time lt 2u
+let lv_gate_off_max_v = vecmax(gate * vdd_off)
+print lv_gate_off_max_v
+
+* settled rise over vdd, the largest over the last 1 us of the run, 1 us after vdd reached its value
+* pa and en_n overshoot vdd by up to 0.9 uV for about 0.2 us after the end of the vdd ramp, and still by
+* 0.1 to 0.3 uV at ff with gear integration or with 0.05 ns steps, before they settle under it
+let settled = time ge 4u
+let lv_gate_over_vdd_mv = 1000 * vecmax((gate - v(vdd)) * settled - 10 * (1 - settled))
+print lv_gate_over_vdd_mv
 .endc
 .end

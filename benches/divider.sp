@@ -7,17 +7,19 @@ divider from a ring-like cml stage through div_buffer: fb frequency, division ra
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/divider.spice
 
-.param fin=2.5e9 release=40n powered=0
+.param fin=2.5e9 drive=2n release=25n powered=0
 .option method=trap
 
 * supplies ramp from zero, vcc first, in the nominal run
 * the sweep sets powered to start from the operating point at full supplies with the divider in reset,
-* which converges at every corner and saves the 40 ns wake of the supply header in each run
+* which converges at every corner and saves the wake of the supply header in each run
 vcc vcc 0 pwl(0 {powered*vcc} 1n {vcc})
 vdd vdd 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd})
 ven en 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd})
 
-* reset held until the divider's supply header is on and cml2cmos is ready after en
+* reset held until the divider's supply header is on and cml2cmos is ready after en, which took 7.6 to
+* 16.6 ns over the corners
+* a ready after the release delays every fb edge, so that a late one leaves the run without its edges
 vrst rst 0 pwl(0 {powered*vdd} 1n {powered*vdd} 2n {vdd} {release} {vdd} {release+50p} 0)
 
 * unit-tail replica for vbn
@@ -29,8 +31,13 @@ xrreplica replica 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 * the drive is referred to vcc and starts after the ramp, because drive levels fixed to ground put
 * the bases above collectors still at 0 V and the transient failed
 vlow low vcc pwl(0 {-powered*1.1} 1n -1.1)
-vsourcep sourcep low pulse(0 0.4 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
-vsourcen sourcen low pulse(0.4 0 2n {0.2/fin} {0.2/fin} {0.3/fin} {1/fin})
+
+* the trapezoids are functions of time and not pulse sources, because ngspice cuts the step tenfold at
+* every corner of a pulse, which made a quarter of the time points
+.func phase(t) {(t - drive) * fin - floor((t - drive) * fin)}
+.func trapezoid(t) {t < drive ? 0 : max(0, min(1, 5 * min(phase(t), 0.7 - phase(t))))}
+bsourcep sourcep low v = 0.4 * trapezoid(time)
+bsourcen sourcen low v = 0.4 - 0.4 * trapezoid(time)
 xrsp sourcep basep 0 rppd w=2e-6 l=2e-6 b=0 m=1
 xrsn sourcen basen 0 rppd w=2e-6 l=2e-6 b=0 m=1
 xqsp stagen basep stagetail 0 npn13G2 Nx=1
@@ -55,22 +62,43 @@ xload fbb fb vdd 0 sg13g2_inv_1
 xwire fbb 0 cparasitic c=2f
 
 .control
-* the step stays at 5 ps or less, because longer steps ended the transient with no message at 1.2 and
-* 1.6 GHz
+* the step is 50 a cycle and at most 6 ps whatever the input, because the divider's own edges are as fast
+* at 1.2 GHz as at 3.8 GHz: steps of 8 ps at tt and of 12.5 ps at ss stopped runs at 1.2 and 1.6 GHz with
+* a time step too small (vbn went to NaN in an npn13G2)
+* a run stops at the first of six checks 1 ns apart at which the third fb edge is found, and the last check
+* is 6 ns after that edge would come with no delay from the release, over the longest delay seen (4.6 ns
+* at ss and 4.2 GHz)
+* every run ends at one of its checks and is never resumed past the last, because a run that ngspice
+* completes after a stop leaves the next runs of the deck without their vectors
+* ngspice logs each stop as "Too many iterations without convergence" and "tran simulation interrupted",
+* which in these runs means the stop alone
 let f = 2.5e9
-let time_step = 5p
-let time_stop = 40n + 84 / f
-tran $&time_step $&time_stop
+let time_step = 6p
+let time_stop = 25n + 48 / f + 6n
+let check = time_stop - 5n
+while check < time_stop + 0.5n
+  stop when time = $&check
+  let check = check + 1n
+end
+let time_end = time_stop + 20p
+tran $&time_step $&time_end
 let vmid = v(vdd)[length(v(vdd)) - 1] / 2
 set vmid = "$&vmid"
+let rise3 = -1
+meas tran rise3 when v(fb)=$vmid rise=3 td=25n
+let checks_left = 5
+while rise3 < 0 and checks_left > 0
+  resume
+  let checks_left = checks_left - 1
+  meas tran rise3 when v(fb)=$vmid rise=3 td=25n
+end
+delete all
 
 * fb and converter duty at the nominal input
-let rise2 = -1
-let rise4 = -1
-meas tran rise2 when v(fb)=$vmid rise=2 td=40n
-meas tran rise4 when v(fb)=$vmid rise=4 td=40n
-if rise2 > 0 and rise4 > rise2
-  let fb_mhz = 2 / (rise4 - rise2) / 1e6
+let rise1 = -1
+meas tran rise1 when v(fb)=$vmid rise=1 td=25n
+if rise1 > 0 and rise3 > rise1
+  let fb_mhz = 2 / (rise3 - rise1) / 1e6
 else
   let fb_mhz = 0
 end
@@ -78,9 +106,9 @@ print fb_mhz
 let clk_rise = -1
 let clk_fall = -1
 let clk_next = -1
-meas tran clk_rise when v(xdut.clk)=$vmid rise=1 td=42n
+meas tran clk_rise when v(xdut.clk)=$vmid rise=1 td=27n
 meas tran clk_fall when v(xdut.clk)=$vmid fall=1 td=$&clk_rise
-meas tran clk_next when v(xdut.clk)=$vmid rise=2 td=42n
+meas tran clk_next when v(xdut.clk)=$vmid rise=2 td=27n
 if clk_rise > 0 and clk_fall > clk_rise and clk_next > clk_fall
   let clk_duty_pct = 100 * (clk_fall - clk_rise) / (clk_next - clk_rise)
 else
@@ -125,7 +153,8 @@ end
 print vce_max_v
 
 * division range: fb period checked against 32 input periods within 0.5%, outward from the nominal input
-* until the first failure, so the ends of the two lists (1.2 and 4.2 GHz) bound the figures
+* until the first failure, so the ends of the two lists (1.2 and 3.8 GHz) bound the figures
+* no point above 3.8 GHz is run, because it could not change the verdict of divider_high
 set fdiv_max = 0
 set fdiv_min = 0
 if abs(fb_mhz * 1e6 * 16 / 2.5e9 - 1) < 0.005
@@ -137,11 +166,12 @@ end
 * reset is released 1 ns after the drive starts, and the fb period is already 16 input periods within
 * 0.01% from the first edge on at tt
 alterparam powered = 1
-set release = 3n
+alterparam drive = 0.5n
+set release = 1.5n
 alterparam release = $release
 foreach direction 1 -1
   if $direction > 0
-    set points = ( 3.0 3.5 3.8 4.2 )
+    set points = ( 3.0 3.5 3.8 )
   else
     set points = ( 2.0 1.6 1.2 )
   end
@@ -149,21 +179,34 @@ foreach direction 1 -1
   foreach fghz $points
     if $open > 0
       let f = $fghz * 1e9
-      let time_step = 5p
-      if f > 3.125e9
-        let time_step = 1 / f / 64
+      let time_step = 1 / f / 50
+      if time_step > 6p
+        let time_step = 6p
       end
-      let time_stop = $release + 84 / f
+      let time_stop = $release + 48 / f + 6n
       alterparam fin = $&f
       reset
-      tran $&time_step $&time_stop
+      let check = time_stop - 5n
+      while check < time_stop + 0.5n
+        stop when time = $&check
+        let check = check + 1n
+      end
+      let time_end = time_stop + 20p
+      tran $&time_step $&time_end
+      let rise3 = -1
+      meas tran rise3 when v(fb)=$vmid rise=3 td=$release
+      let checks_left = 5
+      while rise3 < 0 and checks_left > 0
+        resume
+        let checks_left = checks_left - 1
+        meas tran rise3 when v(fb)=$vmid rise=3 td=$release
+      end
+      delete all
       let f = $fghz * 1e9
-      let rise2 = -1
-      let rise4 = -1
-      meas tran rise2 when v(fb)=$vmid rise=2 td=$release
-      meas tran rise4 when v(fb)=$vmid rise=4 td=$release
-      let ratio = (rise4 - rise2) * f / 32
-      if rise2 > 0 and rise4 > rise2 and abs(ratio - 1) < 0.005
+      let rise1 = -1
+      meas tran rise1 when v(fb)=$vmid rise=1 td=$release
+      let ratio = (rise3 - rise1) * f / 32
+      if rise1 > 0 and rise3 > rise1 and abs(ratio - 1) < 0.005
         if $direction > 0
           set fdiv_max = $fghz
         else

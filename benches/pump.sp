@@ -3,15 +3,31 @@ charge pump and detector: UP and DN current, static phase offset, overlap, dead 
 * the default charge tolerance lets the zero-skew charge wander by 1 fC with the step size, and 1e-16 stalls the bias
 .option chgtol=1e-15
 
-.param start=2u slot=0.3u gap=0.3u per=6.4n edge=80p settle=10 cycles=5 window=3
-.param pulsed={start+10*slot+gap}
-.param middle={pulsed+settle*per+gap}
+* one vctrl level after another, 0.4 to 0.8 V: an UP slot that opens with the step of vctrl, a DN slot,
+* then the bursts of that level
+* the UP slot lasts 0.3 us and the DN current is read after it, because both currents ring for about 0.3 us
+* after a step of vctrl, at ss most
+* the bias and the pump have settled within 0.6 us of the supply ramp at every corner
+.param start=0.6u up_slot=0.3u down_slot=0.1u pause=20n per=6.4n edge=80p settle=10 cycles=5 window=3
+.param lead=2 standby=6 after=3 retime=0.3n
+.param level0={start}
+.param low={level0+up_slot+down_slot}
+.param level1={low+settle*per+pause}
+.param level2={level1+up_slot+down_slot}
+.param middle={level2+up_slot+down_slot}
 .param skewed={middle+settle*per}
-.param low={skewed+6*cycles*per+gap}
-.param reset={low+settle*per+gap} lead=2 standby=6 after=3 retime=0.3n
-.param stop={reset+(lead+standby+after)*per}
-.csparam start={start}
-.csparam slot={slot}
+.param reset={skewed+6*cycles*per+pause}
+.param level3={reset+(lead+standby+after)*per+pause}
+.param level4={level3+up_slot+down_slot}
+.param pulsed={level4+up_slot+down_slot}
+.param stop={pulsed+settle*per+pause}
+.csparam level0={level0}
+.csparam level1={level1}
+.csparam level2={level2}
+.csparam level3={level3}
+.csparam level4={level4}
+.csparam up_slot={up_slot}
+.csparam down_slot={down_slot}
 .csparam per={per}
 .csparam settle={settle}
 .csparam cycles={cycles}
@@ -37,32 +53,39 @@ xpfd vdd 0 ref fb up upb dn dnb div_rst pfd
 xpump vdd 0 icp_ref vdd up upb dn dnb vctrl charge_pump
 
 
-* current slots, UP alone in even slots and DN alone in odd slots
-* each slot opens with two edges 5 ns apart: the first resets the other side, the second sets this one
-vrefm1 refsrc r1 pulse(0 {vdd} {start} {edge} {edge} 2n {2*slot} 5)
-vrefm2 r1 r2 pulse(0 {vdd} {start+5n} {edge} {edge} 2n {2*slot} 5)
-vfbm1 fbsrc f1 pulse(0 {vdd} {start+slot} {edge} {edge} 2n {2*slot} 5)
-vfbm2 f1 f2 pulse(0 {vdd} {start+slot+5n} {edge} {edge} 2n {2*slot} 5)
+* current slots, each opening with two edges 5 ns apart: the first resets the other side, the second sets
+* this one
+vrefa0 refsrc r1 pulse(0 {vdd} {level0} {edge} {edge} 2n 5n 2)
+vrefa1 r1 r2 pulse(0 {vdd} {level1} {edge} {edge} 2n 5n 2)
+vrefa2 r2 r3 pulse(0 {vdd} {level2} {edge} {edge} 2n 5n 2)
+vrefa3 r3 r4 pulse(0 {vdd} {level3} {edge} {edge} 2n 5n 2)
+vrefa4 r4 r5 pulse(0 {vdd} {level4} {edge} {edge} 2n 5n 2)
+vfba0 fbsrc f1 pulse(0 {vdd} {level0+up_slot} {edge} {edge} 2n 5n 2)
+vfba1 f1 f2 pulse(0 {vdd} {level1+up_slot} {edge} {edge} 2n 5n 2)
+vfba2 f2 f3 pulse(0 {vdd} {level2+up_slot} {edge} {edge} 2n 5n 2)
+vfba3 f3 f4 pulse(0 {vdd} {level3+up_slot} {edge} {edge} 2n 5n 2)
+vfba4 f4 f5 pulse(0 {vdd} {level4+up_slot} {edge} {edge} 2n 5n 2)
 
-* 156.25 MHz bursts after idle gaps: zero skew at 0.8 V, zero skew and fb skews of -20 to 20 ps at 0.6 V, zero skew at 0.4 V
-vrefh r2 r3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
-vrefm r3 r4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle+6*cycles})
-vrefl r4 r5 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
-vfbh f2 f3 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
-vfbm f3 f4 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle})
-vfbs1 f4 f5 pulse(0 {vdd} {skewed-20p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbs2 f5 f6 pulse(0 {vdd} {skewed+cycles*per-10p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbs3 f6 f7 pulse(0 {vdd} {skewed+2*cycles*per-5p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbs4 f7 f8 pulse(0 {vdd} {skewed+3*cycles*per+5p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbs5 f8 f9 pulse(0 {vdd} {skewed+4*cycles*per+10p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbs6 f9 f10 pulse(0 {vdd} {skewed+5*cycles*per+20p} {edge} {edge} {per/2-edge} {per} {cycles})
-vfbl f10 f11 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+* 156.25 MHz bursts right after the DN slot of their level: zero skew at 0.4 V, zero skew and fb skews of
+* -20 to 20 ps at 0.6 V, zero skew at 0.8 V
+vrefl r5 r6 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+vrefm r6 r7 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle+6*cycles})
+vrefh r7 r8 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
+vfbl f5 f6 pulse(0 {vdd} {low} {edge} {edge} {per/2-edge} {per} {settle})
+vfbm f6 f7 pulse(0 {vdd} {middle} {edge} {edge} {per/2-edge} {per} {settle})
+vfbs1 f7 f8 pulse(0 {vdd} {skewed-20p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs2 f8 f9 pulse(0 {vdd} {skewed+cycles*per-10p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs3 f9 f10 pulse(0 {vdd} {skewed+2*cycles*per-5p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs4 f10 f11 pulse(0 {vdd} {skewed+3*cycles*per+5p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs5 f11 f12 pulse(0 {vdd} {skewed+4*cycles*per+10p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbs6 f12 f13 pulse(0 {vdd} {skewed+5*cycles*per+20p} {edge} {edge} {per/2-edge} {per} {cycles})
+vfbh f13 f14 pulse(0 {vdd} {pulsed} {edge} {edge} {per/2-edge} {per} {settle})
 
-* divider reset at 0.6 V, with ref running throughout and fb stopped for the standby cycles
+* divider reset at 0.6 V after the skews, with ref running throughout and fb stopped for the standby cycles
 * div_rst switches retime after a reference edge as the clk_ctrl register drives it, and fb restarts aligned with ref
-vrefr r5 0 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead+standby+after})
-vfbr1 f11 f12 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead})
-vfbr2 f12 0 pulse(0 {vdd} {reset+(lead+standby)*per} {edge} {edge} {per/2-edge} {per} {after})
+vrefr r8 0 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead+standby+after})
+vfbr1 f14 f15 pulse(0 {vdd} {reset} {edge} {edge} {per/2-edge} {per} {lead})
+vfbr2 f15 0 pulse(0 {vdd} {reset+(lead+standby)*per} {edge} {edge} {per/2-edge} {per} {after})
 vrst rstsrc 0 pulse(0 {vdd} {reset+(lead-1)*per+retime} {edge} {edge} {standby*per-edge} {stop} 1)
 
 * source resistance of the reference, divider and reset outputs
@@ -70,11 +93,9 @@ xrref refsrc ref 0 rppd w=1e-6 l=1e-6 m=1 b=0
 xrfb fbsrc fb 0 rppd w=1e-6 l=1e-6 m=1 b=0
 xrrst rstsrc div_rst 0 rppd w=1e-6 l=1e-6 m=1 b=0
 
-* vctrl held through about 20 Ohm of rppd, moved only between bursts
-vhold hold 0 pwl(0 0.4 {start+2*slot} 0.4 {start+2*slot+1n} 0.5 {start+4*slot} 0.5 {start+4*slot+1n} 0.6
-+ {start+6*slot} 0.6 {start+6*slot+1n} 0.7 {start+8*slot} 0.7 {start+8*slot+1n} 0.8
-+ {middle-gap+10n} 0.8 {middle-gap+11n} 0.6 {low-gap+10n} 0.6 {low-gap+11n} 0.4
-+ {reset-gap+10n} 0.4 {reset-gap+11n} 0.6)
+* vctrl held through about 20 Ohm of rppd, stepped by 0.1 V at the start of each level
+vhold hold 0 pwl(0 0.4 {level1} 0.4 {level1+1n} 0.5 {level2} 0.5 {level2+1n} 0.6
++ {level3} 0.6 {level3+1n} 0.7 {level4} 0.7 {level4+1n} 0.8)
 xrhold hold vctrl 0 rppd w=20e-6 l=1e-6 m=1 b=0
 
 * start from all nodes at zero with the supplies, because the operating point at ff stops on a NaN in the bias HBTs
@@ -92,17 +113,23 @@ if time[last] < stop * 0.9999
 end
 
 * currents
+let levels = vector(5)
+let levels[0] = level0
+let levels[1] = level1
+let levels[2] = level2
+let levels[3] = level3
+let levels[4] = level4
 let iup = vector(5)
 let idn = vector(5)
 let step = 0
 while step < 5
-  let from = start + step * 2 * slot + 0.7 * slot
-  let to = from + 0.29 * slot
+  let from = levels[step] + 0.7 * up_slot
+  let to = from + 0.29 * up_slot
   let iup_now = 1e99
   let idn_now = 1e99
   meas tran iup_now avg i(vhold) from=$&from to=$&to
-  let from = from + slot
-  let to = to + slot
+  let from = levels[step] + up_slot + 0.7 * down_slot
+  let to = from + 0.29 * down_slot
   meas tran idn_now avg i(vhold) from=$&from to=$&to
   if iup_now = 1e99 or idn_now = 1e99
     let failed = failed + 1

@@ -26,6 +26,8 @@ xwire outb 0 cparasitic c=2f
 .ic v(xdut.qb3)={state3*vdd} v(xdut.mid3)={vdd-state3*vdd}
 
 .control
+* 50 steps a clock cycle, and runs of 16 ns, in which a first edge up to ten cycles after the release is
+* still counted
 set first_min = 100
 set first_max = 0
 foreach state 0 1 2 3 4 5 6 7
@@ -36,7 +38,7 @@ foreach state 0 1 2 3 4 5 6 7
   alterparam state2 = $&bit2
   alterparam state3 = $&bit3
   reset
-  tran 4p 18n
+  tran 16p 16n
   let release = -1
   let edge = -1
   let out_rise = -1
