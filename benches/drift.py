@@ -50,12 +50,13 @@ def next_code(middle, ratio, target=TARGET):
 def choose_band(corner, state):
     """The highest band at or below 2.5 GHz at vmid and 27 C (band 0 when every band runs faster)."""
     middle, code, guess = {}, 8, TARGET
-    while code is not None:
-        middle[code], _, _ = spice.frequency_run(corner, code, TUNES[1], state, 1 / guess, temp=CHOICE_TEMP,
-                                                 ladder=LADDER)
-        last, code = code, next_code(middle, ring.band_ratio(middle))
-        if code is not None:
-            guess = middle[last] * ring.band_ratio(middle) ** (code - last)
+    with spice.RingSession(corner, state, temp=CHOICE_TEMP, ladder=LADDER) as session:
+        while code is not None:
+            middle[code], _, _ = spice.frequency_run(corner, code, TUNES[1], state, 1 / guess, temp=CHOICE_TEMP,
+                                                     ladder=LADDER, session=session)
+            last, code = code, next_code(middle, ring.band_ratio(middle))
+            if code is not None:
+                guess = middle[last] * ring.band_ratio(middle) ** (code - last)
     below = [code for code, frequency in middle.items() if frequency <= TARGET]
     code = max(below) if below else 0
     return code, middle[code]
@@ -67,10 +68,11 @@ def held(corner, code, frequency):
     for row, temp in enumerate(TEMPS):
         state = start.bias_state(corner, temp=temp)
         period = 1.1 / frequency
-        for column, tune in enumerate(TUNES):
-            table[row, column], _, _ = spice.frequency_run(corner, code, tune, state, period, temp=temp,
-                                                               ladder=LADDER)
-            period = 1 / table[row, column]
+        with spice.RingSession(corner, state, temp=temp, ladder=LADDER) as session:
+            for column, tune in enumerate(TUNES):
+                table[row, column], _, _ = spice.frequency_run(corner, code, tune, state, period, temp=temp,
+                                                               ladder=LADDER, session=session)
+                period = 1 / table[row, column]
     return table
 
 

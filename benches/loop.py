@@ -36,11 +36,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def frequencies(corner, state, runs):
-    """Ring frequency for each (band code, vctrl) pair, and the CPU seconds."""
+def frequencies(corner, state, runs, session=None):
+    """Ring frequency for each (band code, vctrl) pair, and the CPU seconds. The runs share an ngspice session, the
+    one given or one of their own."""
+    if session is None:
+        with spice.RingSession(corner, state) as session:
+            return frequencies(corner, state, runs, session)
     found, seconds, period = [], 0.0, 1 / TARGET
     for code, tune in runs:
-        frequency, _, spent = spice.frequency_run(corner, code, tune, state, period)
+        frequency, _, spent = spice.frequency_run(corner, code, tune, state, period, ladder=session.shape.ladder,
+                                                  held=session.shape.held, session=session)
         found.append(frequency)
         seconds += spent
         period = 1 / frequency
@@ -74,7 +79,11 @@ def pump_and_filter(corner, state):
 def loop_mode(corner):
     runs = [(code, tune) for code in CODES for tune in (0.4, 0.8)]
     state = start.bias_state(corner)
-    found, _ = frequencies(corner, state, runs)
+    # vmid held at the level of the ladder deck's operating point
+    with spice.RingSession(corner, state, probes=("vmid",)) as ladder:
+        held = spice.held_vmid(corner.netlist.read_text(), ladder.vmid())
+    with spice.RingSession(corner, state, ladder=False, held=held) as session:
+        found, _ = frequencies(corner, state, runs, session)
     low, high = found[0::2], found[1::2]
     gains = (high - low) / 0.4
     np.savetxt(corner.folder / "tuning_table.txt", np.column_stack([[code for code, _ in runs], [tune for _, tune in runs],
@@ -148,11 +157,12 @@ def pick_band_and_tap(corner, state):
     """Band nearest 2.5 GHz at vmid, its frequencies at vctrl 0.4, 0.6 and 0.8 V, and the preset tap nearest the
     vctrl that gives 2.5 GHz."""
     middle, code = {}, 8
-    while code is not None:
-        middle[code] = frequencies(corner, state, [(code, TUNES[1])])[0][0]
-        code = ring.next_code(middle, ring.band_ratio(middle))
-    band = min(middle, key=lambda code: abs(np.log(middle[code] / TARGET)))
-    ends, _ = frequencies(corner, state, [(band, TUNES[0]), (band, TUNES[2])])
+    with spice.RingSession(corner, state) as session:
+        while code is not None:
+            middle[code] = frequencies(corner, state, [(code, TUNES[1])], session)[0][0]
+            code = ring.next_code(middle, ring.band_ratio(middle))
+        band = min(middle, key=lambda code: abs(np.log(middle[code] / TARGET)))
+        ends, _ = frequencies(corner, state, [(band, TUNES[0]), (band, TUNES[2])], session)
     points = np.array([ends[0], middle[band], ends[1]])
     if not np.all(np.diff(points) > 0):
         raise spice.SimulationError(f"band {band} does not rise with vctrl")
@@ -196,17 +206,22 @@ def probe_run(corner, band, tap, volts, state):
 
 
 def check_run(corner, band, tap, volts, state, ref_delay, cycles):
-    """The whole core for some reference cycles from vctrl = volts: count and correction sign, and power."""
+    """The whole core for some reference cycles from vctrl = volts: count and correction sign, power, and the power
+    of each block on each supply."""
     tstop = ref_delay + (cycles + 0.5) / F_REF
-    body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, state, start=volts)
+    body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, state, start=volts, metered=True)
     _, _, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
-    table = spice.read_table(corner.folder / "lock_waves.txt", ["ref", "fb", "vctrl", "icc", "idd"])
+    _, meters = decks.metered_core(decks.CORE.read_text())
+    names = [f"{block}_{supply}" for block, supply in meters]
+    table = spice.read_table(corner.folder / "lock_waves.txt", ["ref", "fb", "vctrl", "icc", "idd", *names])
     count_ok, sign_ok, errors, _ = settling.correction(edges(table, "ref", corner.vdd), edges(table, "fb", corner.vdd),
                                                         table["time"], table["vctrl"])
     last = table["time"] >= tstop - 4 / F_REF
     power = -(corner.vcc * table["icc"] + corner.vdd * table["idd"])
-    average = np.trapezoid(power[last], table["time"][last]) / np.ptp(table["time"][last])
-    return count_ok, sign_ok, errors, average, seconds
+    average = decks.average(table["time"][last], power[last])
+    currents = {key: table[name][last] for key, name in zip(meters, names)}
+    blocks = decks.block_powers(table["time"][last], currents, {"vcc": corner.vcc, "vdd": corner.vdd}, average)
+    return count_ok, sign_ok, errors, average, blocks, seconds
 
 
 def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
@@ -239,7 +254,7 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
                               wait=WAIT)
         checked_run = pool.submit(check_run, core, band, tap, volts, core_state, ref_delay, cycles)
         times, errors, vctrl, settling_seconds = settled.result()
-        count_ok, sign_ok, checked, power, check_seconds = checked_run.result()
+        count_ok, sign_ok, checked, power, blocks, check_seconds = checked_run.result()
 
     _, predicted = loop.step_response(errors[0], frequency_offset=settling.frequency_at(points, vctrl[0]) - TARGET,
                                       cycles=errors.size)
@@ -256,6 +271,8 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     figure("transistor_count_ok", int(count_ok))
     figure("transistor_sign_ok", int(sign_ok))
     figure("power_mw", power * 1e3)
+    for (block, supply), watts in blocks.items():
+        figure(f"power_{block}_{supply}_mw", watts * 1e3)
     figure("transistor_cpu_minutes", (probe_seconds + check_seconds) / 60)
 
     locked = measure.locked_cycles(errors)

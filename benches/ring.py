@@ -6,7 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# one thread for numpy too, whose default thread pool costs half a CPU second at import, once a sample
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -15,16 +18,19 @@ from rovphase import measure, spice, start  # noqa: E402
 TARGET = 2.5e9
 MIDDLE = 0.6
 TUNE_LOW, TUNE_HIGH = 0.4, 0.8
-# starting guesses: frequency ratio of adjacent bands and relative gain a volt, from the tuning bench at tt
+# starting guesses: frequency ratio of adjacent bands, from the tuning bench at tt, and gain a volt relative to the
+# frequency near vmid at 2.5 GHz, from the vctrl steps of four mismatch samples of this bench at each corner; the
+# gain near vmid is about 1.4 times the tuning bench's over 0.4 to 0.8 V
 BAND_RATIO = 1.065
 RELATIVE_GAIN = 0.25
+CORNER_GAIN = {"tt": 0.45, "ss": 0.36, "ff": 0.56}
 TOLERANCE = 0.004
 # a band whose vmid frequency lies this close to the target reaches it within vctrl 0.4 to 0.8 V
 REACH = 0.04
 FINE_STEPS = 200
 CYCLES = 1
-# vmid from an rppd divider of vdd cuts each run's CPU time by more than half; the search finds the vctrl of 2.5 GHz against it,
-# so vmid moves only the printed vctrl, not the spacing, duty or Vce at 2.5 GHz
+# vmid from an rppd divider of vdd cuts each run's CPU time by a third; the search finds the vctrl of 2.5 GHz against
+# it, so vmid moves only the printed vctrl, not the spacing, duty or Vce at 2.5 GHz
 LADDER = False
 
 
@@ -102,7 +108,7 @@ def spacing_error(period, spacing):
     return float(np.max(np.abs(spacing - period / len(spacing))))
 
 
-def tune(corner, state):
+def tune(corner, state, session):
     """Band and vctrl that put the ring within TOLERANCE of 2.5 GHz, as (band, volts, frequency).
 
     The band is the measured one whose vmid frequency lies nearest 2.5 GHz. The last ring run is at the returned
@@ -110,7 +116,8 @@ def tune(corner, state):
     """
     middle, code, guess = {}, 8, TARGET
     while code is not None:
-        middle[code], _, _ = spice.frequency_run(corner, code, MIDDLE, state, 1 / guess, ladder=LADDER)
+        middle[code], _, _ = spice.frequency_run(corner, code, MIDDLE, state, 1 / guess, ladder=LADDER,
+                                                 session=session)
         last, code = code, next_code(middle, band_ratio(middle))
         if code is not None:
             guess = middle[last] * band_ratio(middle) ** (code - last)
@@ -118,13 +125,15 @@ def tune(corner, state):
     if last == code and abs(middle[code] / TARGET - 1) < TOLERANCE:
         return code, MIDDLE, middle[code]
 
-    volts, frequency, gain = MIDDLE, middle[code], RELATIVE_GAIN * middle[code]
+    volts, frequency = MIDDLE, middle[code]
+    gain = CORNER_GAIN.get(corner.name, RELATIVE_GAIN) * frequency
     for _ in range(5):
         step = (TARGET - frequency) / gain
         if volts + step < TUNE_LOW or volts + step > TUNE_HIGH:
             raise measure.MeasurementError(f"band {code} would need vctrl {volts + step:.3f} V for 2.5 GHz")
         volts, earlier, before = volts + step, frequency, volts
-        frequency, _, _ = spice.frequency_run(corner, code, volts, state, 1 / TARGET, ladder=LADDER)
+        frequency, _, _ = spice.frequency_run(corner, code, volts, state, 1 / TARGET, ladder=LADDER,
+                                              session=session)
         if abs(frequency / TARGET - 1) < TOLERANCE:
             return code, volts, frequency
         if (frequency - earlier) / (volts - before) > 0.05 * TARGET:
@@ -136,8 +145,8 @@ def fine(corner, code, volts, frequency, pairs):
     """Spacing, duty and Vce from a fine run that continues the last ring run's state."""
     period = 1 / frequency
     body = spice.ring_body(spice.RingRun(code, volts, 1, 1, "", ladder=LADDER))
-    devices = spice.bench_devices(corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text(), body)
-    state = spice.ring_state(corner, devices)
+    text = corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text()
+    state = spice.ring_state(corner, spice.bench_devices(text, body), spice.idle_devices(text, body))
     probes = tuple(dict.fromkeys(node for pair in pairs for node in pair if node != "0"))
     settle = 0.2 * period
     setting = spice.RingRun(code, volts, period / FINE_STEPS, settle + (CYCLES + 1.1) * period, state,
@@ -163,7 +172,8 @@ def main(arguments=sys.argv[1:]):
         elif arguments:
             raise spice.SimulationError(f"unknown arguments {' '.join(arguments)} (use --schematic CELL,CELL)")
         state = start.bias_state(corner)
-        code, volts, frequency = tune(corner, state)
+        with spice.RingSession(corner, state, ladder=LADDER) as session:
+            code, volts, frequency = tune(corner, state, session)
         period, spacing, duty, vce, device, _ = fine(corner, code, volts, frequency, ring_pairs(corner))
         error = spacing_error(period, spacing)
     except (spice.SimulationError, measure.MeasurementError) as failure:

@@ -31,14 +31,14 @@ def ring_pairs(corner):
     return spice.npn_pairs(text, spice.RING)
 
 
-def sweep(corner, state, pairs):
+def sweep(corner, session, state, probes, pairs):
     """Frequency at every code and vctrl, and the largest Vce with its device."""
-    probes = tuple(dict.fromkeys(node for pair in pairs for node in pair if node != "0"))
     frequencies = np.zeros((len(CODES), len(TUNES)))
     worst, device, period, seconds = -np.inf, None, FIRST_PERIOD, 0.0
     for code in CODES:
         for column, tune in enumerate(TUNES):
-            frequency, table, spent = spice.frequency_run(corner, code, tune, state, period, probes=probes)
+            frequency, table, spent = spice.frequency_run(corner, code, tune, state, period, probes=probes,
+                                                          ladder=False, held=session.shape.held, session=session)
             seconds += spent
             frequencies[code, column] = frequency
             vce, where = spice.vce_max(table, pairs, start=spice.ring_edges(table)[1])
@@ -65,14 +65,14 @@ def pushing(low, high, supplies=SUPPLIES):
     return abs(high - low) / (supplies[1] - supplies[0]) / 1e6
 
 
-def supply_sweep(corner, state, code, frequency):
+def supply_sweep(session, state, probes, code, frequency):
     """Ring frequency at vctrl 0.6 V in one band at each supply."""
     period = 1 / frequency
     stop = spice.KICK + (SUPPLY_SKIPPED + SUPPLY_PERIODS + 0.5) * period * 1.15
     found, seconds = [], 0.0
     for supply in SUPPLIES:
-        setting = spice.RingRun(code, TUNES[1], period / 50, stop, state, supply=supply)
-        table, spent = spice.ring_run(corner, setting)
+        setting = spice.RingRun(code, TUNES[1], period / 50, stop, state, probes=probes, supply=supply)
+        table, spent = session.run(setting)
         seconds += spent
         found.append(spice.ring_frequency(table, SUPPLY_SKIPPED, SUPPLY_PERIODS))
     return found, seconds
@@ -97,10 +97,16 @@ def main():
     try:
         corner = spice.Corner.from_environment()
         state = start.bias_state(corner)
-        frequencies, vce, device, seconds = sweep(corner, state, ring_pairs(corner))
-        found = figures(frequencies)
-        band = pushing_code(frequencies)
-        supplied, spent = supply_sweep(corner, state, band, frequencies[band, 1])
+        pairs = ring_pairs(corner)
+        probes = tuple(dict.fromkeys(node for pair in pairs for node in pair if node != "0"))
+        # the table holds vmid at the ladder's level, and the supply runs take vmid from the ladder itself
+        with spice.RingSession(corner, state, probes=probes + ("vmid",)) as ladder:
+            held = spice.held_vmid(corner.netlist.read_text(), ladder.vmid())
+            with spice.RingSession(corner, state, probes=probes, ladder=False, held=held) as session:
+                frequencies, vce, device, seconds = sweep(corner, session, state, probes, pairs)
+            found = figures(frequencies)
+            band = pushing_code(frequencies)
+            supplied, spent = supply_sweep(ladder, state, probes + ("vmid",), band, frequencies[band, 1])
         seconds += spent
         found["vdd_pushing_mhzv"] = pushing(*supplied)
     except (spice.SimulationError, measure.MeasurementError) as failure:

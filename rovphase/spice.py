@@ -276,9 +276,14 @@ LOWEST, HIGHEST = 0.5e9, 10e9
 class RingRun:
     """One transient of the ring bench. start holds .ic lines; with kick False the ring must already be running.
 
-    vmid comes from filter_preset on a bias instance of its own (xbiasmid), with the hold gate open. A start that
-    holds only the bias prep's lines gets them for xbiasmid too. With ladder False, an rppd divider of vdd makes vmid
-    instead, at less than half the CPU time of a run. With supply set, vdd and the band bits move to that level.
+    vmid comes from filter_preset, whose comparator current the bias instance also gives, with the hold gate open.
+    With ladder False, an rppd divider of vdd makes vmid instead, at two thirds of the CPU time of a run. With held
+    (from held_vmid), vmid sits on the preset's own capacitors instead, charged at the operating point to the vmid of
+    a ladder run. With supply set, vdd and the band bits move to that level.
+
+    The operating point goes straight to gmin stepping. With opiter it first tries Newton from the junctions'
+    starting voltages, as ngspice does by default, which on these decks fails within its 100 iterations and leaves
+    the same gmin stepping to find the same solution.
     """
     code: int
     tune: float
@@ -290,40 +295,37 @@ class RingRun:
     probes: tuple = ()
     supply: float = None
     ladder: bool = True
+    opiter: bool = False
+    held: str = ""
+
+
+def on_preset(setting):
+    return setting.ladder and not setting.held
 
 
 def vmid_source(setting):
+    if setting.held:
+        return setting.held
     if not setting.ladder:
         return """xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
 xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1"""
-    return """xbiasmid vcc vdd 0 en vbnmid icp_refmid icmp_refmid bias
-vicpmid vdd icp_refmid 0
-xpreset vdd 0 icmp_refmid 0 0 0 0 vdd vctrl vmid cmp_out filter_preset"""
+    return "xpreset vdd 0 icmp_ref 0 0 0 0 vdd vctrl vmid cmp_out filter_preset"
 
 
-def ring_start(start, instance="xbiasmid"):
-    """The run's .ic lines, with the bias prep's lines repeated for the vmid bias when start holds only those."""
-    from rovphase import start as prep
-
-    lines = [line for line in start.splitlines() if line.strip()]
-    if lines and all(line.startswith(f".ic v({prep.INSTANCE}.") for line in lines):
-        return start + prep.for_instance(start, instance)
-    return start
+def ring_probes(setting):
+    return list(dict.fromkeys([*PHASES, *setting.probes]))
 
 
-def ring_body(setting):
-    """The ring with its tuning, phase and divider buffers, sampler loads and divider input, for one run."""
+def ring_circuit(setting):
+    """The ring with its tuning, phase and divider buffers, sampler loads and divider input, without analyses."""
+    bias = BIAS.replace("vicmp vdd icmp_ref 0\n", "") if on_preset(setting) else BIAS
     bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {setting.code >> bit & 1}}}" for bit in range(4))
     loads = "\n".join(f"xload_{name[3:]} {name} 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1" for name in PHASES)
     kick = "ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)" if setting.kick else ""
-    probes = " ".join(f"v({node})" for node in dict.fromkeys([*PHASES, *setting.probes]))
-    temp = "" if setting.temp is None else f"option temp = {setting.temp:g}"
-    # a supply run moves every source that follows vdd, the band bits included, without a costly reset
-    moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1)]
-    supply = "" if setting.supply is None else "".join(f"alter {name} dc = {setting.supply:.6g}\n" for name in moved)
+    options = "rshunt=1e10 klu" + ("" if setting.opiter else " noopiter")
     return f"""
 * the bias comes first, as in the bias prep, so that both draw the same mismatch
-{BIAS}
+{bias}
 
 * band code
 {bits}
@@ -348,18 +350,67 @@ xqsn dfn vbn dsn 0 npn13G2 Nx=1
 xrsn dsn 0 0 rppd w=1e-6 l=8.2e-6 b=0 m=1
 
 {kick}
-.option rshunt=1e10 klu
-{ring_start(setting.start) if setting.ladder else setting.start}
-.save {probes}
-.control
-{supply}{temp}
-tran {setting.step:.4g} {setting.stop:.6g} 0 {setting.step:.4g}
-wrdata ring_waves.txt {probes}
+.option {options}
+{setting.start}
+.save {" ".join(f"v({node})" for node in ring_probes(setting))}
+"""
+
+
+def ring_commands(setting):
+    """The analysis of one run and what it writes: waveforms, the final state and the point count."""
+    return f"""tran {setting.step:.4g} {setting.stop:.6g} 0 {setting.step:.4g}
+wrdata ring_waves.txt {" ".join(f"v({node})" for node in ring_probes(setting))}
 wrnodev ring_state.ic
 let points = length(time)
 echo "points = $&points"
-.endc
 """
+
+
+def ring_body(setting):
+    """One run as a batch deck body."""
+    temp = "" if setting.temp is None else f"option temp = {setting.temp:g}\n"
+    # a supply run moves every source that follows vdd, the band bits included, without a costly reset
+    moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1)]
+    supply = "" if setting.supply is None else "".join(f"alter {name} dc = {setting.supply:.6g}\n" for name in moved)
+    return f"{ring_circuit(setting)}.control\n{supply}{temp}{ring_commands(setting)}.endc\n"
+
+
+def held_vmid(netlist, volts):
+    """vmid held on the capacitors that filter_preset puts between vmid and vss, charged to volts at the operating
+    point, as deck lines.
+
+    With the hold gate open the preset leaves vmid on those capacitors, so a ring run sees the same vmid without the
+    preset's devices, which cost a third of each transient.
+    """
+    if not (math.isfinite(volts) and 0.2 < volts < 1.0):
+        raise SimulationError(f"vmid of {volts} V is not a preset level")
+    cells = subcircuits(netlist)
+    if "filter_preset" not in cells:
+        raise SimulationError("the netlist has no filter_preset")
+    _, body = cells["filter_preset"]
+    lines = []
+    for words in body:
+        names, master = instance_parts(words)
+        if master in ("cap_cmim", "cparasitic") and sorted(names) == ["vmid", "vss"]:
+            lines.append(" ".join([f"xheld_{words[0]}", "vmid", "0", master, *words[len(names) + 2:]]))
+    if not any(" cap_cmim " in line for line in lines):
+        raise SimulationError("filter_preset has no capacitor between vmid and vss")
+    return "\n".join(["* vmid as filter_preset holds it", *lines, f".ic v(vmid) = {volts:.10g}"])
+
+
+def record_run(corner, setting, values, seconds, how=""):
+    with open(corner.folder / "ring_runs.txt", "a") as record:
+        record.write(f"band {setting.code} vctrl {setting.tune:.4f} temp {setting.temp} step {setting.step:.3e} "
+                     f"stop {setting.stop:.3e} points {values.get('points', 0):.0f} cpu {seconds:.2f}{how}\n")
+
+
+def ring_waves(corner, setting):
+    nodes = ring_probes(setting)
+    table = read_table(corner.folder / "ring_waves.txt", nodes)
+    for node in nodes:
+        if not np.all(np.isfinite(table[node])):
+            raise SimulationError(f"v({node}) is not finite in the ring run at band {setting.code}, vctrl {setting.tune} V")
+    return table
 
 
 def ring_run(corner, setting):
@@ -367,26 +418,181 @@ def ring_run(corner, setting):
     for name in ("ring_waves.txt", "ring_state.ic"):
         (corner.folder / name).unlink(missing_ok=True)
     values, _, seconds = run(corner, "ring", ring_body(setting), levels=RING_LEVELS)
-    with open(corner.folder / "ring_runs.txt", "a") as record:
-        record.write(f"band {setting.code} vctrl {setting.tune:.4f} temp {setting.temp} step {setting.step:.3e} "
-                     f"stop {setting.stop:.3e} points {values.get('points', 0):.0f} cpu {seconds:.2f}\n")
-    nodes = list(dict.fromkeys([*PHASES, *setting.probes]))
-    table = read_table(corner.folder / "ring_waves.txt", nodes)
-    for node in nodes:
-        if not np.all(np.isfinite(table[node])):
-            raise SimulationError(f"v({node}) is not finite in the ring run at band {setting.code}, vctrl {setting.tune} V")
-    return table, seconds
+    record_run(corner, setting, values, seconds)
+    return ring_waves(corner, setting), seconds
 
 
-def ring_state(corner, devices):
-    """.ic lines of every node of the last ring run, less the inner nodes of resistors (no diagonal under KLU)."""
+def process_seconds(pid):
+    """User and system CPU seconds of a running process, from /proc."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()
+    except OSError:
+        raise SimulationError(f"no CPU time for process {pid}") from None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Session:
+    """ngspice reading commands from a pipe, on one deck that it parses once.
+
+    Each command's output runs up to an echoed marker and is checked as a log; the CPU seconds of the process over
+    the command come from /proc. The output of the whole session goes to NAME.log.
+    """
+
+    def __init__(self, folder, name, text):
+        deck = Path(folder) / f"{name}.sp"
+        deck.write_text(text)
+        self.name, self.log_path, self.count = name, deck.with_suffix(".log"), 0
+        self.log = open(self.log_path, "w")
+        # ngspice writes its command history to HOME when it reads a pipe, so HOME is the run folder, and the
+        # start-up file is still looked up where it would have been
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(Path(folder).resolve()))
+        if "HOME" in os.environ:
+            environment.setdefault("SPICE_USERINIT_DIR", os.environ["HOME"])
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+        try:
+            self.command("")
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, text):
+        """Run some lines of commands. Returns the values they printed and the CPU seconds they took."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"{self.name}: ngspice has ended, see {self.log_path}")
+        self.count += 1
+        marker = f"@@{self.count}@@"
+        before = process_seconds(self.process.pid)
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.name}: ngspice has ended, see {self.log_path}") from None
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise SimulationError(f"{self.name}: ngspice ended in the middle of a command, see {self.log_path}")
+        seconds = process_seconds(self.process.pid) - before
+        return check_log("".join(lines), self.name), seconds
+
+    def close(self, quiet=False):
+        """Quit ngspice and wait for it. Raises when it exits with an error, unless quiet, which stops it at once."""
+        if self.process.poll() is None:
+            if quiet:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except BrokenPipeError:
+                    pass
+        status = self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout, self.log):
+            try:
+                stream.close()
+            except BrokenPipeError:
+                pass
+        if status != 0 and not quiet:
+            raise SimulationError(f"{self.name}: ngspice exited with {status}, see {self.log_path}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(quiet=kind is not None)
+
+
+class RingSession:
+    """Ring runs that share one ngspice process and one parse of the deck.
+
+    Every run alters the band bits, vtune and the supplies and starts its own transient from its own operating point,
+    so it gives what ring_run gives for the same setting. A run whose simulation fails is run again alone, with the
+    operating point searched as ngspice does by default.
+    """
+
+    def __init__(self, corner, start, temp=None, probes=(), ladder=True, held=""):
+        self.corner = corner
+        self.shape = RingRun(0, 0.6, 1, 1, start, temp=temp, probes=tuple(probes), ladder=ladder, held=held)
+        self.session = None
+
+    def open(self):
+        # one deck and log a vmid source, so that a ladder session and a held one can be open together
+        name = "ring_" + ("held" if self.shape.held else "ladder" if self.shape.ladder else "divider")
+        text = write_deck(self.corner, name, ring_circuit(self.shape), levels=RING_LEVELS).read_text()
+        self.session = Session(self.corner.folder, name, text)
+        if self.shape.temp is not None:
+            self.session.command(f"option temp = {self.shape.temp:g}")
+
+    def run(self, setting):
+        """Run one setting. Returns its waveforms {node: array} with 'time', and the CPU seconds."""
+        shape = dataclasses.replace(setting, code=0, tune=0.6, step=1, stop=1, supply=None,
+                                    probes=tuple(setting.probes))
+        if shape != self.shape:
+            raise SimulationError("a run differs from its session in start, temperature, probes, vmid or kick")
+        for name in ("ring_waves.txt", "ring_state.ic"):
+            (self.corner.folder / name).unlink(missing_ok=True)
+        supply = self.corner.vdd if setting.supply is None else setting.supply
+        alters = [f"alter vvdd dc = {supply:.6g}", f"alter ven dc = {supply:.6g}",
+                  f"alter vtune dc = {setting.tune:.6g}"]
+        alters += [f"alter vb{bit} dc = {supply * (setting.code >> bit & 1):.6g}" for bit in range(4)]
+        try:
+            if self.session is None:
+                self.open()
+            values, seconds = self.session.command("\n".join(alters) + "\n" + ring_commands(setting) + "destroy all")
+        except SimulationError as failure:
+            self.close(quiet=True)
+            with open(self.corner.folder / "ring_runs.txt", "a") as record:
+                record.write(f"session run failed ({failure}), run again alone\n")
+            return ring_run(self.corner, dataclasses.replace(setting, opiter=True))
+        record_run(self.corner, setting, values, seconds, " session")
+        return ring_waves(self.corner, setting), seconds
+
+    def vmid(self):
+        """vmid at the operating point of this session's ladder deck, at the corner's supply."""
+        if not on_preset(self.shape) or "vmid" not in self.shape.probes:
+            raise SimulationError("vmid comes from a session on the ladder that records v(vmid)")
+        if self.session is None:
+            self.open()
+        alters = [f"alter vvdd dc = {self.corner.vdd:.6g}", f"alter ven dc = {self.corner.vdd:.6g}"]
+        alters += [f"alter vb{bit} dc = 0" for bit in range(4)]
+        values, _ = self.session.command("\n".join(alters) + "\ntran 1e-12 2e-12 0 1e-12\nlet vmid_op = v(vmid)[0]\n"
+                                         "print vmid_op\ndestroy all")
+        if "vmid_op" not in values:
+            raise SimulationError("the ladder run printed no vmid")
+        return values["vmid_op"]
+
+    def close(self, quiet=False):
+        session, self.session = self.session, None
+        if session is not None:
+            session.close(quiet)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(quiet=kind is not None)
+
+
+def ring_state(corner, devices, idle=()):
+    """.ic lines of every node of the last ring run, less the inner nodes of resistors (no diagonal under KLU) and
+    of the idle devices.
+
+    Idle devices have every terminal on one node (the core's dummies). Their inner nodes are left to the operating
+    point, which holds them at zero, because clamped they push that operating point into gmin stepping at about 20 ms
+    an iteration.
+    """
     path = corner.folder / "ring_state.ic"
     if not path.is_file():
         raise SimulationError("the ring run wrote no state")
     resistors = {device for device, master in devices.items() if master.startswith(("rppd", "rsil", "rhigh"))}
+    left = resistors | set(idle)
     nodes = parse_nodes(path.read_text(errors="replace"))
     return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items()
-                   if node.rpartition(".")[0] not in resistors)
+                   if node.rpartition(".")[0] not in left)
 
 
 def bench_devices(text, body):
@@ -398,6 +604,15 @@ def bench_devices(text, body):
     return devices
 
 
+def idle_devices(text, body):
+    """Paths of the devices of a deck body that have every terminal on one node."""
+    idle = set()
+    for line in logical_lines(body):
+        if line[0].lower() == "x":
+            idle.update(path for path, _, nodes in leaf_devices(text, line) if len(nodes) > 1 and len(set(nodes)) == 1)
+    return idle
+
+
 def ring_edges(table, phase=0, start=0.0):
     """Rising crossings of v(ph_pK) - v(ph_nK) through zero after start."""
     edges = measure.rising_edges(table["time"], table[f"ph_p{phase}"] - table[f"ph_n{phase}"], 0.0)
@@ -405,17 +620,19 @@ def ring_edges(table, phase=0, start=0.0):
 
 
 def frequency_run(corner, code, tune, start, period, temp=None, probes=(), steps=50, skipped=3, periods=2,
-                  ladder=True):
+                  ladder=True, session=None, held=""):
     """Ring frequency at one setting, from a window and step sized for a period guess.
 
     A window that catches too few edges or an unsettled ring, or a ring much faster than the guess, is run again with
-    the window and step sized from what the run caught. Returns the frequency, the waveforms and the CPU seconds.
+    the window and step sized from what the run caught. With a session, the runs go to its ngspice process. Returns
+    the frequency, the waveforms and the CPU seconds.
     """
     seconds, extra = 0.0, 0
     for attempt in range(3):
         stop = KICK + (skipped + extra + periods + 0.5) * period * 1.15
-        table, spent = ring_run(corner, RingRun(code, tune, period / steps, stop, start, temp=temp, probes=probes,
-                                                   ladder=ladder))
+        setting = RingRun(code, tune, period / steps, stop, start, temp=temp, probes=tuple(probes), ladder=ladder,
+                          held=held)
+        table, spent = session.run(setting) if session else ring_run(corner, setting)
         seconds += spent
         edges = ring_edges(table)
         caught = np.diff(edges[1:])

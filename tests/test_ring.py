@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -140,3 +141,57 @@ def test_band_ratio_uses_the_closest_codes():
 @pytest.mark.parametrize("middle", [{}, {8: 2.0e9}, {8: 2.0e9, 9: 2.0e9}, {8: 2.2e9, 9: 2.0e9}, {8: 1.0e9, 9: 2.0e9}])
 def test_band_ratio_falls_back_on_the_default(middle):
     assert ring.band_ratio(middle) == ring.BAND_RATIO
+
+
+class ModelRing:
+    """A ring whose frequency rises by a ratio a band and by a relative gain a volt of vctrl about vmid."""
+
+    def __init__(self, band8, ratio=1.068, gain=0.45):
+        self.band8, self.ratio, self.gain, self.runs = band8, ratio, gain, []
+
+    def __call__(self, corner, code, tune, state, period, ladder=True, session=None):
+        self.runs.append((code, round(tune, 4)))
+        return self.band8 * self.ratio ** (code - 8) * (1 + self.gain * (tune - ring.MIDDLE)), None, 1.0
+
+
+def tune_model(monkeypatch, model, name="tt"):
+    monkeypatch.setattr(ring.spice, "frequency_run", model)
+    return ring.tune(SimpleNamespace(name=name), "", None)
+
+
+def test_tune_reaches_the_target_in_one_vctrl_step_with_the_corner_gain(monkeypatch):
+    model = ModelRing(2.43e9)
+    code, volts, frequency = tune_model(monkeypatch, model)
+    assert code == 8
+    assert volts == pytest.approx(0.6 + (2.5 / 2.43 - 1) / 0.45, abs=1e-9)
+    assert frequency == pytest.approx(2.5e9, rel=1e-9)
+    assert model.runs == [(8, 0.6), (8, round(volts, 4))]
+
+
+def test_tune_goes_down_three_bands_from_a_fast_ring(monkeypatch):
+    model = ModelRing(2.5e9 * 1.068 ** 2.6)
+    code, volts, frequency = tune_model(monkeypatch, model)
+    assert code == 5
+    assert volts == pytest.approx(0.6 + (1.068 ** 0.4 - 1) / 0.45, abs=1e-9)
+    assert abs(frequency / 2.5e9 - 1) < ring.TOLERANCE
+    assert [run[0] for run in model.runs][:2] == [8, 5]
+
+
+def test_tune_keeps_vmid_when_the_band_is_within_tolerance(monkeypatch):
+    model = ModelRing(2.505e9)
+    assert tune_model(monkeypatch, model) == (8, ring.MIDDLE, pytest.approx(2.505e9))
+    assert model.runs == [(8, 0.6)]
+
+
+def test_tune_takes_the_default_gain_at_another_corner(monkeypatch):
+    model = ModelRing(2.43e9)
+    code, volts, frequency = tune_model(monkeypatch, model, name="slow_cold")
+    assert code == 8 and abs(frequency / 2.5e9 - 1) < ring.TOLERANCE
+    assert model.runs[1] == (8, round(0.6 + (2.5 / 2.43 - 1) / ring.RELATIVE_GAIN, 4))
+    assert len(model.runs) > 2
+
+
+def test_tune_refuses_a_band_that_cannot_reach_the_target(monkeypatch):
+    model = ModelRing(2.42e9, gain=0.05)
+    with pytest.raises(MeasurementError):
+        tune_model(monkeypatch, model)

@@ -236,6 +236,257 @@ def test_ring_state_refuses_a_cut_value(tmp_path):
         spice.ring_state(write_state(tmp_path, STATE + ".ic v(vcc) = 2.5e"), STATE_DEVICES)
 
 
+def test_ring_state_leaves_out_the_inner_nodes_of_idle_devices(tmp_path):
+    text = STATE + ".ic v(xring.xcore.x24.s1) = 0\n.ic v(xring.xcore.x24.t) = 0\n.ic v(xring.xcore.xq1.t) = 0.2\n"
+    lines = spice.ring_state(write_state(tmp_path, text), STATE_DEVICES, {"xring.xcore.x24"})
+    assert "x24" not in lines
+    assert ".ic v(xring.xcore.xq1.t) = 0.2\n" in lines
+    assert lines.count(".ic") == 4
+
+
+def test_idle_devices_have_every_terminal_on_one_node():
+    text = CELLS + ".subckt core a vss\nxd vss vss vss vss npn13G2 Nx=1\nxq a a vss vss npn13G2 Nx=1\n" \
+                   "xr vss vss vss rppd w=1e-6 l=2e-6\n.ends core\n"
+    assert spice.idle_devices(text, "xc n1 0 core\nxtop vdd sig gnd top\n") == {"xc.xd", "xc.xr"}
+    assert spice.idle_devices(text, "xc n1 n2 core\n") == {"xc.xd", "xc.xr"}
+    assert spice.idle_devices(text, "xtop vdd sig gnd top\n") == set()
+
+
 def test_ring_state_refuses_a_missing_file(tmp_path):
     with pytest.raises(SimulationError):
         spice.ring_state(SimpleNamespace(folder=tmp_path), STATE_DEVICES)
+
+
+# ngspice session
+
+RC_DECK = """session test
+v1 a 0 pulse(0 1 0.1n 1p 1p 1 2)
+r1 a b 1k
+c1 b 0 1p
+r2 b 0 1k
+.end
+"""
+FINAL = "let final = v(b)[length(time)-1]\necho \"final = $&final\""
+
+
+def test_session_runs_commands_on_one_parse(tmp_path):
+    with spice.Session(tmp_path, "rc", RC_DECK) as session:
+        values, seconds = session.command(f"tran 10p 1n\n{FINAL}")
+        assert values["final"] == pytest.approx(0.5 * (1 - np.exp(-0.9 / 0.5)), abs=2e-3)
+        assert seconds >= 0
+        values, _ = session.command(f"alter r2 resistance = 3k\ntran 10p 1n\n{FINAL}")
+        assert values["final"] == pytest.approx(0.75 * (1 - np.exp(-0.9 / 0.75)), abs=2e-3)
+    assert "final = " in (tmp_path / "rc.log").read_text()
+
+
+def test_session_refuses_an_unknown_command(tmp_path):
+    with spice.Session(tmp_path, "rc", RC_DECK) as session:
+        with pytest.raises(SimulationError):
+            session.command("tarn 10p 5n")
+        with pytest.raises(SimulationError):
+            session.command("alter vnone dc = 1")
+
+
+def test_session_refuses_a_deck_with_an_error(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.Session(tmp_path, "bad", RC_DECK.replace("c1 b 0 1p", "x1 b 0 missing_cell"))
+
+
+def test_session_notices_that_ngspice_has_ended(tmp_path):
+    session = spice.Session(tmp_path, "rc", RC_DECK)
+    with pytest.raises(SimulationError):
+        session.command("quit")
+    with pytest.raises(SimulationError):
+        session.command(f"tran 10p 5n\n{FINAL}")
+    session.close()
+
+
+class FakeSession:
+    """Stands in for the ngspice session: records commands and writes a 2.5 GHz ring for every transient."""
+
+    fail = False
+    opened = []
+
+    def __init__(self, folder, name, text):
+        self.folder, self.commands = folder, []
+        FakeSession.opened.append(self)
+
+    def command(self, text):
+        self.commands.append(text)
+        if FakeSession.fail and "tran" in text:
+            raise SimulationError("timestep too small")
+        if "print vmid_op" in text:
+            return {"vmid_op": 0.5963388}, 0.4
+        if "tran" in text:
+            table = sine_table(2.5e9, 4e-9, step=2e-12)
+            np.savetxt(self.folder / "ring_waves.txt", np.column_stack(
+                [column for name in spice.PHASES for column in (table["time"], table["ph_p0" if name[3] == "p"
+                                                                                     else "ph_n0"])]))
+            return {"points": float(table["time"].size)}, 1.5
+        return {}, 0.0
+
+    def close(self, quiet=False):
+        pass
+
+
+@pytest.fixture
+def fake_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "Session", FakeSession)
+    FakeSession.fail, FakeSession.opened = False, []
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    return spice.Corner("tt", 1.2, 2.5, 27, tmp_path, header, netlist)
+
+
+def test_ring_session_alters_the_setting_before_each_transient(fake_corner):
+    with spice.RingSession(fake_corner, ".ic v(xbias.pg) = 1.5\n", temp=125) as session:
+        table, seconds = session.run(spice.RingRun(5, 0.55, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125))
+        session.run(spice.RingRun(8, 0.7, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125, supply=1.26))
+    assert len(FakeSession.opened) == 1
+    commands = FakeSession.opened[0].commands
+    assert commands[0] == "option temp = 125"
+    first = commands[1].splitlines()
+    assert first[:7] == ["alter vvdd dc = 1.2", "alter ven dc = 1.2", "alter vtune dc = 0.55", "alter vb0 dc = 1.2",
+                         "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
+    assert first[7] == "tran 8e-12 3e-09 0 8e-12"
+    assert first[-1] == "destroy all"
+    second = commands[2].splitlines()
+    assert second[:7] == ["alter vvdd dc = 1.26", "alter ven dc = 1.26", "alter vtune dc = 0.7", "alter vb0 dc = 0",
+                          "alter vb1 dc = 0", "alter vb2 dc = 0", "alter vb3 dc = 1.26"]
+    assert seconds == 1.5
+    assert spice.ring_frequency(table) == pytest.approx(2.5e9, rel=1e-6)
+    records = (fake_corner.folder / "ring_runs.txt").read_text().splitlines()
+    assert len(records) == 2 and all(line.endswith(" session") for line in records)
+    assert records[0].startswith("band 5 vctrl 0.5500 temp 125 ")
+
+
+@pytest.mark.parametrize("change", [{"start": ""}, {"temp": 27}, {"probes": ("xring.s1p",)}, {"ladder": False},
+                                    {"kick": False}])
+def test_ring_session_refuses_a_run_unlike_its_deck(fake_corner, change):
+    setting = spice.RingRun(5, 0.6, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125)
+    with spice.RingSession(fake_corner, setting.start, temp=125) as session:
+        with pytest.raises(SimulationError):
+            session.run(spice.dataclasses.replace(setting, **change))
+
+
+def test_ring_session_runs_a_failed_setting_again_alone(fake_corner, monkeypatch):
+    alone = []
+
+    def ring_run(corner, setting):
+        alone.append(setting)
+        return sine_table(2.5e9, 4e-9), 7.0
+
+    monkeypatch.setattr(spice, "ring_run", ring_run)
+    FakeSession.fail = True
+    with spice.RingSession(fake_corner, "") as session:
+        _, seconds = session.run(spice.RingRun(5, 0.6, 8e-12, 3e-9, ""))
+        FakeSession.fail = False
+        _, again = session.run(spice.RingRun(6, 0.6, 8e-12, 3e-9, ""))
+    assert seconds == 7.0 and again == 1.5
+    assert len(alone) == 1 and alone[0].opiter and alone[0].code == 5
+    assert len(FakeSession.opened) == 2
+    assert "run again alone" in (fake_corner.folder / "ring_runs.txt").read_text()
+
+
+def test_ring_session_passes_on_a_failure_of_the_run_alone(fake_corner, monkeypatch):
+    def ring_run(corner, setting):
+        raise SimulationError("no operating point")
+
+    monkeypatch.setattr(spice, "ring_run", ring_run)
+    FakeSession.fail = True
+    with pytest.raises(SimulationError):
+        with spice.RingSession(fake_corner, "") as session:
+            session.run(spice.RingRun(5, 0.6, 8e-12, 3e-9, ""))
+
+
+class TableSession:
+    """Gives a ring at a set frequency for every run, and keeps the settings it was given."""
+
+    def __init__(self, frequency):
+        self.frequency, self.settings = frequency, []
+
+    def run(self, setting):
+        self.settings.append(setting)
+        return sine_table(self.frequency, setting.stop, step=1e-12), 2.0
+
+
+def test_frequency_run_goes_to_the_session():
+    session = TableSession(2.5e9)
+    frequency, table, seconds = spice.frequency_run(None, 7, 0.6, "", 0.4e-9, session=session)
+    assert frequency == pytest.approx(2.5e9, rel=1e-6)
+    assert seconds == 2.0 and len(session.settings) == 1
+    setting = session.settings[0]
+    assert (setting.code, setting.tune, setting.step) == (7, 0.6, pytest.approx(8e-12))
+    assert setting.stop == pytest.approx(spice.KICK + 5.5 * 0.4e-9 * 1.15)
+
+
+def test_frequency_run_sizes_a_second_window_for_a_slower_ring():
+    session = TableSession(1.0e9)
+    frequency, _, seconds = spice.frequency_run(None, 0, 0.4, "", 0.4e-9, session=session)
+    assert frequency == pytest.approx(1.0e9, rel=1e-6)
+    assert len(session.settings) == 3 and seconds == 6.0
+    stops = [setting.stop for setting in session.settings]
+    assert stops[0] < stops[1] < stops[2]
+    assert session.settings[2].step == pytest.approx(1.3e-9 / 50)
+
+
+def test_ring_session_reads_vmid_from_the_ladder_operating_point(fake_corner):
+    with spice.RingSession(fake_corner, "", probes=("vmid",)) as session:
+        assert session.vmid() == pytest.approx(0.5963388)
+    command = FakeSession.opened[0].commands[-1].splitlines()
+    assert command[:2] == ["alter vvdd dc = 1.2", "alter ven dc = 1.2"]
+    assert "tran 1e-12 2e-12 0 1e-12" in command and "let vmid_op = v(vmid)[0]" in command
+
+
+@pytest.mark.parametrize("shape", [{"probes": ()}, {"probes": ("vmid",), "ladder": False},
+                                   {"probes": ("vmid",), "held": "xheld_xc1 vmid 0 cap_cmim w=7e-5 l=7e-5"}])
+def test_ring_session_refuses_vmid_without_a_recorded_ladder(fake_corner, shape):
+    with spice.RingSession(fake_corner, "", **shape) as session:
+        with pytest.raises(SimulationError):
+            session.vmid()
+
+
+PRESET = """.subckt filter_preset vdd vss icmp_ref hold preset0 preset1 preset2 preset3 vctrl vmid cmp_out
+XR27 mid tap7 vss rppd w=2e-6 l=9.8e-6 m=1 b=0
+XC1 vmid vss cap_cmim w=70e-6 l=70e-6 m=1
+XM99 vmid hold mid vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XC2 vctrl vss cparasitic C=30f
+XC5 vmid vss cparasitic C=20f
+.ends filter_preset
+"""
+
+
+def test_held_vmid_takes_the_preset_capacitors_on_vmid():
+    lines = spice.held_vmid(PRESET, 0.5963388098).splitlines()
+    assert lines[1:] == ["xheld_xc1 vmid 0 cap_cmim w=70e-6 l=70e-6 m=1", "xheld_xc5 vmid 0 cparasitic c=20f",
+                         ".ic v(vmid) = 0.5963388098"]
+
+
+@pytest.mark.parametrize("netlist, volts", [
+    (PRESET, float("nan")),
+    (PRESET, 0.0),
+    (PRESET, 1.2),
+    (PRESET.replace("filter_preset", "other_cell"), 0.6),
+    (PRESET.replace("XC1 vmid vss cap_cmim", "XC1 mid vss cap_cmim"), 0.6),
+])
+def test_held_vmid_refuses_a_level_or_netlist_it_cannot_hold(netlist, volts):
+    with pytest.raises(SimulationError):
+        spice.held_vmid(netlist, volts)
+
+
+def test_ring_circuit_with_a_held_vmid_leaves_out_the_preset_and_the_divider():
+    held = spice.held_vmid(PRESET, 0.5963)
+    lines = spice.ring_circuit(spice.RingRun(5, 0.6, 1e-11, 3e-9, "", ladder=False, held=held)).splitlines()
+    assert "vicmp vdd icmp_ref 0" in lines
+    assert "xheld_xc1 vmid 0 cap_cmim w=70e-6 l=70e-6 m=1" in lines and ".ic v(vmid) = 0.5963" in lines
+    assert not any(line.startswith(("xpreset", "xrmid")) for line in lines)
+
+
+def test_process_seconds_reads_this_process_and_refuses_a_missing_one():
+    import os
+
+    times = os.times()
+    assert spice.process_seconds(os.getpid()) == pytest.approx(times.user + times.system, abs=0.05)
+    with pytest.raises(SimulationError):
+        spice.process_seconds(2 ** 22 + 12345)

@@ -47,19 +47,47 @@ def test_read_table_splits_wrdata_columns(tmp_path):
         read_table(tmp_path / "missing.txt", ["a"])
 
 
-def test_ring_start_repeats_the_bias_prep_for_the_vmid_bias():
-    from rovphase.spice import ring_start
+def test_ring_circuit_takes_vmid_from_the_preset_on_the_bias():
+    from rovphase.spice import RingRun, ring_circuit
 
-    prep = ".ic v(xbias.pg) = 1.45\n.ic v(xbias.x) = 0.8\n"
-    assert ring_start(prep) == prep + ".ic v(xbiasmid.pg) = 1.45\n.ic v(xbiasmid.x) = 0.8\n"
+    text = ring_circuit(RingRun(5, 0.6, 1e-11, 3e-9, ".ic v(xbias.pg) = 1.45\n"))
+    lines = text.splitlines()
+    instances = [line for line in lines if line[:1] in ("x", "v", "i")]
+    assert instances[0].startswith("xbias ")
+    assert "xpreset vdd 0 icmp_ref 0 0 0 0 vdd vctrl vmid cmp_out filter_preset" in lines
+    assert "vicp vdd icp_ref 0" in lines
+    assert not any(line.startswith(("vicmp", "xbiasmid", "xrmid")) for line in lines)
+    assert ".ic v(xbias.pg) = 1.45" in lines
+    assert [line for line in lines if line.startswith("vb")] == ["vb0 band0 0 {vdd * 1}", "vb1 band1 0 {vdd * 0}",
+                                                                 "vb2 band2 0 {vdd * 1}", "vb3 band3 0 {vdd * 0}"]
 
 
-def test_ring_start_keeps_a_whole_ring_state():
-    from rovphase.spice import ring_start
+def test_ring_circuit_with_a_divider_keeps_the_comparator_output_shorted():
+    from rovphase.spice import RingRun, ring_circuit
 
-    state = ".ic v(xbias.pg) = 1.45\n.ic v(xbiasmid.pg) = 1.45\n.ic v(xring.s1p) = 2.1\n"
-    assert ring_start(state) == state
-    assert ring_start("") == ""
+    lines = ring_circuit(RingRun(5, 0.6, 1e-11, 3e-9, "", ladder=False)).splitlines()
+    assert "vicmp vdd icmp_ref 0" in lines
+    assert sum(line.startswith(("xrmidh vdd vmid", "xrmidl vmid 0")) for line in lines) == 2
+    assert not any("filter_preset" in line for line in lines)
+
+
+def test_ring_body_skips_the_first_newton_unless_asked():
+    from rovphase.spice import RingRun, ring_body
+
+    setting = RingRun(3, 0.6, 1e-11, 3e-9, "")
+    assert ".option rshunt=1e10 klu noopiter" in ring_body(setting).splitlines()
+    opiter = RingRun(3, 0.6, 1e-11, 3e-9, "", opiter=True)
+    assert ".option rshunt=1e10 klu" in ring_body(opiter).splitlines()
+
+
+def test_ring_body_moves_the_supplies_and_set_bits_before_the_transient():
+    from rovphase.spice import RingRun, ring_body
+
+    control = ring_body(RingRun(5, 0.6, 1e-11, 3e-9, "", supply=1.26, temp=125)).split(".control\n")[1]
+    lines = control.splitlines()
+    assert lines[:5] == ["alter vvdd dc = 1.26", "alter ven dc = 1.26", "alter vb0 dc = 1.26", "alter vb2 dc = 1.26",
+                         "option temp = 125"]
+    assert lines[5] == "tran 1e-11 3e-09 0 1e-11"
 
 
 XSCHEM_CELL = """** sch_path: /somewhere/cells/demo.sch
