@@ -1,12 +1,90 @@
 """Deck bodies for the loop benches. Each runs after the header, the cells and the SPICE levels."""
 
+from pathlib import Path
+
+import numpy as np
+
+from rovphase import measure, spice
 from rovphase.settling import TAP_HIGH, TAP_LOW, TAPS, tap_voltage  # noqa: F401
+
+CORE = Path(__file__).resolve().parent.parent / "spice" / "pll_core.spice"
+SUPPLIES = ("vcc", "vdd")
 
 PHASES = " ".join(f"ph_p{k}" for k in range(8)) + " " + " ".join(f"ph_n{k}" for k in range(8))
 PROBES = ("v(src) v(ref_out) v(xcore.divp) v(xcore.divn) v(xcore.xdivider.halfp) v(xcore.xdivider.halfn) "
           "v(xcore.xdivider.clk)")
 FILTER_NODES = ["zero", *(f"xc1{letter}.1" for letter in "abcdefghi"), "xc2.1"]
 
+
+
+def metered_core(text, name="pll_core_metered"):
+    """pll_core with each block on supply nets of its own, fed from vcc and vdd through zero-volt sources that
+    meter its current. Returns the subcircuit's text and {(block, supply): source name}, in the order of the
+    blocks in pll_core."""
+    lines = spice.logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "pll_core"]]
+    if len(heads) != 1:
+        raise spice.SimulationError("the text holds no single subcircuit pll_core")
+    ends = [index for index in range(heads[0] + 1, len(lines)) if lines[index].lower().split()[0] == ".ends"]
+    if not ends:
+        raise spice.SimulationError("pll_core has no .ends")
+    ports = lines[heads[0]].split()[2:]
+    if not all(supply in (port.lower() for port in ports) for supply in SUPPLIES):
+        raise spice.SimulationError(f"pll_core has no port {' or '.join(SUPPLIES)}")
+
+    body, meters = [], {}
+    for line in lines[heads[0] + 1:ends[0]]:
+        words = line.split()
+        if words[0][0] not in "xX":
+            if any(word.lower() in SUPPLIES for word in words[1:]):
+                raise spice.SimulationError(f"{words[0]} sits on a supply outside any block")
+            body.append(line)
+            continue
+        nodes, _ = spice.instance_parts(words)
+        block = words[0][1:].lower()
+        renamed = []
+        for node in nodes:
+            supply = node.lower()
+            if supply in SUPPLIES:
+                meters[(block, supply)] = f"vmeter_{supply}_{block}"
+                node = f"{supply}_{block}"
+            renamed.append(node)
+        body.append(" ".join([words[0], *renamed, *words[1 + len(nodes):]]))
+    if not meters:
+        raise spice.SimulationError("no block of pll_core sits on a supply")
+
+    sources = [f"{meter} {supply} {supply}_{block} 0" for (block, supply), meter in meters.items()]
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *sources, *body, f".ends {name}"]) + "\n", meters
+
+
+def meter_currents(meters, instance="xcore"):
+    """The ngspice vectors of the meters of a metered core placed as instance."""
+    return [f"i(v.{instance}.{meter})" for meter in meters.values()]
+
+
+def average(time, value):
+    """Time average of a sampled waveform over its record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or not np.ptp(time) > 0:
+        raise measure.MeasurementError("an average needs two or more samples over a time span")
+    if not np.all(np.isfinite(value)):
+        raise measure.MeasurementError("the waveform holds a value that is not finite")
+    return float(np.trapezoid(value, time) / np.ptp(time))
+
+
+def block_powers(time, currents, volts, total, tolerance=0.005):
+    """Average power in W of each block on each supply, {(block, supply): watts}, from the meters' currents
+    {(block, supply): amperes} and the supply voltages {supply: volts}. Raises unless the blocks add up to total
+    within the tolerance, because a block left off the meters would otherwise go unseen."""
+    if not currents:
+        raise measure.MeasurementError("no block currents")
+    powers = {(block, supply): volts[supply] * average(time, current)
+              for (block, supply), current in currents.items()}
+    if not abs(sum(powers.values()) - total) <= tolerance * abs(total):
+        raise measure.MeasurementError(f"the blocks add up to {sum(powers.values()) * 1e3:.4g} mW, not the "
+                                       f"{total * 1e3:.4g} mW that the supplies give")
+    return powers
 
 
 def _sampler_loads(prefix=""):
@@ -65,12 +143,14 @@ echo "points = $&points"
 """
 
 
-def lock(band, tap, tstop, ref_delay, corner_vdd, state, probe_ref=False, start=None, kick=0.5e-9):
+def lock(band, tap, tstop, ref_delay, corner_vdd, state, probe_ref=False, start=None, kick=0.5e-9, metered=False):
     """The transistor core at its locked control values, started from its operating point with vctrl at start
     (the preset tap if None) and the ring kicked at kick.
 
     state holds the bias core's .ic lines. With probe_ref the core gets no reference edge, a second receiver times
-    its delay from the source, and the divider's stages are recorded.
+    its delay from the source, the divider's stages are recorded, and the run ends with the first feedback edge
+    that rises after ref_delay + 1 ns, by which time the probe receiver has switched, or at tstop. With metered the
+    core is pll_core_metered and the current of each block on each supply is recorded after the other waves.
     """
     ties = {"rst_n": "high", "bias_en": "high", "ring_en": "high", "div_rst": "low",
             **{f"band{bit}": "high" if band >> bit & 1 else "low" for bit in range(4)},
@@ -84,9 +164,9 @@ def lock(band, tap, tstop, ref_delay, corner_vdd, state, probe_ref=False, start=
     start = tap_voltage(tap) if start is None else start
     rise = 80e-12
     period = 6.4e-9
-    probe = ""
+    probe, run = "", "run"
     if probe_ref:
-        probe = f"""
+        probe = """
 vquiet quiet 0 0
 * a second receiver and detector on the same source time the receiver delay
 xrx_probe vdd 0 rst_n_probe ref_probe fb_probe ref_out clk_probe fbcnt_probe ref_rx
@@ -95,8 +175,25 @@ xtie_fb_probe fb_probe vdd 0 sg13g2_tielo
 xtie_div_rst_probe div_rst_probe vdd 0 sg13g2_tielo
 xrsrc_probe src ref_probe 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 xpfd_probe vdd 0 ref_out fb_probe up_probe upb_probe dn_probe dnb_probe div_rst_probe pfd
+xwire_ref_probe ref_out 0 cparasitic C=10f
 """
+        run = f"""stop when time > {ref_delay + 1e-9:.6e}
+run
+delete all
+let fb_last = v(fb)[length(time) - 1]
+if fb_last > {corner_vdd / 2:g}
+stop when v(fb) < {0.1 * corner_vdd:g}
+resume
+delete all
+end
+stop when v(fb) > {0.9 * corner_vdd:g}
+resume"""
     filter_nodes = " ".join(f"v(xcore.xfilter.{node})={start:.4f}" for node in FILTER_NODES)
+    core, definition, recorded = "pll_core", "", PROBES if probe_ref else ""
+    if metered:
+        definition, meters = metered_core(CORE.read_text())
+        core, recorded = "pll_core_metered", " ".join([recorded, *meter_currents(meters)]).strip()
+    waves = f"v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {recorded}".strip()
     return f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
@@ -108,7 +205,8 @@ vvdd vdd 0 {{vdd}}
 vsrc src 0 pulse(0 {corner_vdd} {ref_delay:.6e} {rise:g} {rise:g} {period / 2 - rise:.6e} {period:g})
 xrsrc {"quiet" if probe_ref else "src"} ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 
-xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out pll_core
+{definition}
+xcore vcc vdd 0 ref_in {ports} {PHASES} fb clk_ctrl fb_cnt cmp_out {core}
 {_sampler_loads()}
 {probe}
 * the operating point leaves the ring balanced, so a short charge into stage 1 starts it
@@ -121,14 +219,15 @@ ikick 0 xcore.xring.s1p pulse(0 300u {kick:.4e} 20p 20p 100p 1)
 * detector reset held through the operating point, so that neither pump branch is on before the first edge
 .ic v(xcore.xpfd.rstb)=0
 
-.save v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
+.save {waves}
+.option klu
 .tran 8p {tstop:.6e} 0 8p
 
 .control
 set norefvalue
-run
+{run}
 rusage time
-wrdata lock_waves.txt v(xcore.ref) v(fb) v(xcore.vctrl) i(vvcc) i(vvdd) {PROBES if probe_ref else ""}
+wrdata lock_waves.txt {waves}
 let points = length(time)
 echo "points = $&points"
 .endc

@@ -156,12 +156,13 @@ xpfd vdd 0 ref fb up upb dn dnb div_rst pfd
 xwire_ref ref 0 cparasitic C=10f
 .option method=trap
 .tran 5p {tstop:.6e} 0 5p
-.meas tran receiver_delay trig v(src) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
 
 .control
 set norefvalue
 run
 wrdata receiver_waves.txt v(src) v(ref)
+let points = length(time)
+echo "points = $&points"
 .endc
 """
 
@@ -199,12 +200,15 @@ cvmid vmid 0 100f
 .option method=trap trtol=1 klu
 .save v(ref) v(fb) v(vctrl) v(src)
 .tran {step / 2:g} {tstop:.6e} 0 {step:g}
-.meas tran vctrl_end find v(vctrl) at={tstop * 0.999:.6e}
 
+* no .meas line in the netlist, because ngspice -b runs the whole transient a second time after the control
+* section when it finds one
 .control
 set norefvalue
 run
 wrdata settling_waves.txt v(ref) v(fb) v(vctrl) v(src)
+let points = length(time)
+echo "points = $&points"
 .endc
 """
 

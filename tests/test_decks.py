@@ -1,9 +1,11 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rovphase import decks, settling
+from rovphase import decks, settling, spice
+from rovphase.measure import MeasurementError
 from rovphase.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -172,3 +174,107 @@ def test_capacitor_states_refuse_a_missing_or_empty_cell():
         settling.capacitor_states(NETLIST, "charge_pump", "xpump", 0.5)
     with pytest.raises(SimulationError):
         settling.capacitor_states(NETLIST, "loop", "xfilter", 0.5)
+
+
+METERED = {("bias", "vcc"), ("bias", "vdd"), ("ring", "vcc"), ("ring", "vdd"), ("divider", "vcc"),
+           ("divider", "vdd"), ("ref_rx", "vdd"), ("pfd", "vdd"), ("pump", "vdd"), ("preset", "vdd")}
+
+
+def instances(text, name):
+    lines = [line.split() for line in spice.logical_lines(text)]
+    head = next(index for index, words in enumerate(lines) if words[:2] == [".subckt", name])
+    end = next(index for index in range(head, len(lines)) if lines[index][0] == ".ends")
+    return lines[head], lines[head + 1:end]
+
+
+def test_metered_core_puts_every_block_on_its_own_meter():
+    original = decks.CORE.read_text()
+    text, meters = decks.metered_core(original)
+    assert set(meters) == METERED
+    head, body = instances(text, "pll_core_metered")
+    assert head[2:] == instances(original, "pll_core")[0][2:]
+    sources = {words[0]: words[1:] for words in body if words[0].startswith("vmeter_")}
+    assert sources == {meter: [supply, f"{supply}_{block}", "0"] for (block, supply), meter in meters.items()}
+
+    unmetered = []
+    for words in body:
+        if words[0].startswith("vmeter_"):
+            continue
+        nets = {f"{supply}_{words[0][1:]}": supply for supply in ("vcc", "vdd")}
+        unmetered.append([nets.get(word, word) for word in words])
+    assert unmetered == instances(original, "pll_core")[1]
+
+
+def test_metered_core_reads_continued_and_upper_case_lines():
+    text = """.SUBCKT pll_core vcc vdd vss a
+XAMP vcc vdd vss
++ a amp
+xload a vss cparasitic C=5f
+.ENDS
+"""
+    metered, meters = decks.metered_core(text)
+    assert meters == {("amp", "vcc"): "vmeter_vcc_amp", ("amp", "vdd"): "vmeter_vdd_amp"}
+    assert "XAMP vcc_amp vdd_amp vss a amp" in metered.splitlines()
+    assert "xload a vss cparasitic C=5f" in metered.splitlines()
+
+
+@pytest.mark.parametrize("text", ["", ".subckt ring vcc vdd vss\nxa vcc vss amp\n.ends\n",
+                                  ".subckt pll_core vcc vdd vss\nxa vcc vss amp\n",
+                                  ".subckt pll_core vdd vss\nxa vdd vss amp\n.ends\n",
+                                  ".subckt pll_core vcc vdd vss\nxa vcc vss amp\nr1 vdd vss 1k\n.ends\n",
+                                  ".subckt pll_core vcc vdd vss a\nxa a vss amp\n.ends\n"])
+def test_metered_core_refuses_a_core_it_cannot_meter(text):
+    with pytest.raises(SimulationError):
+        decks.metered_core(text)
+
+
+def test_lock_records_the_meters_only_when_metered():
+    plain = decks.lock(9, 6, 63.5e-9, 21.7e-9, 1.2, STATE)
+    assert instance(plain, "xcore")[-1] == "pll_core" and "vmeter_" not in plain
+    deck = decks.lock(9, 6, 63.5e-9, 21.7e-9, 1.2, STATE, metered=True)
+    assert instance(deck, "xcore")[-1] == "pll_core_metered"
+    assert len(re.findall(r"(?m)^\.subckt pll_core_metered ", deck)) == 1
+    _, meters = decks.metered_core(decks.CORE.read_text())
+    recorded = instance(deck, "wrdata")[2:]
+    assert recorded[:5] == ["v(xcore.ref)", "v(fb)", "v(xcore.vctrl)", "i(vvcc)", "i(vvdd)"]
+    assert recorded[5:] == [f"i(v.xcore.{meter})" for meter in meters.values()]
+    assert "klu" in instance(deck, ".option")
+
+
+def test_average_of_a_square_wave():
+    time = np.linspace(0, 4e-9, 4001)
+    value = np.where((time % 1e-9) < 0.25e-9, 4e-3, 0.0)
+    assert decks.average(time, value) == pytest.approx(1e-3, rel=2e-3)
+    assert decks.average(time, 2 * value) == pytest.approx(2e-3, rel=2e-3)
+    with pytest.raises(MeasurementError):
+        decks.average(time[:1], value[:1])
+    with pytest.raises(MeasurementError):
+        decks.average(time, np.where(time > 2e-9, np.nan, value))
+
+
+def test_block_powers_add_up_to_the_supplies():
+    time = np.linspace(0, 4e-9, 4001)
+    pulse = np.where((time % 1e-9) < 0.25e-9, 4e-3, 0.0)
+    currents = {("ring", "vcc"): np.full(time.size, 6e-3), ("pfd", "vdd"): pulse}
+    volts = {"vcc": 2.5, "vdd": 1.2}
+    total = 2.5 * 6e-3 + 1.2 * 1e-3
+    powers = decks.block_powers(time, currents, volts, total)
+    assert powers[("ring", "vcc")] == pytest.approx(15e-3)
+    assert powers[("pfd", "vdd")] == pytest.approx(1.2e-3, rel=2e-3)
+    assert decks.block_powers(time, currents, volts, total * 1.004)
+    for wrong in (total * 1.01, total * 0.99, 2 * total, 15e-3):
+        with pytest.raises(MeasurementError):
+            decks.block_powers(time, currents, volts, wrong)
+    with pytest.raises(MeasurementError):
+        decks.block_powers(time, {}, volts, total)
+
+
+def test_probe_ends_with_the_first_feedback_edge_after_the_receiver():
+    probed = decks.lock(9, 6, 15e-9, 5e-9, 1.2, STATE, probe_ref=True)
+    control = probed.split(".control", 1)[1].splitlines()
+    assert control[2:5] == ["stop when time > 6.000000e-09", "run", "delete all"]
+    rise = control.index("stop when v(fb) > 1.08")
+    assert control.index("if fb_last > 0.6") < control.index("stop when v(fb) < 0.12") < control.index("end") < rise
+    assert control[rise + 1:rise + 4] == ["resume", "rusage time", " ".join(instance(probed, "wrdata"))]
+    plain = decks.lock(9, 6, 63.5e-9, 21.7e-9, 1.2, STATE).split(".control", 1)[1].splitlines()
+    assert plain[2:4] == ["run", "rusage time"] and not [line for line in plain if line.startswith("stop")]

@@ -110,3 +110,29 @@ def test_cycles_needed_follows_the_loop_speed():
     assert settling.cycles_needed(slow, 0.5e-9, -5e6) > needed
     with pytest.raises(MeasurementError):
         settling.cycles_needed(Loop(icp=1e-9, kvco=650e6, r=5e3, c1=70e-12, c2=1.8e-12), 0.5e-9, 0.0)
+
+
+def netlist_lines(deck):
+    """Lines outside the control section."""
+    inside, lines = False, []
+    for line in deck.splitlines():
+        if line.strip().lower() == ".control":
+            inside = True
+        elif line.strip().lower() == ".endc":
+            inside = False
+        elif not inside:
+            lines.append(line.strip().lower())
+    return lines
+
+
+def test_settling_decks_run_once():
+    body = settling.deck(6, POINTS, 0.5e-9, 19.96e-9, 0.3, 18e-9, 0.9e-6, 1.2)
+    for deck in (body, settling.receiver(1.2)):
+        lines = netlist_lines(deck)
+        assert not [line for line in lines if line.startswith(".meas")]
+        assert "run" in deck.split(".control", 1)[1].split()
+        assert 'echo "points = $&points"' in deck
+    tran = next(line.split() for line in netlist_lines(body) if line.startswith(".tran"))
+    assert float(tran[2]) == pytest.approx(0.9e-6)
+    assert tran[4] == "1e-10"
+    assert "trtol=1" in next(line for line in netlist_lines(body) if line.startswith(".option"))

@@ -79,3 +79,10 @@ def test_timeline_refuses_a_failed_wake(change):
         table, _, _ = synthetic(errors=np.where(reference > 1.2e-6, 100e-12, 0.0))
     with pytest.raises(MeasurementError):
         wake.timeline(table, VDD)
+
+
+def test_wake_deck_runs_once():
+    deck = wake.deck(8, 12, (2.26e9, 2.42e9, 2.58e9), 0.52e-9, VDD, 40e-9, 2.3e-6, 4.1e-6)
+    netlist, control = deck.split(".control", 1)
+    assert not [line for line in netlist.splitlines() if line.strip().lower().startswith(".meas")]
+    assert control.split().count("run") == 1 and 'echo "points = $&points"' in control
