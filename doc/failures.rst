@@ -65,6 +65,14 @@ Operating point of the ring with its supply switch
    With the ring level behind its supply header, 2 to 4 of 20 ring samples at tt found no operating point, because Newton started the switched supply and bias line at 0 V.
    The level gives both lines a .nodeset at their operating values, which is a starting guess only and holds nothing in standby. The root cause was not found.
 
+Ring runs that cost a full start each
+   Every ring run of the tuning, loop and ring benches was its own ngspice process with its own operating point and kick, and about 40% of a run went to that operating point. A single transient that steps the band bits between measurement windows did not pay off, because after a band step the ring took more than ten periods to settle (8 to 9 at tt was still 0.1% off after nine), and a vctrl step through the bench's source impedance takes about 11 ns. A run started from a running ring's state pushed its operating point into gmin stepping at about 20 ms an iteration.
+   The runs of one bench now share one ngspice process that parses the deck once, and each run still starts from its own operating point and kick. The operating point skips the first plain Newton attempt (noopiter), which always failed on these decks, and the fine run leaves the inner nodes of the core's dummy devices to the operating point, which cut it from about 250 to 63 iterations with the same waveform.
+
+Command history in HOME
+   ngspice reading commands from a pipe writes its command history to HOME, which may be read-only or shared in CI.
+   Each ring session points HOME at its own run folder.
+
 Bias and preset
 ---------------
 
@@ -139,6 +147,10 @@ Figures from a stopped pump transient
    At ff and -40 C the pump bench's transient stopped with a time step too small in the bias cell on its supply ramp, and the bench still printed figures, because its measures were clipped to the data that existed.
    The deck now fails unless the transient reaches its end, and the largest step is 0.25 ns, with which every corner runs through. The step limit moved the static offset by about 1 ps at tt.
 
+Pump offset that moves with the time step
+   With only the largest step changed, the pump bench's static offset read 4.45, 6.47, 5.45 and 6.03 ps at tt for 0.25, 0.5, 1 and 0.125 ns, and 3.65 against 1.18 ps at ff for 0.25 and 0.5 ns, so the figure is not converged in the step and the verdict at ss against 10 ps lies inside that spread.
+   Not repaired yet. The bench keeps its 0.25 ns step, and the offset row stays listed in signoff/pending with this spread.
+
 Divider
 -------
 
@@ -181,6 +193,18 @@ Tail bias node not off in power-down at 125 C
 Drive tied to ground at power-up
    A bench drive referred to ground held the bases above collectors still at 0 V at the start, and the transient stopped with the VBIC temperature at NaN.
    The drive is referred to vcc and starts at 2 ns.
+
+Time step too small in the divider sweep
+   With 50 steps a cycle and no further limit, the sweep's runs stopped with a time step too small at 8 ps (tt, 1.2 GHz) and at 12.5 to 16.7 ps (ss, 1.2 and 1.6 GHz), with vbn at NaN after one non-converged step, from which every retry started again.
+   The bench limits the step to 6 ps at every input frequency, and the drive is a trapezoid written as a function of time, which removes the step cuts that ngspice made at every corner of a pulse source.
+
+Divider runs lost after a resumed transient
+   A transient that was stopped at a check and resumed past its last stop left the following runs of the sweep without vectors.
+   Every sweep run now ends at its last check.
+
+cml2cmos gate row that read the supply
+   The cml2cmos_off bench bounded the largest LV gate voltage at 1.26 V, which the gates tied to vdd reach at ff, and pa and en_n overshoot vdd by up to 0.9 uV for about 0.2 us after the end of the vdd ramp (0.1 to 0.3 uV still with gear integration or 0.05 ns steps), so the row read 1.2600003 V.
+   The row now bounds the settled rise over vdd at 0 mV, and a second row bounds the gates at 1.26 V while vcc is up and vdd is still off.
 
 Loop
 ----
@@ -268,3 +292,15 @@ Settling errors that followed the time step
 Initial condition on a ring node
    An ``.ic`` on a ring node broke the operating point.
    The benches start the ring with a short current kick into one node instead.
+
+Settling run simulated twice
+   The settling and receiver decks held a .meas line in the netlist while their control section ran the transient, and ngspice -b then runs the whole transient a second time after the control section. The settling run cost twice its CPU (13.9 of the lock bench's 22.5 CPU minutes at tt), and the behavioural closure deck did the same.
+   The measures are made in the control section, or left out where nothing read them.
+
+Larger step in the settling run
+   A 1 ns largest step in place of 100 ps saved about 11% at tt with unchanged phase errors, but at ff the run stopped with a time step too small at 602 ns, on a tie cell's inner node, right after a 462 ps step onto a reference-edge breakpoint.
+   The 100 ps limit stays.
+
+Shared tie cells in the check run
+   With one tiehi and one tielo cell for every control pin of the core, the transistor check run at ss stopped with a time step too small at 74.4 ns, first on the ring's supply meter and then on the ring switch's enable inverter.
+   Every control pin keeps its own tie cell.
