@@ -300,7 +300,10 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     tstop = standby_falls + (sequence.wake() + sequence.lock()) * relock.CLOCK + after
     vvp = wake.compile_logic(corner.folder)
     kit = ["sg13g2_buf_1"]
-    body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, vvp=vvp.name)
+    # the filter's capacitors start charged to the tap, which the .ic on vctrl alone leaves behind their series
+    # resistance
+    charged = settling.capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", settling.tap_voltage(tap))
+    body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, vvp=vvp.name, state=charged)
     _, _, seconds = spice.run(corner, "wake", body, levels=["behavioural/oscillator_reset.spice"], kit=kit)
     table = spice.read_table(corner.folder / "wake_waves.txt", wake.WAVES)
     fell, changeover, locked, settled, edges, errors = wake.timeline(table, corner.vdd)

@@ -251,6 +251,40 @@ Timing
      - 64
      - 0.82 us
 
+Implementation
+--------------
+
+``make flow`` and the sign-off's flow bench take rovphase_ctrl through the PDK's stock OpenROAD flow to the routed and extracted block, with the settings in flow/config.mk and the constraints in flow/rovphase_ctrl.sdc.
+Timing is repaired and reported at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session, with a 5% derate on cell and net delays, early and late.
+The bench prints the worst setup and hold slack over both corners and every path group, and the detailed router's violation count from its last iteration. The flow's own LVS step is not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clk_ctrl period
+     - 12.8 ns
+   * - fb_cnt period
+     - 8.0 ns
+   * - clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+   * - input delay of every input but the clocks, against clk_ctrl
+     - 4.0 ns largest, 0 ns smallest
+   * - output delay of every output, against clk_ctrl
+     - 4.0 ns largest, 0 ns smallest
+   * - port driver and load
+     - sg13g2_buf_4, 10 fF
+   * - fb_cnt to clk_ctrl, and clk_ctrl to fb_cnt
+     - at most 8.0 ns with clock latency ignored, no hold check
+   * - rst_n, standby, cmp_out
+     - no hold check
+
+The two clocks are asynchronous, and every path between them is bounded to one fb_cnt period rather than cut, so that a Gray count still changes one bit at a time at the first synchroniser flop.
+The Gray counters reach clk_ctrl only through rise_meta and fall_meta, and clk_ctrl reaches the counters only through the synchronised reset.
+The block is 240 by 240 um with a 200 by 200 um core at 51% utilisation, and holds 151 flip-flops, no latches and about 1,500 logic cells.
+The flow makes its own routing tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), because with the platform's tracks the detailed route took 2.6 times the CPU.
+
 Registers
 ---------
 

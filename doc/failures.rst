@@ -304,3 +304,7 @@ Larger step in the settling run
 Shared tie cells in the check run
    With one tiehi and one tielo cell for every control pin of the core, the transistor check run at ss stopped with a time step too small at 74.4 ns, first on the ring's supply meter and then on the ring switch's enable inverter.
    Every control pin keeps its own tie cell.
+
+Wake run as the settling run
+   With the control logic through d_cosim as the lock bench's settling run (reset, bias wait, band and preset written through the register port, wake from standby), the loop locked at tt, ss and ff, with 139 to 203 cycles held at the end and locked raised 1.572 us after standby fell, but it differed from the model by 134 to 158% of the start error. At tt the phase error grew from 814 to 1056 ps over the first 15 cycles after the changeover before the pump acted. A pump deck with cp_en stepped at tt gave the DN current 20 ns after the enable but the UP current only about 100 ns after it, overshooting to 79 uA at 170 ns and still settling at 300 ns, because the UP side's replica amplifier restarts from its off state. The sign-off settling run has cp_en high from its operating point and does not see this. In the same runs vctrl fell from 0.70 to 0.44 V after the preset register was written from tap 8 to tap 12, and the hold buffer took about 2 us to bring it back.
+   Not repaired yet (listed in signoff/pending). The lock bench keeps the settling run with the kit's tie cells on the control inputs. The wake deck of ``make wake`` now starts the loop filter's capacitors at the tap, which the ``.ic`` on vctrl alone had left at zero behind their series resistance.

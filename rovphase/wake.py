@@ -1,7 +1,7 @@
-"""Wake run: the settling deck with the control logic itself in place of the tie cells, through ngspice's d_cosim.
+"""Wake run: the settling run's transistor blocks with the control logic itself, through ngspice's d_cosim.
 
 The logic is reset with standby high, waits for the bias, takes the band and preset codes through its register
-port, and wakes when standby falls. The oscillator and dividers are behavioural, as in the settling run."""
+port, and wakes when standby falls. The oscillator and dividers are behavioural."""
 
 import subprocess
 from pathlib import Path
@@ -58,8 +58,9 @@ def writes(pairs, first, spacing):
     return events
 
 
-def deck(band, tap, points, delay, vdd, release, wake, tstop, step=100e-12, vvp="ctrl_cosim.vvp"):
-    """The wake deck: reset released at release, band and preset written after it, standby falling at wake.
+def deck(band, tap, points, delay, vdd, release, wake, tstop, step=100e-12, vvp="ctrl_cosim.vvp", state=""):
+    """The wake deck: reset released at release, band and preset written after it, standby falling at wake. state
+    holds further .ic lines (the loop filter's capacitors at the tap).
 
     The supplies ramp up with the logic in reset, which holds bias_en low, so the bias starts through its own
     start-up when reset is released."""
@@ -115,6 +116,7 @@ cvmid vmid 0 100f
 {settling.WIRES}
 
 .ic v(vctrl)={start:.4f} v(xfilter.zero)={start:.4f}
+{state}
 * as in the settling run, a tight truncation error places the behavioural fb edge
 .option method=trap trtol=1 klu
 .save v(ref) v(fb) v(vctrl) v(stim_standby) v(div_rst) v(cp_en) v(hold) v(out_locked) v(out_cal_fail)
