@@ -156,3 +156,73 @@ A reading of the first-cut cells, with each finding measured on the cells as the
      - In a clean clone with an empty HOME, ``make test`` stopped at ``No module named pytest``, because only the CI script made the Python environment.
      - The Makefile builds build/venv from a pinned requirements file for every target that runs Python, and the CI script calls the same targets.
      - CI on a clean clone with an empty HOME
+
+Review of the drawn core and the corners
+----------------------------------------
+
+A third reading covered the design with the drawn ring core in the loop: the cells' netlists against the kit's model cards, the control logic, the run folders of a clean-clone sign-off run, and 30 further mismatch seeds of the ring bench at ss. It gave the items RV-1 to RV-11. Items marked open are listed in signoff/pending and are repaired by later design steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - RV-1
+     - blocker
+     - Phase spacing 6.49 ps at ss over the 20 sign-off samples (4.67 ps over 30 further seeds) and 4.24 ps at tt, against 4 ps. The kit draws one area factor for each npn13G2 instance (sigma 10%, whatever Nx or emitter length), so only the number of separate instances averages it, and 3 a side in the ring and 4 a side in the buffers are too few. The linear budget perturbs Vbe only and misses the area-scaled capacitances and base-collector charge.
+     - Open. The budget is to perturb instance area as the kit does, and the ring stage is to be scaled about four times at equal current density, with about 16 instances a side in the phase buffer pairs, the swing no higher than now, and the core redrawn.
+     - ring bench, 20 samples at every corner (rows phase_spacing, duty_low, duty_high); ``make budget`` against 60 samples at ss
+   * - RV-2
+     - major
+     - vdd pushing of 101, 204 and 27 MHz/V at tt, ss and ff against 8 MHz/V. Each band unit of ring_tune has its switch in the source with the gate at vdd, while the reference diode has none, so the band current follows vdd.
+     - Open. Unit sources always on, steered at the drain or switched above a cascode.
+     - tuning bench vdd_pushing_mhzv at every corner (locked row vdd_pushing)
+   * - RV-3
+     - major
+     - At a fixed code the ring slows by 6.8 to 8.1% from -40 to 125 C, so a band chosen at 27 C falls up to 4.1% short at the other end, and a part that warms after calibration rails, slips and searches again.
+     - Open. A temperature term in the ring's current split (PTAT minus CTAT), drift under 2% at a fixed code.
+     - drift bench (rows drift_reach_low and drift_reach_high), with calibration at one temperature end and operation at the other to be added
+   * - RV-4
+     - minor
+     - The lock test passes a loop railed about 0.5% off frequency (at most one count of slip in the window), so ``locked`` can rise for about 3 us off frequency.
+     - Open. A lock test that a 0.4% offset can't pass.
+     - logic bench case at 0.4% offset, to be added with the repair
+   * - RV-5
+     - minor
+     - After ``cal_fail`` a standby and wake starts a new search, while the control logic's manual says that the search waits for a reset or a register write.
+     - Open. The logic and the manual are to agree.
+     - logic bench case, to be added with the repair
+   * - RV-6
+     - minor
+     - The search holds vctrl at preset tap 8, about 11 mV above vmid, which biases every window's count by about half a count.
+     - Open. Hold at vmid, or take the offset out of the count.
+     - logic bench case at a band edge, to be added with the repair
+   * - RV-7
+     - major
+     - When a switched supply turns on, the divider's npn13G2 reach 1.73 to 1.97 V of Vce and a cml2cmos gate rises 21 mV over vdd at ff and -40 C, and no row bounds it.
+     - Open. A slower header turn-on or a clamp, with a row on the wake transient.
+     - divider and standby benches (signoff/pending, wake_transients)
+   * - RV-8
+     - major
+     - The clean-clone sign-off run took 210 CPU-minutes on 8 cores, before the flow, the faults and the noise benches, while a 2-core CI machine has 120 minutes.
+     - The settling run is simulated once (a netlist ``.meas`` had made ngspice run it twice), the whole-core decks use KLU, the ring runs of a bench share one ngspice process, and the deck benches run shorter windows where every figure held, with every row, corner, mismatch sample, temperature and supply kept. With the flow and two more planted faults the clean-clone run took 69.9 CPU minutes and 13.2 minutes, and 106.9 and 19.7 in a slower run of the same content.
+     - ``/usr/bin/time -v .ci/run`` on a clean clone with an empty HOME (README, Results)
+   * - RV-9
+     - minor
+     - cml2cmos_lv_gate read 1.2600004 V against 1.26 V at ff, because the gates tied to vdd sit at the corner's own vdd.
+     - The row bounds the settled rise over vdd at 0 mV, as standby_lv_gate does.
+     - cml2cmos_off bench lv_gate_over_vdd_mv at -40 and 125 C and vcc 2.625 V at every corner (row cml2cmos_lv_gate)
+   * - RV-10
+     - minor
+     - The sign-off's tables label the ring rows "schematic", while the ring decks hold the extraction of the drawn core (a run folder's cells.spice begins with "ring_core, extracted by Magic").
+     - A 'tool:' row in signoff/pending. The README keeps its own labels, which name the extracted core.
+     - reading a run folder of each bench that holds the ring
+   * - RV-11
+     - major
+     - In a clean clone with an empty HOME, ``make lock`` stopped at the missing layout of ring_core and then failed in its plot step with a Python traceback.
+     - Every target that simulates a configuration with the drawn core builds its layout first, and the plot step reports a run that left no record in one line.
+     - ``make lock`` and ``make test`` in a clean clone with an empty HOME
