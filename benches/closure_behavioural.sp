@@ -60,7 +60,7 @@ c7n n7 0 20f
 .tran 4p {tstop} uic
 * measures stay in the control section, because a netlist .meas makes ngspice -b run the transient twice
 .csparam half = {vdd / 2} level = {vcc - 0.15} tail = {tstop - 3 * tref} tail_fb = {tstop - 3 * tref - tref / 2}
-.csparam last = {tstop - 20n} end = {tstop - tref}
+.csparam last = {tstop - 20n} final = {tstop - tref}
 
 .control
 set norefvalue
@@ -69,7 +69,7 @@ wrdata closure_behavioural.txt v(xdut.ref) v(fb) v(xdut.vctrl)
 meas tran error_start trig v(xdut.ref) val = $&half rise = 2 targ v(fb) val = $&half rise = 2
 meas tran error_end trig v(xdut.ref) val = $&half rise = 1 td = $&tail targ v(fb) val = $&half rise = 1 td = $&tail_fb
 meas tran out_period trig v(p0) val = $&level rise = 1 td = $&last targ v(p0) val = $&level rise = 41 td = $&last
-meas tran vctrl_end_v find v(xdut.vctrl) at = $&end
+meas tran vctrl_end_v find v(xdut.vctrl) at = $&final
 let phase_error_start_ps = error_start * 1e12
 let phase_error_end_ps = error_end * 1e12
 let f_out_ghz = 40 / out_period * 1e-9
