@@ -6,7 +6,7 @@ NETLISTS := $(addprefix build/spice/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/rovphase.toml
 LAYOUT := build/layout/ring_core.gds
 
-.PHONY: all netlists venv test lock tuning closure logic flow wake preset crossings signoff layout budget clean
+.PHONY: all netlists venv test lock tuning noise closure logic flow wake preset crossings signoff layout budget clean
 
 all: netlists
 
@@ -51,6 +51,11 @@ lock: netlists venv $(LAYOUT)
 tuning: netlists venv $(LAYOUT)
 	status=0; signoff sim $(CONFIG) tuning --corner tt || status=$$?; \
 	$(PYTHON) -m rovphase.plots tuning $(RUNS).tuning/spec/tuning/tt/tuning_table.txt doc/plots/tuning_tt.png && exit $$status
+
+# the loop bench at tt, with the jitter estimate and its phase noise by source
+noise: netlists venv $(LAYOUT)
+	status=0; signoff sim $(CONFIG) loop --corner tt || status=$$?; \
+	$(PYTHON) -m rovphase.plots noise $(RUNS).loop/spec/loop/tt/phase_noise.txt doc/plots/phase_noise_tt.png && exit $$status
 
 # behavioural blocks, the first closure of the loop
 closure:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop figures at one corner: block measurements and the model (loop), or the settling run with the behavioural
-oscillator and ten reference cycles of the whole transistor core in its place (lock)."""
+"""Loop figures at one corner: block measurements, the model, the jitter estimate from device noise and simulated
+sensitivities, and the reference spur (loop), or the settling run with the behavioural oscillator and ten reference
+cycles of the whole transistor core in its place (lock)."""
 
 import dataclasses
 import sys
@@ -13,7 +14,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ring  # noqa: E402
-from rovphase import decks, measure, relock, settling, spice, start, wake  # noqa: E402
+from rovphase import decks, isf, measure, noise, relock, settling, sources, spice, spur, start, wake  # noqa: E402
 from rovphase.model import Loop  # noqa: E402
 
 TARGET = 2.5e9
@@ -30,6 +31,10 @@ GUARD = 15e-12
 # phase error at the changeover after a wake: the first fb edge lags by the release path and the divider (0.83 ns in
 # the wake run at tt), and the divider's retiming moves it by up to one of its input cycles (0.8 ns)
 START_ERRORS = (-0.8e-9, 1.6e-9)
+# the reference clock's phase noise floor, an input condition of the jitter estimate
+REFERENCE_FLOOR = -150
+# the phase-noise record spans the integration range with a decade either side
+RECORD = (1e5, 1e9)
 
 
 def figure(name, value):
@@ -81,7 +86,8 @@ def loop_mode(corner):
     state = start.bias_state(corner)
     # vmid held at the level of the ladder deck's operating point
     with spice.RingSession(corner, state, probes=("vmid",)) as ladder:
-        held = spice.held_vmid(corner.netlist.read_text(), ladder.vmid())
+        vmid = ladder.vmid()
+        held = spice.held_vmid(corner.netlist.read_text(), vmid)
     with spice.RingSession(corner, state, ladder=False, held=held) as session:
         found, _ = frequencies(corner, state, runs, session)
     low, high = found[0::2], found[1::2]
@@ -105,6 +111,12 @@ def loop_mode(corner):
 
     relock_us, coldstart_us = wake_times(corner, state, low, high, icp, (r, c1, c2))
 
+    # jitter and spur at the centre band's lock voltage
+    volts = TUNES[0] + (TARGET - low[centre]) / gains[centre]
+    loop = Loop(icp=icp, kvco=gains[centre], r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
+    ripple = spur.measure(corner, state, volts, icp)
+    estimate = jitter(corner, state, centre, volts, vmid, loop, ripple)
+
     figure("phase_margin_deg", measure.worst(margins, largest=False))
     figure("bandwidth_mhz", measure.worst(bandwidths) / 1e6)
     figure("kvco_mhzv", gains[centre] / 1e6)
@@ -116,6 +128,72 @@ def loop_mode(corner):
     figure("filter_c2_pf", c2 * 1e12)
     figure("relock_us", relock_us * 1e6)
     figure("coldstart_us", coldstart_us * 1e6)
+    for name, value in estimate.items():
+        figure(name, value)
+    figure("spur_dbc", spur.spur_dbc(gains[centre], ripple.amplitude))
+    figure("spur_ripple_uv", ripple.amplitude * 1e6)
+    figure("static_offset_ps", ripple.offset * 1e12)
+
+
+def jitter(corner, state, code, volts, vmid, loop, ripple):
+    """Integrated jitter from 1 to 78 MHz and its parts, estimated from device noise and simulated sensitivities:
+    the ring's sensitivity from charge kicks and its devices' noise from .noise at the bias points of one cycle,
+    high-passed by the loop; the pump's and filter's noise on vctrl, high-passed the same way; the edge noise of the
+    receiver, dividers and detector and the reference clock's floor, low-passed. Writes phase_noise.txt."""
+    print("# jitter: an estimate from device noise (.noise at bias points) and simulated sensitivities (charge "
+          "kicks), not from a transient, whose devices are silent", file=sys.stderr)
+    ring = isf.ring_noise(corner, state, code, volts, vmid, 1 / TARGET)
+    pump = sources.pump_noise(corner, state, volts)
+    passive = sources.filter_noise(corner, state, volts)
+    edges = sources.edge_noise(corner, state, volts)
+
+    frequencies = noise.grid(*RECORD)
+    high, low = noise.shaping(loop, frequencies)
+    impedance = np.abs(loop.z(2j * np.pi * frequencies)) ** 2
+    rates = {group: noise.resample(ring.frequencies, np.maximum(rate, 1e-40), frequencies)
+             for group, rate in ring.rates.items()}
+    free = noise.oscillator(sum(rates.values()), frequencies)
+    parts = {group.replace(" ", "_"): noise.oscillator(rate, frequencies) * high for group, rate in rates.items()}
+
+    # the pump's white noise flows for its share of a cycle, its slow noise counts with the square of that share
+    duty = max(ripple.up_width, ripple.dn_width) * F_REF
+    on, off = pump["on"], pump["off"]
+    slow = on["flicker"] / on["frequency"]
+    rest = np.clip(on["density"] - slow, 0, None)
+    current = duty * rest + duty ** 2 * slow + (1 - duty) * off["density"]
+    current = np.exp(np.interp(np.log(frequencies), np.log(on["frequency"]), np.log(current)))
+    parts["charge_pump"] = noise.from_vctrl(loop, TARGET, frequencies, impedance * current) * high
+    filtered = np.exp(np.interp(np.log(frequencies), np.log(passive["frequency"]), np.log(passive["density"])))
+    parts["loop_filter"] = noise.from_vctrl(loop, TARGET, frequencies, filtered) * high
+    edge = noise.edge_noise(np.hypot(edges["reference"], edges["feedback"]), F_REF)
+    parts["receiver_detector_divider"] = np.full_like(frequencies, edge) * low
+    parts["reference_clock"] = np.full_like(frequencies, noise.reference_floor(REFERENCE_FLOOR, F_REF)) * low
+    total = sum(parts.values())
+    names = ["total", "free_running_ring", *parts]
+    np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([frequencies, total, free, *parts.values()]),
+               header="frequency_hz " + " ".join(names) + " (excess delay in s^2/Hz, estimate from device noise and "
+               "simulated sensitivities, loop model at this corner)", comments="")
+
+    ring_groups = [group.replace(" ", "_") for group in isf.GROUPS]
+    found = {"jitter_ps": noise.rms(frequencies, total) * 1e12,
+             "jitter_ring_ps": noise.rms(frequencies, sum(parts[name] for name in ring_groups)) * 1e12}
+    for name in parts:
+        if name not in ring_groups:
+            found[f"jitter_{name}_ps"] = noise.rms(frequencies, parts[name]) * 1e12
+    for name in ring_groups:
+        found[f"jitter_ring_{name}_ps"] = noise.rms(frequencies, parts[name]) * 1e12
+    found["ring_pn_1mhz_dbc"] = float(noise.phase_noise_dbc(TARGET, np.interp(np.log(1e6), np.log(frequencies), free)))
+    found["isf_linearity"] = ring.sensitivity.linearity
+    found["isf_residual_pct"] = 100 * ring.sensitivity.residual
+    found["isf_line_drift_pct"] = 100 * ring.sensitivity.line_drift
+    for line, value in ring.sensitivity.lines.items():
+        found[f"isf_{line}_ps_per_fc"] = value * 1e-3
+    found["edge_reference_fs"] = edges["reference"] * 1e15
+    found["edge_feedback_fs"] = edges["feedback"] * 1e15
+    found["pump_duty_pct"] = 100 * duty
+    found["noise_cpu_minutes"] = (ring.seconds + pump["on"]["cpu_seconds"] + pump["off"]["cpu_seconds"]
+                                  + passive["cpu_seconds"] + edges["cpu_seconds"] + ripple.seconds) / 60
+    return found
 
 
 def preset_levels(corner, state):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Ring tuning at one corner from the corner's cells: band range, overlap, gain, frequency at vmid, vdd pushing and
-npn13G2 Vce."""
+"""Ring tuning at one corner from the corner's cells: band range, overlap, gain, frequency at vmid, vdd and vcc
+pushing with the deterministic jitter that supply ripple causes in the closed loop, and npn13G2 Vce."""
 
 import sys
 from pathlib import Path
@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rovphase import measure, spice, start  # noqa: E402
+import loop as loop_bench  # noqa: E402
+from rovphase import measure, noise, spice, start  # noqa: E402
+from rovphase.model import Loop  # noqa: E402
 
 CODES = range(16)
 TUNES = (0.4, 0.6, 0.8)
@@ -17,6 +20,10 @@ TARGET = 2.5e9
 # the slowest band at ss runs near 1 GHz, so the first window is sized for it
 FIRST_PERIOD = 1 / 0.9e9
 SUPPLIES = (1.14, 1.26)
+RAILS = (2.375, 2.625)
+# supply ripple for the deterministic jitter figures
+RIPPLE = 10e-3
+RIPPLE_FREQUENCIES = (1e6, 5e6, 50e6)
 # both supply runs measure the same edges of the same window, so the kick's settling cancels in the difference
 SUPPLY_SKIPPED = 3
 SUPPLY_PERIODS = 4
@@ -66,7 +73,7 @@ def pushing(low, high, supplies=SUPPLIES):
 
 
 def supply_sweep(session, state, probes, code, frequency):
-    """Ring frequency at vctrl 0.6 V in one band at each supply."""
+    """Ring frequency at vctrl 0.6 V in one band at each vdd."""
     period = 1 / frequency
     stop = spice.KICK + (SUPPLY_SKIPPED + SUPPLY_PERIODS + 0.5) * period * 1.15
     found, seconds = [], 0.0
@@ -76,6 +83,33 @@ def supply_sweep(session, state, probes, code, frequency):
         seconds += spent
         found.append(spice.ring_frequency(table, SUPPLY_SKIPPED, SUPPLY_PERIODS))
     return found, seconds
+
+
+def rail_sweep(corner, probes, code, frequency):
+    """Ring frequency at vctrl 0.6 V in one band at each vcc, each run in a session whose bias cell starts at its
+    operating point at that vcc, because from the corner's own it takes tens of ns to move."""
+    period = 1 / frequency
+    stop = spice.KICK + (SUPPLY_SKIPPED + SUPPLY_PERIODS + 0.5) * period * 1.15
+    found, seconds = [], 0.0
+    for rail in RAILS:
+        state = start.bias_state(corner, vcc=rail)
+        with spice.RingSession(corner, state, probes=probes) as session:
+            table, spent = session.run(spice.RingRun(code, TUNES[1], period / 50, stop, state, probes=probes,
+                                                     rail=rail))
+        seconds += spent
+        found.append(spice.ring_frequency(table, SUPPLY_SKIPPED, SUPPLY_PERIODS))
+    return found, seconds
+
+
+def ripple_figures(corner, state, frequencies, band, pushings):
+    """Peak-to-peak jitter of the closed loop from RIPPLE volts on each supply at each ripple frequency, with the
+    pump, filter and gain of this corner in the model."""
+    icp, (r, c1, c2), _ = loop_bench.pump_and_filter(corner, state)
+    kvco = (frequencies[band, -1] - frequencies[band, 0]) / (TUNES[-1] - TUNES[0])
+    model = Loop(icp=icp, kvco=kvco, r=r, c1=c1, c2=c2, n=loop_bench.N, f_ref=loop_bench.F_REF)
+    return {f"ripple_{supply}_{frequency / 1e6:g}mhz_ps":
+            noise.ripple_jitter(model, TARGET, pushing * 1e6, RIPPLE, frequency) * 1e12
+            for supply, pushing in pushings.items() for frequency in RIPPLE_FREQUENCIES}
 
 
 def figures(frequencies):
@@ -107,8 +141,12 @@ def main():
             found = figures(frequencies)
             band = pushing_code(frequencies)
             supplied, spent = supply_sweep(ladder, state, probes + ("vmid",), band, frequencies[band, 1])
-        seconds += spent
+        railed, more = rail_sweep(corner, probes + ("vmid",), band, frequencies[band, 1])
+        seconds += spent + more
         found["vdd_pushing_mhzv"] = pushing(*supplied)
+        found["vcc_pushing_mhzv"] = pushing(*railed, supplies=RAILS)
+        found.update(ripple_figures(corner, state, frequencies, band,
+                                    {"vdd": found["vdd_pushing_mhzv"], "vcc": found["vcc_pushing_mhzv"]}))
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"tuning.py: {failure}")
     rows = [(code, tune, frequencies[code, column]) for code in CODES for column, tune in enumerate(TUNES)]
@@ -116,7 +154,9 @@ def main():
     print(f"tuning at {corner.name}: largest Vce {vce:.3f} V at {device}, {spice.cpu_seconds():.0f} CPU s "
           f"({seconds:.0f} in ring runs); band {band} at vctrl 0.6 V runs "
           f"{', '.join(f'{value / 1e9:.6f}' for value in supplied)} GHz at vdd "
-          f"{', '.join(f'{value:g}' for value in SUPPLIES)} V", file=sys.stderr)
+          f"{', '.join(f'{value:g}' for value in SUPPLIES)} V and "
+          f"{', '.join(f'{value / 1e9:.6f}' for value in railed)} GHz at vcc "
+          f"{', '.join(f'{value:g}' for value in RAILS)} V", file=sys.stderr)
     for name, value in found.items():
         figure(name, value)
     figure("vce_max_v", vce)

@@ -308,3 +308,47 @@ Shared tie cells in the check run
 Wake run as the settling run
    With the control logic through d_cosim as the lock bench's settling run (reset, bias wait, band and preset written through the register port, wake from standby), the loop locked at tt, ss and ff, with 139 to 203 cycles held at the end and locked raised 1.572 us after standby fell, but it differed from the model by 134 to 158% of the start error. At tt the phase error grew from 814 to 1056 ps over the first 15 cycles after the changeover before the pump acted. A pump deck with cp_en stepped at tt gave the DN current 20 ns after the enable but the UP current only about 100 ns after it, overshooting to 79 uA at 170 ns and still settling at 300 ns, because the UP side's replica amplifier restarts from its off state. The sign-off settling run has cp_en high from its operating point and does not see this. In the same runs vctrl fell from 0.70 to 0.44 V after the preset register was written from tap 8 to tap 12, and the hold buffer took about 2 us to bring it back.
    Not repaired yet (listed in signoff/pending). The lock bench keeps the settling run with the kit's tie cells on the control inputs. The wake deck of ``make wake`` now starts the loop filter's capacitors at the tap, which the ``.ic`` on vctrl alone had left at zero behind their series resistance.
+
+Noise and jitter
+----------------
+
+Noise analysis with nothing to save
+   The ring's first noise deck kept the ring bench's ``.save`` of node voltages. ngspice then saved no noise vector, ran no noise analysis and reported "Too many iterations without convergence", which looked like an operating point that failed.
+   The noise decks carry no ``.save`` line.
+
+Noise operating point at 125 C
+   At ss the ring's noise operating point failed in gmin stepping, source stepping and the transient operating point, because ``.noise`` takes no ``.ic`` and every npn13G2 starts from the kit's junction voltage at 125 C, where the first iterate drives a self-heating node to NaN.
+   The noise deck gives every npn13G2 selft=0 with its mean temperature rise in the running ring as dtemp (read from the thermal nodes at the end of the kick run), and starts every node from the kick run's last values with ``.nodeset``. The operating point then converges at every bias point at tt and ss. The temperature of each device is its average over the cycle, which is what its 5 ns thermal time constant gives it in the running ring.
+
+Kicks read too close together
+   With a kick every four cycles read at the third edge after it, a kick whose phase fell just after an edge came before the edge that closes the reading, and the run stopped.
+   Kicks come every five cycles.
+
+Linearity check on a steep part of the sensitivity
+   The double kick first repeated the kick at phase 0.02 of the node's cycle, where the sensitivity crosses zero. Between the two the phase had drifted by the shifts of the kicks in between, and the shifts differed by a factor of 5.2.
+   The double kick repeats a kick on the broad positive lobe (phase 0.31), and is compared with the fitted sensitivity at its own measured phase: 1.02 at tt and 0.99 at ss.
+
+Bias lines seen at 16 bias points
+   With only the stage nodes held, the noise of ring_tune and the bias cell reached the ring through the tails, and its weighted sum alternated between about 0.9 and 0.1 of its peak from one bias point to the next: the four stages repeat eight times a cycle, so 16 points alias that ripple, and the mean of the squares counted noise from around 20 GHz at full weight.
+   The two tail bias lines are held as well, with the mean of their sensitivity as their weight, so that only the slow part of their noise counts.
+
+Line sensitivity from kicks
+   Kicks into the tail bias lines read at the third edge gave -4674 s/C at tt when they came last in the run and -950 s/C when they came first, because the line's own settling (about 1 ns) outlasts the reading and the next kicks start from a perturbed period.
+   The line sensitivity is read from the change of the period after a 2 uA current step into each line, over the second half of 20 cycles.
+
+Slow noise fitted as white and flicker
+   The first combination fitted every device's spectrum at every bias point as W + F / f and integrated those terms. The bias cell's noise on the tail lines is flat to about 3 MHz and falls above 5 MHz, and the fit put it at 0.62 ps of the ring's jitter at tt where the spectrum itself gives 7.1 ps.
+   The combination keeps each device's spectrum as simulated, averaged over the bias points, and only the fitted 1/f part of each point is replaced by the bound that survives the cycle.
+
+Supply runs at another vcc
+   The tuning bench's vcc runs started the bias cell from its state at the corner's vcc, and the ring's period was still moving by 0.4% a cycle after 30 cycles.
+   Each vcc run starts its bias cell from a prep run at that vcc.
+
+Ring jitter from ring_tune and the bias cell
+   The jitter estimate at tt gives 10.8 ps rms from the ring alone (1 to 78 MHz), against 3.5 ps: ring_tune 7.6 ps, the bias cell 7.1 ps, and the ring core's pairs, loads and tails 2.0, 1.3 and 1.6 ps. The noise of the tail reference reaches the ring through the shared bias lines, where a current step of 2 uA into vb_interp moves the period by 7.1 ps a fC, and the loop, whose gain is only 2.5 at 1 MHz at the centre band, leaves the band from 1 to 3 MHz almost unsuppressed. Three attempts were simulated on the ring noise run at tt (the estimates come from the same runs and the loop model of that corner), none of them adopted:
+
+   1. Every current mirror of ring_tune four times as long (gm over current about half): ring 9.05 ps (ring_tune 5.5, bias 6.6 ps). vdd pushing fell from 101 to 61 MHz/V and vcc pushing from 33 to 13 MHz/V (tuning bench at tt), and range and overlap held (1.16 to 4.23 GHz, 3.1%). Not kept, because the mirror gates then take about 30 ns to settle and the fine path gains a pole near 60 MHz, which no wake run has checked yet.
+   2. With 1, a 10 kOhm and 5.4 pF low-pass on the gate line of the band units: ring 6.68 ps (ring_tune 4.9, bias 3.5 ps). Not kept, because the filter delays the ring's current by about 250 ns after a wake, against a relock budget with 0.4 us to spare.
+   3. With 1 and 2, the loop model with twice and three times the pump current: ring 4.78 ps at twice (bandwidth 12.7 MHz and phase margin 62.8 deg at the highest-gain band) and 3.93 ps at three times, where the bandwidth of 18.2 MHz passes the 15.6 MHz row. Analysis only.
+
+   The ring core alone gives 2.9 ps of the 3.5 ps. A low-noise tail reference (the bias lines filtered at a few hundred kHz with a fast-start path, and ring_tune's output mirrors degenerated) together with the four-times ring core that the phase spacing needs is the repair that the figures point to.

@@ -1,4 +1,4 @@
-"""Plots of the loop records: python3 -m rovphase.plots lock|tuning RECORD PNG."""
+"""Plots of the loop records: python3 -m rovphase.plots lock|tuning|noise RECORD PNG."""
 
 import sys
 
@@ -59,10 +59,37 @@ def tuning_plot(record, output, title="ring tuning at tt"):
     figure.savefig(output, dpi=100)
 
 
+def noise_plot(record, output, title="phase noise by source at tt, estimate from device noise and sensitivities",
+               carrier=2.5e9):
+    """Phase noise of each source in the closed loop, the total and the free-running ring, from a record whose
+    header names its columns (frequency first, then excess-delay spectra in s^2/Hz) before a note in parentheses."""
+    with open(record) as text:
+        header = text.readline().split("(")[0].split()
+    data = _load(record, 3)
+    if len(header) != data.shape[1] or header[0] != "frequency_hz":
+        raise ValueError(f"{record} does not name its {data.shape[1]} columns")
+    frequency = data[:, 0]
+    figure, axes = plt.subplots(figsize=(7, 4.5), constrained_layout=True)
+    for column, name in enumerate(header[1:], start=1):
+        density = np.maximum(data[:, column], 1e-60)
+        style = {"total": dict(color="black", linewidth=2),
+                 "free_running_ring": dict(color="0.5", linestyle="--", linewidth=1.2)}.get(name, dict(linewidth=1.2))
+        axes.semilogx(frequency, 10 * np.log10((2 * np.pi * carrier) ** 2 * density / 2),
+                      label=name.replace("_", " "), **style)
+    axes.axvspan(1e6, 78e6, color="0.93", zorder=0, label="integration, 1 to 78 MHz")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(title, fontsize=10)
+    axes.set_ylim(bottom=max(axes.get_ylim()[0], -170))
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.savefig(output, dpi=85)
+
+
 if __name__ == "__main__":
-    plots = {"lock": lock_plot, "tuning": tuning_plot}
+    plots = {"lock": lock_plot, "tuning": tuning_plot, "noise": noise_plot}
     if len(sys.argv) != 4 or sys.argv[1] not in plots:
-        sys.exit("usage: python3 -m rovphase.plots lock|tuning RECORD PNG")
+        sys.exit("usage: python3 -m rovphase.plots lock|tuning|noise RECORD PNG")
     # a run that stopped early leaves no record, and says so in its own log
     try:
         plots[sys.argv[1]](sys.argv[2], sys.argv[3])

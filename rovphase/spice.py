@@ -279,7 +279,7 @@ class RingRun:
     vmid comes from filter_preset, whose comparator current the bias instance also gives, with the hold gate open.
     With ladder False, an rppd divider of vdd makes vmid instead, at two thirds of the CPU time of a run. With held
     (from held_vmid), vmid sits on the preset's own capacitors instead, charged at the operating point to the vmid of
-    a ladder run. With supply set, vdd and the band bits move to that level.
+    a ladder run. With supply set, vdd and the band bits move to that level, and with rail set, vcc.
 
     The operating point goes straight to gmin stepping. With opiter it first tries Newton from the junctions'
     starting voltages, as ngspice does by default, which on these decks fails within its 100 iterations and leaves
@@ -294,6 +294,7 @@ class RingRun:
     kick: bool = True
     probes: tuple = ()
     supply: float = None
+    rail: float = None
     ladder: bool = True
     opiter: bool = False
     held: str = ""
@@ -372,6 +373,7 @@ def ring_body(setting):
     # a supply run moves every source that follows vdd, the band bits included, without a costly reset
     moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1)]
     supply = "" if setting.supply is None else "".join(f"alter {name} dc = {setting.supply:.6g}\n" for name in moved)
+    supply += "" if setting.rail is None else f"alter vvcc dc = {setting.rail:.6g}\n"
     return f"{ring_circuit(setting)}.control\n{supply}{temp}{ring_commands(setting)}.endc\n"
 
 
@@ -529,14 +531,15 @@ class RingSession:
 
     def run(self, setting):
         """Run one setting. Returns its waveforms {node: array} with 'time', and the CPU seconds."""
-        shape = dataclasses.replace(setting, code=0, tune=0.6, step=1, stop=1, supply=None,
+        shape = dataclasses.replace(setting, code=0, tune=0.6, step=1, stop=1, supply=None, rail=None,
                                     probes=tuple(setting.probes))
         if shape != self.shape:
             raise SimulationError("a run differs from its session in start, temperature, probes, vmid or kick")
         for name in ("ring_waves.txt", "ring_state.ic"):
             (self.corner.folder / name).unlink(missing_ok=True)
         supply = self.corner.vdd if setting.supply is None else setting.supply
-        alters = [f"alter vvdd dc = {supply:.6g}", f"alter ven dc = {supply:.6g}",
+        rail = self.corner.vcc if setting.rail is None else setting.rail
+        alters = [f"alter vvdd dc = {supply:.6g}", f"alter ven dc = {supply:.6g}", f"alter vvcc dc = {rail:.6g}",
                   f"alter vtune dc = {setting.tune:.6g}"]
         alters += [f"alter vb{bit} dc = {supply * (setting.code >> bit & 1):.6g}" for bit in range(4)]
         try:

@@ -27,11 +27,12 @@ def continuation(temp):
     return f"dc temp 27 {temp:g} {(temp - 27) / steps if temp != 27 else 1:.6g}"
 
 
-def prep_body(temp):
-    """The bias cell alone on DC supplies, solved without and with a load on vbn."""
+def prep_body(temp, vcc=None):
+    """The bias cell alone on DC supplies, solved without and with a load on vbn, at the corner's vcc or at vcc."""
     analysis = continuation(temp)
+    supplies = spice.BIAS if vcc is None else spice.BIAS.replace("vvcc vcc 0 {vcc}", f"vvcc vcc 0 {vcc:.6g}")
     return f"""
-{spice.BIAS}
+{supplies}
 iload vbn 0 0
 
 .control
@@ -97,8 +98,9 @@ def core_lines(free, loaded, devices, prefix=INSTANCE):
     return "\n".join(lines) + "\n"
 
 
-def bias_state(corner, instance=INSTANCE, temp=None):
-    """.ic lines that start a bench's bias instance at the corner's bias operating point.
+def bias_state(corner, instance=INSTANCE, temp=None, vcc=None):
+    """.ic lines that start a bench's bias instance at the corner's bias operating point, or at that of another
+    vcc.
 
     The bench must place its bias instance (named instance, for example xbias or xcore.xbias) on the same
     supplies, and run tran without uic. Under mismatch the values are the sample's own only when the bias is the
@@ -106,7 +108,7 @@ def bias_state(corner, instance=INSTANCE, temp=None):
     """
     for name in ("bias_free.ic", "bias_loaded.ic"):
         (corner.folder / name).unlink(missing_ok=True)
-    spice.run(corner, "bias_prep", prep_body(corner.temp if temp is None else temp), levels=[])
+    spice.run(corner, "bias_prep", prep_body(corner.temp if temp is None else temp, vcc), levels=[])
     solutions = []
     for name in ("bias_free.ic", "bias_loaded.ic"):
         path = corner.folder / name

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rovphase.plots import lock_plot, tuning_plot
+from rovphase.plots import lock_plot, noise_plot, tuning_plot
 
 
 def test_tuning_plot_is_small(tmp_path):
@@ -23,6 +23,18 @@ def test_lock_plot_takes_vctrl(tmp_path):
                                         0.64 + 0 * times]), header="time_s phase_error_s model_s vctrl_v", comments="")
     lock_plot(record, tmp_path / "lock.png")
     assert 0 < (tmp_path / "lock.png").stat().st_size < 100_000
+
+
+def test_noise_plot_names_its_columns(tmp_path):
+    frequency = np.logspace(4, 8, 50)
+    record = tmp_path / "noise.txt"
+    np.savetxt(record, np.column_stack([frequency, 1e-28 / frequency, 1e-30 / frequency, 1e-29 / frequency]),
+               header="frequency_hz total pump free_running_ring (model from block runs)", comments="")
+    noise_plot(record, tmp_path / "noise.png")
+    assert 0 < (tmp_path / "noise.png").stat().st_size < 100_000
+    record.write_text("frequency_hz total\n1e4 1e-30 2e-30\n1e5 1e-30 2e-30\n")
+    with pytest.raises(ValueError):
+        noise_plot(record, tmp_path / "bad.png")
 
 
 def test_plots_refuse_a_garbled_record(tmp_path):

@@ -343,21 +343,23 @@ def test_ring_session_alters_the_setting_before_each_transient(fake_corner):
     with spice.RingSession(fake_corner, ".ic v(xbias.pg) = 1.5\n", temp=125) as session:
         table, seconds = session.run(spice.RingRun(5, 0.55, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125))
         session.run(spice.RingRun(8, 0.7, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125, supply=1.26))
+        session.run(spice.RingRun(8, 0.7, 8e-12, 3e-9, ".ic v(xbias.pg) = 1.5\n", temp=125, rail=2.625))
     assert len(FakeSession.opened) == 1
     commands = FakeSession.opened[0].commands
     assert commands[0] == "option temp = 125"
     first = commands[1].splitlines()
-    assert first[:7] == ["alter vvdd dc = 1.2", "alter ven dc = 1.2", "alter vtune dc = 0.55", "alter vb0 dc = 1.2",
-                         "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
-    assert first[7] == "tran 8e-12 3e-09 0 8e-12"
+    assert first[:8] == ["alter vvdd dc = 1.2", "alter ven dc = 1.2", "alter vvcc dc = 2.5", "alter vtune dc = 0.55",
+                         "alter vb0 dc = 1.2", "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
+    assert first[8] == "tran 8e-12 3e-09 0 8e-12"
     assert first[-1] == "destroy all"
     second = commands[2].splitlines()
-    assert second[:7] == ["alter vvdd dc = 1.26", "alter ven dc = 1.26", "alter vtune dc = 0.7", "alter vb0 dc = 0",
-                          "alter vb1 dc = 0", "alter vb2 dc = 0", "alter vb3 dc = 1.26"]
+    assert second[:8] == ["alter vvdd dc = 1.26", "alter ven dc = 1.26", "alter vvcc dc = 2.5", "alter vtune dc = 0.7",
+                          "alter vb0 dc = 0", "alter vb1 dc = 0", "alter vb2 dc = 0", "alter vb3 dc = 1.26"]
+    assert commands[3].splitlines()[:3] == ["alter vvdd dc = 1.2", "alter ven dc = 1.2", "alter vvcc dc = 2.625"]
     assert seconds == 1.5
     assert spice.ring_frequency(table) == pytest.approx(2.5e9, rel=1e-6)
     records = (fake_corner.folder / "ring_runs.txt").read_text().splitlines()
-    assert len(records) == 2 and all(line.endswith(" session") for line in records)
+    assert len(records) == 3 and all(line.endswith(" session") for line in records)
     assert records[0].startswith("band 5 vctrl 0.5500 temp 125 ")
 
 
