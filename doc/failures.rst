@@ -334,7 +334,7 @@ Bias lines seen at 16 bias points
 
 Line sensitivity from kicks
    Kicks into the tail bias lines read at the third edge gave -4674 s/C at tt when they came last in the run and -950 s/C when they came first, because the line's own settling (about 1 ns) outlasts the reading and the next kicks start from a perturbed period.
-   The line sensitivity is read from the change of the period after a 2 uA current step into each line, over the second half of 20 cycles.
+   The line sensitivity is read from the change of the period after a 2 uA current step into each line, over the second half of 16 cycles.
 
 Slow noise fitted as white and flicker
    The first combination fitted every device's spectrum at every bias point as W + F / f and integrated those terms. The bias cell's noise on the tail lines is flat to about 3 MHz and falls above 5 MHz, and the fit put it at 0.62 ps of the ring's jitter at tt where the spectrum itself gives 7.1 ps.

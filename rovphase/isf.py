@@ -31,7 +31,7 @@ SETTLE_STEPS = 50
 # periods before it and after that edge, and the next kick comes a cycle later
 SPACING = 5
 READ = 3
-KICKS_A_NODE = 3
+STAGE_KICKS = 20
 # the continued run's period settles for a few cycles after the change of time step
 LEAD = 5
 # the double kick repeats this kick, whose phase lies on the sensitivity's broad positive lobe
@@ -39,7 +39,7 @@ LINEAR = 7
 # current steps into the lines after the kicks, each read over the second half of its own stretch of cycles
 LINE_CURRENT = 2e-6
 CLEAN = 3
-STRETCH = 20
+STRETCH = 16
 CHARGE = 1e-15
 WIDTH = 4e-12
 HARMONICS = 6
@@ -56,13 +56,13 @@ class Kick:
     charge: float
 
 
-def schedule(period, first_edge, delays, kicks_a_node=KICKS_A_NODE, charge=CHARGE):
+def schedule(period, first_edge, delays, count=STAGE_KICKS, charge=CHARGE):
     """Kicks for the run, with the ph0 edges expected at first_edge + n period and each node's delay in cycles.
 
-    Kick i goes to node i mod 8 at the phase of that node's own waveform (i + 0.5) / n, so that the kicks spread
-    evenly over one cycle of a common sensitivity, and a last kick at twice the charge repeats kick LINEAR.
+    Kick i of count goes to node i mod 8 at the phase of that node's own waveform (i + 0.5) / count, so that the
+    kicks spread evenly over one cycle of a common sensitivity, and a last kick at twice the charge repeats kick
+    LINEAR.
     """
-    count = kicks_a_node * len(NODES)
     plan = [(NODES[index % len(NODES)], (index + 0.5) / count + delays[NODES[index % len(NODES)]], charge)
             for index in range(count)]
     node, phase, _ = plan[LINEAR]

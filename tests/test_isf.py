@@ -20,7 +20,7 @@ def shifted_edges(kicks, shifts, count=200, drift=2e-16):
 def test_schedule_spreads_the_kicks_over_a_cycle_of_each_node():
     delays = {node: index / 8 for index, node in enumerate(isf.NODES)}
     kicks = isf.schedule(PERIOD, 0.0, delays)
-    stage = 8 * isf.KICKS_A_NODE
+    stage = isf.STAGE_KICKS
     assert len(kicks) == stage + 1
     assert [kick.node for kick in kicks[:8]] == list(isf.NODES)
     assert kicks[-1].charge == pytest.approx(2 * kicks[isf.LINEAR].charge)
