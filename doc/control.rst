@@ -68,7 +68,7 @@ Ports
 Start-up and band search
 ------------------------
 
-After reset the sequencer enables the bias and waits 2 us, then enables the ring and dividers with the preset holding vctrl at tap 8 (0.613 V, the upper of the two taps beside vmid) and the pump off.
+After reset the sequencer enables the bias and waits 2 us, then enables the ring and dividers with the preset holding vctrl at tap 8 (0.608 V, the upper of the two taps beside vmid) and the pump off.
 The band search is a successive approximation over the 4-bit code, most significant bit first.
 Each trial waits 0.5 us and then counts rising edges of ``fb_cnt`` over 128 ``clk_ctrl`` cycles against a target of 128.
 A count above the target means that the ring is fast, so the bit is cleared.
@@ -130,7 +130,7 @@ Loss of lock is a drift of two edges from the value at which lock was declared.
 It sets a sticky status bit, drops ``locked`` and starts the search.
 
 While locked the preset code moves one tap every 64 cycles toward the comparator's answer.
-The stored code then alternates between the two taps either side of vctrl, so it lies within one tap (26.7 mV) of the lock voltage, and the nearer of the two within half a tap.
+The stored code then alternates between the two taps either side of vctrl, so it lies within one tap (22.5 mV) of the lock voltage, and the nearer of the two within half a tap.
 
 Standby and wake
 ----------------

@@ -15,7 +15,7 @@ The control logic chooses the band at start-up by counting the feedback clock, d
 
 The IP has no single top cell.
 It consists of the analog core pll_core (``spice/pll_core.spice``) and the control logic rovphase_ctrl (``rtl/rovphase_ctrl.sv``), which the integrator connects as listed under Ports.
-ring_core is the one drawn block of pll_core (doc/layout.rst), and the other analog cells are xschem schematics in ``cells/``.
+ring_core is the one drawn block of pll_core (see Ring core layout), and the other analog cells are xschem schematics in ``cells/``.
 rovphase_ctrl is synthesisable SystemVerilog and is taken through the PDK's stock OpenROAD flow by ``make flow``.
 
 Block diagram
@@ -431,12 +431,210 @@ A wake or band write that fails to lock starts a search instead and does not rai
 After cal_fail the loop is left running at the kept code, with the pump on and the preset released, and the count register shows the kept code's count.
 
 A write of 1 to the control register starts a new search, and a band write relocks at the written code, both clearing cal_fail, as does a reset.
-Note that a standby and wake after cal_fail also starts a new search, because the failed search left the calibrated bit clear. doc/control.rst states instead that the search waits for a reset or a register write, and the two are to be made to agree (cal_fail_wake in signoff/pending).
+Note that a standby and wake after cal_fail also starts a new search, because the failed search left the calibrated bit clear. the Control logic manual states instead that the search waits for a reset or a register write, and the two are to be made to agree (cal_fail_wake in signoff/pending).
 
 Electrical characteristics
 --------------------------
 
-The figures below come from a sign-off run at tt, ss and ff, and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core.
+The figures below come from ``.ci/run`` on a clean clone of revision e756e2c with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Run
+   * - Output frequency
+     - 16 x f_ref
+     - 2.5 GHz
+     - 2.5 GHz
+     - 2.5 GHz
+     - by design (156.25 MHz reference)
+   * - Adjacent phase spacing error, mean plus 3 sigma of 20 samples
+     - at most 4 ps
+     - 4.25 ps
+     - 6.49 ps
+     - 2.91 ps
+     - ring bench, extracted ring
+   * - Duty cycle, 3 sigma of 20 samples
+     - 48 to 52%
+     - 48.64 to 51.31%
+     - 47.95 to 51.96%
+     - 49.03 to 50.91%
+     - ring bench, extracted ring
+   * - Lowest and highest band frequency
+     - at most 2.3 GHz, at least 2.7 GHz
+     - 1.166, 4.247 GHz
+     - 0.979, 3.281 GHz
+     - 1.428, 5.432 GHz
+     - tuning bench, extracted ring
+   * - Smallest overlap of adjacent bands
+     - at least 0.5%
+     - 3.81%
+     - 2.31%
+     - 4.79%
+     - tuning bench, extracted ring
+   * - Oscillator gain at 2.5 GHz
+     -
+     - 795 MHz/V
+     - 742 MHz/V
+     - 1043 MHz/V
+     - loop bench, extracted ring
+   * - Pump current, filter R, C1, C2
+     -
+     - 61.2 uA, 5.01 kOhm, 70.1 pF, 1.81 pF
+     - 72.4 uA, 5.62 kOhm, 77.1 pF, 1.99 pF
+     - 53.6 uA, 4.47 kOhm, 63.1 pF, 1.63 pF
+     - loop bench, schematic
+   * - Phase margin, worst band
+     - at least 50 deg
+     - 66.6 deg
+     - 68.9 deg
+     - 62.4 deg
+     - loop bench, model
+   * - Closed-loop bandwidth, highest-gain band
+     - at most 15.6 MHz
+     - 6.07 MHz
+     - 5.50 MHz
+     - 6.37 MHz
+     - loop bench, model
+   * - Relock from standby
+     - at most 2 us
+     - 1.57 us
+     - 1.57 us
+     - 1.57 us
+     - loop bench, model
+   * - Cold start: bias wait, band search and lock (stretch)
+     - at most 20 us
+     - 16.4 us
+     - 16.3 us
+     - 16.3 us
+     - loop bench, model
+   * - Cycles held in the 20 ps lock window at the end of the settling run
+     - at least 32
+     - 43
+     - 58
+     - 68
+     - lock bench, behavioural oscillator fitted to the extracted ring
+   * - Model against the settling run, 0.5 ns phase step
+     - at most 20%
+     - 3.5%
+     - 4.9%
+     - 4.3%
+     - lock bench
+   * - Integrated jitter, 1 to 78 MHz (estimate from device noise and simulated sensitivities)
+     - at most 3.5 ps
+     - 10.76 ps
+     - 11.09 ps
+     - 9.49 ps
+     - loop bench, extracted ring
+   * - Free-running ring phase noise at 1 MHz (estimate)
+     -
+     - -75.7 dBc/Hz
+     - -74.7 dBc/Hz
+     - -76.9 dBc/Hz
+     - loop bench, extracted ring
+   * - Reference spur at 156.25 MHz
+     - at most -35 dBc
+     - -79.3 dBc
+     - -76.4 dBc
+     - -79.2 dBc
+     - loop bench, schematic detector and pump with the extracted ring's gain
+   * - Static phase offset in lock (fb minus ref)
+     -
+     - -3.69 ps
+     - -6.29 ps
+     - -1.93 ps
+     - loop bench, schematic
+   * - Static phase offset of detector and pump at zero skew (project row)
+     - at most 10 ps
+     - 4.3 ps
+     - 12.3 ps
+     - 2.1 ps
+     - pump bench, schematic
+   * - UP to DN match, vctrl 0.4 to 0.8 V
+     - at most 2%
+     - 0.04%
+     - 1.09%
+     - 0.09%
+     - pump bench, schematic
+   * - vdd pushing near 2.5 GHz
+     - at most 8 MHz/V
+     - 101 MHz/V
+     - 204 MHz/V
+     - 27 MHz/V
+     - tuning bench, extracted ring
+   * - vcc pushing near 2.5 GHz
+     -
+     - 33 MHz/V
+     - 50 MHz/V
+     - 35 MHz/V
+     - tuning bench, extracted ring
+   * - Jitter from 10 mV of vdd ripple at 1, 5 and 50 MHz, peak to peak
+     -
+     - 55.6, 27.2, 2.6 ps
+     - 91.1, 55.6, 5.3 ps
+     - 14.4, 7.3, 0.7 ps
+     - tuning bench and loop model
+   * - Jitter from 10 mV of vcc ripple at 1, 5 and 50 MHz, peak to peak
+     -
+     - 18.3, 9.0, 0.9 ps
+     - 22.2, 13.5, 1.3 ps
+     - 18.6, 9.4, 0.9 ps
+     - tuning bench and loop model
+   * - Band chosen at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
+     - at least 0%
+     - 7.75%, -2.38%
+     - 5.85%, -0.40%
+     - 12.18%, -4.13%
+     - drift bench, extracted ring
+   * - Power, both supplies, in lock
+     - at most 90 mW
+     - 38.57 mW
+     -
+     -
+     - lock bench, transistor check run, extracted ring
+   * - Bias start after a 2 ns or 20 us ramp or a late enable
+     - at most 200 ns
+     - 80 ns
+     - 136 ns
+     - 73 ns
+     - powerup bench, schematic
+   * - Divider range
+     - 1.2 to 3.8 GHz
+     - 1.2 to 3.8 GHz
+     - 1.2 to 3.8 GHz
+     - 1.2 to 3.8 GHz
+     - divider bench, schematic (ends of the sweep)
+   * - Largest npn13G2 Vce, tuning over every code
+     - at most 1.6 V
+     - 1.42 V
+     - 1.32 V
+     - 1.55 V
+     - tuning bench, extracted ring
+   * - Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V
+     - at most 1.6 V
+     - 0.27 V
+     - 0.29 V
+     - 0.25 V
+     - standby bench, extracted ring
+   * - Preset taps at vdd 1.14 and 1.26 V
+     - 0.4 to 0.8 V
+     - 0.427 to 0.766 V
+     - 0.433 to 0.777 V
+     - 0.423 to 0.758 V
+     - preset_taps bench, schematic
+   * - Loop filter capacitance at 1 kHz (project row)
+     - at least 40 pF
+     - 71.9 pF
+     - 79.1 pF
+     - 64.7 pF
+     - filter bench, schematic
+
 
 Phase noise and jitter
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -469,7 +667,7 @@ Plots
 .. figure:: plots/phase_noise_tt.png
    :width: 600
 
-   Phase noise by source, an estimate from device noise and simulated sensitivities (loop bench at tt).
+   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of e756e2c, extracted ring, ``make noise``).
 
 .. figure:: plots/ring_core_layout.png
    :width: 600
@@ -480,3 +678,13 @@ Open items
 ----------
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure so far.
+At revision e756e2c these are:
+
+- phase spacing and duty cycle under mismatch at ss (and spacing at tt), which the four-times ring core and phase buffers are to repair;
+- integrated jitter at every corner, whose estimate is set by the noise of ring_tune and the bias cell on the tail bias lines (Design failures, Noise and jitter);
+- vdd pushing, from ring_tune's band switches;
+- the static phase offset of the detector and pump at ss;
+- the reach of the band chosen at 27 C above 2.5 GHz at the temperature ends;
+- the phase buffers' own edge noise, which the jitter estimate does not count yet;
+- the logic's own wake in the lock run, the pump's slow enable, the preset hold, the wake transients of the switched supplies, two crossing cases, and three minor logic items (lock test at 0.4% offset, search after cal_fail, search hold level).
+

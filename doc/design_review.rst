@@ -23,7 +23,7 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - blocker
      - A coverage of 1.95 to 3.2 GHz at tt could not hold 2.3 to 2.7 GHz at the extremes once rppd (wcs, bcs, 170 ppm/K) and the HBT corners were applied.
      - Coverage at tt widened to about 1.75 to 3.5 GHz, and the fine range of every band spans at least 1.5 steps at every corner.
-     - tuning bench rows at ss and ff; slow-cold and fast-hot crossing runs (not run yet)
+     - tuning bench rows at ss and ff; slow-cold and fast-hot crossing runs (Crossing corners, with the two failing cases listed in signoff/pending)
    * - DR-3
      - blocker
      - The vctrl pair steered the whole DAC current. The main share could fall below the 32% that oscillation needs, and near vmid the gain gave 31 to 36 degrees of phase margin.
@@ -93,7 +93,7 @@ A second reading of the plan, with nothing simulated, added the cases R2-1 to R2
      - minor
      - The register port is sampled on clk_ctrl, which is not a port, so a user clocked by ref_in cannot meet its setup and hold, and a one-cycle write is missed in one of the two divider phases.
      - clk_ctrl becomes an output port, and the register port's setup, hold and output delays are specified and constrained against it.
-     - logic bench case with one-cycle writes in both phases of fb_cnt; the flow's constraints are not written yet (listed in signoff/pending)
+     - logic bench case with one-cycle writes in both phases of fb_cnt; the register port's delays against clk_ctrl in the flow's constraints (flow bench)
 
 The reviewers also worked through and found sound the phase mapping of the buffers, the power budget of 66 mW, the jitter budget of 2.7 ps, a reference spur near -65 dBc, the filter area and the length of the lock run.
 
@@ -209,7 +209,7 @@ A third reading covered the design with the drawn ring core in the loop: the cel
    * - RV-8
      - major
      - The clean-clone sign-off run took 210 CPU-minutes on 8 cores, before the flow, the faults and the noise benches, while a 2-core CI machine has 120 minutes.
-     - The settling run is simulated once (a netlist ``.meas`` had made ngspice run it twice), the whole-core decks use KLU, the ring runs of a bench share one ngspice process, and the deck benches run shorter windows where every figure held, with every row, corner, mismatch sample, temperature and supply kept. With the flow and two more planted faults the clean-clone run took 69.9 CPU minutes and 13.2 minutes, and 106.9 and 19.7 in a slower run of the same content.
+     - The settling run is simulated once (a netlist ``.meas`` had made ngspice run it twice), the whole-core decks use KLU, the ring runs of a bench share one ngspice process, and the deck benches run shorter windows where every figure held, with every row, corner, mismatch sample, temperature and supply kept. With the flow and two more planted faults the clean-clone run took 69.9 CPU minutes and 13.2 minutes, and 106.9 and 19.7 in a slower run of the same content. With the jitter estimate, the spur and the loop filter bench added, the clean-clone run of e756e2c took 195.8 CPU minutes and 29.2 minutes on a slower day of the machine (its lock bench took 54.2 CPU minutes against 21.6).
      - ``/usr/bin/time -v .ci/run`` on a clean clone with an empty HOME (README, Results)
    * - RV-9
      - minor

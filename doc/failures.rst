@@ -318,7 +318,7 @@ Noise analysis with nothing to save
 
 Noise operating point at 125 C
    At ss the ring's noise operating point failed in gmin stepping, source stepping and the transient operating point, because ``.noise`` takes no ``.ic`` and every npn13G2 starts from the kit's junction voltage at 125 C, where the first iterate drives a self-heating node to NaN.
-   The noise deck gives every npn13G2 selft=0 with its mean temperature rise in the running ring as dtemp (read from the thermal nodes at the end of the kick run), and starts every node from the kick run's last values with ``.nodeset``. The operating point then converges at every bias point at tt and ss. The temperature of each device is its average over the cycle, which is what its 5 ns thermal time constant gives it in the running ring.
+   The noise deck gives every npn13G2 selft=0 with its mean temperature rise in the running ring as dtemp (read from the thermal nodes at the end of the kick run), and starts every node from the kick run's last values with ``.nodeset``. The operating point then converges at every bias point at tt, ss and ff. The temperature of each device is its average over the cycle, which is what its 5 ns thermal time constant gives it in the running ring.
 
 Kicks read too close together
    With a kick every four cycles read at the third edge after it, a kick whose phase fell just after an edge came before the edge that closes the reading, and the run stopped.
@@ -326,7 +326,7 @@ Kicks read too close together
 
 Linearity check on a steep part of the sensitivity
    The double kick first repeated the kick at phase 0.02 of the node's cycle, where the sensitivity crosses zero. Between the two the phase had drifted by the shifts of the kicks in between, and the shifts differed by a factor of 5.2.
-   The double kick repeats a kick on the broad positive lobe (phase 0.31), and is compared with the fitted sensitivity at its own measured phase: 1.02 at tt and 0.99 at ss.
+   The double kick repeats a kick on the broad positive lobe (phase 0.375 of the node's own cycle), and is compared with the fitted sensitivity at its own measured phase: 0.96 at tt, 1.03 at ss and 0.95 at ff in the sign-off run of e756e2c, where the 20 single kicks scatter about the fit by 5.8, 2.5 and 9.8% rms.
 
 Bias lines seen at 16 bias points
    With only the stage nodes held, the noise of ring_tune and the bias cell reached the ring through the tails, and its weighted sum alternated between about 0.9 and 0.1 of its peak from one bias point to the next: the four stages repeat eight times a cycle, so 16 points alias that ripple, and the mean of the squares counted noise from around 20 GHz at full weight.
@@ -337,7 +337,7 @@ Line sensitivity from kicks
    The line sensitivity is read from the change of the period after a 2 uA current step into each line, over the second half of 16 cycles.
 
 Slow noise fitted as white and flicker
-   The first combination fitted every device's spectrum at every bias point as W + F / f and integrated those terms. The bias cell's noise on the tail lines is flat to about 3 MHz and falls above 5 MHz, and the fit put it at 0.62 ps of the ring's jitter at tt where the spectrum itself gives 7.1 ps.
+   The first combination fitted every device's spectrum at every bias point as W + F / f and integrated those terms. The bias cell's noise on the tail lines is flat to about 3 MHz and falls above 5 MHz, and the fit put it at 0.62 ps of the ring's jitter at tt where the spectrum itself gives 7.1 ps (loop bench at tt on the working tree of 22247be).
    The combination keeps each device's spectrum as simulated, averaged over the bias points, and only the fitted 1/f part of each point is replaced by the bound that survives the cycle.
 
 Supply runs at another vcc
@@ -345,7 +345,7 @@ Supply runs at another vcc
    Each vcc run starts its bias cell from a prep run at that vcc.
 
 Ring jitter from ring_tune and the bias cell
-   The jitter estimate at tt gives 10.8 ps rms from the ring alone (1 to 78 MHz), against 3.5 ps: ring_tune 7.6 ps, the bias cell 7.1 ps, and the ring core's pairs, loads and tails 2.0, 1.3 and 1.6 ps. The noise of the tail reference reaches the ring through the shared bias lines, where a current step of 2 uA into vb_interp moves the period by 7.1 ps a fC, and the loop, whose gain is only 2.5 at 1 MHz at the centre band, leaves the band from 1 to 3 MHz almost unsuppressed. Three attempts were simulated on the ring noise run at tt (the estimates come from the same runs and the loop model of that corner), none of them adopted:
+   The jitter estimate at tt gives 10.75 ps rms from the ring alone (1 to 78 MHz, loop bench in the sign-off run of e756e2c), against 3.5 ps for the whole loop: ring_tune 7.57 ps, the bias cell 7.04 ps, and the ring core's pairs, loads and tails 2.03, 1.32 and 1.62 ps. The noise of the tail reference reaches the ring through the shared bias lines, where a current step of 2 uA into vb_interp moves the period by 7.1 ps a fC, and the loop, whose gain is only 2.5 at 1 MHz at the centre band, leaves the band from 1 to 3 MHz almost unsuppressed. Three attempts were simulated with the ring noise run at tt on the working tree of 22247be, whose 24 kicks gave the ring 10.8 ps before any change (the estimates come from those runs and the loop model of that corner), none of them adopted:
 
    1. Every current mirror of ring_tune four times as long (gm over current about half): ring 9.05 ps (ring_tune 5.5, bias 6.6 ps). vdd pushing fell from 101 to 61 MHz/V and vcc pushing from 33 to 13 MHz/V (tuning bench at tt), and range and overlap held (1.16 to 4.23 GHz, 3.1%). Not kept, because the mirror gates then take about 30 ns to settle and the fine path gains a pole near 60 MHz, which no wake run has checked yet.
    2. With 1, a 10 kOhm and 5.4 pF low-pass on the gate line of the band units: ring 6.68 ps (ring_tune 4.9, bias 3.5 ps). Not kept, because the filter delays the ring's current by about 250 ns after a wake, against a relock budget with 0.4 us to spare.

@@ -15,11 +15,11 @@ ref_in ─► ref_rx ─┬──────────► pfd ─► charge_p
 
 Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 The ring and CML blocks run from vcc (2.5 V) and the rest from vdd (1.2 V), each 5% either way, over -40 to 125 C.
-The blocks, their ports and the tail-current convention are described in doc/blocks.rst, the control logic in doc/control.rst, the review of the plan and of the first-cut cells in doc/design_review.rst, the crossing runs in doc/crossings.rst, the drawn ring core in doc/layout.rst and the design failures in doc/failures.rst.
+The datasheet for integration is doc/datasheet.rst. The blocks, their ports and the tail-current convention are described in doc/blocks.rst, the control logic in doc/control.rst, the review of the plan and of the first-cut cells in doc/design_review.rst, the crossing runs in doc/crossings.rst, the drawn ring core in doc/layout.rst and the design failures in doc/failures.rst.
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision 1fcaa3d with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (34 of 41 rows passed, and the three planted faults caught), in 13.2 minutes and 69.9 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision e756e2c with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (36 of 42 rows passed, and the three planted faults caught), in 29.2 minutes and 195.8 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -35,8 +35,9 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 6.07 MHz | 5.50 MHz | 6.37 MHz | loop bench, CI, extracted | met |
 | Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
 | Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.3 us | 16.3 us | loop bench, CI, extracted | met |
-| Integrated jitter, 1 to 78 MHz | at most 3.5 ps | not built | | | | unmet |
-| Reference spur | at most -35 dBc | not built | | | | unmet |
+| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 10.76 ps | 11.09 ps | 9.49 ps | loop bench, CI, extracted ring (estimate) | unmet |
+| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -79.3 dBc | -76.4 dBc | -79.2 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
+| Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
 | Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 43 | 58 | 68 | lock bench, CI, extracted | met |
 | Model against the settling run, 0.5 ns phase step | at most 20% | 3.5% | 4.9% | 4.3% | lock bench, CI, extracted | met |
 | Power, both supplies, in the transistor check run | at most 90 mW | 38.6 mW | | | lock bench, CI, extracted | met |
@@ -73,7 +74,43 @@ The tuning and loop benches take vmid from an operating point of filter_preset a
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
-Four slips that a designer could make are planted in copies of the project by the sign-off, and each is caught (CI): the band search's fifth window keeping the farther code (logic bench), the loop filter's C1 units sized for a tenth of its value (phase margin 20.6 deg at tt in a `signoff sim` of the patched copy), the clamp on a cml2cmos gate tied to vcc (the settled gate rise), and the ring's crossing left out of the drawn core (LVS). The patches are in tests/faults.
+Four slips that a designer could make are planted in copies of the project by the sign-off, and each is caught (CI): the band search's fifth window keeping the farther code (logic bench), the loop filter's C1 units sized for a tenth of its value (the filter bench's capacitance at 1 kHz falls from 71.9 pF to 8.9 pF at tt in an ngspice run of the filter deck on the patched cell, and the model's phase margin to 20.6 deg at tt in a `signoff sim` of the patched copy), the clamp on a cml2cmos gate tied to vcc (the settled gate rise), and the ring's crossing left out of the drawn core (LVS). The patches are in tests/faults.
+
+### Jitter, spur and supply
+
+The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by about three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, where a 2 uA step into vb_interp moves the period by 7.07 ps a fC at tt, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices give 2.91 ps at tt. The three attempts on ring_tune and the loop are in Design failures (Noise and jitter).
+
+| Part of the jitter (ps rms, 1 to 78 MHz) | tt | ss | ff |
+|---|---|---|---|
+| ring, all | 10.75 | 11.07 | 9.48 |
+| ring: ring_tune, through the bias lines | 7.57 | 7.92 | 7.46 |
+| ring: bias cell, through ring_tune and the bias lines | 7.04 | 6.98 | 5.29 |
+| ring: switching pairs | 2.03 | 2.36 | 1.69 |
+| ring: tails | 1.62 | 1.86 | 1.38 |
+| ring: loads | 1.32 | 1.34 | 1.19 |
+| ring: phase and divider buffers, supply switch | 0.28 | 0.47 | 0.14 |
+| charge pump | 0.35 | 0.48 | 0.31 |
+| loop filter | 0.34 | 0.35 | 0.37 |
+| receiver, dividers and detector, edge noise | 0.20 | 0.34 | 0.13 |
+| reference clock, -150 dBc/Hz floor (input condition) | 0.08 | 0.09 | 0.09 |
+| total | 10.76 | 11.09 | 9.49 |
+
+The free-running ring's phase noise at 1 MHz is -75.7 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 33.54 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -128.4 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators; the ring core's own devices alone would give about -140.6 dBc/Hz.
+
+The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 42.8 uV at tt, and the static offset -3.69 ps (fb ahead of ref).
+
+The tuning bench measures the ring's frequency per volt of each supply near 2.5 GHz, and the loop model of the same corner turns it into the peak-to-peak jitter of 10 mV of sine ripple (CI, extracted ring):
+
+| Supply | tt | ss | ff |
+|---|---|---|---|
+| vdd pushing (MHz/V) | 101 | 204 | 27 |
+| vcc pushing (MHz/V) | 33 | 50 | 35 |
+| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 55.6, 27.2, 2.6 | 91.1, 55.6, 5.3 | 14.4, 7.3, 0.7 |
+| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 18.3, 9.0, 0.9 | 22.2, 13.5, 1.3 | 18.6, 9.4, 0.9 |
+
+The vdd figure comes from ring_tune's band switches (signoff/pending, vdd_pushing), and ripple on vdd near the loop bandwidth is the largest deterministic jitter of the design.
+
+![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
 ### Power by block
 
@@ -92,28 +129,21 @@ The transistor check run of the lock bench at tt (CI, extracted core) meters eve
 
 ### CPU time of the sign-off
 
-The clean-clone run of 1fcaa3d took 69.9 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 13.2 minutes on 8 cores. A run of 455b6f5, whose sign-off content is the same, took 106.9 CPU minutes and 19.7 minutes on the same machine, with every bench slower in proportion (the lock bench's runs 31.7 against 20.9 CPU minutes), so the machine's speed moves these figures by about half. The command benches below were read from that run by polling every process's CPU time under /proc and grouping the processes by their run folder. The deck benches run inside the sign-off process, which took 14.2 CPU minutes in all, so their figures come from `signoff sim` of each at the three corners afterwards on the same machine.
+The clean-clone run of e756e2c took 195.8 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 29.2 minutes on 8 cores, within the 200 CPU minutes that the run may take but above the 150 aimed at. The machine ran slowly that day: the lock bench, whose content is that of 1fcaa3d, took 54.2 CPU minutes against 21.6 in the run of 1fcaa3d (69.9 CPU minutes in all), so the same run would take about 80 CPU minutes on the machine of that run. The command benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder; the deck benches run inside the sign-off process (35.7 CPU minutes in all).
 
-| Bench | CPU minutes, three corners | Before the cut (8cc5612) |
+| Bench | CPU minutes, three corners (e756e2c) | Run of 1fcaa3d |
 |---|---|---|
-| lock | 21.6 | 65 |
-| ring (20 samples a corner) | 11.2 | 41 |
-| tuning | 6.9 | 29 |
-| loop | 4.7 | 20 |
-| planted fault filter_c1_tenth (the loop bench again) | 4.7 | |
-| divider | 4.7 | 20 |
-| pump | 2.6 | 11 |
-| flow (no corner) | 2.6 | |
-| powerup | 2.3 | |
-| tspc_start | 1.5 | 9 |
-| drift | 1.3 | |
-| preset_taps | 1.1 | |
-| standby | 0.9 | |
-| ring_core core bench | 0.5 | |
-| logic and its planted fault (no corner) | 0.4 | |
-| cml2cmos_off | 0.1 | |
+| lock | 54.2 | 21.6 |
+| loop, with the jitter estimate and the spur (about 11 to 12.5 a corner for those) | 46.2 | 4.7 |
+| deck benches together (divider, pump, powerup, tspc_start, preset_taps, standby, cml2cmos_off, filter) | 35.7 | 14.2 |
+| ring (20 samples a corner) | 21.0 | 11.2 |
+| tuning, with the vcc runs and the ripple figures | 19.1 | 6.9 |
+| flow (no corner) | 5.4 | 2.6 |
+| drift | 3.1 | 1.3 |
+| ring_core core bench | 0.9 | 0.5 |
+| logic and its planted fault (no corner) | 1.2 | 0.4 |
 
-The cut kept every row, corner, mismatch sample, temperature and supply. The lock bench's settling run had held a netlist `.meas`, which made ngspice run its whole transient twice, and the whole-core decks now use KLU. The ring runs of one bench share one ngspice process and skip the first plain Newton attempt of each operating point. The divider, pump and TSPC decks run shorter windows with coarser steps where every figure held (the divider sweep now ends at 3.8 GHz, the row's bound).
+The planted C1 fault is caught by the filter bench, a deck of a few seconds, where it had run the whole loop bench again (4.7 CPU minutes in the run of 1fcaa3d and about 38 with the jitter estimate). The jitter estimate's ring runs are the loop bench's largest part: a transient of about 150 cycles at 200 steps a cycle for the kicks and the line steps, and 16 noise analyses.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -135,7 +165,7 @@ Run the tests:
 
     make test
 
-`make netlists` exports every xschem cell to build/spice, `make layout` draws the ring core with Magic into build/layout and renews its picture, `make budget` runs the linear mismatch budget of the phase spacing and duty at ss, `make preset` runs the whole preset bench over every tap, `make tuning` runs the tuning bench at tt with its plot, `make closure` runs the loop on behavioural blocks, `make logic` runs the control logic's testbench and reset test in Icarus, `make flow` runs the control logic through the PDK's stock OpenROAD flow into build/flow (about 2.5 minutes), and `make signoff` runs the whole sign-off of every configuration.
+`make netlists` exports every xschem cell to build/spice, `make layout` draws the ring core with Magic into build/layout and renews its picture, `make budget` runs the linear mismatch budget of the phase spacing and duty at ss, `make preset` runs the whole preset bench over every tap, `make tuning` runs the tuning bench at tt with its plot, `make noise` runs the loop bench at tt with the jitter estimate and its plot of phase noise by source (about 12 CPU minutes), `make closure` runs the loop on behavioural blocks, `make logic` runs the control logic's testbench and reset test in Icarus, `make flow` runs the control logic through the PDK's stock OpenROAD flow into build/flow (about 2.5 minutes), and `make signoff` runs the whole sign-off of every configuration.
 `make wake` (with `CORNER=tt`, `ss` or `ff`) runs the control logic itself in the loop through ngspice's d_cosim, from reset through the bias wait, register writes of the band and preset codes, and a wake from standby into lock, at about 14 CPU minutes a corner.
 Every target that runs Python first builds its own environment in build/venv from requirements.txt.
 `.ci/run` installs make, builds the netlists and the layout, runs the tests and then `signoff run` on each configuration in signoff/ (the whole PLL in signoff/rovphase.toml, the drawn ring core in signoff/ring_core.toml), and prints signoff/pending.
@@ -151,7 +181,7 @@ Every target that runs Python first builds its own environment in build/venv fro
 | behavioural | behavioural stand-ins for the first closure, the settling run and the wake run |
 | flow | the control logic's OpenROAD flow settings, constraints and run script |
 | rtl | the control logic, rovphase_ctrl, in SystemVerilog |
-| rovphase | Python runner, measurements, phase-domain model, relock model, the logic testbench's loop, and plots |
+| rovphase | Python runner, measurements, phase-domain model, relock model, the ring's sensitivity and noise runs, the noise of the pump, filter and edges, the spur in lock, the logic testbench's loop, and plots |
 | signoff | sign-off configuration, the specification's limits and the pending list |
-| doc | block reference, design review, control logic, design failures, plots |
+| doc | datasheet, block reference, design review, control logic, design failures, plots |
 | tests | pytest tests of the measurements, the models and the behavioural closure; tuning tables for the logic testbench in tests/cases; planted faults in tests/faults |
