@@ -642,6 +642,7 @@ Phase noise and jitter
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring core at the band and vctrl of 2.5 GHz.
 The ring's sensitivity comes from 20 charge kicks of 1 fC into its eight stage nodes at phases spread over one cycle in one transient, with one more at twice the charge to show that the shift is linear in it, each read as the shift of the output edges three cycles later, and from 2 uA current steps into the two tail bias lines, read as the change of the period.
 The device noise comes from .noise at 16 bias points of one cycle, with the stage nodes and the bias lines held at their values there and their currents summed with the sensitivities as weights, so that every device's noise arrives already weighted and the correlation between nodes is kept.
+In these runs vctrl comes through the bench's own rppd from a source, whose noise is left out because the pump and filter parts carry the noise on vctrl, and vmid comes from a source at the preset's level, whose noise above 1 MHz lies behind the preset's 3.7 us vmid filter and is left out too.
 The average over the bias points is exact for noise that enters the bias lines and for noise that is white up to the harmonics of the ring, and each device's 1/f part is counted with an upper bound.
 The pump's output noise (on for its pulse width in each cycle), the loop filter's noise voltage on vctrl, the edge noise of the receiver, dividers and detector (the noise at each switching stage's threshold over its slope) and a reference clock with a -150 dBc/Hz floor (an input condition) come from their own runs.
 The loop model of that corner high-passes the ring's noise and that on vctrl, and low-passes the edge noise, and the sum is integrated from 1 to 78 MHz.

@@ -214,6 +214,19 @@ def _periods(edges, start, stop):
     return np.diff(inside)
 
 
+def checked(sensitivity, linear=(0.8, 1.25), residual=0.25, drift=0.1):
+    """The sensitivity, or an error when the kick run does not bear it out: a double kick far from twice the
+    shift, kicks scattered far about the fit, or a line step still moving over its reading window."""
+    if not linear[0] <= sensitivity.linearity <= linear[1]:
+        raise measure.MeasurementError(f"the double kick gives {sensitivity.linearity:.3f} of the fitted shift")
+    if not sensitivity.residual <= residual:
+        raise measure.MeasurementError(f"the kicks scatter by {100 * sensitivity.residual:.1f}% about the fit")
+    if not sensitivity.line_drift <= drift:
+        raise measure.MeasurementError(f"a line's period moves by {100 * sensitivity.line_drift:.1f}% of its step "
+                                       "over the reading window")
+    return sensitivity
+
+
 def weights(sensitivity, phase):
     """Sensitivity of each held node (s/C) at a phase of the ph0 cycle."""
     found = {node: float(isf(sensitivity.coefficients, phase - sensitivity.delays[node])[0]) for node in NODES}
@@ -376,7 +389,7 @@ def ring_noise(corner, state, code, volts, vmid, period):
     table = spice.ring_waves(corner, setting)
     edges = spice.ring_edges(table)
     phases, shifts = kick_shifts(edges[edges < min(steps.values())], kicks)
-    sensitivity = sensitivities(kicks, phases, shifts, delays, edges, steps)
+    sensitivity = checked(sensitivities(kicks, phases, shifts, delays, edges, steps))
     own = [(phase - delays.get(kick.node, 0.0)) % 1.0 for phase, kick in zip(phases, kicks)]
     np.savetxt(corner.folder / "isf_kicks.txt", np.column_stack([phases, own, [kick.charge for kick in kicks],
                                                                  shifts]),

@@ -89,6 +89,18 @@ def test_sensitivities_of_a_known_run():
         isf.sensitivities(kicks, phases, shifts, delays, np.array(edges[:40]), steps)
 
 
+def test_a_kick_run_that_does_not_bear_out_its_sensitivity_is_refused():
+    good = isf.Sensitivity(np.zeros(13), {}, {}, 0.05, 1.02, 0.01)
+    assert isf.checked(good) is good
+    for bad in (isf.Sensitivity(np.zeros(13), {}, {}, 0.05, 0.5, 0.01),
+                isf.Sensitivity(np.zeros(13), {}, {}, 0.05, 2.0, 0.01),
+                isf.Sensitivity(np.zeros(13), {}, {}, 0.4, 1.0, 0.01),
+                isf.Sensitivity(np.zeros(13), {}, {}, 0.05, 1.0, 0.3),
+                isf.Sensitivity(np.zeros(13), {}, {}, 0.05, float("nan"), 0.01)):
+        with pytest.raises(measure.MeasurementError):
+            isf.checked(bad)
+
+
 def test_node_delays_of_shifted_waves():
     time = np.linspace(0, 20 * PERIOD, 20001)
     edges = PERIOD * (np.arange(20) + 0.25)

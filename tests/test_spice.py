@@ -23,6 +23,7 @@ def test_check_log_reads_values():
     "Warning: IC on non-existent node xcore.vctrl",
     "meas tran ta when v(ph_p0)=v(ph_n0) rise=1 from=4n failed!",
     "Too many parameters for subcircuit type \"pll_core\" (instance: xxdut)",
+    "Warning: The needed element doesn't exist in the matrix, but KLU mode cannot create a new element",
 ])
 def test_check_log_refuses_errors(line):
     with pytest.raises(SimulationError):
