@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring at 2.5 GHz for one corner and mismatch sample: phase spacing, duty and npn13G2 Vce at the buffer outputs."""
 
+import dataclasses
 import math
 import os
 import sys
@@ -24,6 +25,8 @@ TUNE_LOW, TUNE_HIGH = 0.4, 0.8
 BAND_RATIO = 1.065
 RELATIVE_GAIN = 0.25
 CORNER_GAIN = {"tt": 0.45, "ss": 0.36, "ff": 0.56}
+# first band tried, the nominal band of 2.5 GHz on the drawn core (core bench); a sample's search moves on from it
+START_BAND = {"tt": 9, "ss": 12, "ff": 6}
 TOLERANCE = 0.004
 # a band whose vmid frequency lies this close to the target reaches it within vctrl 0.4 to 0.8 V
 REACH = 0.04
@@ -114,7 +117,7 @@ def tune(corner, state, session):
     The band is the measured one whose vmid frequency lies nearest 2.5 GHz. The last ring run is at the returned
     setting, because the fine run starts from its state.
     """
-    middle, code, guess = {}, 8, TARGET
+    middle, code, guess = {}, START_BAND.get(corner.name, 8), TARGET
     while code is not None:
         middle[code], _, _ = spice.frequency_run(corner, code, MIDDLE, state, 1 / guess, ladder=LADDER,
                                                  session=session)
@@ -168,7 +171,7 @@ def main(arguments=sys.argv[1:]):
             # a configuration that lists the drawn core alone takes the other blocks from their schematics
             netlist = corner.folder / "cells_with_schematics.spice"
             netlist.write_text(corner.netlist.read_text() + "\n" + spice.schematic_cells(arguments[1].split(",")))
-            corner.netlist = netlist
+            corner = spice.fold_corner(dataclasses.replace(corner, netlist=netlist))
         elif arguments:
             raise spice.SimulationError(f"unknown arguments {' '.join(arguments)} (use --schematic CELL,CELL)")
         state = start.bias_state(corner)

@@ -52,7 +52,7 @@ C {lab_pin.sym} 700 -200 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 740 -170 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 740 -200 0 0 {name=l17 lab=vss}
 T {pulls the tail bases to vss when en is low} 750 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 980 -200 0 0 {name=QA1
+C {sg13g2_pr/npn13G2.sym} 980 -200 0 0 {name=QA[1:16]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -60,8 +60,8 @@ C {lab_pin.sym} 1000 -230 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} 960 -200 0 0 {name=l19 lab=inp}
 C {lab_pin.sym} 1000 -170 0 0 {name=l20 lab=tail}
 C {lab_pin.sym} 1000 -200 0 0 {name=l21 lab=vss}
-T {pair on the ring node, 4 single emitters a side average the Vbe offset} 1010 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QB1
+T {pair on the ring node, 16 single emitters a side, the kit's area spread averages per instance} 1010 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QB[1:16]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -69,54 +69,6 @@ C {lab_pin.sym} 1260 -230 0 0 {name=l22 lab=outp}
 C {lab_pin.sym} 1220 -200 0 0 {name=l23 lab=inn}
 C {lab_pin.sym} 1260 -170 0 0 {name=l24 lab=tail}
 C {lab_pin.sym} 1260 -200 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QA2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1520 -230 0 0 {name=l26 lab=outn}
-C {lab_pin.sym} 1480 -200 0 0 {name=l27 lab=inp}
-C {lab_pin.sym} 1520 -170 0 0 {name=l28 lab=tail}
-C {lab_pin.sym} 1520 -200 0 0 {name=l29 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -200 0 0 {name=QB2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1780 -230 0 0 {name=l30 lab=outp}
-C {lab_pin.sym} 1740 -200 0 0 {name=l31 lab=inn}
-C {lab_pin.sym} 1780 -170 0 0 {name=l32 lab=tail}
-C {lab_pin.sym} 1780 -200 0 0 {name=l33 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -200 0 0 {name=QA3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2040 -230 0 0 {name=l34 lab=outn}
-C {lab_pin.sym} 2000 -200 0 0 {name=l35 lab=inp}
-C {lab_pin.sym} 2040 -170 0 0 {name=l36 lab=tail}
-C {lab_pin.sym} 2040 -200 0 0 {name=l37 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -200 0 0 {name=QB3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2300 -230 0 0 {name=l38 lab=outp}
-C {lab_pin.sym} 2260 -200 0 0 {name=l39 lab=inn}
-C {lab_pin.sym} 2300 -170 0 0 {name=l40 lab=tail}
-C {lab_pin.sym} 2300 -200 0 0 {name=l41 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -200 0 0 {name=QA4
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2560 -230 0 0 {name=l42 lab=outn}
-C {lab_pin.sym} 2520 -200 0 0 {name=l43 lab=inp}
-C {lab_pin.sym} 2560 -170 0 0 {name=l44 lab=tail}
-C {lab_pin.sym} 2560 -200 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QB4
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 220 -430 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 180 -400 0 0 {name=l47 lab=inn}
-C {lab_pin.sym} 220 -370 0 0 {name=l48 lab=tail}
-C {lab_pin.sym} 220 -400 0 0 {name=l49 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 460 -400 0 0 {name=QT
 model=npn13G2
 spiceprefix=X

@@ -29,7 +29,7 @@ C {lab_pin.sym} 0 -500 0 0 {name=l11 lab=s4p}
 C {opin.sym} 0 -540 0 1 {name=p12 lab=s4n}
 C {lab_pin.sym} 0 -540 0 0 {name=l12 lab=s4n}
 C {sg13g2_pr/rppd.sym} 460 -200 0 0 {name=RLP1
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -38,9 +38,9 @@ b=0
 m=1}
 C {lab_pin.sym} 460 -230 0 0 {name=l15 lab=vcc}
 C {lab_pin.sym} 460 -170 0 0 {name=l16 lab=s1p}
-T {1040 Ohm load, a larger swing against the pairs' Vbe offsets, 35 um2 for 0.3 % matching} 490 -160 0 0 0.2 0.2 {}
+T {260 Ohm load, the swing of a 1040 Ohm stage at four times its current} 490 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RLN1
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -51,14 +51,14 @@ C {lab_pin.sym} 720 -230 0 0 {name=l17 lab=vcc}
 C {lab_pin.sym} 720 -170 0 0 {name=l18 lab=s1n}
 C {sg13g2_pr/cap_cmim.sym} 980 -200 0 0 {name=CL1
 model=cap_cmim
-w=3.4e-6
-l=3.4e-6
+w=10.6e-6
+l=10.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 -230 0 0 {name=l19 lab=s1p}
 C {lab_pin.sym} 980 -170 0 0 {name=l20 lab=s1n}
 T {differential load that sets the band range, sized with the extracted wiring of the drawn core} 1010 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QM1A1
+C {sg13g2_pr/npn13G2.sym} 1240 -200 0 0 {name=QM1A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 1260 -230 0 0 {name=l21 lab=s1n}
 C {lab_pin.sym} 1220 -200 0 0 {name=l22 lab=s4n}
 C {lab_pin.sym} 1260 -170 0 0 {name=l23 lab=em1}
 C {lab_pin.sym} 1260 -200 0 0 {name=l24 lab=vss}
-T {main pair, 3 single emitters a side average the Vbe offset} 1270 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QM1B1
+T {main pair, 12 single emitters a side, the kit's area spread averages per instance} 1270 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 -200 0 0 {name=QM1B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -75,39 +75,7 @@ C {lab_pin.sym} 1520 -230 0 0 {name=l25 lab=s1p}
 C {lab_pin.sym} 1480 -200 0 0 {name=l26 lab=s4p}
 C {lab_pin.sym} 1520 -170 0 0 {name=l27 lab=em1}
 C {lab_pin.sym} 1520 -200 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -200 0 0 {name=QM1A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1780 -230 0 0 {name=l29 lab=s1n}
-C {lab_pin.sym} 1740 -200 0 0 {name=l30 lab=s4n}
-C {lab_pin.sym} 1780 -170 0 0 {name=l31 lab=em1}
-C {lab_pin.sym} 1780 -200 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -200 0 0 {name=QM1B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2040 -230 0 0 {name=l33 lab=s1p}
-C {lab_pin.sym} 2000 -200 0 0 {name=l34 lab=s4p}
-C {lab_pin.sym} 2040 -170 0 0 {name=l35 lab=em1}
-C {lab_pin.sym} 2040 -200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -200 0 0 {name=QM1A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2300 -230 0 0 {name=l37 lab=s1n}
-C {lab_pin.sym} 2260 -200 0 0 {name=l38 lab=s4n}
-C {lab_pin.sym} 2300 -170 0 0 {name=l39 lab=em1}
-C {lab_pin.sym} 2300 -200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -200 0 0 {name=QM1B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2560 -230 0 0 {name=l41 lab=s1p}
-C {lab_pin.sym} 2520 -200 0 0 {name=l42 lab=s4p}
-C {lab_pin.sym} 2560 -170 0 0 {name=l43 lab=em1}
-C {lab_pin.sym} 2560 -200 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QI1A1
+C {sg13g2_pr/npn13G2.sym} 200 -400 0 0 {name=QI1A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -116,7 +84,7 @@ C {lab_pin.sym} 180 -400 0 0 {name=l46 lab=s3n}
 C {lab_pin.sym} 220 -370 0 0 {name=l47 lab=ei1}
 C {lab_pin.sym} 220 -400 0 0 {name=l48 lab=vss}
 T {interpolating pair, input leads by 90 deg} 230 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 460 -400 0 0 {name=QI1B1
+C {sg13g2_pr/npn13G2.sym} 460 -400 0 0 {name=QI1B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -124,39 +92,7 @@ C {lab_pin.sym} 480 -430 0 0 {name=l49 lab=s1p}
 C {lab_pin.sym} 440 -400 0 0 {name=l50 lab=s3p}
 C {lab_pin.sym} 480 -370 0 0 {name=l51 lab=ei1}
 C {lab_pin.sym} 480 -400 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -400 0 0 {name=QI1A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 -430 0 0 {name=l53 lab=s1n}
-C {lab_pin.sym} 700 -400 0 0 {name=l54 lab=s3n}
-C {lab_pin.sym} 740 -370 0 0 {name=l55 lab=ei1}
-C {lab_pin.sym} 740 -400 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 980 -400 0 0 {name=QI1B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1000 -430 0 0 {name=l57 lab=s1p}
-C {lab_pin.sym} 960 -400 0 0 {name=l58 lab=s3p}
-C {lab_pin.sym} 1000 -370 0 0 {name=l59 lab=ei1}
-C {lab_pin.sym} 1000 -400 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 -400 0 0 {name=QI1A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1260 -430 0 0 {name=l61 lab=s1n}
-C {lab_pin.sym} 1220 -400 0 0 {name=l62 lab=s3n}
-C {lab_pin.sym} 1260 -370 0 0 {name=l63 lab=ei1}
-C {lab_pin.sym} 1260 -400 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -400 0 0 {name=QI1B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1520 -430 0 0 {name=l65 lab=s1p}
-C {lab_pin.sym} 1480 -400 0 0 {name=l66 lab=s3p}
-C {lab_pin.sym} 1520 -370 0 0 {name=l67 lab=ei1}
-C {lab_pin.sym} 1520 -400 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -400 0 0 {name=QTM1
+C {sg13g2_pr/npn13G2.sym} 1760 -400 0 0 {name=QTM1[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -164,9 +100,9 @@ C {lab_pin.sym} 1780 -430 0 0 {name=l69 lab=em1}
 C {lab_pin.sym} 1740 -400 0 0 {name=l70 lab=vb_main}
 C {lab_pin.sym} 1780 -370 0 0 {name=l71 lab=rm1}
 C {lab_pin.sym} 1780 -400 0 0 {name=l72 lab=vss}
-T {4x the reference in ring_tune} 1790 -360 0 0 0.2 0.2 {}
+T {4 instances of 4 emitters, 4x the reference in ring_tune} 1790 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2020 -400 0 0 {name=RTM1
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -176,7 +112,7 @@ m=1}
 C {lab_pin.sym} 2020 -430 0 0 {name=l73 lab=rm1}
 C {lab_pin.sym} 2020 -370 0 0 {name=l74 lab=rt1}
 T {own emitter resistor, the split follows resistor ratios} 2050 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2280 -400 0 0 {name=QTI1
+C {sg13g2_pr/npn13G2.sym} 2280 -400 0 0 {name=QTI1[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -185,7 +121,7 @@ C {lab_pin.sym} 2260 -400 0 0 {name=l76 lab=vb_interp}
 C {lab_pin.sym} 2300 -370 0 0 {name=l77 lab=ri1}
 C {lab_pin.sym} 2300 -400 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/rppd.sym} 2540 -400 0 0 {name=RTI1
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -195,7 +131,7 @@ m=1}
 C {lab_pin.sym} 2540 -430 0 0 {name=l79 lab=ri1}
 C {lab_pin.sym} 2540 -370 0 0 {name=l80 lab=rt1}
 C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=RT1
-w=4e-6
+w=16e-6
 l=4.35e-6
 model=rppd
 body=vss
@@ -206,7 +142,7 @@ C {lab_pin.sym} 200 -630 0 0 {name=l81 lab=rt1}
 C {lab_pin.sym} 200 -570 0 0 {name=l82 lab=vss}
 T {shared drop, holds a starved tail under 1.6 V} 230 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1760 -600 0 0 {name=RLP2
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -216,7 +152,7 @@ m=1}
 C {lab_pin.sym} 1760 -630 0 0 {name=l93 lab=vcc}
 C {lab_pin.sym} 1760 -570 0 0 {name=l94 lab=s2p}
 C {sg13g2_pr/rppd.sym} 2020 -600 0 0 {name=RLN2
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -227,13 +163,13 @@ C {lab_pin.sym} 2020 -630 0 0 {name=l95 lab=vcc}
 C {lab_pin.sym} 2020 -570 0 0 {name=l96 lab=s2n}
 C {sg13g2_pr/cap_cmim.sym} 2280 -600 0 0 {name=CL2
 model=cap_cmim
-w=3.4e-6
-l=3.4e-6
+w=10.6e-6
+l=10.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2280 -630 0 0 {name=l97 lab=s2p}
 C {lab_pin.sym} 2280 -570 0 0 {name=l98 lab=s2n}
-C {sg13g2_pr/npn13G2.sym} 2540 -600 0 0 {name=QM2A1
+C {sg13g2_pr/npn13G2.sym} 2540 -600 0 0 {name=QM2A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -241,7 +177,7 @@ C {lab_pin.sym} 2560 -630 0 0 {name=l99 lab=s2n}
 C {lab_pin.sym} 2520 -600 0 0 {name=l100 lab=s1p}
 C {lab_pin.sym} 2560 -570 0 0 {name=l101 lab=em2}
 C {lab_pin.sym} 2560 -600 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -800 0 0 {name=QM2B1
+C {sg13g2_pr/npn13G2.sym} 200 -800 0 0 {name=QM2B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -249,39 +185,7 @@ C {lab_pin.sym} 220 -830 0 0 {name=l103 lab=s2p}
 C {lab_pin.sym} 180 -800 0 0 {name=l104 lab=s1n}
 C {lab_pin.sym} 220 -770 0 0 {name=l105 lab=em2}
 C {lab_pin.sym} 220 -800 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -800 0 0 {name=QM2A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 480 -830 0 0 {name=l107 lab=s2n}
-C {lab_pin.sym} 440 -800 0 0 {name=l108 lab=s1p}
-C {lab_pin.sym} 480 -770 0 0 {name=l109 lab=em2}
-C {lab_pin.sym} 480 -800 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -800 0 0 {name=QM2B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 -830 0 0 {name=l111 lab=s2p}
-C {lab_pin.sym} 700 -800 0 0 {name=l112 lab=s1n}
-C {lab_pin.sym} 740 -770 0 0 {name=l113 lab=em2}
-C {lab_pin.sym} 740 -800 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 980 -800 0 0 {name=QM2A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1000 -830 0 0 {name=l115 lab=s2n}
-C {lab_pin.sym} 960 -800 0 0 {name=l116 lab=s1p}
-C {lab_pin.sym} 1000 -770 0 0 {name=l117 lab=em2}
-C {lab_pin.sym} 1000 -800 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 -800 0 0 {name=QM2B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1260 -830 0 0 {name=l119 lab=s2p}
-C {lab_pin.sym} 1220 -800 0 0 {name=l120 lab=s1n}
-C {lab_pin.sym} 1260 -770 0 0 {name=l121 lab=em2}
-C {lab_pin.sym} 1260 -800 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -800 0 0 {name=QI2A1
+C {sg13g2_pr/npn13G2.sym} 1500 -800 0 0 {name=QI2A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -289,7 +193,7 @@ C {lab_pin.sym} 1520 -830 0 0 {name=l123 lab=s2n}
 C {lab_pin.sym} 1480 -800 0 0 {name=l124 lab=s4n}
 C {lab_pin.sym} 1520 -770 0 0 {name=l125 lab=ei2}
 C {lab_pin.sym} 1520 -800 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -800 0 0 {name=QI2B1
+C {sg13g2_pr/npn13G2.sym} 1760 -800 0 0 {name=QI2B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -297,39 +201,7 @@ C {lab_pin.sym} 1780 -830 0 0 {name=l127 lab=s2p}
 C {lab_pin.sym} 1740 -800 0 0 {name=l128 lab=s4p}
 C {lab_pin.sym} 1780 -770 0 0 {name=l129 lab=ei2}
 C {lab_pin.sym} 1780 -800 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -800 0 0 {name=QI2A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2040 -830 0 0 {name=l131 lab=s2n}
-C {lab_pin.sym} 2000 -800 0 0 {name=l132 lab=s4n}
-C {lab_pin.sym} 2040 -770 0 0 {name=l133 lab=ei2}
-C {lab_pin.sym} 2040 -800 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -800 0 0 {name=QI2B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2300 -830 0 0 {name=l135 lab=s2p}
-C {lab_pin.sym} 2260 -800 0 0 {name=l136 lab=s4p}
-C {lab_pin.sym} 2300 -770 0 0 {name=l137 lab=ei2}
-C {lab_pin.sym} 2300 -800 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -800 0 0 {name=QI2A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2560 -830 0 0 {name=l139 lab=s2n}
-C {lab_pin.sym} 2520 -800 0 0 {name=l140 lab=s4n}
-C {lab_pin.sym} 2560 -770 0 0 {name=l141 lab=ei2}
-C {lab_pin.sym} 2560 -800 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -1000 0 0 {name=QI2B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 220 -1030 0 0 {name=l143 lab=s2p}
-C {lab_pin.sym} 180 -1000 0 0 {name=l144 lab=s4p}
-C {lab_pin.sym} 220 -970 0 0 {name=l145 lab=ei2}
-C {lab_pin.sym} 220 -1000 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -1000 0 0 {name=QTM2
+C {sg13g2_pr/npn13G2.sym} 460 -1000 0 0 {name=QTM2[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -338,7 +210,7 @@ C {lab_pin.sym} 440 -1000 0 0 {name=l148 lab=vb_main}
 C {lab_pin.sym} 480 -970 0 0 {name=l149 lab=rm2}
 C {lab_pin.sym} 480 -1000 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RTM2
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -347,7 +219,7 @@ b=0
 m=1}
 C {lab_pin.sym} 720 -1030 0 0 {name=l151 lab=rm2}
 C {lab_pin.sym} 720 -970 0 0 {name=l152 lab=rt2}
-C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QTI2
+C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QTI2[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -356,7 +228,7 @@ C {lab_pin.sym} 960 -1000 0 0 {name=l154 lab=vb_interp}
 C {lab_pin.sym} 1000 -970 0 0 {name=l155 lab=ri2}
 C {lab_pin.sym} 1000 -1000 0 0 {name=l156 lab=vss}
 C {sg13g2_pr/rppd.sym} 1240 -1000 0 0 {name=RTI2
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -366,7 +238,7 @@ m=1}
 C {lab_pin.sym} 1240 -1030 0 0 {name=l157 lab=ri2}
 C {lab_pin.sym} 1240 -970 0 0 {name=l158 lab=rt2}
 C {sg13g2_pr/rppd.sym} 1500 -1000 0 0 {name=RT2
-w=4e-6
+w=16e-6
 l=4.35e-6
 model=rppd
 body=vss
@@ -376,7 +248,7 @@ m=1}
 C {lab_pin.sym} 1500 -1030 0 0 {name=l159 lab=rt2}
 C {lab_pin.sym} 1500 -970 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/rppd.sym} 460 -1200 0 0 {name=RLP3
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -386,7 +258,7 @@ m=1}
 C {lab_pin.sym} 460 -1230 0 0 {name=l171 lab=vcc}
 C {lab_pin.sym} 460 -1170 0 0 {name=l172 lab=s3p}
 C {sg13g2_pr/rppd.sym} 720 -1200 0 0 {name=RLN3
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -397,13 +269,13 @@ C {lab_pin.sym} 720 -1230 0 0 {name=l173 lab=vcc}
 C {lab_pin.sym} 720 -1170 0 0 {name=l174 lab=s3n}
 C {sg13g2_pr/cap_cmim.sym} 980 -1200 0 0 {name=CL3
 model=cap_cmim
-w=3.4e-6
-l=3.4e-6
+w=10.6e-6
+l=10.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 -1230 0 0 {name=l175 lab=s3p}
 C {lab_pin.sym} 980 -1170 0 0 {name=l176 lab=s3n}
-C {sg13g2_pr/npn13G2.sym} 1240 -1200 0 0 {name=QM3A1
+C {sg13g2_pr/npn13G2.sym} 1240 -1200 0 0 {name=QM3A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -411,7 +283,7 @@ C {lab_pin.sym} 1260 -1230 0 0 {name=l177 lab=s3n}
 C {lab_pin.sym} 1220 -1200 0 0 {name=l178 lab=s2p}
 C {lab_pin.sym} 1260 -1170 0 0 {name=l179 lab=em3}
 C {lab_pin.sym} 1260 -1200 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -1200 0 0 {name=QM3B1
+C {sg13g2_pr/npn13G2.sym} 1500 -1200 0 0 {name=QM3B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -419,39 +291,7 @@ C {lab_pin.sym} 1520 -1230 0 0 {name=l181 lab=s3p}
 C {lab_pin.sym} 1480 -1200 0 0 {name=l182 lab=s2n}
 C {lab_pin.sym} 1520 -1170 0 0 {name=l183 lab=em3}
 C {lab_pin.sym} 1520 -1200 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -1200 0 0 {name=QM3A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1780 -1230 0 0 {name=l185 lab=s3n}
-C {lab_pin.sym} 1740 -1200 0 0 {name=l186 lab=s2p}
-C {lab_pin.sym} 1780 -1170 0 0 {name=l187 lab=em3}
-C {lab_pin.sym} 1780 -1200 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -1200 0 0 {name=QM3B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2040 -1230 0 0 {name=l189 lab=s3p}
-C {lab_pin.sym} 2000 -1200 0 0 {name=l190 lab=s2n}
-C {lab_pin.sym} 2040 -1170 0 0 {name=l191 lab=em3}
-C {lab_pin.sym} 2040 -1200 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -1200 0 0 {name=QM3A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2300 -1230 0 0 {name=l193 lab=s3n}
-C {lab_pin.sym} 2260 -1200 0 0 {name=l194 lab=s2p}
-C {lab_pin.sym} 2300 -1170 0 0 {name=l195 lab=em3}
-C {lab_pin.sym} 2300 -1200 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -1200 0 0 {name=QM3B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2560 -1230 0 0 {name=l197 lab=s3p}
-C {lab_pin.sym} 2520 -1200 0 0 {name=l198 lab=s2n}
-C {lab_pin.sym} 2560 -1170 0 0 {name=l199 lab=em3}
-C {lab_pin.sym} 2560 -1200 0 0 {name=l200 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -1400 0 0 {name=QI3A1
+C {sg13g2_pr/npn13G2.sym} 200 -1400 0 0 {name=QI3A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -459,7 +299,7 @@ C {lab_pin.sym} 220 -1430 0 0 {name=l201 lab=s3n}
 C {lab_pin.sym} 180 -1400 0 0 {name=l202 lab=s1p}
 C {lab_pin.sym} 220 -1370 0 0 {name=l203 lab=ei3}
 C {lab_pin.sym} 220 -1400 0 0 {name=l204 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -1400 0 0 {name=QI3B1
+C {sg13g2_pr/npn13G2.sym} 460 -1400 0 0 {name=QI3B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -467,39 +307,7 @@ C {lab_pin.sym} 480 -1430 0 0 {name=l205 lab=s3p}
 C {lab_pin.sym} 440 -1400 0 0 {name=l206 lab=s1n}
 C {lab_pin.sym} 480 -1370 0 0 {name=l207 lab=ei3}
 C {lab_pin.sym} 480 -1400 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -1400 0 0 {name=QI3A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 -1430 0 0 {name=l209 lab=s3n}
-C {lab_pin.sym} 700 -1400 0 0 {name=l210 lab=s1p}
-C {lab_pin.sym} 740 -1370 0 0 {name=l211 lab=ei3}
-C {lab_pin.sym} 740 -1400 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 980 -1400 0 0 {name=QI3B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1000 -1430 0 0 {name=l213 lab=s3p}
-C {lab_pin.sym} 960 -1400 0 0 {name=l214 lab=s1n}
-C {lab_pin.sym} 1000 -1370 0 0 {name=l215 lab=ei3}
-C {lab_pin.sym} 1000 -1400 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 -1400 0 0 {name=QI3A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1260 -1430 0 0 {name=l217 lab=s3n}
-C {lab_pin.sym} 1220 -1400 0 0 {name=l218 lab=s1p}
-C {lab_pin.sym} 1260 -1370 0 0 {name=l219 lab=ei3}
-C {lab_pin.sym} 1260 -1400 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -1400 0 0 {name=QI3B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1520 -1430 0 0 {name=l221 lab=s3p}
-C {lab_pin.sym} 1480 -1400 0 0 {name=l222 lab=s1n}
-C {lab_pin.sym} 1520 -1370 0 0 {name=l223 lab=ei3}
-C {lab_pin.sym} 1520 -1400 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -1400 0 0 {name=QTM3
+C {sg13g2_pr/npn13G2.sym} 1760 -1400 0 0 {name=QTM3[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -508,7 +316,7 @@ C {lab_pin.sym} 1740 -1400 0 0 {name=l226 lab=vb_main}
 C {lab_pin.sym} 1780 -1370 0 0 {name=l227 lab=rm3}
 C {lab_pin.sym} 1780 -1400 0 0 {name=l228 lab=vss}
 C {sg13g2_pr/rppd.sym} 2020 -1400 0 0 {name=RTM3
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -517,7 +325,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2020 -1430 0 0 {name=l229 lab=rm3}
 C {lab_pin.sym} 2020 -1370 0 0 {name=l230 lab=rt3}
-C {sg13g2_pr/npn13G2.sym} 2280 -1400 0 0 {name=QTI3
+C {sg13g2_pr/npn13G2.sym} 2280 -1400 0 0 {name=QTI3[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -526,7 +334,7 @@ C {lab_pin.sym} 2260 -1400 0 0 {name=l232 lab=vb_interp}
 C {lab_pin.sym} 2300 -1370 0 0 {name=l233 lab=ri3}
 C {lab_pin.sym} 2300 -1400 0 0 {name=l234 lab=vss}
 C {sg13g2_pr/rppd.sym} 2540 -1400 0 0 {name=RTI3
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -536,7 +344,7 @@ m=1}
 C {lab_pin.sym} 2540 -1430 0 0 {name=l235 lab=ri3}
 C {lab_pin.sym} 2540 -1370 0 0 {name=l236 lab=rt3}
 C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=RT3
-w=4e-6
+w=16e-6
 l=4.35e-6
 model=rppd
 body=vss
@@ -546,7 +354,7 @@ m=1}
 C {lab_pin.sym} 200 -1630 0 0 {name=l237 lab=rt3}
 C {lab_pin.sym} 200 -1570 0 0 {name=l238 lab=vss}
 C {sg13g2_pr/rppd.sym} 1760 -1600 0 0 {name=RLP4
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -556,7 +364,7 @@ m=1}
 C {lab_pin.sym} 1760 -1630 0 0 {name=l249 lab=vcc}
 C {lab_pin.sym} 1760 -1570 0 0 {name=l250 lab=s4p}
 C {sg13g2_pr/rppd.sym} 2020 -1600 0 0 {name=RLN4
-w=3e-6
+w=12e-6
 l=11.76e-6
 model=rppd
 body=vss
@@ -567,13 +375,13 @@ C {lab_pin.sym} 2020 -1630 0 0 {name=l251 lab=vcc}
 C {lab_pin.sym} 2020 -1570 0 0 {name=l252 lab=s4n}
 C {sg13g2_pr/cap_cmim.sym} 2280 -1600 0 0 {name=CL4
 model=cap_cmim
-w=3.4e-6
-l=3.4e-6
+w=10.6e-6
+l=10.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2280 -1630 0 0 {name=l253 lab=s4p}
 C {lab_pin.sym} 2280 -1570 0 0 {name=l254 lab=s4n}
-C {sg13g2_pr/npn13G2.sym} 2540 -1600 0 0 {name=QM4A1
+C {sg13g2_pr/npn13G2.sym} 2540 -1600 0 0 {name=QM4A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -581,7 +389,7 @@ C {lab_pin.sym} 2560 -1630 0 0 {name=l255 lab=s4n}
 C {lab_pin.sym} 2520 -1600 0 0 {name=l256 lab=s3p}
 C {lab_pin.sym} 2560 -1570 0 0 {name=l257 lab=em4}
 C {lab_pin.sym} 2560 -1600 0 0 {name=l258 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -1800 0 0 {name=QM4B1
+C {sg13g2_pr/npn13G2.sym} 200 -1800 0 0 {name=QM4B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -589,39 +397,7 @@ C {lab_pin.sym} 220 -1830 0 0 {name=l259 lab=s4p}
 C {lab_pin.sym} 180 -1800 0 0 {name=l260 lab=s3n}
 C {lab_pin.sym} 220 -1770 0 0 {name=l261 lab=em4}
 C {lab_pin.sym} 220 -1800 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -1800 0 0 {name=QM4A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 480 -1830 0 0 {name=l263 lab=s4n}
-C {lab_pin.sym} 440 -1800 0 0 {name=l264 lab=s3p}
-C {lab_pin.sym} 480 -1770 0 0 {name=l265 lab=em4}
-C {lab_pin.sym} 480 -1800 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 720 -1800 0 0 {name=QM4B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 740 -1830 0 0 {name=l267 lab=s4p}
-C {lab_pin.sym} 700 -1800 0 0 {name=l268 lab=s3n}
-C {lab_pin.sym} 740 -1770 0 0 {name=l269 lab=em4}
-C {lab_pin.sym} 740 -1800 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 980 -1800 0 0 {name=QM4A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1000 -1830 0 0 {name=l271 lab=s4n}
-C {lab_pin.sym} 960 -1800 0 0 {name=l272 lab=s3p}
-C {lab_pin.sym} 1000 -1770 0 0 {name=l273 lab=em4}
-C {lab_pin.sym} 1000 -1800 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1240 -1800 0 0 {name=QM4B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1260 -1830 0 0 {name=l275 lab=s4p}
-C {lab_pin.sym} 1220 -1800 0 0 {name=l276 lab=s3n}
-C {lab_pin.sym} 1260 -1770 0 0 {name=l277 lab=em4}
-C {lab_pin.sym} 1260 -1800 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1500 -1800 0 0 {name=QI4A1
+C {sg13g2_pr/npn13G2.sym} 1500 -1800 0 0 {name=QI4A[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -629,7 +405,7 @@ C {lab_pin.sym} 1520 -1830 0 0 {name=l279 lab=s4n}
 C {lab_pin.sym} 1480 -1800 0 0 {name=l280 lab=s2p}
 C {lab_pin.sym} 1520 -1770 0 0 {name=l281 lab=ei4}
 C {lab_pin.sym} 1520 -1800 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1760 -1800 0 0 {name=QI4B1
+C {sg13g2_pr/npn13G2.sym} 1760 -1800 0 0 {name=QI4B[1:12]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -637,39 +413,7 @@ C {lab_pin.sym} 1780 -1830 0 0 {name=l283 lab=s4p}
 C {lab_pin.sym} 1740 -1800 0 0 {name=l284 lab=s2n}
 C {lab_pin.sym} 1780 -1770 0 0 {name=l285 lab=ei4}
 C {lab_pin.sym} 1780 -1800 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2020 -1800 0 0 {name=QI4A2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2040 -1830 0 0 {name=l287 lab=s4n}
-C {lab_pin.sym} 2000 -1800 0 0 {name=l288 lab=s2p}
-C {lab_pin.sym} 2040 -1770 0 0 {name=l289 lab=ei4}
-C {lab_pin.sym} 2040 -1800 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2280 -1800 0 0 {name=QI4B2
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2300 -1830 0 0 {name=l291 lab=s4p}
-C {lab_pin.sym} 2260 -1800 0 0 {name=l292 lab=s2n}
-C {lab_pin.sym} 2300 -1770 0 0 {name=l293 lab=ei4}
-C {lab_pin.sym} 2300 -1800 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 2540 -1800 0 0 {name=QI4A3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 2560 -1830 0 0 {name=l295 lab=s4n}
-C {lab_pin.sym} 2520 -1800 0 0 {name=l296 lab=s2p}
-C {lab_pin.sym} 2560 -1770 0 0 {name=l297 lab=ei4}
-C {lab_pin.sym} 2560 -1800 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 200 -2000 0 0 {name=QI4B3
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 220 -2030 0 0 {name=l299 lab=s4p}
-C {lab_pin.sym} 180 -2000 0 0 {name=l300 lab=s2n}
-C {lab_pin.sym} 220 -1970 0 0 {name=l301 lab=ei4}
-C {lab_pin.sym} 220 -2000 0 0 {name=l302 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 460 -2000 0 0 {name=QTM4
+C {sg13g2_pr/npn13G2.sym} 460 -2000 0 0 {name=QTM4[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -678,7 +422,7 @@ C {lab_pin.sym} 440 -2000 0 0 {name=l304 lab=vb_main}
 C {lab_pin.sym} 480 -1970 0 0 {name=l305 lab=rm4}
 C {lab_pin.sym} 480 -2000 0 0 {name=l306 lab=vss}
 C {sg13g2_pr/rppd.sym} 720 -2000 0 0 {name=RTM4
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -687,7 +431,7 @@ b=0
 m=1}
 C {lab_pin.sym} 720 -2030 0 0 {name=l307 lab=rm4}
 C {lab_pin.sym} 720 -1970 0 0 {name=l308 lab=rt4}
-C {sg13g2_pr/npn13G2.sym} 980 -2000 0 0 {name=QTI4
+C {sg13g2_pr/npn13G2.sym} 980 -2000 0 0 {name=QTI4[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=4}
@@ -696,7 +440,7 @@ C {lab_pin.sym} 960 -2000 0 0 {name=l310 lab=vb_interp}
 C {lab_pin.sym} 1000 -1970 0 0 {name=l311 lab=ri4}
 C {lab_pin.sym} 1000 -2000 0 0 {name=l312 lab=vss}
 C {sg13g2_pr/rppd.sym} 1240 -2000 0 0 {name=RTI4
-w=4e-6
+w=16e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -706,7 +450,7 @@ m=1}
 C {lab_pin.sym} 1240 -2030 0 0 {name=l313 lab=ri4}
 C {lab_pin.sym} 1240 -1970 0 0 {name=l314 lab=rt4}
 C {sg13g2_pr/rppd.sym} 1500 -2000 0 0 {name=RT4
-w=4e-6
+w=16e-6
 l=4.35e-6
 model=rppd
 body=vss

@@ -435,8 +435,8 @@ C {lab_pin.sym} 2040 -800 0 0 {name=l151 lab=vcc}
 T {sum of the main sinks} 2050 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -800 0 0 {name=MPMM
 l=1u
-w=32u
-ng=8
+w=128u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 2300 -830 0 0 {name=l152 lab=vcc}
 C {lab_pin.sym} 2260 -800 0 0 {name=l153 lab=pdm}
 C {lab_pin.sym} 2300 -770 0 0 {name=l154 lab=vb_main}
 C {lab_pin.sym} 2300 -800 0 0 {name=l155 lab=vcc}
-T {2x into the reference} 2310 -760 0 0 0.2 0.2 {}
+T {8x into the reference} 2310 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -800 0 0 {name=MPDI
 l=1u
 w=16u
@@ -458,8 +458,8 @@ C {lab_pin.sym} 2560 -770 0 0 {name=l158 lab=pdi}
 C {lab_pin.sym} 2560 -800 0 0 {name=l159 lab=vcc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -1000 0 0 {name=MPMI
 l=1u
-w=32u
-ng=8
+w=128u
+ng=32
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -467,7 +467,7 @@ C {lab_pin.sym} 220 -1030 0 0 {name=l160 lab=vcc}
 C {lab_pin.sym} 180 -1000 0 0 {name=l161 lab=pdi}
 C {lab_pin.sym} 220 -970 0 0 {name=l162 lab=vb_interp}
 C {lab_pin.sym} 220 -1000 0 0 {name=l163 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 460 -1000 0 0 {name=QRM
+C {sg13g2_pr/npn13G2.sym} 460 -1000 0 0 {name=QRM[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -475,9 +475,9 @@ C {lab_pin.sym} 480 -1030 0 0 {name=l164 lab=vb_main}
 C {lab_pin.sym} 440 -1000 0 0 {name=l165 lab=vb_main}
 C {lab_pin.sym} 480 -970 0 0 {name=l166 lab=erm}
 C {lab_pin.sym} 480 -1000 0 0 {name=l167 lab=vss}
-T {reference, a quarter of each ring tail} 490 -960 0 0 0.2 0.2 {}
+T {reference, a quarter of each ring tail, 4 emitters} 490 -960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -1000 0 0 {name=RRM
-w=1e-6
+w=4e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -487,7 +487,7 @@ m=1}
 C {lab_pin.sym} 720 -1030 0 0 {name=l168 lab=erm}
 C {lab_pin.sym} 720 -970 0 0 {name=l169 lab=ert}
 T {4x the ring tail emitter resistor} 750 -960 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QRI
+C {sg13g2_pr/npn13G2.sym} 980 -1000 0 0 {name=QRI[1:4]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 960 -1000 0 0 {name=l171 lab=vb_interp}
 C {lab_pin.sym} 1000 -970 0 0 {name=l172 lab=eri}
 C {lab_pin.sym} 1000 -1000 0 0 {name=l173 lab=vss}
 C {sg13g2_pr/rppd.sym} 1240 -1000 0 0 {name=RRI
-w=1e-6
+w=4e-6
 l=6.5e-6
 model=rppd
 body=vss
@@ -506,7 +506,7 @@ m=1}
 C {lab_pin.sym} 1240 -1030 0 0 {name=l174 lab=eri}
 C {lab_pin.sym} 1240 -970 0 0 {name=l175 lab=ert}
 C {sg13g2_pr/rppd.sym} 1500 -1000 0 0 {name=RRT
-w=1e-6
+w=4e-6
 l=4.35e-6
 model=rppd
 body=vss

@@ -48,6 +48,7 @@ Spacing and duty under mismatch on the extracted core
    A linear mismatch budget (make budget: one run per device group with a known error, combined with the kit's mismatch spreads) gave 5.17 ps and 1.90% at ss, against 5.2 ps and about 2% from the samples, with the ring's pairs (3.5 ps) and the phase buffers' pairs (3.4 ps) far ahead of the loads (0.9 ps) and the tails (0.7 ps). Sample runs of a fourth device a side in the ring's pairs, of loads with four times the area and of 25% more swing stayed within the 20-sample spread of about 1 ps. Twelve devices a side in the phase buffers loaded the ring so much that tt needed band 11 even with 3.6 um capacitors, which leaves no range at ss. Eight a side cut the buffers' share to 2.8 ps but raised the ring pairs' share to 4.2 ps (budget 5.35 ps), so neither was kept.
    The offsets act through the slope of the ring signal, so the ring now swings more: 1040 Ohm loads of the same area (3 by 11.76 um) with 3.4 um capacitors, for which the budget gave 3.97 ps and 1.42% on an edited extraction of the earlier drawing. The larger load drop sets the output common mode that the 250 Ohm resistor from vcc used to set, within 30 mV, so that resistor was removed.
    On the redrawn core, 60 samples at ss gave 5.97 ps and a duty of 48.22 to 51.88%, and the ring bench's 20 samples 6.49 ps and 47.95 to 51.96% (signoff sim, extracted layout). The duty now holds over 60 samples, but the spacing error does not follow the budget and shows no gain over the earlier drawing's 5.2 ps in 20 samples: the budget misses a share of it that was not found. The spacing row stays open (signoff/pending).
+   The fourth attempt re-scaled the stage by four at equal current density, because the kit's area spread averages only over separate instances: 12 single-emitter devices a side in each pair, tails of 16 emitters, 260 Ohm loads of four times the area, the load capacitor re-sized on the new extraction (10.6 um), and 16 devices a side in the phase buffers at their 1 mA. ring_tune's references grew with the tails (four times the current, the same density), so the tails' base current stays the same share of the reference. The swing stays that of the 1040 Ohm stage. Over the ring bench's 20 samples on the redrawn core the spacing error is 2.25, 3.18 and 1.73 ps at tt, ss and ff, and the duty 49.30 to 50.90% at its widest (ss), so the rows are met (``signoff sim`` of the ring bench at the three corners on the working tree before its commit; the clean-clone figures are in the README). The schematic of the same stage gave 2.10 ps at ss before it was drawn.
 
 Starved tail over the Vce limit at ff
    With its own emitter resistor only, the interpolating tail of code 0 at vctrl 0.4 V reached 1.74 V at ff, because its resistor dropped nothing at near-zero current.

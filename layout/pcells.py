@@ -1,10 +1,10 @@
 import pya
 
 sizes = {
-    "rppd_load": ("rppd", {"w": "3u", "l": "11.76u", "b": "0"}),  # RLP and RLN
-    "rppd_tail": ("rppd", {"w": "4u", "l": "6.5u", "b": "0"}),  # RTM and RTI
-    "rppd_shared": ("rppd", {"w": "4u", "l": "4.35u", "b": "0"}),  # RT
-    "cmim_load": ("cmim", {"w": "3.4u", "l": "3.4u"}),  # CL
+    "rppd_load": ("rppd", {"w": "12u", "l": "11.76u", "b": "0"}),  # RLP and RLN
+    "rppd_tail": ("rppd", {"w": "16u", "l": "6.5u", "b": "0"}),  # RTM and RTI
+    "rppd_shared": ("rppd", {"w": "16u", "l": "4.35u", "b": "0"}),  # RT
+    "cmim_load": ("cmim", {"w": "10.6u", "l": "10.6u"}),  # CL
 }
 
 layout = pya.Layout()

@@ -9,22 +9,33 @@ load ring_core -silent
 # Each stage is drawn in its own frame, with x from the block's side (0) to its centre line (W) and y
 # upwards from the edge of the central channel. Stage 2 mirrors stage 1 about the centre line, and
 # stages 3 and 4 mirror the top pair about the channel, so that the four stages face the channel alike.
-set W 53.8
+set W 88.6
 set channel 7.0
 set pitch_x 5.8
 set pitch_y 6.21
-set y_main 4.2
-set y_interp [expr {$y_main + 8.41}]
-set y_load 17.4
+set near 1.6
+set far 3.0
+set cap_side 10.6
+set load_width 12.0
 set load_length 11.76
-set cap_side 3.4
-set y_tail1 [expr {$y_load + $load_length + 4.34}]
-set y_tail2 [expr {$y_tail1 + $pitch_y}]
-set y_tail_res [expr {$y_tail2 + 4.79}]
-set y_rails [expr {$y_tail_res + 7.9}]
+set tail_res_width 16.0
 set signals {s1p s2p s3p s4p s1n s2n s3n s4n}
 
+# pair rows, main, interp, interp, main from the channel outwards
+# The second and fourth rows are turned by 180 degrees, so that neighbouring rows face each other with
+# their collectors or with their bases and share the buses between them. Facing rows overlap by one
+# substrate ring (0.5 um), which gives 6.66 um between collectors and 5.76 um between bases.
+set y_main1 4.2
+set y_interp1 [expr {$y_main1 + 6.66}]
+set y_interp2 [expr {$y_interp1 + 5.76}]
+set y_main2 [expr {$y_interp2 + 6.66}]
+
+set y_load [expr {$y_main2 + 4.52}]
+set y_tail [expr {$y_load + $load_length + 4.34}]
+set y_rails [expr {$y_tail + 3 * $pitch_y + 4.47}]
+
 proc column {i} { expr {8.7 + $::pitch_x * $i} }
+proc boundary {i} { expr {[column $i] + $::pitch_x / 2} }
 
 proc to_block {x y} {
     list [expr {$::sx * ($x - $::W)}] [expr {$::sy * ($y + $::channel)}]
@@ -54,24 +65,28 @@ proc stack {x y a b {half 0.1}} {
     }
 }
 
-proc place {cell x y} {
+# flip -1 turns the cell by 180 degrees within the frame
+proc place {cell x y {flip 1}} {
     lassign [to_block $x $y] a b
-    set turn [dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} $::sx,$::sy]
+    set turn [dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} [expr {$::sx * $flip}],[expr {$::sy * $flip}]]
     box values [um $a] [um $b] [um $a] [um $b]
     getcell $cell $turn child 0 0 parent [um $a] [um $b]
 }
 
 # npn13G2 terminals: collector strip at y+1.13, base strip at y-1.14, emitter pad on metal2 at y
-proc collector {x y bus} {
-    stack [expr {$x - 0.75}] [expr {$y + 1.13}] 1 3
-    vline m3 [expr {$x - 0.75}] [expr {$y + 0.98}] [expr {$bus + 0.15}]
-    stack [expr {$x - 0.75}] $bus 3 4
+# (mirrored in y for a turned device, whose collector and base taps swap sides in x)
+proc collector {x y bus {flip 1}} {
+    set x [expr {$x - $flip * 0.75}]
+    stack $x [expr {$y + $flip * 1.13}] 1 3
+    vline m3 $x [expr {$y + $flip * 0.98}] [expr {$bus + $flip * 0.15}]
+    stack $x $bus 3 4
 }
 
-proc base {x y bus} {
-    stack [expr {$x + 0.75}] [expr {$y - 1.14}] 1 3
-    vline m3 [expr {$x + 0.75}] [expr {$y - 0.99}] [expr {$bus - 0.15}]
-    stack [expr {$x + 0.75}] $bus 3 4
+proc base {x y bus {flip 1}} {
+    set x [expr {$x + $flip * 0.75}]
+    stack $x [expr {$y - $flip * 1.14}] 1 3
+    vline m3 $x [expr {$y - $flip * 0.99}] [expr {$bus - $flip * 0.15}]
+    stack $x $bus 3 4
 }
 
 proc emitter {x y bus} {
@@ -81,39 +96,36 @@ proc emitter {x y bus} {
 }
 
 # dummy with its terminals and the substrate under its outer ring tied to a vss rail at x_rail
-proc dummy {x y side x_rail} {
-    place npn13G2 $x $y
+proc dummy {x y side x_rail {flip 1}} {
+    place npn13G2 $x $y $flip
     set ring [expr {$x + $side * 2.9}]
-    rect psc [expr {$ring - 0.18}] [expr {$y - 1.26}] [expr {$ring + 0.18}] [expr {$y + 1.25}]
-    rect m1 $ring [expr {$y + 1.01}] $x [expr {$y + 1.25}]
-    rect m1 $ring [expr {$y - 1.26}] $x [expr {$y - 1.02}]
+    rect psc [expr {$ring - 0.18}] [expr {$y - $flip * 1.26}] [expr {$ring + 0.18}] [expr {$y + $flip * 1.25}]
+    rect m1 $ring [expr {$y + $flip * 1.01}] $x [expr {$y + $flip * 1.25}]
+    rect m1 $ring [expr {$y - $flip * 1.26}] $x [expr {$y - $flip * 1.02}]
     hline m1 [expr {$x_rail + $side * 0.4}] $x $y 0.6
     stack $x_rail $y 1 3 0.3
 }
 
-# six active devices between two dummies, emitters joined on metal2
-# buses lie near (1.6 um) or far (3.0 um) from the row, and offsets gives each side's collector and base bus
-proc pair_row {y pattern offsets} {
-    dummy [column 0] $y -1 4.3
-    dummy [column 7] $y 1 [expr {$::W + 0.3}]
-    foreach side $pattern i {1 2 3 4 5 6} {
+# twelve active devices between two dummies, emitters joined on metal2
+# buses gives each side's collector and base bus
+proc pair_row {y flip buses} {
+    dummy [column 0] $y -1 4.3 $flip
+    dummy [column 13] $y 1 [expr {$::W + 0.3}] $flip
+    foreach side {A B B A A B B A A B B A} i {1 2 3 4 5 6 7 8 9 10 11 12} {
         set x [column $i]
-        lassign [dict get $offsets $side] up down
-        place npn13G2 $x $y
-        collector $x $y [expr {$y + $up}]
-        base $x $y [expr {$y - $down}]
+        lassign [dict get $buses $side] up down
+        place npn13G2 $x $y $flip
+        collector $x $y $up $flip
+        base $x $y $down $flip
     }
-    rect m2 [expr {[column 1] - 0.925}] [expr {$y - 0.785}] [expr {[column 6] + 0.925}] [expr {$y + 0.77}]
-    foreach offset {1.6 3.0 -1.6 -3.0} {
-        hline m4 13.4 [expr {$::W - 0.5}] [expr {$y + $offset}]
-    }
+    rect m2 [expr {[column 1] - 0.925}] [expr {$y - $flip * 0.785}] [expr {[column 12] + 0.925}] [expr {$y + $flip * 0.77}]
 }
 
-# tails of the main (M) and interpolating (I) pairs, four emitters each over two rows
-proc tail_row {y pattern} {
-    dummy [column 1] $y -1 4.3
-    dummy [column 6] $y 1 [expr {$::W + 0.3}]
-    foreach kind $pattern i {2 3 4 5} {
+# tails of the main (M) and interpolating (I) pairs, eight emitters a row
+proc tail_row {y pattern x_vss x_rm x_ri} {
+    dummy [column 0] $y -1 4.3
+    dummy [column 9] $y 1 $x_vss
+    foreach kind $pattern i {1 2 3 4 5 6 7 8} {
         set x [column $i]
         place npn13G2 $x $y
         set main [expr {$kind eq "M"}]
@@ -121,87 +133,136 @@ proc tail_row {y pattern} {
         emitter $x $y [expr {$y + ($main ? 2.8 : 3.4)}]
         base $x $y [expr {$y - ($main ? 1.6 : 2.2)}]
     }
-    foreach offset {1.6 2.2 2.8 3.4} {
-        hline m4 11.9 39.8 [expr {$y + $offset}]
+    set start [expr {[column 1] - 1.3}]
+    foreach offset {1.6 2.2} {
+        hline m4 $start [expr {[boundary 8] + 0.3}] [expr {$y + $offset}]
     }
-    hline m4 1.3 39.8 [expr {$y - 1.6}]
+    hline m4 $start [expr {$x_rm + 0.3}] [expr {$y + 2.8}]
+    hline m4 $start [expr {$x_ri + 0.3}] [expr {$y + 3.4}]
+    hline m4 1.3 [expr {[column 8] + 1.3}] [expr {$y - 1.6}]
     stack 1.55 [expr {$y - 1.6}] 3 4
-    hline m4 0.3 39.8 [expr {$y - 2.2}]
+    hline m4 0.3 [expr {[column 8] + 1.3}] [expr {$y - 2.2}]
     stack 0.55 [expr {$y - 2.2}] 3 4
 }
 
 proc stage {main_a main_b interp_a interp_b out_p out_n slot} {
-    global y_main y_interp y_load load_length y_tail1 y_tail2 y_tail_res cap_side
+    global near far y_main1 y_interp1 y_interp2 y_main2 y_load y_tail y_rails pitch_y cap_side load_width load_length tail_res_width
+
+    # buses of the pair rows
+    # Rows that face each other share their collector or base buses. Each bus lies near one row and
+    # far from the other, and the two main rows take their base buses at opposite distances, so that
+    # every net has as many near taps as far ones and p and n see the same wiring.
+    set main_a_buses [list [expr {$y_main1 - $near}] [expr {$y_main2 + $far}]]
+    set main_b_buses [list [expr {$y_main1 - $far}] [expr {$y_main2 + $near}]]
+    set interp_a_buses [list [expr {$y_interp1 + $near}]]
+    set interp_b_buses [list [expr {$y_interp2 - $near}]]
+    set out_n_buses [list [expr {$y_main1 + $near}] [expr {$y_main2 - $near}]]
+    set out_p_buses [list [expr {$y_interp1 - $near}] [expr {$y_interp2 + $near}]]
+    lassign $out_n_buses collector_a1 collector_a2
+    lassign $out_p_buses collector_b1 collector_b2
+    lassign $main_a_buses base_a1 base_a2
+    lassign $main_b_buses base_b1 base_b2
 
     # pairs
-    # The A inputs lead the B inputs by 180 degrees in every stage, the crossing included. Each side's
-    # nets take the near bus in one row and the far bus in the other, so that p and n see the same wiring.
-    set near 1.6
-    set far 3.0
-    pair_row $y_main {A B B A A B} [dict create A [list $far $near] B [list $near $far]]
-    pair_row $y_interp {A B B A A B} [dict create A [list $near $far] B [list $far $near]]
+    # The A inputs lead the B inputs by 180 degrees in every stage, the crossing included.
+    pair_row $y_main1 1 [dict create A [list $collector_a1 $base_a1] B [list $collector_b1 $base_b1]]
+    pair_row $y_interp1 -1 [dict create A [list $collector_a1 {*}$interp_a_buses] B [list $collector_b1 {*}$interp_b_buses]]
+    pair_row $y_interp2 1 [dict create A [list $collector_a2 {*}$interp_a_buses] B [list $collector_b2 {*}$interp_b_buses]]
+    pair_row $y_main2 -1 [dict create A [list $collector_a2 $base_a2] B [list $collector_b2 $base_b2]]
+    foreach bus [concat $main_a_buses $main_b_buses $interp_a_buses $interp_b_buses $out_n_buses $out_p_buses] {
+        hline m4 [expr {[column 1] - 1.3}] [expr {$::W - 0.5}] $bus
+    }
 
     # loads and the differential capacitor
-    place rppd_load 34.6 $y_load
-    set cap_x 40.8
+    # Every link from this band to the outer collector buses runs down to the lower of the two, so that
+    # the p and n links have the same length whichever bus they tap.
+    set lowest [expr {min($collector_a2, $collector_b2) - 0.15}]
+    set cap_x [expr {[boundary 2] + 1.16}]
     set plate [expr {$y_load + 1.0}]
+    set load_n 9.0
+    set load_p [expr {$cap_x + $cap_side + 1.4}]
     place cmim_load $cap_x $plate
-    place rppd_load 48.4 $y_load
-    set supply [expr {$y_load + $load_length + 0.28}]
-    hline m1 31.6 51.38 $supply
-    stack 32.4 $supply 1 4 0.6
-    hline m4 2.3 33.1 $supply 0.5
-    stack 2.8 $supply 3 4 0.3
-    foreach x {35.6 50.4} bus [list [expr {$y_interp + $far}] [expr {$y_interp + $near}]] {
+    foreach x_load [list $load_n $load_p] x [list [boundary 1] [boundary 5]] bus [list $collector_a2 $collector_b2] {
+        place rppd_load $x_load $y_load
         stack $x [expr {$y_load - 0.28}] 1 3
-        vline m3 $x [expr {$y_load - 0.13}] [expr {$bus - 0.15}]
+        vline m3 $x [expr {$y_load - 0.13}] $lowest
         stack $x $bus 3 4
     }
-    set bottom_x [expr {$cap_x + $cap_side - 0.6}]
+    set supply [expr {$y_load + $load_length + 0.28}]
+    hline m1 [expr {$load_n + 0.02}] [expr {$load_p + $load_width - 0.02}] $supply
+    stack [expr {$load_n + 1.0}] $supply 1 4 0.6
+    hline m4 2.3 [expr {$load_n + 1.7}] $supply 0.5
+    stack 2.8 $supply 3 4 0.3
+    set bottom_x [boundary 3]
     stack $bottom_x [expr {$plate - 0.3}] 3 5
-    vline m3 $bottom_x [expr {$plate - 0.15}] [expr {$y_interp + $near - 0.15}]
-    stack $bottom_x [expr {$y_interp + $near}] 3 4
+    vline m3 $bottom_x [expr {$plate - 0.15}] $lowest
+    stack $bottom_x $collector_a2 3 4
 
     # the top plate reaches the p output through its own TopMetal1 tab, clear of the bottom plate
     # The PCell insets its TopMetal1 by up to 0.57 um, depending on how its vias fit the plate. The tab
     # runs 2.3 um onto the capacitor to keep the jog it leaves there at least 1.64 um wide (TM1.a).
-    rect m6 39.01 [expr {$plate - 0.05}] [expr {$cap_x + 2.3}] [expr {$plate + 1.59}]
-    rect via5 39.33 [expr {$plate + 0.46}] 39.95 [expr {$plate + 1.08}]
-    stack 39.64 [expr {$plate + 0.77}] 3 5
-    vline m3 39.64 [expr {$plate + 0.92}] [expr {$y_interp + $far - 0.15}]
-    stack 39.64 [expr {$y_interp + $far}] 3 4
+    set top_x [boundary 2]
+    rect m6 [expr {$cap_x - 1.79}] [expr {$plate - 0.05}] [expr {$cap_x + 2.3}] [expr {$plate + 1.59}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$plate + 0.46}] [expr {$top_x + 0.31}] [expr {$plate + 1.08}]
+    stack $top_x [expr {$plate + 0.77}] 3 5
+    vline m3 $top_x [expr {$plate + 0.92}] $lowest
+    stack $top_x $collector_b2 3 4
 
-    # tails and their emitter resistors
-    tail_row $y_tail1 {M I I M}
-    tail_row $y_tail2 {I M M I}
-    place rppd_shared 5.6 [expr {$y_tail_res + 2.15}]
-    place rppd_tail 10.6 $y_tail_res
-    place rppd_tail 15.6 $y_tail_res
-    hline m1 5.62 19.58 [expr {$y_tail_res + 6.78}]
-    hline m1 3.9 9.58 [expr {$y_tail_res + 1.87}]
-    stack 4.3 [expr {$y_tail_res + 1.87}] 1 3 0.3
-    foreach x {12.15 16.15} offset {2.8 3.4} {
-        stack $x [expr {$y_tail_res - 0.28}] 1 3
-        vline m3 $x [expr {$y_tail1 + $offset - 0.15}] [expr {$y_tail_res - 0.13}]
-        stack $x [expr {$y_tail1 + $offset}] 3 4
-        stack $x [expr {$y_tail2 + $offset}] 3 4
+    # tails, four rows in common centroid
+    set x_vss [expr {[column 9] + 4.3}]
+    set x_rm [expr {$x_vss + 1.2}]
+    set x_ri [expr {$x_rm + 1.2}]
+    set tails {}
+    foreach r {0 1 2 3} pattern {{M I I M M I I M} {I M M I I M M I} {M I I M M I I M} {I M M I I M M I}} {
+        set y [expr {$y_tail + $r * $pitch_y}]
+        lappend tails $y
+        tail_row $y $pattern $x_vss $x_rm $x_ri
+    }
+    set y_last [lindex $tails end]
+    vline m3 $x_vss [expr {$y_tail - 0.3}] [expr {$y_rails + 2.65}]
+    rect via3 [expr {$x_vss - 0.2}] [expr {$y_rails + 2.3}] [expr {$x_vss + 0.2}] [expr {$y_rails + 2.5}]
+    foreach x [list $x_rm $x_ri] offset {2.8 3.4} {
+        vline m3 $x [expr {$y_tail + $offset - 0.15}] [expr {$y_last + $offset + 0.15}]
+        foreach y $tails { stack $x [expr {$y + $offset}] 3 4 }
+    }
+
+    # emitter resistors, RT below RTM and RTI, joined on metal1 at their right
+    set x_res [expr {$x_ri + 1.9}]
+    set right [expr {$x_res + $tail_res_width}]
+    set y_shared [expr {$y_tail - 2.7}]
+    set y_main_res [expr {$y_shared + 6.57}]
+    set y_interp_res [expr {$y_main_res + 8.72}]
+    place rppd_shared $x_res $y_shared
+    place rppd_tail $x_res $y_main_res
+    place rppd_tail $x_res $y_interp_res
+    rect m1 [expr {$x_res + 0.02}] [expr {$y_shared + 4.48}] [expr {$right + 0.8}] [expr {$y_main_res - 0.13}]
+    rect m1 [expr {$right + 0.3}] [expr {$y_shared + 4.48}] [expr {$right + 0.8}] [expr {$y_interp_res - 0.13}]
+    rect m1 [expr {$right - 1.0}] [expr {$y_interp_res - 0.43}] [expr {$right + 0.8}] [expr {$y_interp_res - 0.13}]
+    hline m1 [expr {$right - 1.0}] [expr {$::W + 0.7}] [expr {$y_shared - 0.28}]
+    rect m1 [expr {$::W - 0.2}] [expr {$y_shared - 0.58}] [expr {$::W + 0.7}] [expr {$y_shared + 0.02}]
+    stack [expr {$::W + 0.3}] [expr {$y_shared - 0.28}] 1 3 0.3
+    foreach x [list $x_rm $x_ri] y [list $y_main_res $y_interp_res] {
+        set head [expr {$y + 6.78}]
+        hline m1 [expr {$x - 0.2}] [expr {$x_res + 0.5}] $head
+        stack $x $head 1 3
     }
 
     # emitter nodes of the pairs up to the tail collectors
-    foreach x {23.2 17.4} y [list $y_main $y_interp] offset {1.6 2.2} {
-        stack $x $y 2 3
-        vline m3 $x [expr {$y - 0.15}] [expr {$y_tail2 + $offset + 0.15}]
-        stack $x [expr {$y_tail1 + $offset}] 3 4
-        stack $x [expr {$y_tail2 + $offset}] 3 4
+    foreach x [list [boundary 7] [boundary 8]] rows [list [list $y_main1 $y_main2] [list $y_interp1 $y_interp2]] offset {1.6 2.2} {
+        vline m3 $x [expr {[lindex $rows 0] - 0.15}] [expr {$y_last + $offset + 0.15}]
+        foreach y $rows { stack $x $y 2 3 }
+        foreach y $tails { stack $x [expr {$y + $offset}] 3 4 }
     }
 
     # trunks on metal5 down through the channel, each crossing all of it whichever track it meets
+    # The p and n trunks of each kind reach the same height, past the last bus of either.
     set bottom [expr {-$::channel - 5.75}]
+    set main_top [expr {max([lindex $main_a_buses 1], [lindex $main_b_buses 1]) + 0.15}]
+    set interp_top [expr {max($interp_a_buses, $interp_b_buses) + 0.15}]
+    set out_top [expr {max($collector_a2, $collector_b2) + 0.15}]
     foreach net [list $interp_a $main_a $out_p $interp_b $main_b $out_n] j {0 1 2 3 4 5} \
-            buses [list [expr {$y_interp - $far}] [expr {$y_main - $near}] [list [expr {$y_main + $near}] [expr {$y_interp + $far}]] \
-                        [expr {$y_interp - $near}] [expr {$y_main - $far}] [list [expr {$y_main + $far}] [expr {$y_interp + $near}]]] \
-            top [list [expr {$y_interp - 1.45}] [expr {$y_main - 1.45}] [expr {$y_interp + $far + 0.15}] \
-                      [expr {$y_interp - 1.45}] [expr {$y_main - 1.45}] [expr {$y_interp + $far + 0.15}]] {
+            buses [list $interp_a_buses $main_a_buses $out_p_buses $interp_b_buses $main_b_buses $out_n_buses] \
+            top [list $interp_top $main_top $out_top $interp_top $main_top $out_top] {
         set x [expr {$::W - 1.5 - 1.2 * ($j + $slot)}]
         vline m5 $x $bottom $top
         foreach bus $buses { stack $x $bus 4 5 }

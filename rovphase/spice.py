@@ -49,7 +49,70 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
         corner.folder.mkdir(parents=True, exist_ok=True)
-        return corner
+        return fold_corner(corner)
+
+
+# shorted dummies and parallel npn13G2 instances
+# A dummy with every terminal on one net carries no current, so it is left out. Without mismatch, identical
+# instances on the same nets behave as one device with m, which ngspice evaluates once. A sample's instances differ
+# in area, so a header with the kit's mismatch libraries keeps every instance.
+FOLDED_MASTERS = ("npn13g2", "npn13g2l", "npn13g2v")
+# only the ring's arrays: a folded device starts ngspice's junction guess at another voltage, and the bias cell's
+# core device, folded, lost its first operating point at ff
+FOLDED_CELLS = ("ring_core", "phase_buffer")
+MISMATCH_LIBRARY = re.compile(r"(?im)^\s*\.lib\s+\S+\s+\S*mismatch\s*$")
+
+
+def has_mismatch(header_text):
+    return bool(MISMATCH_LIBRARY.search(header_text))
+
+
+def fold_parallel(text, fold=True, cells=FOLDED_CELLS):
+    """SPICE text with each set of npn13G2 instances of the given subcircuits that share nets and parameters as one
+    instance with m set to their count, and without the instances of any subcircuit whose terminals share one net.
+    With fold false, only the shorted instances are left out. Comments and continuations are folded into logical
+    lines."""
+    out, groups = [], {}
+    folding = False
+
+    def flush():
+        for first, count in groups.values():
+            out.append(" ".join(first + ([f"m={count}"] if count > 1 else [])))
+        groups.clear()
+
+    inside = False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+            folding = fold and len(words) > 1 and words[1].lower() in cells
+        elif head.startswith(".ends"):
+            flush()
+            inside = False
+        elif inside and head.startswith("x"):
+            nodes, master = instance_parts(words)
+            parameters = words[len(nodes) + 2:]
+            if master.lower() in FOLDED_MASTERS and len({node.lower() for node in nodes}) == 1:
+                continue
+            if folding and master.lower() in FOLDED_MASTERS and not any(word.lower().startswith("m=") for word in parameters):
+                key = (tuple(node.lower() for node in nodes), master.lower(), tuple(word.lower() for word in parameters))
+                first, count = groups.get(key, (words, 0))
+                groups[key] = (first, count + 1)
+                continue
+        out.append(line)
+    if inside:
+        raise SimulationError("a subcircuit has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def fold_corner(corner):
+    """The corner with its cells' shorted npn13G2 instances left out and their parallel instances folded, unless its
+    header holds mismatch libraries, which keep every instance that carries current."""
+    fold = not has_mismatch(corner.header.read_text(errors="replace"))
+    folded = corner.folder / "cells_folded.spice"
+    folded.write_text(fold_parallel(corner.netlist.read_text(errors="replace"), fold))
+    return dataclasses.replace(corner, netlist=folded)
 
 
 def kit_cells(names):
@@ -586,16 +649,20 @@ def ring_state(corner, devices, idle=()):
 
     Idle devices have every terminal on one node (the core's dummies). Their inner nodes are left to the operating
     point, which holds them at zero, because clamped they push that operating point into gmin stepping at about 20 ms
-    an iteration.
+    an iteration. The npn13G2 substrate nodes (s1, behind 300 to 400 Ohm and about 20 fF) are left to it too: they
+    settle within 10 ps, and ngspice clears a matrix row over every node for each .ic line at each iteration of the
+    operating point, so each line costs time.
     """
     path = corner.folder / "ring_state.ic"
     if not path.is_file():
         raise SimulationError("the ring run wrote no state")
     resistors = {device for device, master in devices.items() if master.startswith(("rppd", "rsil", "rhigh"))}
     left = resistors | set(idle)
+    npn = {device for device, master in devices.items() if master.startswith("npn13g2")}
     nodes = parse_nodes(path.read_text(errors="replace"))
     return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items()
-                   if node.rpartition(".")[0] not in left)
+                   if node.rpartition(".")[0] not in left
+                   and not (node.rpartition(".")[2] == "s1" and node.rpartition(".")[0] in npn))
 
 
 def bench_devices(text, body):

@@ -11,14 +11,14 @@ xtune vccs vdd vss vbr en band0 band1 band2 band3 vctrl vmid vb_main vb_interp r
 xcore vccs vss vb_main vb_interp s1p s1n s2p s2n s3p s3n s4p s4n ring_core
 
 * routing from the core to the buffer rows
-xw1p s1p vss cparasitic c=12f
-xw1n s1n vss cparasitic c=12f
-xw2p s2p vss cparasitic c=12f
-xw2n s2n vss cparasitic c=12f
-xw3p s3p vss cparasitic c=12f
-xw3n s3n vss cparasitic c=12f
-xw4p s4p vss cparasitic c=12f
-xw4n s4n vss cparasitic c=12f
+xw1p s1p vss cparasitic c=20f
+xw1n s1n vss cparasitic c=20f
+xw2p s2p vss cparasitic c=20f
+xw2n s2n vss cparasitic c=20f
+xw3p s3p vss cparasitic c=20f
+xw3n s3n vss cparasitic c=20f
+xw4p s4p vss cparasitic c=20f
+xw4n s4n vss cparasitic c=20f
 
 * phase k from stage (k mod 4) + 1, crossed from phase 4 on
 xph0 vccs vdd vss vbr en s1p s1n ph_p0 ph_n0 phase_buffer

@@ -154,9 +154,21 @@ class ModelRing:
         return self.band8 * self.ratio ** (code - 8) * (1 + self.gain * (tune - ring.MIDDLE)), None, 1.0
 
 
-def tune_model(monkeypatch, model, name="tt"):
+def tune_model(monkeypatch, model, name="tt", start=8):
     monkeypatch.setattr(ring.spice, "frequency_run", model)
+    if start is not None:
+        monkeypatch.setattr(ring, "START_BAND", {name: start})
     return ring.tune(SimpleNamespace(name=name), "", None)
+
+
+def test_tune_starts_at_the_corner_band_and_at_band_8_elsewhere(monkeypatch):
+    model = ModelRing(2.5e9 / 1.068 ** 4)
+    monkeypatch.setattr(ring.spice, "frequency_run", model)
+    assert ring.tune(SimpleNamespace(name="ss"), "", None)[0] == 12
+    assert model.runs == [(ring.START_BAND["ss"], 0.6)]
+    model.runs.clear()
+    ring.tune(SimpleNamespace(name="slow_cold"), "", None)
+    assert model.runs[0] == (8, 0.6)
 
 
 def test_tune_reaches_the_target_in_one_vctrl_step_with_the_corner_gain(monkeypatch):
@@ -185,7 +197,7 @@ def test_tune_keeps_vmid_when_the_band_is_within_tolerance(monkeypatch):
 
 def test_tune_takes_the_default_gain_at_another_corner(monkeypatch):
     model = ModelRing(2.43e9)
-    code, volts, frequency = tune_model(monkeypatch, model, name="slow_cold")
+    code, volts, frequency = tune_model(monkeypatch, model, name="slow_cold", start=None)
     assert code == 8 and abs(frequency / 2.5e9 - 1) < ring.TOLERANCE
     assert model.runs[1] == (8, round(0.6 + (2.5 / 2.43 - 1) / ring.RELATIVE_GAIN, 4))
     assert len(model.runs) > 2

@@ -492,3 +492,11 @@ def test_process_seconds_reads_this_process_and_refuses_a_missing_one():
     assert spice.process_seconds(os.getpid()) == pytest.approx(times.user + times.system, abs=0.05)
     with pytest.raises(SimulationError):
         spice.process_seconds(2 ** 22 + 12345)
+
+
+def test_ring_state_leaves_out_the_substrate_nodes_of_npn13g2_only(tmp_path):
+    text = STATE + ".ic v(xring.xcore.xq1.s1) = 0.01\n.ic v(xring.xcore.xq1.t) = 0.2\n.ic v(xring.xcore.s1) = 1.9\n"
+    lines = spice.ring_state(write_state(tmp_path, text), STATE_DEVICES)
+    assert "xq1.s1" not in lines
+    assert ".ic v(xring.xcore.xq1.t) = 0.2\n" in lines
+    assert ".ic v(xring.xcore.s1) = 1.9\n" in lines

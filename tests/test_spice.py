@@ -121,3 +121,77 @@ def test_schematic_cells_refuses_a_missing_or_garbled_netlist(tmp_path):
     (tmp_path / "demo.spice").write_text(XSCHEM_CELL.replace("**.ends\n", ""))
     with pytest.raises(SimulationError):
         spice.schematic_cells(["demo"], tmp_path)
+
+
+PARALLEL = """* cells
+.subckt bias vcc vss
+XQ2 c2 vb1 e2 vss npn13G2 Nx=1
+XQ3 c2 vb1 e2 vss npn13G2 Nx=1
+XQD3 vss vss vss vss npn13G2 Nx=1
+.ends bias
+.subckt phase_buffer vcc vss inp inn outp outn tail
+XQA[1] outn inp tail vss npn13G2 Nx=1
+XQB[1] outp inn tail vss npn13G2 Nx=1
+XQA[2] outn inp tail vss npn13G2 Nx=1
+XQA[3] outn inp
++ tail vss npn13G2 Nx=1
+XQT tail vb te vss npn13G2 Nx=4
+XQU tail vb te vss npn13G2 Nx=1
+XQW outn inp tail vss npn13G2 Nx=1 m=2
+XQD1 vss vss vss vss npn13G2 Nx=1
+XQD2 vss vss vss vss npn13G2 Nx=1
+XR1 vcc outp vss rppd w=4e-6 l=4.35e-6 m=1 b=0
+XR2 vcc outp vss rppd w=4e-6 l=4.35e-6 m=1 b=0
+.ends phase_buffer
+XQTOP a b c 0 npn13G2 Nx=1
+XQTOP2 a b c 0 npn13G2 Nx=1
+"""
+
+
+def test_fold_parallel_counts_identical_instances():
+    from rovphase.spice import fold_parallel
+    lines = fold_parallel(PARALLEL).splitlines()
+    assert "XQA[1] outn inp tail vss npn13G2 Nx=1 m=3" in lines
+    assert "XQB[1] outp inn tail vss npn13G2 Nx=1" in lines
+    assert not any(line.startswith(("XQA[2]", "XQA[3]", "XQD")) for line in lines)
+
+
+def test_fold_parallel_keeps_other_sizes_set_multipliers_and_other_devices():
+    from rovphase.spice import fold_parallel
+    lines = fold_parallel(PARALLEL).splitlines()
+    assert "XQT tail vb te vss npn13G2 Nx=4" in lines
+    assert "XQU tail vb te vss npn13G2 Nx=1" in lines
+    assert "XQW outn inp tail vss npn13G2 Nx=1 m=2" in lines
+    assert sum(line.startswith(("XR1", "XR2")) for line in lines) == 2
+    assert sum(line.startswith("XQTOP") for line in lines) == 2
+
+
+def test_fold_parallel_folds_the_ring_arrays_only_and_drops_every_shorted_instance():
+    from rovphase.spice import fold_parallel
+    lines = fold_parallel(PARALLEL).splitlines()
+    assert "XQ2 c2 vb1 e2 vss npn13G2 Nx=1" in lines
+    assert "XQ3 c2 vb1 e2 vss npn13G2 Nx=1" in lines
+    assert not any(line.startswith("XQD3") for line in lines)
+
+
+def test_fold_parallel_refuses_an_open_subcircuit():
+    from rovphase.spice import fold_parallel
+    with pytest.raises(SimulationError):
+        fold_parallel(PARALLEL.replace(".ends phase_buffer", ""))
+
+
+def test_fold_corner_keeps_every_instance_of_a_mismatch_sample(tmp_path):
+    from rovphase.spice import Corner, fold_corner
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PARALLEL)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n.temp 125\n")
+    corner = Corner("ss", 1.14, 2.375, 125.0, tmp_path, header, netlist)
+    kept = fold_corner(corner).netlist.read_text().splitlines()
+    assert sum(line.startswith("XQA[") for line in kept) == 3
+    assert not any(line.startswith("XQD") for line in kept)
+
+    header.write_text(".lib /kit/cornerHBT.lib hbt_wcs\n.temp 125\n")
+    folded = fold_corner(corner).netlist
+    assert folded != netlist
+    assert "XQA[1] outn inp tail vss npn13G2 Nx=1 m=3" in folded.read_text().splitlines()
