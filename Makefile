@@ -119,9 +119,11 @@ $(LAYOUT): layout/ring_core.tcl layout/pcells.py
 	$(draw-layout)
 
 # linear mismatch budget of the phase spacing and duty at ss, from the ring bench without samples
+# SAMPLES names the folder of a sample run at ss to compare with (its spec/ring folder)
+# the budget perturbs one device at a time, so its ring run keeps every parallel instance
 budget: netlists venv $(LAYOUT)
-	signoff sim $(CONFIG) ring --corner ss --samples 0 -j 1 --out build/signoff/budget
-	$(PYTHON) benches/mismatch_budget.py build/signoff/budget/spec/ring/ss -j 4
+	ROVPHASE_KEEP_INSTANCES=1 signoff sim $(CONFIG) ring --corner ss --samples 0 -j 1 --out build/signoff/budget
+	$(PYTHON) benches/mismatch_budget.py build/signoff/budget/spec/ring/ss -j 2 $(if $(SAMPLES),--samples $(SAMPLES))
 
 clean:
 	rm -rf build

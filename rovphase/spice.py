@@ -108,8 +108,9 @@ def fold_parallel(text, fold=True, cells=FOLDED_CELLS):
 
 def fold_corner(corner):
     """The corner with its cells' shorted npn13G2 instances left out and their parallel instances folded, unless its
-    header holds mismatch libraries, which keep every instance that carries current."""
-    fold = not has_mismatch(corner.header.read_text(errors="replace"))
+    header holds mismatch libraries, which keep every instance that carries current, or ROVPHASE_KEEP_INSTANCES is
+    set (the mismatch budget perturbs one instance at a time)."""
+    fold = not has_mismatch(corner.header.read_text(errors="replace")) and not os.environ.get("ROVPHASE_KEEP_INSTANCES")
     folded = corner.folder / "cells_folded.spice"
     folded.write_text(fold_parallel(corner.netlist.read_text(errors="replace"), fold))
     return dataclasses.replace(corner, netlist=folded)

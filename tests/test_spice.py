@@ -195,3 +195,14 @@ def test_fold_corner_keeps_every_instance_of_a_mismatch_sample(tmp_path):
     folded = fold_corner(corner).netlist
     assert folded != netlist
     assert "XQA[1] outn inp tail vss npn13G2 Nx=1 m=3" in folded.read_text().splitlines()
+
+
+def test_fold_corner_keeps_every_instance_for_the_budget(tmp_path, monkeypatch):
+    from rovphase.spice import Corner, fold_corner
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PARALLEL)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerHBT.lib hbt_wcs\n.temp 125\n")
+    monkeypatch.setenv("ROVPHASE_KEEP_INSTANCES", "1")
+    kept = fold_corner(Corner("ss", 1.14, 2.375, 125.0, tmp_path, header, netlist)).netlist.read_text().splitlines()
+    assert sum(line.startswith("XQA[") for line in kept) == 3
