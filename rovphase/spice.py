@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,7 @@ class Corner:
     folder: Path
     header: Path
     netlist: Path
+    unfolded: Path = None
 
     @classmethod
     def from_environment(cls, environ=os.environ):
@@ -113,7 +115,25 @@ def fold_corner(corner):
     fold = not has_mismatch(corner.header.read_text(errors="replace")) and not os.environ.get("ROVPHASE_KEEP_INSTANCES")
     folded = corner.folder / "cells_folded.spice"
     folded.write_text(fold_parallel(corner.netlist.read_text(errors="replace"), fold))
-    return dataclasses.replace(corner, netlist=folded)
+    return dataclasses.replace(corner, netlist=folded, unfolded=corner.netlist if fold else None)
+
+
+# a run whose time step collapses with one folding is run again with less of it, down to the instances as drawn
+FALLBACK_CELLS = [("ring_core",), ()]
+OPERATING_POINT_FAILED = re.compile(r"Timestep too small|operating point could not be simulated", re.I)
+
+
+def with_less_folding(corner):
+    """The corners to try after a failed operating point of this one: ring_core folded alone, then nothing folded."""
+    if corner.unfolded is None:
+        return []
+    text = corner.unfolded.read_text(errors="replace")
+    tries = []
+    for index, cells in enumerate(FALLBACK_CELLS):
+        netlist = corner.folder / f"cells_folded_{index + 1}.spice"
+        netlist.write_text(fold_parallel(text, bool(cells), cells) if cells else text)
+        tries.append(dataclasses.replace(corner, netlist=netlist, unfolded=None))
+    return tries
 
 
 def kit_cells(names):
@@ -176,7 +196,29 @@ def check_log(text, name="ngspice"):
 
 
 def run(corner, name, body, levels=LEVELS, kit=()):
-    """Write and run a deck with one thread. Returns (values, log path, CPU seconds of this ngspice process)."""
+    """Write and run a deck with one thread. Returns (values, log path, CPU seconds of this ngspice process).
+
+    When the operating point fails or the time step collapses on a netlist with folded instances, the same deck
+    runs again with less folding, which starts ngspice's junction guesses elsewhere and changes its time steps. The
+    CPU seconds are those of every attempt."""
+    spent, attempts = 0.0, [corner]
+    while attempts:
+        attempt = attempts.pop(0)
+        try:
+            values, log, seconds = run_once(attempt, name, body, levels, kit)
+            return values, log, spent + seconds
+        except SimulationError as failure:
+            spent += getattr(failure, "seconds", 0.0)
+            log = corner.folder / f"{name}.log"
+            if attempt is corner:
+                attempts = with_less_folding(corner)
+            if not attempts or not (log.is_file() and OPERATING_POINT_FAILED.search(log.read_text(errors="replace"))):
+                raise
+            print(f"{name}: the simulation failed with {attempt.netlist.name}, run again with "
+                  f"{attempts[0].netlist.name}", file=sys.stderr)
+
+
+def run_once(corner, name, body, levels=LEVELS, kit=()):
     deck = write_deck(corner, name, body, levels, kit)
     log = deck.with_suffix(".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -187,9 +229,13 @@ def run(corner, name, body, levels=LEVELS, kit=()):
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
-    return check_log(text, name), log, seconds
+    try:
+        if process.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
+        return check_log(text, name), log, seconds
+    except SimulationError as failure:
+        failure.seconds = seconds
+        raise
 
 
 NODE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.I)
@@ -661,9 +707,17 @@ def ring_state(corner, devices, idle=()):
     left = resistors | set(idle)
     npn = {device for device, master in devices.items() if master.startswith("npn13g2")}
     nodes = parse_nodes(path.read_text(errors="replace"))
-    return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items()
-                   if node.rpartition(".")[0] not in left
-                   and not (node.rpartition(".")[2] == "s1" and node.rpartition(".")[0] in npn))
+
+    instances = {path.rsplit(".", depth)[0] for path in devices for depth in range(1, path.count(".") + 1)}
+
+    def kept(node):
+        parent, _, leaf = node.rpartition(".")
+        if parent in left or (leaf == "s1" and parent in npn):
+            return False
+        # a run that fell back to unfolded instances leaves the inner nodes of instances that this netlist folds
+        return not parent or parent in devices or parent in instances
+
+    return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items() if kept(node))
 
 
 def bench_devices(text, body):

@@ -500,3 +500,10 @@ def test_ring_state_leaves_out_the_substrate_nodes_of_npn13g2_only(tmp_path):
     assert "xq1.s1" not in lines
     assert ".ic v(xring.xcore.xq1.t) = 0.2\n" in lines
     assert ".ic v(xring.xcore.s1) = 1.9\n" in lines
+
+
+def test_ring_state_leaves_out_thermal_nodes_of_instances_that_are_not_in_the_netlist(tmp_path):
+    text = STATE + ".ic v(xring.xcore.xq1.t) = 0.2\n.ic v(xring.xcore.xq7.t) = 0.3\n"
+    lines = spice.ring_state(write_state(tmp_path, text), STATE_DEVICES)
+    assert ".ic v(xring.xcore.xq1.t) = 0.2\n" in lines
+    assert "xq7" not in lines

@@ -206,3 +206,47 @@ def test_fold_corner_keeps_every_instance_for_the_budget(tmp_path, monkeypatch):
     monkeypatch.setenv("ROVPHASE_KEEP_INSTANCES", "1")
     kept = fold_corner(Corner("ss", 1.14, 2.375, 125.0, tmp_path, header, netlist)).netlist.read_text().splitlines()
     assert sum(line.startswith("XQA[") for line in kept) == 3
+
+
+def retry_corner(tmp_path):
+    from rovphase.spice import Corner, fold_corner
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PARALLEL)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerHBT.lib hbt_typ\n")
+    return fold_corner(Corner("tt", 1.2, 2.5, 27.0, tmp_path, header, netlist))
+
+
+def test_run_tries_less_folding_after_a_collapsed_time_step(tmp_path, monkeypatch):
+    from rovphase import spice
+    corner, tried = retry_corner(tmp_path), []
+
+    def fake(attempt, name, body, levels, kit):
+        tried.append(attempt.netlist.name)
+        if len(tried) < 3:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            failure = SimulationError("ngspice exited with 1")
+            failure.seconds = 2.0
+            raise failure
+        return {"x": 1.0}, tmp_path / f"{name}.log", 3.0
+
+    monkeypatch.setattr(spice, "run_once", fake)
+    values, _, seconds = spice.run(corner, "lock", "")
+    assert tried == ["cells_folded.spice", "cells_folded_1.spice", "cells_folded_2.spice"]
+    assert values == {"x": 1.0} and seconds == 7.0
+    assert "XQA[2]" in (tmp_path / "cells_folded_2.spice").read_text()
+
+
+def test_run_raises_other_failures_at_once(tmp_path, monkeypatch):
+    from rovphase import spice
+    corner, tried = retry_corner(tmp_path), []
+
+    def fake(attempt, name, body, levels, kit):
+        tried.append(attempt.netlist.name)
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt: x1 ring\n")
+        raise SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run_once", fake)
+    with pytest.raises(SimulationError):
+        spice.run(corner, "lock", "")
+    assert tried == ["cells_folded.spice"]

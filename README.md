@@ -23,20 +23,20 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 4.25 ps | 6.49 ps | 2.91 ps | ring bench, CI, extracted | unmet at tt and ss |
-| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 48.64 to 51.31% | 47.95 to 51.96% | 49.03 to 50.91% | ring bench, CI, extracted | unmet at ss |
-| Systematic phase spacing error of the core at 2.5 GHz, no mismatch (ring_core row) | at most 1 ps | 0.12 to 0.21 ps over the corners | | | core bench, CI, extracted | met |
-| Lowest frequency of the lowest band | at most 2.3 GHz | 1.166 GHz | 0.979 GHz | 1.428 GHz | tuning bench, CI, extracted | met |
-| Highest frequency of the highest band | at least 2.7 GHz | 4.247 GHz | 3.281 GHz | 5.432 GHz | tuning bench, CI, extracted | met |
-| Smallest overlap of adjacent bands | at least 0.5% | 3.81% | 2.31% | 4.79% | tuning bench, CI, extracted | met |
-| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.42 V | 1.32 V | 1.55 V | tuning bench, CI, extracted | met |
-| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 101 MHz/V | 204 MHz/V | 27 MHz/V | tuning bench, CI, extracted | unmet |
-| Phase margin, worst band (model) | at least 50 deg | 66.6 deg | 68.9 deg | 62.4 deg | loop bench, CI, extracted | met |
-| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 6.07 MHz | 5.50 MHz | 6.37 MHz | loop bench, CI, extracted | met |
+| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 2.25 ps | 3.18 ps | 1.73 ps | ring bench, CI, extracted | met |
+| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 49.49 to 50.59% | 49.30 to 50.90% | 49.59 to 50.42% | ring bench, CI, extracted | met |
+| Systematic phase spacing error of the core at 2.5 GHz, no mismatch (ring_core row) | at most 1 ps | 0.09 to 0.15 ps over the corners | | | core bench, CI, extracted | met |
+| Lowest frequency of the lowest band | at most 2.3 GHz | 1.080 GHz | 0.903 GHz | 1.345 GHz | tuning bench, CI, extracted | met |
+| Highest frequency of the highest band | at least 2.7 GHz | 4.486 GHz | 3.339 GHz | 5.946 GHz | tuning bench, CI, extracted | met |
+| Smallest overlap of adjacent bands | at least 0.5% | 3.93% | 2.24% | 5.04% | tuning bench, CI, extracted | met |
+| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.43 V | 1.34 V | 1.54 V | tuning bench, CI, extracted | met |
+| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 97 MHz/V | 195 MHz/V | 29 MHz/V | tuning bench, CI, extracted | unmet |
+| Phase margin, worst band (model) | at least 50 deg | 66.8 deg | 68.2 deg | 63.0 deg | loop bench, CI, extracted | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 7.82 MHz | 6.73 MHz | 8.68 MHz | loop bench, CI, extracted | met |
 | Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
-| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.3 us | 16.3 us | loop bench, CI, extracted | met |
-| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 10.76 ps | 11.09 ps | 9.49 ps | loop bench, CI, extracted ring (estimate) | unmet |
-| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -79.3 dBc | -76.4 dBc | -79.2 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
+| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.5 us | 16.8 us | 16.3 us | loop bench, CI, extracted | met |
+| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 9.48 ps | 9.95 ps | 8.53 ps | loop bench, CI, extracted ring (estimate) | unmet |
+| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.1 dBc | -80.0 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
 | Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 43 | 58 | 68 | lock bench, CI, extracted | met |
 | Model against the settling run, 0.5 ns phase step | at most 20% | 3.5% | 4.9% | 4.3% | lock bench, CI, extracted | met |
@@ -51,20 +51,22 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Divider range | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | divider bench, CI, schematic (the ends of the sweep) | met |
 | Largest LV gate voltage over vdd in cml2cmos, powered down, settled, -40 and 125 C, vcc 2.625 V (project row) | at most 0 mV | -0.000015 mV | -0.000004 mV | -0.00005 mV | cml2cmos_off bench, CI, schematic | met |
 | Largest LV gate voltage in cml2cmos while vcc is up and vdd still off (project row) | at most 1.26 V | 0.41 V | 0.48 V | 0.35 V | cml2cmos_off bench, CI, schematic | met |
-| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 0.27 V | 0.29 V | 0.25 V | standby bench, CI, extracted | met |
+| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 0.19 V | 0.20 V | 0.18 V | standby bench, CI, extracted | met |
 | Largest LV gate above vdd in standby | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
 | Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.427 to 0.766 V | 0.433 to 0.777 V | 0.423 to 0.758 V | preset_taps bench, CI, schematic | met |
 | Move of either end tap over the last 0.25 us of that run (project row) | at most 0.5 mV | 0.030 mV | 0.050 mV | 0.013 mV | preset_taps bench, CI, schematic | met |
-| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 7.75% | 5.85% | 12.18% | drift bench, CI, extracted | met |
-| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | -2.38% | -0.40% | -4.13% | drift bench, CI, extracted | unmet |
+| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 11.74% | 9.75% | 6.51% | drift bench, CI, extracted | met |
+| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | -5.49% | -3.48% | 0.52% | drift bench, CI, extracted | unmet at tt and ss |
 
-At 2.5 GHz the extracted ring runs in band 9 at tt (between bands 8 and 9 at vctrl 0.6 V), band 12 at ss and band 6 at ff, with an oscillator gain of 795 MHz/V at tt (742 at ss, 1043 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt; they were not changed for the extracted ring, whose measured gain keeps the phase margin and bandwidth above (loop bench, CI).
+At 2.5 GHz the extracted ring runs in band 9 at tt (vctrl 0.60 V), band 12 at ss and band 6 at ff, with an oscillator gain of 917 MHz/V at tt (817 at ss, 1030 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt. They were kept for the re-scaled ring, whose measured gain (up to 1848 MHz/V in band 15 at tt and 2656 MHz/V at ff) keeps the phase margin at 63 deg or more and the bandwidth at 8.7 MHz or less (loop bench, CI).
 
-The first drawing of the core, with the schematic's sizes, ran at 0.865 to 0.908 of the schematic's frequency at tt, 0.880 to 0.909 at ss and 0.853 to 0.903 at ff (lowest and highest frequencies of the tuning table; `signoff sim` of the tuning bench on the working tree with the first drawing, against the schematic with its 6 fF wire estimates; the ss pair has vmid from the preset ladder in both runs, and the tt and ff schematic figures come from the CI run of fe4b8b1, with vmid from a divider). The stage was then re-sized on the extraction (1040 Ohm loads, no common-mode resistor, 3.4 um load capacitors), which put 2.5 GHz back in the designed bands and widened the range (see Ring core layout, and Design failures, Ring).
+The ring stage and the phase buffers were scaled by four at equal current density for the phase spacing under mismatch, because the kit's npn13G2 area spread averages only over separate instances: 12 devices a side in each ring pair, tails of 16 emitters, 260 Ohm loads, 16 devices a side in each phase buffer, and ring_tune's references four times larger. The core was redrawn (see Ring core layout) and its load capacitors sized on the new extraction, so that 2.5 GHz lies in the same bands as before. The power in lock rose from 38.6 mW to the figure of the power row, within its 90 mW but above the 60 mW goal.
 
-The phase spacing under mismatch is the open row of the ring. Its linear budget (`make budget` at ss on the same working tree, extracted core) gives 3.92 ps, with the ring's pairs (2.6 ps) and the phase buffers' pairs (2.4 ps) ahead of the loads (1.0 ps), but 60 mismatch samples give 5.97 ps (`signoff sim` of the ring bench with 60 samples at ss, on the working tree with the design of daf0101), so the budget misses a share: it models the kit's npn13G2 area spread as a Vbe offset only, without the change of the device's capacitances on the ring nodes.
+The mismatch budget (`make budget`) perturbs each npn13G2's area as the kit does, one instance of stage 1 and of one phase buffer at a time. On the drawing before the re-scaling it gave 4.57 ps at ss, with the ring's pairs (2.99 ps) and the phase buffers' pairs (2.87 ps) ahead of the tails (1.12 ps) and the loads (1.02 ps), against 5.97 ps and 4.98 ps from two sets of 60 mismatch samples at ss (Design failures, Ring).
 
 The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The control inputs of these runs are held by kit tie cells.
+
+The Python benches (ring, tuning, loop, lock, drift, standby and powerup) leave out the extracted core's dummies, whose terminals all sit on vss, and, in every run without mismatch, fold each set of identical parallel npn13G2 instances of ring_core and phase_buffer into one instance with m, which ngspice evaluates once. The folded ring gave the same waveforms within 13 uV as its separate instances, and twelve folded devices the same output noise to six digits (tt). Mismatch samples keep every instance, because each draws its own area. When an operating point fails on the folded netlist, the same deck runs again with ring_core folded alone and then with no folding; the bench's log names each such run, and the CPU time counts every attempt.
 
 The logic's own wake through ngspice's d_cosim was also tried as the settling run at tt, ss and ff, with the blocks of the revision of this table (`signoff sim` of the lock bench with the wake run in place of the settling run): reset with standby high, the bias wait of 2 us, register writes of the band and preset codes, and the fall of standby. The loop locked at every corner, `locked` rose 1.572 us after standby fell, and 139 to 203 cycles were held at the end, but the phase error differed from the model by 134 to 158% of the start error, because the charge pump gives no UP current for about 100 ns after cp_en rises at the changeover (Design failures, Loop). The wake run stays outside sign-off (`make wake`) until the pump is biased before the changeover; it takes 10 to 14 CPU minutes a corner against 2.5 to 3.4 for the settling run.
 
