@@ -170,7 +170,8 @@ def main(arguments=sys.argv[1:]):
         if arguments[:1] == ["--schematic"] and len(arguments) == 2:
             # a configuration that lists the drawn core alone takes the other blocks from their schematics
             netlist = corner.folder / "cells_with_schematics.spice"
-            netlist.write_text(corner.netlist.read_text() + "\n" + spice.schematic_cells(arguments[1].split(",")))
+            drawn = corner.unfolded or corner.netlist
+            netlist.write_text(drawn.read_text() + "\n" + spice.schematic_cells(arguments[1].split(",")))
             corner = spice.fold_corner(dataclasses.replace(corner, netlist=netlist))
         elif arguments:
             raise spice.SimulationError(f"unknown arguments {' '.join(arguments)} (use --schematic CELL,CELL)")

@@ -436,7 +436,7 @@ Note that a standby and wake after cal_fail also starts a new search, because th
 Electrical characteristics
 --------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of revision e756e2c with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+The figures below come from ``.ci/run`` on a clean clone of revision 5758baa with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -456,33 +456,33 @@ The figures below come from ``.ci/run`` on a clean clone of revision e756e2c wit
      - by design (156.25 MHz reference)
    * - Adjacent phase spacing error, mean plus 3 sigma of 20 samples
      - at most 4 ps
-     - 4.25 ps
-     - 6.49 ps
-     - 2.91 ps
+     - 2.25 ps
+     - 3.18 ps
+     - 1.73 ps
      - ring bench, extracted ring
    * - Duty cycle, 3 sigma of 20 samples
      - 48 to 52%
-     - 48.64 to 51.31%
-     - 47.95 to 51.96%
-     - 49.03 to 50.91%
+     - 49.49 to 50.59%
+     - 49.30 to 50.90%
+     - 49.59 to 50.42%
      - ring bench, extracted ring
    * - Lowest and highest band frequency
      - at most 2.3 GHz, at least 2.7 GHz
-     - 1.166, 4.247 GHz
-     - 0.979, 3.281 GHz
-     - 1.428, 5.432 GHz
+     - 1.080, 4.486 GHz
+     - 0.903, 3.339 GHz
+     - 1.345, 5.946 GHz
      - tuning bench, extracted ring
    * - Smallest overlap of adjacent bands
      - at least 0.5%
-     - 3.81%
-     - 2.31%
-     - 4.79%
+     - 3.93%
+     - 2.24%
+     - 5.04%
      - tuning bench, extracted ring
    * - Oscillator gain at 2.5 GHz
      -
-     - 795 MHz/V
-     - 742 MHz/V
-     - 1043 MHz/V
+     - 917 MHz/V
+     - 817 MHz/V
+     - 1030 MHz/V
      - loop bench, extracted ring
    * - Pump current, filter R, C1, C2
      -
@@ -492,15 +492,15 @@ The figures below come from ``.ci/run`` on a clean clone of revision e756e2c wit
      - loop bench, schematic
    * - Phase margin, worst band
      - at least 50 deg
-     - 66.6 deg
-     - 68.9 deg
-     - 62.4 deg
+     - 66.8 deg
+     - 68.2 deg
+     - 63.0 deg
      - loop bench, model
    * - Closed-loop bandwidth, highest-gain band
      - at most 15.6 MHz
-     - 6.07 MHz
-     - 5.50 MHz
-     - 6.37 MHz
+     - 7.82 MHz
+     - 6.73 MHz
+     - 8.68 MHz
      - loop bench, model
    * - Relock from standby
      - at most 2 us
@@ -510,45 +510,45 @@ The figures below come from ``.ci/run`` on a clean clone of revision e756e2c wit
      - loop bench, model
    * - Cold start: bias wait, band search and lock (stretch)
      - at most 20 us
-     - 16.4 us
-     - 16.3 us
+     - 16.5 us
+     - 16.8 us
      - 16.3 us
      - loop bench, model
    * - Cycles held in the 20 ps lock window at the end of the settling run
      - at least 32
-     - 43
-     - 58
-     - 68
+     - 48
+     - 74
+     - 47
      - lock bench, behavioural oscillator fitted to the extracted ring
    * - Model against the settling run, 0.5 ns phase step
      - at most 20%
-     - 3.5%
-     - 4.9%
-     - 4.3%
+     - 3.9%
+     - 4.0%
+     - 2.8%
      - lock bench
    * - Integrated jitter, 1 to 78 MHz (estimate from device noise and simulated sensitivities)
      - at most 3.5 ps
-     - 10.76 ps
-     - 11.09 ps
-     - 9.49 ps
+     - 9.48 ps
+     - 9.95 ps
+     - 8.53 ps
      - loop bench, extracted ring
    * - Free-running ring phase noise at 1 MHz (estimate)
      -
-     - -75.7 dBc/Hz
-     - -74.7 dBc/Hz
-     - -76.9 dBc/Hz
+     - -76.2 dBc/Hz
+     - -75.2 dBc/Hz
+     - -77.8 dBc/Hz
      - loop bench, extracted ring
    * - Reference spur at 156.25 MHz
      - at most -35 dBc
-     - -79.3 dBc
-     - -76.4 dBc
-     - -79.2 dBc
+     - -78.4 dBc
+     - -75.1 dBc
+     - -80.0 dBc
      - loop bench, schematic detector and pump with the extracted ring's gain
    * - Static phase offset in lock (fb minus ref)
      -
-     - -3.69 ps
-     - -6.29 ps
-     - -1.93 ps
+     - -2.94 ps
+     - -2.48 ps
+     - 0.65 ps
      - loop bench, schematic
    * - Static phase offset of detector and pump at zero skew (project row)
      - at most 10 ps
@@ -564,37 +564,37 @@ The figures below come from ``.ci/run`` on a clean clone of revision e756e2c wit
      - pump bench, schematic
    * - vdd pushing near 2.5 GHz
      - at most 8 MHz/V
-     - 101 MHz/V
-     - 204 MHz/V
-     - 27 MHz/V
+     - 97 MHz/V
+     - 195 MHz/V
+     - 29 MHz/V
      - tuning bench, extracted ring
    * - vcc pushing near 2.5 GHz
      -
-     - 33 MHz/V
-     - 50 MHz/V
-     - 35 MHz/V
+     - 13 MHz/V
+     - 13 MHz/V
+     - 22 MHz/V
      - tuning bench, extracted ring
    * - Jitter from 10 mV of vdd ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 55.6, 27.2, 2.6 ps
-     - 91.1, 55.6, 5.3 ps
-     - 14.4, 7.3, 0.7 ps
+     - 46.0, 25.9, 2.5 ps
+     - 78.5, 52.5, 5.1 ps
+     - 15.3, 7.6, 0.7 ps
      - tuning bench and loop model
    * - Jitter from 10 mV of vcc ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 18.3, 9.0, 0.9 ps
-     - 22.2, 13.5, 1.3 ps
-     - 18.6, 9.4, 0.9 ps
+     - 6.0, 3.4, 0.3 ps
+     - 5.1, 3.4, 0.3 ps
+     - 11.8, 5.8, 0.6 ps
      - tuning bench and loop model
    * - Band chosen at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
      - at least 0%
-     - 7.75%, -2.38%
-     - 5.85%, -0.40%
-     - 12.18%, -4.13%
+     - 11.74%, -5.49%
+     - 9.75%, -3.48%
+     - 6.51%, 0.52%
      - drift bench, extracted ring
    * - Power, both supplies, in lock
      - at most 90 mW
-     - 38.57 mW
+     - 68.54 mW
      -
      -
      - lock bench, transistor check run, extracted ring
@@ -612,15 +612,15 @@ The figures below come from ``.ci/run`` on a clean clone of revision e756e2c wit
      - divider bench, schematic (ends of the sweep)
    * - Largest npn13G2 Vce, tuning over every code
      - at most 1.6 V
-     - 1.42 V
-     - 1.32 V
-     - 1.55 V
+     - 1.43 V
+     - 1.34 V
+     - 1.54 V
      - tuning bench, extracted ring
    * - Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V
      - at most 1.6 V
-     - 0.27 V
-     - 0.29 V
-     - 0.25 V
+     - 0.19 V
+     - 0.20 V
+     - 0.18 V
      - standby bench, extracted ring
    * - Preset taps at vdd 1.14 and 1.26 V
      - 0.4 to 0.8 V
@@ -658,34 +658,33 @@ Plots
 .. figure:: plots/tuning_tt.png
    :width: 600
 
-   Frequency of every band code against vctrl (tuning bench at tt, ``make tuning``, extracted core).
+   Frequency of every band code against vctrl (tuning bench at tt in the sign-off run of 5758baa, extracted core, ``make tuning``).
 
 .. figure:: plots/lock_tt.png
    :width: 600
 
-   Phase error and vctrl of the settling run against the phase-domain model (lock bench at tt, ``make lock``, behavioural oscillator and divider fitted to the tuning of the extracted core).
+   Phase error and vctrl of the settling run against the phase-domain model (lock bench at tt in the sign-off run of 5758baa, behavioural oscillator and divider fitted to the tuning of the extracted core, ``make lock``).
 
 .. figure:: plots/phase_noise_tt.png
    :width: 600
 
-   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of e756e2c, extracted ring, ``make noise``).
+   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of 5758baa, extracted ring, ``make noise``).
 
 .. figure:: plots/ring_core_layout.png
    :width: 600
 
-   The drawn ring core, with its four stages around the central channel of output tracks (``make layout``).
+   The drawn ring core, four stages of 48 pair devices and 32 tail emitters around the central channel of output tracks (``make layout``).
 
 Open items
 ----------
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure so far.
-At revision e756e2c these are:
+At revision 5758baa these are:
 
-- phase spacing and duty cycle under mismatch at ss (and spacing at tt), which the four-times ring core and phase buffers are to repair;
 - integrated jitter at every corner, whose estimate is set by the noise of ring_tune and the bias cell on the tail bias lines (Design failures, Noise and jitter);
 - vdd pushing, from ring_tune's band switches;
 - the static phase offset of the detector and pump at ss;
-- the reach of the band chosen at 27 C above 2.5 GHz at the temperature ends;
+- the reach of the band chosen at 27 C above 2.5 GHz at the temperature ends, at tt and ss;
 - the phase buffers' own edge noise, which the jitter estimate does not count yet;
 - the logic's own wake in the lock run, the pump's slow enable, the preset hold, the wake transients of the switched supplies, two crossing cases, and three minor logic items (lock test at 0.4% offset, search after cal_fail, search hold level).
 

@@ -174,7 +174,7 @@ A third reading covered the design with the drawn ring core in the loop: the cel
    * - RV-1
      - blocker
      - Phase spacing 6.49 ps at ss over the 20 sign-off samples (4.67 ps over 30 further seeds) and 4.24 ps at tt, against 4 ps. The kit draws one area factor for each npn13G2 instance (sigma 10%, whatever Nx or emitter length), so only the number of separate instances averages it, and 3 a side in the ring and 4 a side in the buffers are too few. The linear budget perturbs Vbe only and misses the area-scaled capacitances and base-collector charge.
-     - Open. The budget is to perturb instance area as the kit does, and the ring stage is to be scaled about four times at equal current density, with about 16 instances a side in the phase buffer pairs, the swing no higher than now, and the core redrawn.
+     - Done. The budget perturbs instance area as the kit does (4.57 ps at ss on the earlier drawing, against 5.97 and 4.98 ps from two sets of 60 samples; 2.56 ps on the re-scaled core against 2.86 ps from 60 samples). The ring stage is scaled by four at equal current density (12 devices a side, tails of 16 emitters, 260 Ohm loads), the phase buffer pairs have 16 devices a side, the swing is unchanged and the core is redrawn: 2.25, 3.18 and 1.73 ps at tt, ss and ff and a duty of 49.30 to 50.90% at its widest (CI of 5758baa).
      - ring bench, 20 samples at every corner (rows phase_spacing, duty_low, duty_high); ``make budget`` against 60 samples at ss
    * - RV-2
      - major

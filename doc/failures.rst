@@ -48,16 +48,16 @@ Spacing and duty under mismatch on the extracted core
    A linear mismatch budget (make budget: one run per device group with a known error, combined with the kit's mismatch spreads) gave 5.17 ps and 1.90% at ss, against 5.2 ps and about 2% from the samples, with the ring's pairs (3.5 ps) and the phase buffers' pairs (3.4 ps) far ahead of the loads (0.9 ps) and the tails (0.7 ps). Sample runs of a fourth device a side in the ring's pairs, of loads with four times the area and of 25% more swing stayed within the 20-sample spread of about 1 ps. Twelve devices a side in the phase buffers loaded the ring so much that tt needed band 11 even with 3.6 um capacitors, which leaves no range at ss. Eight a side cut the buffers' share to 2.8 ps but raised the ring pairs' share to 4.2 ps (budget 5.35 ps), so neither was kept.
    The offsets act through the slope of the ring signal, so the ring now swings more: 1040 Ohm loads of the same area (3 by 11.76 um) with 3.4 um capacitors, for which the budget gave 3.97 ps and 1.42% on an edited extraction of the earlier drawing. The larger load drop sets the output common mode that the 250 Ohm resistor from vcc used to set, within 30 mV, so that resistor was removed.
    On the redrawn core, 60 samples at ss gave 5.97 ps and a duty of 48.22 to 51.88%, and the ring bench's 20 samples 6.49 ps and 47.95 to 51.96% (signoff sim, extracted layout). The duty now holds over 60 samples, but the spacing error does not follow the budget and shows no gain over the earlier drawing's 5.2 ps in 20 samples: the budget misses a share of it that was not found. The spacing row stays open (signoff/pending).
-   The fourth attempt re-scaled the stage by four at equal current density, because the kit's area spread averages only over separate instances: 12 single-emitter devices a side in each pair, tails of 16 emitters, 260 Ohm loads of four times the area, the load capacitor re-sized on the new extraction (10.6 um), and 16 devices a side in the phase buffers at their 1 mA. ring_tune's references grew with the tails (four times the current, the same density), so the tails' base current stays the same share of the reference. The swing stays that of the 1040 Ohm stage. Over the ring bench's 20 samples on the redrawn core the spacing error is 2.25, 3.18 and 1.73 ps at tt, ss and ff, and the duty 49.30 to 50.90% at its widest (ss), so the rows are met (``signoff sim`` of the ring bench at the three corners on the working tree before its commit; the clean-clone figures are in the README). The schematic of the same stage gave 2.10 ps at ss before it was drawn.
-   The budget now perturbs each npn13G2's area as the kit does (a run-time copy of the kit's device with qarea an instance parameter at 1 plus 1%), with the divider buffers' pairs as a group of their own. On the earlier drawing at ss it gave 4.57 ps and 1.57% (ring pairs 2.99 ps, buffer pairs 2.87, tails 1.12, loads 1.02), against 3.90 ps from the Vbe-only version on the same deck. Against 60 samples it is 0.77 of seeds 1 to 60 (5.97 ps) and 0.92 of seeds 20001 to 20060 (4.98 ps), so it meets the 15% only on the second set. Fed with the first set's own drawn areas and values, the budget's sensitivities predict each sample's spacings to 0.28 ps rms and give 5.44 ps, and shuffling those draws among the samples gives 4.61 ps (90% of shuffles between 4.14 and 5.04 ps), so the first set is an unlucky draw rather than a missed device. The samples also sit about 8% above the linear prediction on average, from interactions between offsets that a one-at-a-time budget cannot see (make budget with SAMPLES set, and sample runs at ss, on the revision before the re-scaling).
+   The fourth attempt re-scaled the stage by four at equal current density, because the kit's area spread averages only over separate instances: 12 single-emitter devices a side in each pair, tails of 16 emitters, 260 Ohm loads of four times the area, the load capacitor re-sized on the new extraction (10.6 um), and 16 devices a side in the phase buffers at their 1 mA. ring_tune's references grew with the tails (four times the current, the same density), so the tails' base current stays the same share of the reference. The swing stays that of the 1040 Ohm stage. Over the ring bench's 20 samples on the redrawn core the spacing error is 2.25, 3.18 and 1.73 ps at tt, ss and ff, and the duty 49.30 to 50.90% at its widest (ss), so the rows are met (the same figures in the ring bench's ``signoff sim`` at the three corners before the commit and in the CI run of 5758baa). The schematic of the same stage gave 2.10 ps at ss before it was drawn.
+   The budget now perturbs each npn13G2's area as the kit does (a run-time copy of the kit's device with qarea an instance parameter at 1 plus 1%), with the divider buffers' pairs as a group of their own. On the earlier drawing at ss it gave 4.57 ps and 1.57% (ring pairs 2.99 ps, buffer pairs 2.87, tails 1.12, loads 1.02), against 3.90 ps from the Vbe-only version on the same deck. Against 60 samples it is 0.77 of seeds 1 to 60 (5.97 ps) and 0.92 of seeds 20001 to 20060 (4.98 ps), so it meets the 15% only on the second set. Fed with the first set's own drawn areas and values, the budget's sensitivities predict each sample's spacings to 0.28 ps rms and give 5.44 ps, and shuffling those draws among the samples gives 4.61 ps (90% of shuffles between 4.14 and 5.04 ps), so the first set is an unlucky draw rather than a missed device. The samples also sit about 8% above the linear prediction on average, from interactions between offsets that a one-at-a-time budget cannot see (make budget with SAMPLES set, and sample runs at ss, on the revision before the re-scaling). On the re-scaled core the budget gives 2.56 ps and a duty of 49.22 to 50.78% at ss (ring pairs 1.68 ps, buffer pairs 1.66, loads 0.53, buffer loads and tails 0.42, core tails 0.29), against 2.86 ps and 49.13 to 50.85% from 60 samples at ss (seeds 1 to 60), so it reads 11% low and meets the 15%. The ring pairs' smallest Vce at ss is 0.436 V, with 0.293 V of forward base-collector bias at most, no more than the 0.301 V of the earlier stage (make budget and a 60-sample ``signoff sim`` of the ring bench at ss, on the working tree of 5758baa).
 
 Ring bench CPU time at four times the devices
    Under mismatch each ring sample holds every instance, about 620 npn13G2 on the extracted core, and a sample at ss took 100 to 120 CPU seconds, most of it in operating points: ngspice clears a matrix row over every node for each ``.ic`` line at every iteration of the operating point, so the fine run's 1234 lines of ring state cost 35 s before its 7 s of transient.
    The fine run's state now leaves out the npn13G2 substrate nodes, which settle within 10 ps (825 lines), the extracted dummies with every terminal on vss are left out of every run, and the band search starts from the corner's nominal band. A sample takes 43, 70 and 53 CPU seconds at tt, ss and ff. Runs without mismatch fold each set of parallel instances of ring_core and phase_buffer into one instance with m, which gave the same waveforms within 13 uV as the separate instances (the ring bench's fine run at tt) and the same output noise to six digits (twelve npn13G2 in one test deck at tt), and cut those runs by about four.
 
-Folded bias device at ff
-   With every parallel npn13G2 folded, the bias cell's eight-emitter core device started ngspice's junction guess at another voltage, and the lock bench's whole-core run at ff stopped at its first time point ("trouble with xcore.xbias.xq2").
-   Only ring_core and phase_buffer are folded now. The same run with the bias cell's devices kept apart started and locked.
+Folded devices and the whole core's start
+   With every parallel npn13G2 folded, the bias cell's eight-emitter core device started ngspice's junction guess at another voltage, and the lock bench's whole-core run at ff stopped at its first time point ("trouble with xcore.xbias.xq2"). With ring_core and phase_buffer alone folded, ff ran, but the probe run at tt and the check run at ss failed the same way, and the check run at tt lost its time step at its last time point (74.80 ns) on the same device. The probe run at tt ran with ring_core alone folded and with nothing folded, and the check run at ss with ring_core alone folded, so these failures follow ngspice's starting guesses and step choices rather than the circuit.
+   Only ring_core and phase_buffer are folded, and a run whose operating point fails or whose time step collapses on a folded netlist is run again with ring_core folded alone and then with no folding. The bench's log names every such run, and its CPU time counts every attempt.
 
 Starved tail over the Vce limit at ff
    With its own emitter resistor only, the interpolating tail of code 0 at vctrl 0.4 V reached 1.74 V at ff, because its resistor dropped nothing at near-zero current.

@@ -32,7 +32,7 @@ Sign-off and extraction
 -----------------------
 
 ``signoff run signoff/ring_core.toml`` checks the drawn block against the kit's KLayout DRC deck and against its schematic with Magic and netgen, and extracts its wiring capacitance, which every bench that holds the ring then simulates (``signoff/rovphase.toml`` gives ring_core its layout).
-The configuration lists the drawn core alone, and its own row, core_spacing, runs the ring bench on the extracted core with ring_tune, the bias and the phase and divider buffers taken from their schematics, at 2.5 GHz without mismatch: 0.09 to 0.15 ps over the three corners against 1 ps (``signoff run signoff/ring_core.toml`` on the working tree of this drawing, before its commit).
+The configuration lists the drawn core alone, and its own row, core_spacing, runs the ring bench on the extracted core with ring_tune, the bias and the phase and divider buffers taken from their schematics, at 2.5 GHz without mismatch: 0.09 to 0.15 ps over the three corners against 1 ps (CI run of 5758baa).
 The planted fault ``tests/faults/layout_missing_crossing.patch`` leaves the crossing out of stage 1, and the LVS check must catch it.
 
 .. list-table:: Drawn block (extracted layout of the committed script, ``signoff run signoff/ring_core.toml`` and ``signoff extract``)

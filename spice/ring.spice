@@ -10,7 +10,7 @@
 xtune vccs vdd vss vbr en band0 band1 band2 band3 vctrl vmid vb_main vb_interp ring_tune
 xcore vccs vss vb_main vb_interp s1p s1n s2p s2n s3p s3n s4p s4n ring_core
 
-* routing from the core to the buffer rows
+* routing from the core to the buffer rows, estimated for the four-times core and 16-device buffer pairs
 xw1p s1p vss cparasitic c=20f
 xw1n s1n vss cparasitic c=20f
 xw2p s2p vss cparasitic c=20f

@@ -19,7 +19,7 @@ The datasheet for integration is doc/datasheet.rst. The blocks, their ports and 
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision e756e2c with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (36 of 42 rows passed, and the three planted faults caught), in 29.2 minutes and 195.8 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision 5758baa with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (38 of 42 rows passed, and the three planted faults caught), in 33.5 minutes and 234.7 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -38,9 +38,9 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 9.48 ps | 9.95 ps | 8.53 ps | loop bench, CI, extracted ring (estimate) | unmet |
 | Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.1 dBc | -80.0 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
-| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 43 | 58 | 68 | lock bench, CI, extracted | met |
-| Model against the settling run, 0.5 ns phase step | at most 20% | 3.5% | 4.9% | 4.3% | lock bench, CI, extracted | met |
-| Power, both supplies, in the transistor check run | at most 90 mW | 38.6 mW | | | lock bench, CI, extracted | met |
+| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 74 | 47 | lock bench, CI, extracted | met |
+| Model against the settling run, 0.5 ns phase step | at most 20% | 3.9% | 4.0% | 2.8% | lock bench, CI, extracted | met |
+| Power, both supplies, in the transistor check run | at most 90 mW | 68.5 mW | | | lock bench, CI, extracted | met |
 | Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 16, 0 | | | logic bench, CI (no corner) | met |
 | Routed logic: worst setup and hold slack at the slow and fast corners with 5% derate, route violations | at least 0 ns, at least 0 ns, 0 | 1.62 ns, 0.11 ns, 0 | | | flow bench, CI (no corner) | met |
 | UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI, schematic | met |
@@ -62,7 +62,7 @@ At 2.5 GHz the extracted ring runs in band 9 at tt (vctrl 0.60 V), band 12 at ss
 
 The ring stage and the phase buffers were scaled by four at equal current density for the phase spacing under mismatch, because the kit's npn13G2 area spread averages only over separate instances: 12 devices a side in each ring pair, tails of 16 emitters, 260 Ohm loads, 16 devices a side in each phase buffer, and ring_tune's references four times larger. The core was redrawn (see Ring core layout) and its load capacitors sized on the new extraction, so that 2.5 GHz lies in the same bands as before. The power in lock rose from 38.6 mW to the figure of the power row, within its 90 mW but above the 60 mW goal.
 
-The mismatch budget (`make budget`) perturbs each npn13G2's area as the kit does, one instance of stage 1 and of one phase buffer at a time. On the drawing before the re-scaling it gave 4.57 ps at ss, with the ring's pairs (2.99 ps) and the phase buffers' pairs (2.87 ps) ahead of the tails (1.12 ps) and the loads (1.02 ps), against 5.97 ps and 4.98 ps from two sets of 60 mismatch samples at ss (Design failures, Ring).
+The mismatch budget (`make budget`) perturbs each npn13G2's area as the kit does, one instance of stage 1 and of one phase buffer at a time. On the drawing before the re-scaling it gave 4.57 ps at ss, with the ring's pairs (2.99 ps) and the phase buffers' pairs (2.87 ps) ahead of the tails (1.12 ps) and the loads (1.02 ps), against 5.97 ps and 4.98 ps from two sets of 60 mismatch samples at ss. On the re-scaled core it gives 2.56 ps, with the ring's pairs (1.68 ps) and the phase buffers' pairs (1.66 ps) still ahead, against 2.86 ps from 60 samples at ss (seeds 1 to 60), 11% low (Design failures, Ring; `make budget` and a 60-sample `signoff sim` of the ring bench on the working tree of 5758baa).
 
 The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The control inputs of these runs are held by kit tie cells.
 
@@ -80,35 +80,37 @@ Four slips that a designer could make are planted in copies of the project by th
 
 ### Jitter, spur and supply
 
-The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by about three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, where a 2 uA step into vb_interp moves the period by 7.07 ps a fC at tt, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices give 2.91 ps at tt. The three attempts on ring_tune and the loop are in Design failures (Noise and jitter).
+The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by nearly three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, where a 2 uA step into vb_interp moves the period by 1.89 ps a fC at tt, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices (pairs, tails and loads) give 1.65 ps at tt, against 2.91 ps before the core was scaled by four. The three attempts on ring_tune and the loop, made on the earlier core, are in Design failures (Noise and jitter).
 
 | Part of the jitter (ps rms, 1 to 78 MHz) | tt | ss | ff |
 |---|---|---|---|
-| ring, all | 10.75 | 11.07 | 9.48 |
-| ring: ring_tune, through the bias lines | 7.57 | 7.92 | 7.46 |
-| ring: bias cell, through ring_tune and the bias lines | 7.04 | 6.98 | 5.29 |
-| ring: switching pairs | 2.03 | 2.36 | 1.69 |
-| ring: tails | 1.62 | 1.86 | 1.38 |
-| ring: loads | 1.32 | 1.34 | 1.19 |
-| ring: phase and divider buffers, supply switch | 0.28 | 0.47 | 0.14 |
-| charge pump | 0.35 | 0.48 | 0.31 |
-| loop filter | 0.34 | 0.35 | 0.37 |
-| receiver, dividers and detector, edge noise | 0.20 | 0.34 | 0.13 |
-| reference clock, -150 dBc/Hz floor (input condition) | 0.08 | 0.09 | 0.09 |
-| total | 10.76 | 11.09 | 9.49 |
+| ring, all | 9.46 | 9.92 | 8.52 |
+| ring: ring_tune, through the bias lines | 7.00 | 7.51 | 6.81 |
+| ring: bias cell, through ring_tune and the bias lines | 6.14 | 6.21 | 4.94 |
+| ring: switching pairs | 1.19 | 1.36 | 0.82 |
+| ring: tails | 0.89 | 1.06 | 0.79 |
+| ring: loads | 0.71 | 0.74 | 0.66 |
+| ring: phase and divider buffers, supply switch | 0.12 | 0.18 | 0.08 |
+| charge pump | 0.39 | 0.51 | 0.31 |
+| loop filter | 0.37 | 0.37 | 0.37 |
+| receiver, dividers and detector, edge noise | 0.21 | 0.36 | 0.13 |
+| reference clock, -150 dBc/Hz floor (input condition) | 0.09 | 0.10 | 0.09 |
+| total | 9.48 | 9.95 | 8.53 |
 
-The free-running ring's phase noise at 1 MHz is -75.7 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 33.54 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -128.4 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators; the ring core's own devices alone would give about -140.6 dBc/Hz.
+The free-running ring's phase noise at 1 MHz is -76.2 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 63.54 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -126.2 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators. The ring core's own devices carry about 3% of the ring's jitter power, which on the same spectrum would be about -141 dBc/Hz.
 
-The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 42.8 uV at tt, and the static offset -3.69 ps (fb ahead of ref).
+The kick run's double kick read 1.02, 1.05 and 1.25 of the fitted shift at tt, ss and ff, the last just inside the bench's 0.8 to 1.25 bound: the 1 fC kick is a quarter of its former size against the four-times node capacitance (signoff/pending).
+
+The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 40.9 uV at tt, and the static offset -2.94 ps (fb ahead of ref).
 
 The tuning bench measures the ring's frequency per volt of each supply near 2.5 GHz, and the loop model of the same corner turns it into the peak-to-peak jitter of 10 mV of sine ripple (CI, extracted ring):
 
 | Supply | tt | ss | ff |
 |---|---|---|---|
-| vdd pushing (MHz/V) | 101 | 204 | 27 |
-| vcc pushing (MHz/V) | 33 | 50 | 35 |
-| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 55.6, 27.2, 2.6 | 91.1, 55.6, 5.3 | 14.4, 7.3, 0.7 |
-| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 18.3, 9.0, 0.9 | 22.2, 13.5, 1.3 | 18.6, 9.4, 0.9 |
+| vdd pushing (MHz/V) | 97 | 195 | 29 |
+| vcc pushing (MHz/V) | 13 | 13 | 22 |
+| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 46.0, 25.9, 2.5 | 78.5, 52.5, 5.1 | 15.3, 7.6, 0.7 |
+| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 6.0, 3.4, 0.3 | 5.1, 3.4, 0.3 | 11.8, 5.8, 0.6 |
 
 The vdd figure comes from ring_tune's band switches (signoff/pending, vdd_pushing), and ripple on vdd near the loop bandwidth is the largest deterministic jitter of the design.
 
@@ -116,36 +118,38 @@ The vdd figure comes from ring_tune's band switches (signoff/pending, vdd_pushin
 
 ### Power by block
 
-The transistor check run of the lock bench at tt (CI, extracted core) meters every block's supply on its own, and the blocks add up to the 38.57 mW of the power row. The control logic is not in that run, and its plan budget is 1.5 mW.
+The transistor check run of the lock bench at tt (CI, extracted core) meters every block's supply on its own, and the blocks add up to the 68.54 mW of the power row. The control logic is not in that run, and its plan budget is 1.5 mW.
 
 | Block | vcc (mW) | vdd (mW) |
 |---|---|---|
-| ring level: ring_core, ring_tune, eight phase buffers, four divider buffers | 33.54 | 0.000 |
+| ring level: ring_core, ring_tune, eight phase buffers, four divider buffers | 63.54 | 0.000 |
 | divider: div2_cml, cml2cmos, tspc_div8 | 2.94 | 0.32 |
 | bias | 0.92 | 0.000 |
 | charge_pump | | 0.51 |
-| filter_preset | | 0.22 |
+| filter_preset | | 0.19 |
 | pfd | | 0.09 |
 | ref_rx | | 0.02 |
-| total | 37.41 | 1.16 |
+| total | 67.40 | 1.13 |
 
 ### CPU time of the sign-off
 
-The clean-clone run of e756e2c took 195.8 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 29.2 minutes on 8 cores, within the 200 CPU minutes that the run may take but above the 150 aimed at. The machine ran slowly that day: the lock bench, whose content is that of 1fcaa3d, took 54.2 CPU minutes against 21.6 in the run of 1fcaa3d (69.9 CPU minutes in all), so the same run would take about 80 CPU minutes on the machine of that run. The command benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder; the deck benches run inside the sign-off process (35.7 CPU minutes in all).
+The clean-clone run of 5758baa took 234.7 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 33.5 minutes on 8 cores, over the 200 CPU minutes that the run may take (signoff/pending, ci_cpu_time). The machine ran slowly that day, as on the day of e756e2c: the lock bench's settling run, which this revision did not change, took 6.9 CPU minutes at tt against about 3 in the run of 1fcaa3d. The benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder.
 
-| Bench | CPU minutes, three corners (e756e2c) | Run of 1fcaa3d |
+| Bench | CPU minutes, three corners (5758baa) | Run of e756e2c |
 |---|---|---|
-| lock | 54.2 | 21.6 |
-| loop, with the jitter estimate and the spur (about 11 to 12.5 a corner for those) | 46.2 | 4.7 |
-| deck benches together (divider, pump, powerup, tspc_start, preset_taps, standby, cml2cmos_off, filter) | 35.7 | 14.2 |
-| ring (20 samples a corner) | 21.0 | 11.2 |
-| tuning, with the vcc runs and the ripple figures | 19.1 | 6.9 |
-| flow (no corner) | 5.4 | 2.6 |
-| drift | 3.1 | 1.3 |
-| ring_core core bench | 0.9 | 0.5 |
-| logic and its planted fault (no corner) | 1.2 | 0.4 |
+| lock, with three runs started again with less folding | 63.6 | 54.2 |
+| ring (20 samples a corner, every instance kept) | 60.4 | 21.0 |
+| loop, with the jitter estimate and the spur (8.3 to 9.4 a corner for those) | 37.4 | 46.2 |
+| deck benches run by the sign-off (divider, pump, tspc_start, preset_taps, cml2cmos_off, filter) and the planted faults | 26.6 | 35.7 with standby and powerup |
+| tuning, with the vcc runs and the ripple figures | 16.9 | 19.1 |
+| flow (no corner) | 6.8 | 5.4 |
+| powerup, on the folded netlist | 6.4 | in the deck benches |
+| drift | 3.2 | 3.1 |
+| standby, on the folded netlist | 2.2 | in the deck benches |
+| logic and its planted fault (no corner) | 1.1 | 1.2 |
+| ring_core core bench | 0.5 | 0.9 |
 
-The planted C1 fault is caught by the filter bench, a deck of a few seconds, where it had run the whole loop bench again (4.7 CPU minutes in the run of 1fcaa3d and about 38 with the jitter estimate). The jitter estimate's ring runs are the loop bench's largest part: a transient of about 150 cycles at 200 steps a cycle for the kicks and the line steps, and 16 noise analyses.
+The ring bench holds about 620 npn13G2 in each mismatch sample, where the earlier core and buffers held about 220, and most of a sample's time is spent in operating points (Design failures, Ring bench CPU time at four times the devices). The benches without mismatch run the folded netlist and came out at or below their earlier time. Three whole-core runs of the lock bench (the probe run at tt and the check runs at tt and ss) and the drift bench's ring run at ff lost their operating point or time step on the fully folded netlist and ran again with ring_core folded alone, and the check run at tt failed at its last time point (74.80 ns), so about 9 CPU minutes went into attempts that gave nothing.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -159,7 +163,7 @@ The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the PDK'
 `signoff` judges every row of the specification at the typical, slow and fast corners.
 Only a final line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
-Run the closed loop at tt, with its plot (about 8 CPU minutes and 5 minutes of wall time):
+Run the closed loop at tt, with its plot (about 15 to 25 CPU minutes and 10 to 15 minutes of wall time on the machine of the sign-off run above):
 
     make lock
 
