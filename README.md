@@ -133,7 +133,7 @@ The transistor check run of the lock bench at tt (CI, extracted core) meters eve
 
 ### CPU time of the sign-off
 
-The clean-clone run of 5758baa took 234.7 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 33.5 minutes on 8 cores, over the 200 CPU minutes that the run may take (signoff/pending, ci_cpu_time). The machine ran slowly that day, as on the day of e756e2c: the lock bench's settling run, which this revision did not change, took 6.9 CPU minutes at tt against about 3 in the run of 1fcaa3d. The benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder.
+The clean-clone run of 5758baa took 234.7 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 33.5 minutes on 8 cores, over the 200 CPU minutes that the run may take (signoff/pending, ci_cpu_time). The run of b7ad369, which changes only the documents and one path of the ring_core configuration's core bench, gave the same figures in 221.6 CPU minutes and 32.2 minutes. The machine ran slowly that day, as on the day of e756e2c: the lock bench's settling run, which this revision did not change, took 6.9 CPU minutes at tt against about 3 in the run of 1fcaa3d. The benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder.
 
 | Bench | CPU minutes, three corners (5758baa) | Run of e756e2c |
 |---|---|---|
