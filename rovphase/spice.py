@@ -714,8 +714,11 @@ def ring_state(corner, devices, idle=()):
         parent, _, leaf = node.rpartition(".")
         if parent in left or (leaf == "s1" and parent in npn):
             return False
-        # a run that fell back to unfolded instances leaves the inner nodes of instances that this netlist folds
-        return not parent or parent in devices or parent in instances
+        # a run that fell back to unfolded instances leaves the npn13G2 inner nodes of instances that this netlist
+        # folds; any other unknown node stays, so that ngspice refuses a state from another netlist
+        folded_away = (leaf in ("t", "s1") and parent not in devices and parent not in instances
+                       and parent.rpartition(".")[0] in instances)
+        return not folded_away
 
     return "".join(f".ic v({node}) = {value:.10g}\n" for node, value in nodes.items() if kept(node))
 

@@ -507,3 +507,9 @@ def test_ring_state_leaves_out_thermal_nodes_of_instances_that_are_not_in_the_ne
     lines = spice.ring_state(write_state(tmp_path, text), STATE_DEVICES)
     assert ".ic v(xring.xcore.xq1.t) = 0.2\n" in lines
     assert "xq7" not in lines
+
+
+def test_ring_state_keeps_an_unknown_node_for_ngspice_to_refuse(tmp_path):
+    text = STATE + ".ic v(xring.xother.net3) = 0.4\n"
+    lines = spice.ring_state(write_state(tmp_path, text), STATE_DEVICES)
+    assert ".ic v(xring.xother.net3) = 0.4\n" in lines
