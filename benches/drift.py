@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring drift at one corner: the band chosen at vmid and 27 C, held at -40 C and 125 C across vctrl 0.4 to 0.8 V."""
+"""Ring drift at one corner: the band that the search keeps at vmid at 27, -40 and 125 C, each band held at the other
+temperatures across vctrl 0.4 to 0.8 V, with vmid from filter_preset at each temperature."""
 
 import math
 import sys
@@ -14,11 +15,9 @@ import ring  # noqa: E402
 from rovphase import measure, spice, start  # noqa: E402
 
 TARGET = 2.5e9
-CHOICE_TEMP = 27
-TEMPS = (-40, 125)
+ROOM, COLD, HOT = 27, -40, 125
+TEMPS = (COLD, ROOM, HOT)
 TUNES = (0.4, 0.6, 0.8)
-# vmid from an rppd divider of vdd: with the preset ladder and its own bias, one tt run found no operating point at 125 C
-LADDER = False
 
 
 def figure(name, value):
@@ -26,7 +25,7 @@ def figure(name, value):
 
 
 def next_code(middle, ratio, target=TARGET):
-    """The band to try next in the search for the highest band at or below target at vmid, or None when found.
+    """The band to try next in the search for the two bands either side of target at vmid, or None when found.
 
     middle maps band codes to their frequency at vmid.
     """
@@ -47,60 +46,138 @@ def next_code(middle, ratio, target=TARGET):
     return min(guess, high - 1)
 
 
-def choose_band(corner, state):
-    """The highest band at or below 2.5 GHz at vmid and 27 C (band 0 when every band runs faster)."""
-    middle, code, guess = {}, 8, TARGET
-    with spice.RingSession(corner, state, temp=CHOICE_TEMP, ladder=LADDER) as session:
+def kept_code(middle, target=TARGET):
+    """The code that the band search keeps: of the highest band at or below target and the next one up, the one
+    nearer target, the lower on a tie. Both bands must have been run."""
+    below = [code for code in middle if middle[code] <= target]
+    if not below:
+        if 0 not in middle:
+            raise measure.MeasurementError("every band run lies above target, and band 0 was not run")
+        return 0
+    low = max(below)
+    if low == 15:
+        return low
+    if low + 1 not in middle:
+        raise measure.MeasurementError(f"band {low + 1}, next above band {low}, was not run")
+    return low + 1 if middle[low + 1] - target < target - middle[low] else low
+
+
+def preset_vmid(corner, state, temp):
+    """vmid of filter_preset with the hold gate open, at the operating point of the bias and preset alone.
+
+    The ring draws nothing from vmid, and the whole ring deck with the preset found no operating point at some
+    corners and temperatures."""
+    bias = spice.BIAS.replace("vicmp vdd icmp_ref 0\n", "")
+    body = f"""{bias}
+vtune tune 0 0.6
+xrtune tune vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
+xpreset vdd 0 icmp_ref 0 0 0 0 vdd vctrl vmid cmp_out filter_preset
+.option rshunt=1e10 noopiter
+{state}
+.control
+option temp = {temp:g}
+tran 1e-12 2e-12 0 1e-12
+let vmid_op = v(vmid)[0]
+print vmid_op
+.endc
+"""
+    values, _, _ = spice.run(corner, f"preset_vmid_{temp:g}".replace("-", "m"), body, levels=[])
+    if "vmid_op" not in values:
+        raise spice.SimulationError("the preset run printed no vmid")
+    return values["vmid_op"]
+
+
+class Temperature:
+    """Ring runs at one temperature, with vmid from filter_preset at its operating point there."""
+
+    def __init__(self, corner, temp):
+        self.corner, self.temp = corner, temp
+        self.state = start.bias_state(corner, temp=temp)
+        self.vmid = preset_vmid(corner, self.state, temp)
+        self.held = spice.held_vmid(corner.netlist.read_text(), self.vmid)
+        self.session = spice.RingSession(corner, self.state, temp=temp, held=self.held)
+
+    def frequency(self, code, tune, guess):
+        found, _, _ = spice.frequency_run(self.corner, code, tune, self.state, 1 / guess, temp=self.temp,
+                                          held=self.held, session=self.session)
+        return found
+
+    def choose(self):
+        """The kept band at vmid, and every band frequency found on the way."""
+        middle, code, guess = {}, ring.START_BAND.get(self.corner.name, 8), TARGET
         while code is not None:
-            middle[code], _, _ = spice.frequency_run(corner, code, TUNES[1], state, 1 / guess, temp=CHOICE_TEMP,
-                                                     ladder=LADDER, session=session)
+            middle[code] = self.frequency(code, self.vmid, guess)
             last, code = code, next_code(middle, ring.band_ratio(middle))
             if code is not None:
                 guess = middle[last] * ring.band_ratio(middle) ** (code - last)
-    below = [code for code, frequency in middle.items() if frequency <= TARGET]
-    code = max(below) if below else 0
-    return code, middle[code]
+        return kept_code(middle), middle
+
+    def sweep(self, code, tunes, guess):
+        found = []
+        for tune in tunes:
+            found.append(self.frequency(code, tune, guess))
+            guess = found[-1]
+        return found
+
+    def close(self):
+        self.session.close()
 
 
-def held(corner, code, frequency):
-    """Frequency at the band, each of TEMPS by each of TUNES."""
-    table = np.zeros((len(TEMPS), len(TUNES)))
-    for row, temp in enumerate(TEMPS):
-        state = start.bias_state(corner, temp=temp)
-        period = 1.1 / frequency
-        with spice.RingSession(corner, state, temp=temp, ladder=LADDER) as session:
-            for column, tune in enumerate(TUNES):
-                table[row, column], _, _ = spice.frequency_run(corner, code, tune, state, period, temp=temp,
-                                                               ladder=LADDER, session=session)
-                period = 1 / table[row, column]
-    return table
+def reach(low, high, target=TARGET):
+    """How far, in % of target, a band's range from vctrl 0.4 V (low) to 0.8 V (high) reaches past target on its
+    nearer side: negative when target lies outside."""
+    return 100 * min(target - low, high - target) / target
 
 
-def figures(table, target=TARGET):
-    """Drift figures, in % of the target, from the frequencies at TEMPS (rows) by vctrl 0.4, 0.6 and 0.8 V."""
-    table = np.asarray(table, dtype=float)
-    if table.shape != (len(TEMPS), len(TUNES)) or not np.all(np.isfinite(table)):
-        raise measure.MeasurementError("the drift table is not two temperatures by three vctrl values")
-    if np.any((table <= spice.LOWEST) | (table >= spice.HIGHEST)):
-        raise measure.MeasurementError("a ring frequency lies outside 0.5 to 10 GHz")
-    found = {f"f_{'cold' if temp < CHOICE_TEMP else 'hot'}_{round(100 * tune):03d}_ghz": table[row, column] / 1e9
-             for row, temp in enumerate(TEMPS) for column, tune in enumerate(TUNES)}
-    found["drift_pct"] = 100 * abs(table[1, 1] - table[0, 1]) / target
-    found["reach_low_pct"] = measure.worst(100 * (target - table[:, 0]) / target, largest=False)
-    found["reach_high_pct"] = measure.worst(100 * (table[:, -1] - target) / target, largest=False)
+def figures(table, cross, target=TARGET):
+    """Drift figures from the band kept at 27 C, held at TEMPS (rows) by vctrl 0.4, 0.6 and 0.8 V, and from cross:
+    the band kept at -40 C run at 125 C and the band kept at 125 C run at -40 C (rows), at vctrl 0.4 and 0.8 V."""
+    table, cross = np.asarray(table, dtype=float), np.asarray(cross, dtype=float)
+    if table.shape != (len(TEMPS), len(TUNES)) or cross.shape != (2, 2):
+        raise measure.MeasurementError("the drift tables are not three temperatures by three vctrl values and two "
+                                       "crossings by two vctrl values")
+    for values in (table, cross):
+        if not np.all(np.isfinite(values)) or np.any((values <= spice.LOWEST) | (values >= spice.HIGHEST)):
+            raise measure.MeasurementError("a ring frequency lies outside 0.5 to 10 GHz")
+    room = table[TEMPS.index(ROOM)]
+    ends = table[[TEMPS.index(COLD), TEMPS.index(HOT)]]
+    found = {f"f_{name}_{round(100 * tune):03d}_ghz": table[TEMPS.index(temp), column] / 1e9
+             for name, temp in (("cold", COLD), ("room", ROOM), ("hot", HOT)) for column, tune in enumerate(TUNES)}
+    found["fixed_code_drift_pct"] = 100 * np.max(np.abs(ends - room) / room)
+    found["reach_low_pct"] = measure.worst(100 * (target - ends[:, 0]) / target, largest=False)
+    found["reach_high_pct"] = measure.worst(100 * (ends[:, -1] - target) / target, largest=False)
+    found["reach_cross_pct"] = measure.worst([reach(*row) for row in cross], largest=False)
     return found
 
 
 def main():
     try:
         corner = spice.Corner.from_environment()
-        code, frequency = choose_band(corner, start.bias_state(corner, temp=CHOICE_TEMP))
-        found = figures(held(corner, code, frequency))
+        table, codes, cross = np.zeros((len(TEMPS), len(TUNES))), {}, np.zeros((2, 2))
+        runs = {}
+        # one ngspice session at a time, because the sessions of a folder share their deck and log names
+        for temp in (ROOM, COLD, HOT):
+            runs[temp] = Temperature(corner, temp)
+            try:
+                codes[temp], middle = runs[temp].choose()
+                table[TEMPS.index(temp)] = runs[temp].sweep(codes[ROOM], TUNES, middle.get(codes[ROOM], TARGET))
+                if temp == HOT:
+                    cross[0] = runs[HOT].sweep(codes[COLD], (TUNES[0], TUNES[-1]), table[TEMPS.index(HOT), 0])
+            finally:
+                runs[temp].close()
+        try:
+            cross[1] = runs[COLD].sweep(codes[HOT], (TUNES[0], TUNES[-1]), table[TEMPS.index(COLD), 0])
+        finally:
+            runs[COLD].close()
+        found = figures(table, cross)
     except (spice.SimulationError, measure.MeasurementError) as failure:
         sys.exit(f"drift.py: {failure}")
-    print(f"drift at {corner.name}: band {code} at {frequency / 1e9:.4f} GHz at vmid and 27 C, "
-          f"{spice.cpu_seconds():.0f} CPU s", file=sys.stderr)
-    figure("band_code", code)
+    print(f"drift at {corner.name}: bands {codes[COLD]}, {codes[ROOM]} and {codes[HOT]} kept at -40, 27 and 125 C, "
+          f"vmid {', '.join(f'{runs[temp].vmid:.4f}' for temp in TEMPS)} V, {spice.cpu_seconds():.0f} CPU s",
+          file=sys.stderr)
+    figure("band_code", codes[ROOM])
+    figure("band_code_cold", codes[COLD])
+    figure("band_code_hot", codes[HOT])
     for name, value in found.items():
         figure(name, value)
 

@@ -14,11 +14,13 @@ HERE = Path(__file__).resolve().parent / "logic"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from rovphase.behaviour import RAIL_HIGH, TARGET, tap_voltage  # noqa: E402
+from rovphase.behaviour import RAIL_HIGH, RAIL_LOW, TARGET, tap_voltage  # noqa: E402
 
 RTL = ROOT / "rtl" / "rovphase_ctrl.sv"
 TABLES = ROOT / "tests" / "cases"
-SEARCH_TAP = tap_voltage(8)
+# the search holds each tap beside vmid for half of every count window
+SEARCH_TAPS = (7, 8)
+SEARCH_LEVEL = sum(tap_voltage(tap) for tap in SEARCH_TAPS) / len(SEARCH_TAPS)
 WINDOW = 128
 SEED = 1
 
@@ -31,9 +33,14 @@ def figure(name, value):
     print(f"{name} = {value}", flush=True)
 
 
-def counts(table, tune=SEARCH_TAP):
-    """Expected fb_cnt edges in a 128-cycle window for every code, with vctrl at tune."""
-    return [WINDOW * table.frequency(code, tune) / TARGET for code in range(16)]
+def search_frequency(table, code):
+    """Ring frequency of code averaged over the two search taps, as a count window sees it."""
+    return sum(table.frequency(code, tap_voltage(tap)) for tap in SEARCH_TAPS) / len(SEARCH_TAPS)
+
+
+def counts(table):
+    """Expected fb_cnt edges in a 128-cycle search window for every code."""
+    return [WINDOW * search_frequency(table, code) / TARGET for code in range(16)]
 
 
 def expected_bands(table):
@@ -60,21 +67,35 @@ def lock_tap(table, code):
 
 
 def beyond_top(table, fraction):
-    """The table scaled so that code 15 runs at fraction of the target at the search tap."""
-    return table.scaled(fraction * TARGET / table.frequency(15, SEARCH_TAP))
+    """The table scaled so that code 15 runs at fraction of the target in the search."""
+    return table.scaled(fraction * TARGET / search_frequency(table, 15))
 
 
 def at_bottom(table, ratio):
-    """The table scaled so that code 0 runs at ratio times the target at the search tap."""
-    return table.scaled(ratio * TARGET / table.frequency(0, SEARCH_TAP))
+    """The table scaled so that code 0 runs at ratio times the target in the search."""
+    return table.scaled(ratio * TARGET / search_frequency(table, 0))
 
 
-def two_codes(table, low, high):
-    """Codes 7 and 8 moved to low and high at the search tap, the other codes as they are."""
+def two_codes(table, low, high, gain=None):
+    """Codes 7 and 8 moved to low and high in the search, the other codes as they are.
+
+    With gain (Hz a volt) the two codes tune linearly at that gain through their search frequency, otherwise
+    they keep their own tuning.
+    """
     for code, wanted in ((7, low), (8, high)):
-        shift = wanted - table.frequency(code, SEARCH_TAP)
-        table = table.with_code(code, table.frequencies[code] + shift)
+        if gain is None:
+            table = table.with_code(code, table.frequencies[code] + wanted - search_frequency(table, code))
+        else:
+            table = table.with_code(code, wanted + gain * (table.tunes[code] - SEARCH_LEVEL))
     return table
+
+
+def near_top(table, volts, gain=600e6):
+    """Codes 7 and 8 tuning at gain (Hz a volt), code 7 at the target with vctrl at volts above vmid and code 8
+    two counts farther from the target in the search, so that the search keeps code 7."""
+    low = TARGET - gain * (volts - SEARCH_LEVEL)
+    high = 2 * TARGET - low + 2 * TARGET / WINDOW
+    return two_codes(table, low, high, gain=gain)
 
 
 def railed_top(table, shortfall, gain=0.005):
@@ -87,6 +108,18 @@ def railed_top(table, shortfall, gain=0.005):
     table = table.scaled(0.9 * (1 - shortfall) * TARGET / top)
     tunes = table.tunes[15]
     return table.with_code(15, TARGET * (1 - shortfall - gain * (RAIL_HIGH - tunes)))
+
+
+def railed_bottom(table, excess, gain=0.005):
+    """Every code above the target, code 0 running 1 + excess of it with vctrl at the low rail.
+
+    The mirror of railed_top: code 0 tunes at gain (a fraction of the target a volt), so the loop runs fast by
+    nearly the same amount from the changeover on.
+    """
+    bottom = table.frequency(1, RAIL_LOW)
+    table = table.scaled(1.1 * (1 + excess) * TARGET / bottom)
+    tunes = table.tunes[0]
+    return table.with_code(0, TARGET * (1 + excess + gain * (tunes - RAIL_LOW)))
 
 
 def unknown_outputs(text):

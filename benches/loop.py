@@ -268,7 +268,7 @@ def probe_run(corner, band, tap, volts, state):
     """The whole core from vctrl = volts with no reference edge: the first feedback edge once the ring and divider
     run, the receiver delay and the divider delay."""
     body = decks.lock(band, tap, RUNNING + 10e-9, RUNNING, corner.vdd, state, probe_ref=True, start=volts)
-    _, _, seconds = spice.run(corner, "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    _, _, seconds = spice.run(spice.core_folded(corner), "lock_start", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     names = ["ref", "fb", "vctrl", "icc", "idd", "src", "ref_out", "divp", "divn", "halfp", "halfn", "clk"]
     table = spice.read_table(corner.folder / "lock_waves.txt", names)
     first_fb = edges(table, "fb", corner.vdd)
@@ -286,9 +286,11 @@ def probe_run(corner, band, tap, volts, state):
 def check_run(corner, band, tap, volts, state, ref_delay, cycles):
     """The whole core for some reference cycles from vctrl = volts: count and correction sign, power, and the power
     of each block on each supply."""
-    tstop = ref_delay + (cycles + 0.5) / F_REF
+    # half a cycle on would put the stop on a falling edge of the reference, where ngspice lost its time step at the
+    # last point
+    tstop = ref_delay + (cycles + 0.45) / F_REF
     body = decks.lock(band, tap, tstop, ref_delay, corner.vdd, state, start=volts, metered=True)
-    _, _, seconds = spice.run(corner, "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
+    _, _, seconds = spice.run(spice.core_folded(corner), "lock", body, kit=["sg13g2_tiehi", "sg13g2_tielo"])
     _, meters = decks.metered_core(decks.CORE.read_text())
     names = [f"{block}_{supply}" for block, supply in meters]
     table = spice.read_table(corner.folder / "lock_waves.txt", ["ref", "fb", "vctrl", "icc", "idd", *names])
@@ -382,7 +384,8 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     # resistance
     charged = settling.capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", settling.tap_voltage(tap))
     body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, vvp=vvp.name, state=charged)
-    _, _, seconds = spice.run(corner, "wake", body, levels=["behavioural/oscillator_reset.spice"], kit=kit)
+    _, _, seconds = spice.run(spice.core_folded(corner), "wake", body, levels=["behavioural/oscillator_reset.spice"],
+                              kit=kit)
     table = spice.read_table(corner.folder / "wake_waves.txt", wake.WAVES)
     fell, changeover, locked, settled, edges, errors = wake.timeline(table, corner.vdd)
     np.savetxt(corner.folder / "wake_phase_error.txt", np.column_stack([edges - fell, errors]),

@@ -706,9 +706,47 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 4600 2010 0 0 {name=l608 lab=vdd}
+C {lab_pin.sym} 4600 2010 0 0 {name=l608 lab=start}
 C {lab_pin.sym} 4600 2070 0 0 {name=l609 lab=refs}
 T {start-up, 3 uA with the mirror off} 4640 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 2040 0 0 {name=M101
+l=4u
+w=5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5020 2010 0 0 {name=l642 lab=vdd}
+C {lab_pin.sym} 4980 2040 0 1 {name=l643 lab=pref}
+C {lab_pin.sym} 5020 2070 0 0 {name=l644 lab=running}
+C {lab_pin.sym} 5020 2040 0 0 {name=l645 lab=vdd}
+T {eighth copy of M71, senses the running reference} 5040 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 5400 2040 0 0 {name=R102
+w=0.5e-6
+l=338e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 5400 2010 0 0 {name=l646 lab=running}
+C {lab_pin.sym} 5400 2070 0 0 {name=l647 lab=vss}
+T {1 MOhm pull-down, so that the start-up stops once the reference is well on; a resistor, because a weak nmos made the node too stiff for the whole core's operating point} 5440 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5800 2040 0 0 {name=M103
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 2010 0 0 {name=l650 lab=vdd}
+C {lab_pin.sym} 5780 2040 0 1 {name=l651 lab=running}
+C {lab_pin.sym} 5820 2070 0 0 {name=l652 lab=start}
+C {lab_pin.sym} 5820 2040 0 0 {name=l653 lab=vdd}
+T {start-up on only while the reference is off, so that vdd does not reach refg in operation} 5840 2080 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2600 2300 0 0 {name=R51
 w=1e-6
 l=385e-6

@@ -116,7 +116,7 @@ C {lab_pin.sym} 2560 -200 0 0 {name=l39 lab=vcc}
 T {16 units of 6.25 uA} 2570 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -400 0 0 {name=MPN
 l=1u
-w=16u
+w=14.4u
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -125,7 +125,7 @@ C {lab_pin.sym} 220 -430 0 0 {name=l40 lab=vcc}
 C {lab_pin.sym} 180 -400 0 0 {name=l41 lab=pb}
 C {lab_pin.sym} 220 -370 0 0 {name=l42 lab=nd}
 C {lab_pin.sym} 220 -400 0 0 {name=l43 lab=vcc}
-T {4 units, 25 uA into the nmos reference} 230 -360 0 0 0.2 0.2 {}
+T {22.5 uA into the nmos reference, so that the ring tails carry their design current} 230 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -400 0 0 {name=MND
 l=2u
 w=12u
@@ -137,211 +137,437 @@ C {lab_pin.sym} 480 -430 0 0 {name=l44 lab=nd}
 C {lab_pin.sym} 440 -400 0 0 {name=l45 lab=nd}
 C {lab_pin.sym} 480 -370 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 480 -400 0 0 {name=l47 lab=vss}
-T {12 units of 2.08 uA} 490 -360 0 0 0.2 0.2 {}
+T {12 units of 1.875 uA} 490 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -400 0 0 {name=MM0
 l=2u
-w=26u
-ng=26
+w=23u
+ng=23
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 740 -430 0 0 {name=l48 lab=pdm}
-C {lab_pin.sym} 700 -400 0 0 {name=l49 lab=nd}
-C {lab_pin.sym} 740 -370 0 0 {name=l50 lab=sm}
-C {lab_pin.sym} 740 -400 0 0 {name=l51 lab=vss}
-T {fixed main share, 43 % of the stage} 750 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -400 0 0 {name=MSM
-l=0.45u
-w=26u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1000 -430 0 0 {name=l52 lab=sm}
-C {lab_pin.sym} 960 -400 0 0 {name=l53 lab=en}
-C {lab_pin.sym} 1000 -370 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 1000 -400 0 0 {name=l55 lab=vss}
-T {1 um of switch a unit, so every source sees the same drop} 1010 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -400 0 0 {name=MB0M
+C {lab_pin.sym} 740 -430 0 0 {name=l301 lab=pdm}
+C {lab_pin.sym} 700 -400 0 0 {name=l302 lab=nd}
+C {lab_pin.sym} 740 -370 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 740 -400 0 0 {name=l304 lab=vss}
+T {fixed main share, 23 units, source at vss as the reference} 750 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1200 0 0 {name=MB0
 l=2u
 w=2u
 ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 -430 0 0 {name=l56 lab=pdm}
-C {lab_pin.sym} 1220 -400 0 0 {name=l57 lab=nd}
-C {lab_pin.sym} 1260 -370 0 0 {name=l58 lab=sm0}
-C {lab_pin.sym} 1260 -400 0 0 {name=l59 lab=vss}
-T {bit 0, 2 units} 1270 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -400 0 0 {name=MS0M
+C {lab_pin.sym} 220 -1230 0 0 {name=l305 lab=d0}
+C {lab_pin.sym} 180 -1200 0 0 {name=l306 lab=nd}
+C {lab_pin.sym} 220 -1170 0 0 {name=l307 lab=vss}
+C {lab_pin.sym} 220 -1200 0 0 {name=l308 lab=vss}
+T {bit 0, 2 units, always on} 230 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -1200 0 0 {name=MS0M
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1520 -430 0 0 {name=l60 lab=sm0}
-C {lab_pin.sym} 1480 -400 0 0 {name=l61 lab=bandb0}
-C {lab_pin.sym} 1520 -370 0 0 {name=l62 lab=vss}
-C {lab_pin.sym} 1520 -400 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -400 0 0 {name=MB0I
-l=2u
+C {lab_pin.sym} 480 -1230 0 0 {name=l309 lab=pdm}
+C {lab_pin.sym} 440 -1200 0 0 {name=l310 lab=lsb0}
+C {lab_pin.sym} 480 -1170 0 0 {name=l311 lab=d0}
+C {lab_pin.sym} 480 -1200 0 0 {name=l312 lab=vss}
+T {steers the bit at its drain} 490 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1200 0 0 {name=MS0I
+l=0.45u
 w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1230 0 0 {name=l313 lab=pdi}
+C {lab_pin.sym} 700 -1200 0 0 {name=l314 lab=ls0}
+C {lab_pin.sym} 740 -1170 0 0 {name=l315 lab=d0}
+C {lab_pin.sym} 740 -1200 0 0 {name=l316 lab=vss}
+T {gate at vcc or vss, so vdd sets no unit current} 750 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1200 0 0 {name=MLN0
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1000 -1230 0 0 {name=l317 lab=lsb0}
+C {lab_pin.sym} 960 -1200 0 0 {name=l318 lab=band0}
+C {lab_pin.sym} 1000 -1170 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 1000 -1200 0 0 {name=l320 lab=vss}
+T {bit to vcc levels} 1010 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1200 0 0 {name=MLP0
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 -1230 0 0 {name=l321 lab=vcc}
+C {lab_pin.sym} 1220 -1200 0 0 {name=l322 lab=ls0}
+C {lab_pin.sym} 1260 -1170 0 0 {name=l323 lab=lsb0}
+C {lab_pin.sym} 1260 -1200 0 0 {name=l324 lab=vcc}
+T {weak, so the nmos wins at vdd 1.14 V} 1270 -1160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1200 0 0 {name=MLNB0
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1520 -1230 0 0 {name=l325 lab=ls0}
+C {lab_pin.sym} 1480 -1200 0 0 {name=l326 lab=bandb0}
+C {lab_pin.sym} 1520 -1170 0 0 {name=l327 lab=vss}
+C {lab_pin.sym} 1520 -1200 0 0 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1200 0 0 {name=MLPB0
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 -1230 0 0 {name=l329 lab=vcc}
+C {lab_pin.sym} 1740 -1200 0 0 {name=l330 lab=lsb0}
+C {lab_pin.sym} 1780 -1170 0 0 {name=l331 lab=ls0}
+C {lab_pin.sym} 1780 -1200 0 0 {name=l332 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1400 0 0 {name=MB1
+l=2u
+w=4u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -1430 0 0 {name=l333 lab=d1}
+C {lab_pin.sym} 180 -1400 0 0 {name=l334 lab=nd}
+C {lab_pin.sym} 220 -1370 0 0 {name=l335 lab=vss}
+C {lab_pin.sym} 220 -1400 0 0 {name=l336 lab=vss}
+T {bit 1, 4 units, always on} 230 -1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -1400 0 0 {name=MS1M
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 480 -1430 0 0 {name=l337 lab=pdm}
+C {lab_pin.sym} 440 -1400 0 0 {name=l338 lab=lsb1}
+C {lab_pin.sym} 480 -1370 0 0 {name=l339 lab=d1}
+C {lab_pin.sym} 480 -1400 0 0 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1400 0 0 {name=MS1I
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1430 0 0 {name=l341 lab=pdi}
+C {lab_pin.sym} 700 -1400 0 0 {name=l342 lab=ls1}
+C {lab_pin.sym} 740 -1370 0 0 {name=l343 lab=d1}
+C {lab_pin.sym} 740 -1400 0 0 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1400 0 0 {name=MLN1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1000 -1430 0 0 {name=l345 lab=lsb1}
+C {lab_pin.sym} 960 -1400 0 0 {name=l346 lab=band1}
+C {lab_pin.sym} 1000 -1370 0 0 {name=l347 lab=vss}
+C {lab_pin.sym} 1000 -1400 0 0 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1400 0 0 {name=MLP1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 -1430 0 0 {name=l349 lab=vcc}
+C {lab_pin.sym} 1220 -1400 0 0 {name=l350 lab=ls1}
+C {lab_pin.sym} 1260 -1370 0 0 {name=l351 lab=lsb1}
+C {lab_pin.sym} 1260 -1400 0 0 {name=l352 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1400 0 0 {name=MLNB1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1520 -1430 0 0 {name=l353 lab=ls1}
+C {lab_pin.sym} 1480 -1400 0 0 {name=l354 lab=bandb1}
+C {lab_pin.sym} 1520 -1370 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 1520 -1400 0 0 {name=l356 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1400 0 0 {name=MLPB1
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 -1430 0 0 {name=l357 lab=vcc}
+C {lab_pin.sym} 1740 -1400 0 0 {name=l358 lab=lsb1}
+C {lab_pin.sym} 1780 -1370 0 0 {name=l359 lab=ls1}
+C {lab_pin.sym} 1780 -1400 0 0 {name=l360 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1600 0 0 {name=MB2
+l=2u
+w=8u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -1630 0 0 {name=l361 lab=d2}
+C {lab_pin.sym} 180 -1600 0 0 {name=l362 lab=nd}
+C {lab_pin.sym} 220 -1570 0 0 {name=l363 lab=vss}
+C {lab_pin.sym} 220 -1600 0 0 {name=l364 lab=vss}
+T {bit 2, 8 units, always on} 230 -1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -1600 0 0 {name=MS2M
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 480 -1630 0 0 {name=l365 lab=pdm}
+C {lab_pin.sym} 440 -1600 0 0 {name=l366 lab=lsb2}
+C {lab_pin.sym} 480 -1570 0 0 {name=l367 lab=d2}
+C {lab_pin.sym} 480 -1600 0 0 {name=l368 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1600 0 0 {name=MS2I
+l=0.45u
+w=8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1630 0 0 {name=l369 lab=pdi}
+C {lab_pin.sym} 700 -1600 0 0 {name=l370 lab=ls2}
+C {lab_pin.sym} 740 -1570 0 0 {name=l371 lab=d2}
+C {lab_pin.sym} 740 -1600 0 0 {name=l372 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1600 0 0 {name=MLN2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1000 -1630 0 0 {name=l373 lab=lsb2}
+C {lab_pin.sym} 960 -1600 0 0 {name=l374 lab=band2}
+C {lab_pin.sym} 1000 -1570 0 0 {name=l375 lab=vss}
+C {lab_pin.sym} 1000 -1600 0 0 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1600 0 0 {name=MLP2
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 -1630 0 0 {name=l377 lab=vcc}
+C {lab_pin.sym} 1220 -1600 0 0 {name=l378 lab=ls2}
+C {lab_pin.sym} 1260 -1570 0 0 {name=l379 lab=lsb2}
+C {lab_pin.sym} 1260 -1600 0 0 {name=l380 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1600 0 0 {name=MLNB2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1520 -1630 0 0 {name=l381 lab=ls2}
+C {lab_pin.sym} 1480 -1600 0 0 {name=l382 lab=bandb2}
+C {lab_pin.sym} 1520 -1570 0 0 {name=l383 lab=vss}
+C {lab_pin.sym} 1520 -1600 0 0 {name=l384 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1600 0 0 {name=MLPB2
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 -1630 0 0 {name=l385 lab=vcc}
+C {lab_pin.sym} 1740 -1600 0 0 {name=l386 lab=lsb2}
+C {lab_pin.sym} 1780 -1570 0 0 {name=l387 lab=ls2}
+C {lab_pin.sym} 1780 -1600 0 0 {name=l388 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1800 0 0 {name=MB3
+l=2u
+w=16u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -1830 0 0 {name=l389 lab=d3}
+C {lab_pin.sym} 180 -1800 0 0 {name=l390 lab=nd}
+C {lab_pin.sym} 220 -1770 0 0 {name=l391 lab=vss}
+C {lab_pin.sym} 220 -1800 0 0 {name=l392 lab=vss}
+T {bit 3, 16 units, always on} 230 -1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -1800 0 0 {name=MS3M
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 480 -1830 0 0 {name=l393 lab=pdm}
+C {lab_pin.sym} 440 -1800 0 0 {name=l394 lab=lsb3}
+C {lab_pin.sym} 480 -1770 0 0 {name=l395 lab=d3}
+C {lab_pin.sym} 480 -1800 0 0 {name=l396 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1800 0 0 {name=MS3I
+l=0.45u
+w=16u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 740 -1830 0 0 {name=l397 lab=pdi}
+C {lab_pin.sym} 700 -1800 0 0 {name=l398 lab=ls3}
+C {lab_pin.sym} 740 -1770 0 0 {name=l399 lab=d3}
+C {lab_pin.sym} 740 -1800 0 0 {name=l400 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1800 0 0 {name=MLN3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1000 -1830 0 0 {name=l401 lab=lsb3}
+C {lab_pin.sym} 960 -1800 0 0 {name=l402 lab=band3}
+C {lab_pin.sym} 1000 -1770 0 0 {name=l403 lab=vss}
+C {lab_pin.sym} 1000 -1800 0 0 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1800 0 0 {name=MLP3
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 -1830 0 0 {name=l405 lab=vcc}
+C {lab_pin.sym} 1220 -1800 0 0 {name=l406 lab=ls3}
+C {lab_pin.sym} 1260 -1770 0 0 {name=l407 lab=lsb3}
+C {lab_pin.sym} 1260 -1800 0 0 {name=l408 lab=vcc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1800 0 0 {name=MLNB3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1520 -1830 0 0 {name=l409 lab=ls3}
+C {lab_pin.sym} 1480 -1800 0 0 {name=l410 lab=bandb3}
+C {lab_pin.sym} 1520 -1770 0 0 {name=l411 lab=vss}
+C {lab_pin.sym} 1520 -1800 0 0 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1800 0 0 {name=MLPB3
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1780 -1830 0 0 {name=l413 lab=vcc}
+C {lab_pin.sym} 1740 -1800 0 0 {name=l414 lab=lsb3}
+C {lab_pin.sym} 1780 -1770 0 0 {name=l415 lab=ls3}
+C {lab_pin.sym} 1780 -1800 0 0 {name=l416 lab=vcc}
+T {temperature term: steers up to 6.25 uA PTAT from main to interp, because the ring slows when hot} 200 -2090 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -2000 0 0 {name=MPT
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 -2030 0 0 {name=l417 lab=vcc}
+C {lab_pin.sym} 180 -2000 0 0 {name=l418 lab=pb}
+C {lab_pin.sym} 220 -1970 0 0 {name=l419 lab=tt}
+C {lab_pin.sym} 220 -2000 0 0 {name=l420 lab=vcc}
+T {tail, 6.25 uA PTAT} 230 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 -2000 0 0 {name=RTC
+w=0.5e-6
+l=58e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 460 -2030 0 0 {name=l421 lab=tt}
+C {lab_pin.sym} 460 -1970 0 0 {name=l422 lab=tc}
+T {30 kOhm, so the pair steers over about 50 K below its balance} 490 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 -2000 0 0 {name=RTP
+w=0.5e-6
+l=58e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 720 -2030 0 0 {name=l423 lab=tt}
+C {lab_pin.sym} 720 -1970 0 0 {name=l424 lab=tp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -2000 0 0 {name=MTC
+l=1u
+w=8u
 ng=2
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1780 -430 0 0 {name=l64 lab=pdi}
-C {lab_pin.sym} 1740 -400 0 0 {name=l65 lab=nd}
-C {lab_pin.sym} 1780 -370 0 0 {name=l66 lab=si0}
-C {lab_pin.sym} 1780 -400 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -400 0 0 {name=MS0I
-l=0.45u
-w=2u
-ng=1
+C {lab_pin.sym} 1000 -2030 0 0 {name=l425 lab=tc}
+C {lab_pin.sym} 960 -2000 0 0 {name=l426 lab=vc}
+C {lab_pin.sym} 1000 -1970 0 0 {name=l427 lab=nfi}
+C {lab_pin.sym} 1000 -2000 0 0 {name=l428 lab=tc}
+T {Vbe side, to interp as it falls} 1010 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -2000 0 0 {name=MTP
+l=1u
+w=8u
+ng=2
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2040 -430 0 0 {name=l68 lab=si0}
-C {lab_pin.sym} 2000 -400 0 0 {name=l69 lab=band0}
-C {lab_pin.sym} 2040 -370 0 0 {name=l70 lab=vss}
-C {lab_pin.sym} 2040 -400 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -400 0 0 {name=MB1M
-l=2u
-w=4u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2300 -430 0 0 {name=l72 lab=pdm}
-C {lab_pin.sym} 2260 -400 0 0 {name=l73 lab=nd}
-C {lab_pin.sym} 2300 -370 0 0 {name=l74 lab=sm1}
-C {lab_pin.sym} 2300 -400 0 0 {name=l75 lab=vss}
-T {bit 1, 4 units} 2310 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -400 0 0 {name=MS1M
-l=0.45u
+C {lab_pin.sym} 1260 -2030 0 0 {name=l429 lab=tp}
+C {lab_pin.sym} 1220 -2000 0 0 {name=l430 lab=vp}
+C {lab_pin.sym} 1260 -1970 0 0 {name=l431 lab=nfm}
+C {lab_pin.sym} 1260 -2000 0 0 {name=l432 lab=tp}
+T {PTAT side, to main} 1270 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -2000 0 0 {name=MPC
+l=1u
 w=4u
 ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2560 -430 0 0 {name=l76 lab=sm1}
-C {lab_pin.sym} 2520 -400 0 0 {name=l77 lab=bandb1}
-C {lab_pin.sym} 2560 -370 0 0 {name=l78 lab=vss}
-C {lab_pin.sym} 2560 -400 0 0 {name=l79 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -600 0 0 {name=MB1I
-l=2u
-w=4u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 220 -630 0 0 {name=l80 lab=pdi}
-C {lab_pin.sym} 180 -600 0 0 {name=l81 lab=nd}
-C {lab_pin.sym} 220 -570 0 0 {name=l82 lab=si1}
-C {lab_pin.sym} 220 -600 0 0 {name=l83 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -600 0 0 {name=MS1I
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 480 -630 0 0 {name=l84 lab=si1}
-C {lab_pin.sym} 440 -600 0 0 {name=l85 lab=band1}
-C {lab_pin.sym} 480 -570 0 0 {name=l86 lab=vss}
-C {lab_pin.sym} 480 -600 0 0 {name=l87 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -600 0 0 {name=MB2M
-l=2u
+C {lab_pin.sym} 1520 -2030 0 0 {name=l433 lab=vcc}
+C {lab_pin.sym} 1480 -2000 0 0 {name=l434 lab=pb}
+C {lab_pin.sym} 1520 -1970 0 0 {name=l435 lab=vc}
+C {lab_pin.sym} 1520 -2000 0 0 {name=l436 lab=vcc}
+T {6.25 uA into the npn} 1530 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1760 -2000 0 0 {name=QC
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1780 -2030 0 0 {name=l437 lab=vc}
+C {lab_pin.sym} 1740 -2000 0 0 {name=l438 lab=vc}
+C {lab_pin.sym} 1780 -1970 0 0 {name=l439 lab=vss}
+C {lab_pin.sym} 1780 -2000 0 0 {name=l440 lab=vss}
+T {Vbe, about -1.5 mV/K} 1790 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -2000 0 0 {name=MPP
+l=1u
 w=8u
-ng=8
+ng=2
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 740 -630 0 0 {name=l88 lab=pdm}
-C {lab_pin.sym} 700 -600 0 0 {name=l89 lab=nd}
-C {lab_pin.sym} 740 -570 0 0 {name=l90 lab=sm2}
-C {lab_pin.sym} 740 -600 0 0 {name=l91 lab=vss}
-T {bit 2, 8 units} 750 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -600 0 0 {name=MS2M
-l=0.45u
-w=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1000 -630 0 0 {name=l92 lab=sm2}
-C {lab_pin.sym} 960 -600 0 0 {name=l93 lab=bandb2}
-C {lab_pin.sym} 1000 -570 0 0 {name=l94 lab=vss}
-C {lab_pin.sym} 1000 -600 0 0 {name=l95 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -600 0 0 {name=MB2I
-l=2u
-w=8u
-ng=8
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1260 -630 0 0 {name=l96 lab=pdi}
-C {lab_pin.sym} 1220 -600 0 0 {name=l97 lab=nd}
-C {lab_pin.sym} 1260 -570 0 0 {name=l98 lab=si2}
-C {lab_pin.sym} 1260 -600 0 0 {name=l99 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -600 0 0 {name=MS2I
-l=0.45u
-w=8u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1520 -630 0 0 {name=l100 lab=si2}
-C {lab_pin.sym} 1480 -600 0 0 {name=l101 lab=band2}
-C {lab_pin.sym} 1520 -570 0 0 {name=l102 lab=vss}
-C {lab_pin.sym} 1520 -600 0 0 {name=l103 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -600 0 0 {name=MB3M
-l=2u
-w=16u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1780 -630 0 0 {name=l104 lab=pdm}
-C {lab_pin.sym} 1740 -600 0 0 {name=l105 lab=nd}
-C {lab_pin.sym} 1780 -570 0 0 {name=l106 lab=sm3}
-C {lab_pin.sym} 1780 -600 0 0 {name=l107 lab=vss}
-T {bit 3, 16 units} 1790 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -600 0 0 {name=MS3M
-l=0.45u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2040 -630 0 0 {name=l108 lab=sm3}
-C {lab_pin.sym} 2000 -600 0 0 {name=l109 lab=bandb3}
-C {lab_pin.sym} 2040 -570 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 2040 -600 0 0 {name=l111 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -600 0 0 {name=MB3I
-l=2u
-w=16u
-ng=16
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2300 -630 0 0 {name=l112 lab=pdi}
-C {lab_pin.sym} 2260 -600 0 0 {name=l113 lab=nd}
-C {lab_pin.sym} 2300 -570 0 0 {name=l114 lab=si3}
-C {lab_pin.sym} 2300 -600 0 0 {name=l115 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2540 -600 0 0 {name=MS3I
-l=0.45u
-w=16u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2560 -630 0 0 {name=l116 lab=si3}
-C {lab_pin.sym} 2520 -600 0 0 {name=l117 lab=band3}
-C {lab_pin.sym} 2560 -570 0 0 {name=l118 lab=vss}
-C {lab_pin.sym} 2560 -600 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 2040 -2030 0 0 {name=l441 lab=vcc}
+C {lab_pin.sym} 2000 -2000 0 0 {name=l442 lab=pb}
+C {lab_pin.sym} 2040 -1970 0 0 {name=l443 lab=vp}
+C {lab_pin.sym} 2040 -2000 0 0 {name=l444 lab=vcc}
+T {12.5 uA PTAT} 2050 -1960 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2280 -2000 0 0 {name=RP
+w=0.5e-6
+l=70e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2280 -2030 0 0 {name=l445 lab=vp}
+C {lab_pin.sym} 2280 -1970 0 0 {name=l446 lab=vss}
+T {36 kOhm, equal to the Vbe near 125 C, so the pair is balanced hot and steers to main as it cools} 2310 -1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -800 0 0 {name=MPF
 l=1u
 w=5.33u

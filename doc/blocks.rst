@@ -77,7 +77,7 @@ SPICE levels
    * - ring_switch
      - vcc vdd vss vbn en vccs vbr
    * - divider_switch
-     - vcc vdd vss vbn en vccd vbd ready
+     - vcc vdd vss vbn en inp inn vccd vbd ready
    * - pll_core
      - vcc vdd vss ref_in rst_n bias_en ring_en div_rst band0 .. band3 preset0 .. preset3 hold cp_en ph_p0 .. ph_p7 ph_n0 .. ph_n7 fb clk_ctrl fb_cnt cmp_out
 
@@ -86,3 +86,27 @@ Phase buffer k takes ring stage (k mod 4) + 1, crossed for k of 4 and above, so 
 The ring level runs every cell from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``.
 In standby (``en`` low) a sg13_hv_pmos header opens each supply and pulls it to vss, and a series sg13_hv_pmos opens ``vbn``, so no npn13G2 collector is left at vcc over an off tail and the power-down switches draw nothing from ``vbn``.
 The headers drop 4 to 7 mV in operation. ``ready`` enables cml2cmos only once the divider's header is on, because the supply step of div2_cml would otherwise lift its sg13_lv gates above vdd through the coupling capacitors.
+
+On wake the headers turn on slowly, so that no npn13G2 sees more than 1.6 V of Vce while the supplies rise.
+``vccs`` must not pass about 2.3 V before ring_tune has its tail bias up, because a ring core tail without current under collectors at ``vccs`` exceeds 1.6 V.
+A gate resistor into gate-drain capacitors sets the slope of each supply, and a fast path takes each header gate to its threshold first.
+The divider's header gate is pulled down only through devices whose gates are ``inp`` and ``inn``, so ``vccd`` follows ``vccs`` and never leads it.
+``ready`` comes from a replica of the divider's header, which rises once the header could carry more than twice the current of div2_cml.
+
+.. list-table:: Wake from standby (supply_wake testbench, vcc 2.625 V)
+   :header-rows: 1
+
+   * - Corner
+     - Supplies within 1%, -40 C / 125 C
+     - ``ready``, -40 C / 125 C
+   * - tt
+     - 67 / 61 ns
+     - 67 / 64 ns
+   * - ss
+     - 90 / 84 ns
+     - 93 / 90 ns
+   * - ff
+     - 48 / 46 ns
+     - 50 / 48 ns
+
+Both come before the control logic releases the divider reset, 0.1 us after ``ring_en`` rises.

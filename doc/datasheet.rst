@@ -181,7 +181,7 @@ Registers
 The register port is sampled on the rising edge of clk_ctrl, so a write held for one cycle is always taken.
 reg_rdata follows reg_addr combinationally, and a read has no side effect.
 Unused addresses, the control register and the unused bits of the status register read zero.
-The band and preset registers read the codes driven to pll_core, so they change during a band search and with each preset tracking step while locked.
+The band and preset registers read the codes driven to pll_core, so they change during a band search, while the lock test compares vctrl with the end taps, and with each preset tracking step while locked.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The band and preset registers read the codes driven to pll_core, so they change 
      - 1
      - 0
      - W
-     - writing 1 starts a band search and clears cal_fail. In standby the next wake searches.
+     - writing 1 starts a band search and clears cal_fail. In standby or during the bias wait it clears cal_fail and the calibrated bit, and the search starts at the wake or at the end of the wait.
    * - 0x1
      - status
      - locked
@@ -373,7 +373,7 @@ bias_en rises on the first cycle, and the logic then waits 156 cycles (2.0 us) f
 The time the bias cell takes to start after a supply ramp or a late enable is a row of the electrical characteristics.
 
 The band search follows the bias wait.
-The ring and dividers are enabled, the pump is off, and filter_preset holds vctrl at tap 8, the upper of the two taps beside vmid.
+The ring and dividers are enabled and the pump is off. No preset tap lies at vmid, so filter_preset holds vctrl at tap 7 through each trial wait and the first half of each window and at tap 8 through the second half, and every count is taken at vmid on average.
 The logic finds the 4-bit code by successive approximation from the most significant bit.
 Each trial waits 39 cycles (0.5 us) and then counts rising edges of fb_cnt over 128 cycles against a target of 128, and a count above the target clears the bit.
 A fifth window counts the resulting code and a sixth the next code up (unless the code is 15), and the code whose count is nearer 128 is kept, the lower on a tie.
@@ -396,7 +396,7 @@ While locked, the loop holds the ring at 16 times the reference, and locked and 
 Every 64 cycles (0.82 us) the logic moves the preset code one tap toward the comparator's answer, so the stored tap follows vctrl and a later wake starts near the lock voltage.
 The band and preset codes can be read and stored, and a later band write restores the band without a search.
 
-Note that the lock test passes a loop that is railed slightly off frequency, so locked can rise briefly on such a loop before its drift is seen (lock_test_offset in signoff/pending).
+During the lock count the preset's comparator checks vctrl against the end taps of the ladder (tap 0 at 0.428 V and tap 15 at 0.765 V, 16 cycles each), and a loop with vctrl beyond either is not declared locked. A railed loop, such as one 0.4% off frequency at the end of its band, is therefore never declared locked. Note that a loop whose lock voltage lies between an end tap and the end of the fine range (0.765 to 0.8 V, or 0.4 to 0.428 V) is not declared locked either, which the search makes rare, because it keeps the code nearer 2.5 GHz.
 
 Standby and relock
 ^^^^^^^^^^^^^^^^^^
@@ -431,7 +431,7 @@ A wake or band write that fails to lock starts a search instead and does not rai
 After cal_fail the loop is left running at the kept code, with the pump on and the preset released, and the count register shows the kept code's count.
 
 A write of 1 to the control register starts a new search, and a band write relocks at the written code, both clearing cal_fail, as does a reset.
-Note that a standby and wake after cal_fail also starts a new search, because the failed search left the calibrated bit clear. the Control logic manual states instead that the search waits for a reset or a register write, and the two are to be made to agree (cal_fail_wake in signoff/pending).
+A standby and wake after cal_fail relocks at the kept code without a search and leaves cal_fail set.
 
 Electrical characteristics
 --------------------------

@@ -179,33 +179,33 @@ A third reading covered the design with the drawn ring core in the loop: the cel
    * - RV-2
      - major
      - vdd pushing of 101, 204 and 27 MHz/V at tt, ss and ff against 8 MHz/V. Each band unit of ring_tune has its switch in the source with the gate at vdd, while the reference diode has none, so the band current follows vdd.
-     - Open. Unit sources always on, steered at the drain or switched above a cascode.
+     - Done. The band units are always on with their sources at vss, and each bit is steered at its drain by a pair of sg13_hv_nmos whose gates a level shifter drives between vss and vcc. The preset's start-up current, which moved vmid 8.6 mV/V at ss, is switched off once the reference runs. vdd pushing 4.4, 6.3 and 4.8 MHz/V at tt, ss and ff; vcc pushing, which has no row, rose to about 29, 33 and 27 MHz/V (13, 13 and 22 before), and its cause was not isolated (extracted core, tuning bench).
      - tuning bench vdd_pushing_mhzv at every corner (locked row vdd_pushing)
    * - RV-3
      - major
      - At a fixed code the ring slows by 6.8 to 8.1% from -40 to 125 C, so a band chosen at 27 C falls up to 4.1% short at the other end, and a part that warms after calibration rails, slips and searches again.
-     - Open. A temperature term in the ring's current split (PTAT minus CTAT), drift under 2% at a fixed code.
-     - drift bench (rows drift_reach_low and drift_reach_high), with calibration at one temperature end and operation at the other to be added
+     - Done. A degenerated sg13_hv_pmos pair in ring_tune compares an npn13G2 Vbe with a PTAT voltage and steers up to 6.25 uA PTAT from the main to the interpolating side as the temperature rises. A fixed code moves at most 1.29, 1.46 and 1.59% from 27 C to -40 or 125 C at vctrl 0.4, 0.6 and 0.8 V, and the band kept at one end reaches 2.5 GHz at the other with 4.9, 2.3 and 5.2% to spare at tt, ss and ff (drift bench, extracted core, vmid from filter_preset).
+     - drift bench, rows drift_fixed_code, drift_reach_cross, drift_reach_low and drift_reach_high
    * - RV-4
      - minor
      - The lock test passes a loop railed about 0.5% off frequency (at most one count of slip in the window), so ``locked`` can rise for about 3 us off frequency.
-     - Open. A lock test that a 0.4% offset can't pass.
-     - logic bench case at 0.4% offset, to be added with the repair
+     - Done. During the lock count the preset's comparator checks vctrl against the end taps, and a railed loop, whose vctrl lies beyond them, is never declared locked. A count long enough to see a 0.4% offset would have put locked 3.85 us after standby, against the 2 us relock row, so the count itself is unchanged and relock stays at 123 cycles.
+     - logic bench cases at 0.4% low and high (railed), and a lock voltage 16 mV inside tap 15
    * - RV-5
      - minor
      - After ``cal_fail`` a standby and wake starts a new search, while the control logic's manual says that the search waits for a reset or a register write.
-     - Open. The logic and the manual are to agree.
-     - logic bench case, to be added with the repair
+     - Done. A wake with cal_fail set relocks at the kept code without a search, as the manual says, and a control write or reset starts a search.
+     - logic bench case: cal_fail, standby and wake, then a control write
    * - RV-6
      - minor
      - The search holds vctrl at preset tap 8, about 11 mV above vmid, which biases every window's count by about half a count.
-     - Open. Hold at vmid, or take the offset out of the count.
-     - logic bench case at a band edge, to be added with the repair
+     - Done. The preset holds tap 7 for the trial wait and the first half of each window and tap 8 for the second half, so each count is taken at vmid on average.
+     - logic bench case with the target one count nearer the upper of two codes
    * - RV-7
      - major
      - When a switched supply turns on, the divider's npn13G2 reach 1.73 to 1.97 V of Vce and a cml2cmos gate rises 21 mV over vdd at ff and -40 C, and no row bounds it.
-     - Open. A slower header turn-on or a clamp, with a row on the wake transient.
-     - divider and standby benches (signoff/pending, wake_transients)
+     - Done. Each header gate ramps through a resistor into gate-to-supply capacitors, the divider's header follows the ring's outputs, and ready comes from a replica of the divider's header. Largest Vce 1.30 to 1.51 V and largest sg13_lv gate 0.6 to 1.2 mV over vdd during the wake (supply_wake testbench, -40 and 125 C at vcc 2.625 V, every corner).
+     - supply_wake testbench, rows wake_vce and wake_lv_gate
    * - RV-8
      - major
      - The clean-clone sign-off run took 210 CPU-minutes on 8 cores, before the flow, the faults and the noise benches, while a 2-core CI machine has 120 minutes.

@@ -68,8 +68,20 @@ Stale operating-point hints
    The hints follow the new bias cell. Three of 20 samples still fail inside the bias cell (a NaN in the self-heating of its core device), which is listed until the cell converges from any start.
 
 Ring frequency that follows vdd through the band switches
-   With vmid held by an ideal source, the ring at band 9 moved 85 MHz/V with vdd at tt. The band bits and the enable alone gave +104 MHz/V and the vdd pins -19 MHz/V. The band DAC's switch gates take the band bits at vdd and each switch sits in series with its unit source, so the likely cause is unit currents that follow the switch drop; it was not isolated further.
-   Not repaired yet. The unit sources need enough headroom, or a cascode, that the switch resistance no longer sets their current (project row vdd_pushing, listed in signoff/pending).
+   With vmid held by an ideal source, the ring at band 9 moved 85 MHz/V with vdd at tt, and the vdd pushing of the tuning bench was 97, 195 and 29 MHz/V at tt, ss and ff. The band DAC's switch gates took the band bits at vdd and each switch sat in series with its unit source, so every unit current followed the switch drop. The switches also cut the DAC's current about 11% below its design value at tt and ss.
+   The units are now always on with their sources at vss, as the reference diode's, and each bit is steered at its drain by a pair of sg13_hv_nmos whose gates a level shifter drives from vss to vcc. The DAC needs one set of units a bit instead of two, and its reference current was cut from 25 to 22.5 uA to keep the tails at their earlier current. The vdd pushing fell to 5.7, 9.1 and 6.8 MHz/V (tuning bench at tt, ss and ff, with the earlier preset), of which vmid gave most.
+
+vmid that follows vdd through the preset's start-up resistor
+   After the DAC change, vmid moved 8.6 mV per volt of vdd at ss and gave 9.1 MHz/V of the 8 MHz/V allowed. The start-up resistor of filter_preset fed about 2 uA from vdd into the reference diode's gate node, which moved the cascode gate of the comparator reference and the ladder current with it. A current sink in place of the cascode bias resistor starved the cascode at vdd 1.14 V and doubled the figure (16.9 MHz/V), and wider cascodes moved vmid the other way.
+   A tenfold start-up resistor (2 MOhm of rhigh) brought the ss figure to 6.6 MHz/V, but then the comparator reference current took 204 ns to settle at ss after a 2 ns supply ramp, over the 200 ns of bias_start. The start-up current now passes through an sg13_lv_pmos that an eighth copy of the reference mirror, into a 1 MOhm rhigh, turns off once the reference runs, so nothing from vdd reaches the reference diode in operation. With a weak sg13_lv_nmos in place of that resistor the whole core's operating point failed at tt in every gmin and source stepping, and the resistor made it converge again. vdd pushing 6.3 MHz/V at ss (tuning bench), bias_start 143 ns at ss (powerup bench).
+
+Ring that slows when hot
+   At a fixed band and vctrl the ring slowed by 6.8 to 8.1% from -40 to 125 C, and the band chosen at 27 C fell up to 4.1% short of 2.5 GHz at one end. The tails' PTAT current keeps the swing PTAT, and the rppd loads and the transit time add to the drift.
+   A degenerated sg13_hv_pmos pair in ring_tune compares the Vbe of an npn13G2 with a PTAT voltage on rppd and steers up to 6.25 uA PTAT from the main to the interpolating side of the DAC as the temperature rises. A pair balanced near 27 C, with a linear transfer over the range, left both ends 1.1 to 2.4% low, because a microamp moves the ring about twice as far at -40 C as at 125 C. Balanced near 125 C with 30 kOhm of degeneration, so that it steers mostly above 27 C, the pair holds a fixed code within 1.29, 1.46 and 1.6% at tt, ss and ff (drift bench). The rest is the fine range, which narrows by about a fifth from -40 to 125 C, so vctrl 0.4 V runs faster and 0.8 V slower when hot.
+
+Operating point of a ring deck at ff and 27 C
+   In the drift bench every ring run at ff and 27 C lost its operating point with KLU on every folding of the netlist, while the same deck converged with ngspice's own sparse solver or at 26 C.
+   A session run that fails is run again alone first on the sparse solver and then on KLU, and the bench records each.
 
 Operating point of the ring with its supply switch
    With the ring level behind its supply header, 2 to 4 of 20 ring samples at tt found no operating point, because Newton started the switched supply and bias line at 0 V.
@@ -164,6 +176,10 @@ Pump offset that moves with the time step
 Divider
 -------
 
+Supplies that rose too fast on wake
+   With the headers switched hard, the divider's supply rose 1 to 4 ns after enable while the ring's took 7 to 13 ns, and the div2_cml followers, with collectors at vccd and bases near vss, reached 2.61 V of Vce. A ring core tail without current reached 1.65 to 1.93 V once vccs rose ahead of ring_tune's bias, and the supply step of div2_cml lifted the cml2cmos gate 85 to 120 mV over vdd. A gate resistor alone only delayed the step, and a slow header gate reached the old ready threshold after the divider release.
+   Each header gate now ramps through a resistor into gate-to-supply capacitors, the divider's gate is pulled down only through devices on the ring's outputs, and ready comes from a replica of the divider's header. The wake's largest Vce is 1.33 to 1.51 V (supply_wake testbench). The larger gate capacitors couple vccs 0.2 to 0.32 V below vss for about 10 ns on wake (0.16 V before).
+
 LV gates lifted on wake
    With div2_cml behind its supply header, the supply step on wake coupled through cml2cmos's input capacitors and lifted an sg13_lv gate to 1.77 V.
    cml2cmos now keeps its input clamps on until the header gate is low (the ready signal), and the clamp is ten times wider; the largest LV gate is then 1.281 V at ff and -40 C, 21 mV over vdd for a few ns, which is listed in signoff/pending.
@@ -218,6 +234,10 @@ cml2cmos gate row that read the supply
 
 Loop
 ----
+
+Lock test passed by a railed loop
+   A loop railed about 0.5% off frequency stayed within one edge over the 32-cycle lock count, so locked could rise off frequency. A count long enough to see two edges of drift at 0.4% needs about 250 cycles, which put locked 3.85 us after the fall of standby, against the 2 us relock row.
+   The count is kept, and during it the preset's comparator checks vctrl against the end taps (tap 0 and tap 15, 16 cycles each). A railed loop sits beyond them and is never declared locked, and relock stays at 123 cycles.
 
 Slow behavioural closure
    The first behavioural closure took 318 s for 1.2 us, because XSPICE forces trtol to 1 and the stand-ins switched with very sharp edges.

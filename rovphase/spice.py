@@ -124,16 +124,32 @@ OPERATING_POINT_FAILED = re.compile(r"Timestep too small|operating point could n
 
 
 def with_less_folding(corner):
-    """The corners to try after a failed operating point of this one: ring_core folded alone, then nothing folded."""
+    """The corners to try after a failed operating point of this one: ring_core folded alone, then nothing folded,
+    each only where it folds less than this corner does."""
     if corner.unfolded is None:
         return []
     text = corner.unfolded.read_text(errors="replace")
+    tried = corner.netlist.read_text(errors="replace")
     tries = []
     for index, cells in enumerate(FALLBACK_CELLS):
         netlist = corner.folder / f"cells_folded_{index + 1}.spice"
-        netlist.write_text(fold_parallel(text, bool(cells), cells) if cells else text)
+        folded = fold_parallel(text, bool(cells), cells) if cells else text
+        if folded == tried:
+            continue
+        netlist.write_text(folded)
         tries.append(dataclasses.replace(corner, netlist=netlist, unfolded=None))
     return tries
+
+
+def core_folded(corner):
+    """The corner with only ring_core's parallel instances folded, for decks of the whole core: on them the phase
+    buffers folded as well lost the operating point or the time step at some corners, and a lost attempt costs up to a
+    whole run. A corner that keeps every instance is returned as it is."""
+    if corner.unfolded is None:
+        return corner
+    netlist = corner.folder / "cells_folded_core.spice"
+    netlist.write_text(fold_parallel(corner.unfolded.read_text(errors="replace"), True, FALLBACK_CELLS[0]))
+    return dataclasses.replace(corner, netlist=netlist)
 
 
 def kit_cells(names):
@@ -408,6 +424,7 @@ class RingRun:
     ladder: bool = True
     opiter: bool = False
     held: str = ""
+    klu: bool = True
 
 
 def on_preset(setting):
@@ -433,7 +450,7 @@ def ring_circuit(setting):
     bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {setting.code >> bit & 1}}}" for bit in range(4))
     loads = "\n".join(f"xload_{name[3:]} {name} 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1" for name in PHASES)
     kick = "ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)" if setting.kick else ""
-    options = "rshunt=1e10 klu" + ("" if setting.opiter else " noopiter")
+    options = "rshunt=1e10" + (" klu" if setting.klu else "") + ("" if setting.opiter else " noopiter")
     return f"""
 * the bias comes first, as in the bias prep, so that both draw the same mismatch
 {bias}
@@ -623,7 +640,7 @@ class RingSession:
 
     Every run alters the band bits, vtune and the supplies and starts its own transient from its own operating point,
     so it gives what ring_run gives for the same setting. A run whose simulation fails is run again alone, with the
-    operating point searched as ngspice does by default.
+    operating point searched as ngspice does by default, first on ngspice's sparse solver and then on KLU.
     """
 
     def __init__(self, corner, start, temp=None, probes=(), ladder=True, held=""):
@@ -660,7 +677,14 @@ class RingSession:
             self.close(quiet=True)
             with open(self.corner.folder / "ring_runs.txt", "a") as record:
                 record.write(f"session run failed ({failure}), run again alone\n")
-            return ring_run(self.corner, dataclasses.replace(setting, opiter=True))
+            # KLU and ngspice's own sparse solver reach the same operating point where both converge, and at ff and
+            # 27 C one ring deck's operating point failed with KLU alone on every folding
+            try:
+                return ring_run(self.corner, dataclasses.replace(setting, opiter=True, klu=False))
+            except SimulationError as again:
+                with open(self.corner.folder / "ring_runs.txt", "a") as record:
+                    record.write(f"alone run on the sparse solver failed ({again}), run again with KLU\n")
+                return ring_run(self.corner, dataclasses.replace(setting, opiter=True))
         record_run(self.corner, setting, values, seconds, " session")
         return ring_waves(self.corner, setting), seconds
 

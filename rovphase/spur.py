@@ -233,7 +233,7 @@ def continued(corner, name):
     for line in spice.logical_lines(bench):
         if line[0] in "xX":
             for device, master, terminals in spice.leaf_devices(deck, line):
-                if not master.startswith("rppd"):
+                if not master.startswith(("rppd", "rhigh", "rsil")):
                     held.update([device, *terminals])
     driven = {words[1] for words in map(str.split, spice.logical_lines(bench.lower()))
               if words[0][0] == "v" and words[2] == "0"}

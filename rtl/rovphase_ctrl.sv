@@ -34,6 +34,12 @@ module rovphase_ctrl (
   localparam int TRACK_PERIOD = 64;
 
   localparam logic [3:0] PRESET_MID = 4'd8;
+  localparam logic [3:0] PRESET_BELOW_MID = 4'd7;
+  localparam logic [3:0] PRESET_BOTTOM = 4'd0;
+  localparam logic [3:0] PRESET_TOP = 4'd15;
+  // the count lags the ring by three cycles (two synchroniser flops and the edge register), so the search tap
+  // steps up three cycles before the middle of the count to give each tap half of the counted edges
+  localparam int TAP_STEP = WINDOW / 2 - 3;
   localparam logic [7:0] FINE_LOW_RESET = 8'd120;
   localparam logic [7:0] FINE_HIGH_RESET = 8'd137;
 
@@ -130,13 +136,14 @@ module rovphase_ctrl (
 
   // registers and state
   logic [3:0]  state;
-  logic [10:0] timer;
+  logic [10:0] timer, timer_next;
   logic [2:0]  trial;
   logic [8:0]  window_count, first_count, kept_count;
   logic [7:0]  fine_low, fine_high;
   logic        calibrated, lost, searching, search_relock, range_fail;
   logic signed [5:0] slip, lock_value;
   logic [5:0]  lock_run, track_timer;
+  logic [3:0]  preset_kept;
 
   // window count and the search decision
   logic [8:0] count_now;
@@ -156,6 +163,16 @@ module rovphase_ctrl (
   assign slip_small = (slip_next >= -6'sd1) && (slip_next <= 6'sd1);
   assign lock_drift = slip_next - lock_value;
   assign drifted = (lock_drift >= 6'sd2) || (lock_drift <= -6'sd2);
+
+  // range check while the loop runs
+  // the comparator looks at tap 0 for 16 cycles and at tap 15 for the next 16, and only its last answer of each
+  // counts, sampled 14 cycles (179 ns) after the tap changed, because the tap itself must first swing 0.34 V
+  // through the ladder and the multiplexer
+  logic range_check, outside;
+
+  assign timer_next = timer + 11'd1;
+  assign range_check = (timer[3:0] == 4'hf);
+  assign outside = range_check && (timer[4] ? compare_sync[1] : !compare_sync[1]);
 
   // write decode
   logic write_control, write_status, write_band, write_preset, write_fine_low, write_fine_high;
@@ -201,9 +218,10 @@ module rovphase_ctrl (
       lock_value <= '0;
       lock_run <= '0;
       track_timer <= '0;
+      preset_kept <= PRESET_MID;
     end else begin
       bias_en <= 1'b1;
-      if (timer != '1) timer <= timer + 11'd1;
+      if (timer != '1) timer <= timer_next;
 
       // registers without side effects
       if (write_fine_low) fine_low <= reg_wdata;
@@ -225,6 +243,7 @@ module rovphase_ctrl (
           cal_fail <= 1'b0;
         end
         if (write_preset) preset <= reg_wdata[3:0];
+        else if (state == S_RUN) preset <= preset_kept;
         if (start_request) begin
           calibrated <= 1'b0;
           cal_fail <= 1'b0;
@@ -236,6 +255,7 @@ module rovphase_ctrl (
         timer <= '0;
         band <= reg_wdata[3:0];
         if (write_preset) preset <= reg_wdata[3:0];
+        else if (state == S_RUN) preset <= preset_kept;
         calibrated <= 1'b1;
         cal_fail <= 1'b0;
         searching <= 1'b0;
@@ -251,7 +271,10 @@ module rovphase_ctrl (
         begin_search = 1'b1;
 
       end else begin
-        if (write_preset) preset <= reg_wdata[3:0];
+        if (write_preset) begin
+          preset <= reg_wdata[3:0];
+          preset_kept <= reg_wdata[3:0];
+        end
         if (write_band) begin
           band <= reg_wdata[3:0];
           calibrated <= 1'b1;
@@ -277,8 +300,8 @@ module rovphase_ctrl (
           S_STANDBY:
           begin
             timer <= '0;
-            if (calibrated && !start_request) begin
-              // wake at the stored code
+            if ((calibrated || cal_fail) && !start_request) begin
+              // wake at the stored code, back to the failed state after cal_fail
               state <= S_ALIGN;
               search_relock <= 1'b0;
               ring_en <= 1'b1;
@@ -293,11 +316,14 @@ module rovphase_ctrl (
           end
 
           S_TRIAL_COUNT:
-          if (timer != WINDOW - 1) window_count <= count_now;
-          else begin
+          if (timer != WINDOW - 1) begin
+            window_count <= count_now;
+            if (timer == TAP_STEP) preset <= PRESET_MID;
+          end else begin
             state <= S_TRIAL_WAIT;
             timer <= '0;
             trial <= trial + 3'd1;
+            preset <= PRESET_BELOW_MID;
             case (trial)
               3'd0, 3'd1, 3'd2, 3'd3: begin
                 // successive approximation, a fast ring clears the bit
@@ -309,6 +335,7 @@ module rovphase_ctrl (
                 if (band != 4'd15) band <= band + 4'd1;
                 else begin
                   state <= S_ALIGN;
+                  preset <= PRESET_MID;
                   kept_count <= count_now;
                   search_relock <= 1'b1;
                   range_fail <= (count_now < fine_low) || (count_now > fine_high);
@@ -317,6 +344,7 @@ module rovphase_ctrl (
               default: begin
                 // keep the code whose count is nearer the target
                 state <= S_ALIGN;
+                preset <= PRESET_MID;
                 search_relock <= 1'b1;
                 if (next_error < first_error) begin
                   kept_count <= count_now;
@@ -349,7 +377,9 @@ module rovphase_ctrl (
               timer <= '0;
               slip <= '0;
               lock_run <= '0;
-              if (search_relock && range_fail) begin
+              if (!write_preset) preset_kept <= preset;
+              if (cal_fail) state <= S_FAILED;
+              else if (search_relock && range_fail) begin
                 state <= S_FAILED;
                 cal_fail <= 1'b1;
                 searching <= 1'b0;
@@ -361,19 +391,23 @@ module rovphase_ctrl (
           begin
             // the slip is zeroed until the synchronisers show the restarted divider
             slip <= (timer < ANCHOR) ? 6'sd0 : slip_next;
-            if (timer >= SETTLE) lock_run <= slip_small ? lock_run + 6'd1 : 6'd0;
-            if (timer >= SETTLE && slip_small && lock_run == LOCK_CYCLES - 1) begin
+            // hold is low, so the preset code only picks the comparator's tap; the stored code comes back at lock
+            preset <= timer_next[4] ? PRESET_TOP : PRESET_BOTTOM;
+            if (timer >= SETTLE) lock_run <= (slip_small && !outside) ? lock_run + 6'd1 : 6'd0;
+            if (timer >= SETTLE && slip_small && !outside && lock_run == LOCK_CYCLES - 1) begin
               state <= S_LOCKED;
               locked <= 1'b1;
               calibrated <= 1'b1;
               searching <= 1'b0;
               lock_value <= slip_next;
               track_timer <= '0;
+              preset <= write_preset ? reg_wdata[3:0] : preset_kept;
             end else if (timer == LOCK_TIMEOUT - 1) begin
               if (search_relock) begin
                 state <= S_FAILED;
                 cal_fail <= 1'b1;
                 searching <= 1'b0;
+                preset <= write_preset ? reg_wdata[3:0] : preset_kept;
               end else begin_search = 1'b1;
             end
           end
@@ -397,13 +431,13 @@ module rovphase_ctrl (
         endcase
       end
 
-      // a new band search from the middle code, with the preset holding vctrl at vmid
+      // a new band search from the middle code, with the preset holding vctrl at the taps either side of vmid
       if (begin_search) begin
         state <= S_TRIAL_WAIT;
         timer <= '0;
         trial <= '0;
         band <= 4'b1000;
-        preset <= PRESET_MID;
+        preset <= PRESET_BELOW_MID;
         ring_en <= 1'b1;
         div_rst <= 1'b0;
         hold <= 1'b1;

@@ -48,9 +48,20 @@ xenb enb en vdd vss sg13g2_inv_1
 xupn upb enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        ; pulls upb to vss in standby, 100 times xupp
 xupp upb vss vcc vcc sg13_hv_pmos w=0.3u l=20u ng=1 m=1        ; always on, under 1 uA, as the bias cell's kick
 xgup gate upb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1        ; turns the header off slowly on entry to standby
-xgdn gate en vss vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1       ; turns the header on in 7 to 21 ns on wake
+xgdn drive en vss vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1      ; pulls the header gate down through xrgate on wake
 xhead vccs gate vcc vcc sg13_hv_pmos w=1000u l=0.45u ng=40 m=20 ; 0.33 ohm, drops 4.4 mV at tt, 7.2 mV at ss and 125 C
 xpull vccs gate vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1    ; holds vccs near vss against the header's leakage at 125 C
+
+* turn-on slope
+* ring_tune brings vb_interp up several ns after vccs, and a core tail without current under collectors at vccs
+* exceeds 1.6 V of Vce once vccs passes about 2.3 V, so vccs must rise slowly (1.5 to 2.3 V in 7 to 22 ns over the
+* corners). xrgate into the gate-drain capacitors sets that slope. rhigh falls with temperature, which holds the
+* slope down at -40 C, where ring_tune's PTAT currents are lowest, and shortens the wake at 125 C.
+* xgfp takes the gate quickly to the header's threshold and lets go once vccs is within a threshold of the gate.
+xrgate gate drive vss rhigh w=2e-6 l=2.4e-6 b=0 m=1            ; 2.1 kOhm at -40 C, 1.8 at 27 C, 1.4 at 125 C
+xcm1 gate vccs cap_cmim w=57.7e-6 l=57.7e-6 m=1                ; 5 pF each, 10 pF with xcm2
+xcm2 gate vccs cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xgfp gate vccs drive vcc sg13_hv_pmos w=10u l=0.45u ng=2 m=1   ; on while the gate is a threshold above vccs
 
 * bias switch
 * vbn is opened in standby, so that the power-down switches of the cells draw no current from it

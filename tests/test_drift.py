@@ -11,7 +11,9 @@ from rovphase.measure import MeasurementError  # noqa: E402
 TARGET = 2.5e9
 RATIO = 1.065
 COLD = [2.2e9, 2.45e9, 2.65e9]
+ROOM = [2.25e9, 2.5e9, 2.75e9]
 HOT = [2.3e9, 2.6e9, 2.9e9]
+CROSS = [[2.45e9, 2.6e9], [2.4e9, 2.55e9]]
 
 
 def band(steps):
@@ -65,40 +67,80 @@ def test_search_refuses_a_non_finite_frequency():
 
 
 def test_figures_of_a_known_table():
-    found = drift.figures([COLD, HOT])
+    found = drift.figures([COLD, ROOM, HOT], CROSS)
     assert found["reach_low_pct"] == pytest.approx(8.0)
     assert found["reach_high_pct"] == pytest.approx(6.0)
-    assert found["drift_pct"] == pytest.approx(6.0)
+    assert found["fixed_code_drift_pct"] == pytest.approx(100 * 0.15 / 2.75)
+    assert found["reach_cross_pct"] == pytest.approx(2.0)
     assert [found[f"f_cold_{tune}_ghz"] for tune in ("040", "060", "080")] == pytest.approx([2.2, 2.45, 2.65])
+    assert [found[f"f_room_{tune}_ghz"] for tune in ("040", "060", "080")] == pytest.approx([2.25, 2.5, 2.75])
     assert [found[f"f_hot_{tune}_ghz"] for tune in ("040", "060", "080")] == pytest.approx([2.3, 2.6, 2.9])
 
 
-def test_figures_with_the_rows_swapped():
-    found = drift.figures([HOT, COLD])
+def test_figures_with_the_ends_swapped():
+    found = drift.figures([HOT, ROOM, COLD], CROSS[::-1])
     assert found["reach_low_pct"] == pytest.approx(8.0)
     assert found["reach_high_pct"] == pytest.approx(6.0)
-    assert found["drift_pct"] == pytest.approx(6.0)
+    assert found["fixed_code_drift_pct"] == pytest.approx(100 * 0.15 / 2.75)
+    assert found["reach_cross_pct"] == pytest.approx(2.0)
     assert found["f_cold_040_ghz"] == pytest.approx(2.3)
     assert found["f_hot_080_ghz"] == pytest.approx(2.65)
 
 
+def test_drift_is_taken_against_the_room_row_at_each_vctrl():
+    found = drift.figures([[2.25e9, 2.5e9, 2.75e9 * 0.97], ROOM, [2.25e9 * 1.01, 2.5e9, 2.75e9]], CROSS)
+    assert found["fixed_code_drift_pct"] == pytest.approx(3.0)
+    found = drift.figures([ROOM, ROOM, [2.25e9, 2.5e9 * 0.99, 2.75e9]], CROSS)
+    assert found["fixed_code_drift_pct"] == pytest.approx(1.0)
+
+
 def test_reach_is_negative_when_the_range_misses_the_target():
-    found = drift.figures([[2.2e9, 2.45e9, 2.65e9], [2.55e9, 2.7e9, 2.9e9]])
+    found = drift.figures([[2.2e9, 2.45e9, 2.65e9], ROOM, [2.55e9, 2.7e9, 2.9e9]], CROSS)
     assert found["reach_low_pct"] == pytest.approx(-2.0)
-    found = drift.figures([[2.2e9, 2.35e9, 2.45e9], [2.3e9, 2.6e9, 2.9e9]])
+    found = drift.figures([[2.2e9, 2.35e9, 2.45e9], ROOM, [2.3e9, 2.6e9, 2.9e9]], CROSS)
     assert found["reach_high_pct"] == pytest.approx(-2.0)
 
 
-@pytest.mark.parametrize("table", [
-    [COLD, HOT, HOT],
-    [COLD[:2], HOT[:2]],
-    COLD + HOT,
-    [COLD, [2.3e9, float("nan"), 2.9e9]],
-    [COLD, [2.3e9, 2.6e9, float("inf")]],
-    [[0.4e9, 2.45e9, 2.65e9], HOT],
-    [COLD, [2.3e9, 2.6e9, 11e9]],
-    [[2.2, 2.45, 2.65], [2.3, 2.6, 2.9]],
-])
-def test_figures_refuse_a_garbled_table(table):
+def test_cross_reach_takes_the_nearer_side_of_the_worse_crossing():
+    assert drift.reach(2.4e9, 2.7e9) == pytest.approx(4.0)
+    assert drift.reach(2.3e9, 2.55e9) == pytest.approx(2.0)
+    assert drift.reach(2.55e9, 2.8e9) == pytest.approx(-2.0)
+    assert drift.reach(2.2e9, 2.45e9) == pytest.approx(-2.0)
+    found = drift.figures([COLD, ROOM, HOT], [[2.4e9, 2.7e9], [2.2e9, 2.45e9]])
+    assert found["reach_cross_pct"] == pytest.approx(-2.0)
+    found = drift.figures([COLD, ROOM, HOT], [[2.2e9, 2.45e9], [2.4e9, 2.7e9]])
+    assert found["reach_cross_pct"] == pytest.approx(-2.0)
+
+
+def test_kept_code_is_the_nearer_of_the_bracketing_bands():
+    assert drift.kept_code({6: 2.40e9, 7: 2.62e9}) == 6
+    assert drift.kept_code({7: 2.62e9, 6: 2.40e9}) == 6
+    assert drift.kept_code({6: 2.45e9, 7: 2.60e9}) == 6
+    assert drift.kept_code({6: 2.40e9, 7: 2.55e9}) == 7
+    assert drift.kept_code({6: 2.45e9, 7: 2.55e9}) == 6
+    assert drift.kept_code({0: 2.6e9}) == 0
+    assert drift.kept_code({15: 2.4e9}) == 15
+    assert drift.kept_code({3: 2.0e9, 6: 2.40e9, 7: 2.58e9, 9: 3.0e9}) == 7
+
+
+@pytest.mark.parametrize("middle", [{8: 2.3e9, 12: 2.9e9}, {3: 2.6e9, 5: 2.9e9}, {}])
+def test_kept_code_refuses_an_unfinished_search(middle):
     with pytest.raises(MeasurementError):
-        drift.figures(table)
+        drift.kept_code(middle)
+
+
+@pytest.mark.parametrize("table, cross", [
+    ([COLD, HOT, HOT, ROOM], CROSS),
+    ([COLD[:2], ROOM[:2], HOT[:2]], CROSS),
+    (COLD + ROOM + HOT, CROSS),
+    ([COLD, ROOM, [2.3e9, float("nan"), 2.9e9]], CROSS),
+    ([COLD, ROOM, [2.3e9, 2.6e9, float("inf")]], CROSS),
+    ([[0.4e9, 2.45e9, 2.65e9], ROOM, HOT], CROSS),
+    ([COLD, ROOM, [2.3e9, 2.6e9, 11e9]], CROSS),
+    ([[2.2, 2.45, 2.65], ROOM, [2.3, 2.6, 2.9]], CROSS),
+    ([COLD, ROOM, HOT], [[2.45e9, 2.6e9]]),
+    ([COLD, ROOM, HOT], [[2.45e9, float("nan")], [2.4e9, 2.55e9]]),
+])
+def test_figures_refuse_a_garbled_table(table, cross):
+    with pytest.raises(MeasurementError):
+        drift.figures(table, cross)

@@ -2,7 +2,7 @@ import pytest
 
 from rovphase.measure import MeasurementError
 from rovphase.model import Loop
-from rovphase.relock import CLOCK, Sequence, coldstart_time, preset_error, relock_time, settling_time
+from rovphase.relock import CLOCK, COUNTS, RTL, Sequence, coldstart_time, preset_error, relock_time, settling_time
 
 
 def loop(kvco=500e6):
@@ -62,6 +62,13 @@ def test_counts_read_from_the_logic():
         Sequence.from_rtl(text, {"lock_count": "LOCK_CYCLES"})
     with pytest.raises(MeasurementError):
         Sequence.from_rtl(text + "localparam SETTLE_CYCLES = 80;", {"settling": "SETTLE_CYCLES"})
+
+
+def test_counts_of_the_logic_as_built():
+    sequence = Sequence.from_rtl(RTL.read_text(), COUNTS)
+    assert sequence == Sequence()
+    assert sequence.wake() + sequence.lock() == 123
+    assert (sequence.wake() + sequence.lock()) * CLOCK == pytest.approx(1.5744e-6)
 
 
 def test_preset_error_takes_the_farther_bracketing_code():

@@ -250,3 +250,38 @@ def test_run_raises_other_failures_at_once(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         spice.run(corner, "lock", "")
     assert tried == ["cells_folded.spice"]
+
+
+def test_core_folded_folds_the_core_alone_and_falls_back_to_nothing(tmp_path, monkeypatch):
+    from rovphase import spice
+    corner = retry_corner(tmp_path)
+    core_cell = (".subckt ring_core vcc vss a b\nXQM[1] a b vss vss npn13G2 Nx=1\nXQM[2] a b vss vss npn13G2 Nx=1\n"
+                 ".ends ring_core\n")
+    corner.unfolded.write_text(PARALLEL + core_cell)
+    whole = spice.core_folded(corner)
+    lines = whole.netlist.read_text().splitlines()
+    assert "XQM[1] a b vss vss npn13G2 Nx=1 m=2" in lines
+    assert sum(line.startswith("XQA[") for line in lines) == 3
+    assert not any(line.startswith("XQD") for line in lines)
+    tried = []
+
+    def fake(attempt, name, body, levels, kit):
+        tried.append(attempt.netlist.name)
+        if len(tried) < 2:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise SimulationError("ngspice exited with 1")
+        return {"x": 1.0}, tmp_path / f"{name}.log", 3.0
+
+    monkeypatch.setattr(spice, "run_once", fake)
+    spice.run(whole, "lock", "")
+    assert tried == ["cells_folded_core.spice", "cells_folded_2.spice"]
+
+
+def test_core_folded_leaves_a_sample_unfolded(tmp_path):
+    from rovphase.spice import Corner, core_folded, fold_corner
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PARALLEL)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerHBT.lib hbt_wcs_mismatch\n")
+    corner = fold_corner(Corner("ss", 1.14, 2.375, 125.0, tmp_path, header, netlist))
+    assert core_folded(corner) == corner

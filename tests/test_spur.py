@@ -267,6 +267,8 @@ def test_continued_state_keeps_the_nodes_of_transistors_and_capacitors(tmp_path)
 xr1 a mid vss rppd w=1e-6 l=1e-6 m=1 b=0
 xr2 mid inner vss rppd w=1e-6 l=1e-6 m=1 b=0
 xr3 inner b vss rppd w=1e-6 l=1e-6 m=1 b=0
+xr4 b far vss rhigh w=0.5e-6 l=10e-6 m=1 b=0
+xr5 far vss vss rsil w=1e-6 l=10e-6 m=1 b=0
 xm1 b mid vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 xc1 b vss cap_cmim w=1e-6 l=1e-6 m=1
 .ends
@@ -281,6 +283,9 @@ vsupply supply 0 1.2
 .ic v(xbias.mid) = 0.8
 .ic v(xbias.inner) = 0.7
 .ic v(xbias.xr1.dt) = 0
+.ic v(xbias.far) = 0.3
+.ic v(xbias.xr4.dt) = 0
+.ic v(xbias.xr5.dt) = 0
 .ic v(xbias.xc1.1) = 0.5
 .ic v(xbias.xm1.di) = 0.51
 """)

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 import logic
-from rovphase.behaviour import TAP_HIGH, TAP_LOW, LoopModel, read_table, tap_voltage
+from rovphase.behaviour import TAP_HIGH, TAP_LOW, TARGET, LoopModel, read_table, tap_voltage
 
 CASES = Path(os.environ["LOGIC_TABLES"])
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
@@ -20,6 +20,11 @@ BIAS_WAIT = 156
 SETTLE = 78
 LOCK_CYCLES = 32
 LOCK_TIMEOUT = 1563
+# from the fall of standby to the changeover: synchroniser, step out of standby, ring start, release
+WAKE = 13
+# cmp_out follows vctrl and the tap 16 reference cycles (102 ns) late, to cover the swing of the tap between the
+# end taps as well as the comparator's own delay
+COMPARATOR_DELAY = 16
 
 ADDR_CONTROL, ADDR_STATUS, ADDR_BAND, ADDR_PRESET, ADDR_FINE_LOW, ADDR_COUNT = 0, 1, 2, 3, 4, 6
 
@@ -70,6 +75,7 @@ class Bench:
         # clk_ctrl toggles on every reference edge, rising first, and the cases act on its falling edges
         dut, model = self.dut, self.model
         clock, level, compare = 0, 0, 0
+        answers = [0] * COMPARATOR_DELAY
         await Timer(REFERENCE_PS, "ps")
         while True:
             values = [int(handle.value) for handle in self.handles]
@@ -85,8 +91,9 @@ class Bench:
                 dut.fb_cnt.value = level
                 if level:
                     self.fb_rises.append(cocotb.utils.get_sim_time("ps") - self.start)
-            if above != compare:
-                compare = int(above)
+            answers.append(int(above))
+            if answers.pop(0) != compare:
+                compare ^= 1
                 dut.cmp_out.value = compare
 
             elapsed = 0
@@ -188,8 +195,9 @@ async def cold_start_tt(dut):
     record.check("div_rst pulsed for one cycle, hold and cp_en change over on the cycle after its release",
                  len(pulse) == 1 and div_rst[pulse[0] + 1] == 0 and changeover == pulse[0] + 2
                  and cp_en[changeover] == 1 and cp_en[changeover - 1] == 0)
-    record.check(f"locked {rises(locked)[0] - changeover} cycles after the changeover, after the settling timer",
-                 rises(locked)[0] - changeover >= SETTLE + LOCK_CYCLES)
+    lock = rises(locked)[0] - changeover if rises(locked) else None
+    record.check(f"locked {lock} cycles after the changeover, after the settling timer",
+                 lock is not None and lock >= SETTLE + LOCK_CYCLES)
     kept = await bench.read(ADDR_COUNT)
     band = bench.column("band")[-1]
     expected = logic.counts(bench.model.table)[band]
@@ -272,15 +280,22 @@ async def bottom_code_dr_8(dut):
     record.save()
 
 
-async def railed_low(dut, shortfall):
+def never_locked(bench):
+    locked = bench.column("locked")
+    if 1 in locked:
+        return f"never locked (locked {locked.index(1) * 12.8e-3:.1f} us after reset)"
+    return f"never locked in {len(locked) * 12.8e-3:.1f} us"
+
+
+async def railed_low(dut, shortfall, name=None):
     source = logic.railed_top(table("tt"), shortfall)
     bench = Bench(dut, source)
     await bench.begin()
     await bench.until(1400 + LOCK_TIMEOUT + 400)
-    record = Record(f"DR-5, loop railed {100 * shortfall:.1f}% low")
+    record = Record(name or f"DR-5, loop railed {100 * shortfall:.1f}% low")
     record.check(f"search ends on code 15 (band {bench.column('band')[-1]})", bench.column("band")[-1] == 15)
     record.check("vctrl railed", bench.model.v2 >= 0.899)
-    record.check("never locked", not any(bench.column("locked")))
+    record.check(never_locked(bench), not any(bench.column("locked")))
     record.check("cal_fail after the lock time-out", bench.column("cal_fail")[-1])
     record.save()
 
@@ -293,6 +308,25 @@ async def railed_low_16_dr_5(dut):
 @cocotb.test()
 async def railed_low_24_dr_5(dut):
     await railed_low(dut, 0.024)
+
+
+@cocotb.test()
+async def railed_low_04(dut):
+    await railed_low(dut, 0.004, "loop railed 0.4% low")
+
+
+@cocotb.test()
+async def railed_high_04(dut):
+    source = logic.railed_bottom(table("tt"), 0.004)
+    bench = Bench(dut, source)
+    await bench.begin()
+    await bench.until(1400 + LOCK_TIMEOUT + 400)
+    record = Record("loop railed 0.4% high")
+    record.check(f"search ends on code 0 (band {bench.column('band')[-1]})", bench.column("band")[-1] == 0)
+    record.check("vctrl railed", bench.model.v2 <= 0.301)
+    record.check(never_locked(bench), not any(bench.column("locked")))
+    record.check("cal_fail after the lock time-out", bench.column("cal_fail")[-1])
+    record.save()
 
 
 @cocotb.test()
@@ -377,6 +411,8 @@ async def standby_wake(dut):
                      relock - changeover >= SETTLE + LOCK_CYCLES)
         record.check(f"relock {relock * 12.8e-3:.2f} us ({relock} cycles) from the fall of standby, under 2 us",
                      relock * 12.8e-3 < 2)
+        record.check(f"relock {relock} cycles from the fall of standby, {WAKE + SETTLE + LOCK_CYCLES} by the sequence",
+                     relock == WAKE + SETTLE + LOCK_CYCLES)
     record.save()
 
 
@@ -488,3 +524,130 @@ async def write_rising_r2_5(dut):
 @cocotb.test()
 async def write_falling_r2_5(dut):
     await write_phase(dut, 0, "falling")
+
+
+@cocotb.test()
+async def cal_fail_standby_wake(dut):
+    source = logic.beyond_top(table("tt"), 0.88)
+    bench = Bench(dut, source)
+    await bench.begin()
+    await bench.until(1400)
+    record = Record("cal_fail, then standby and wake at the kept code")
+    record.check("cal_fail raised at code 15", bench.column("cal_fail")[-1] and bench.column("band")[-1] == 15)
+    enter = bench.now_cycle()
+    bench.dut.standby.value = 1
+    await bench.cycles(100)
+    leave = bench.now_cycle()
+    bench.dut.standby.value = 0
+    await bench.cycles(LOCK_TIMEOUT + 200)
+
+    after = bench.trace[leave:]
+    fields = FIELDS + STATUS
+    state = {name: [entry[fields.index(name)] for entry in after] for name in fields}
+    record.check("no search from the standby on", not any(bench.column("searching")[enter:]))
+    record.check("code 15 kept", set(bench.column("band")[enter:]) == {15})
+    record.check("cal_fail held through standby and wake", all(bench.column("cal_fail")[enter:]))
+    changeover = falls(state["hold"])
+    record.check("ring restarted and the pump on after the wake",
+                 len(changeover) == 1 and changeover[0] == WAKE and state["ring_en"][-1] and state["cp_en"][-1])
+    record.check("never locked", not any(bench.column("locked")))
+
+    again = bench.now_cycle()
+    await bench.write(ADDR_CONTROL, 1)
+    await bench.cycles(4)
+    record.check("a control write starts the search and clears cal_fail",
+                 any(bench.column("searching")[again:]) and not bench.column("cal_fail")[-1])
+    record.save()
+
+
+@cocotb.test()
+async def search_level(dut):
+    # codes 7 and 8 at 1.98 and 1.02 counts from the target at vmid, tuning as steeply as codes 14 and 15 of tt, so
+    # that a search held at tap 8 alone counts both about 0.7 high and keeps code 7
+    low, high = ((logic.WINDOW + offset) / logic.WINDOW * TARGET for offset in (-1.98, 1.02))
+    source = logic.two_codes(table("tt"), low, high, gain=1.2e9)
+    bench = Bench(dut, source)
+    await bench.begin()
+    await bench.until(1400)
+    record = Record("target one count nearer code 8 than code 7 at vmid")
+    band = bench.column("band")[-1]
+    kept = await bench.read(ADDR_COUNT)
+    expected = logic.counts(source)
+    record.check(f"ends on code 8 (band {band}, count {kept}; {expected[7]:.2f} and {expected[8]:.2f} expected "
+                 f"for codes 7 and 8)", band == 8)
+    record.check(f"count register {kept} within one edge of {expected[band]:.2f}", abs(kept - expected[band]) < 1)
+    await bench.until(2400)
+    record.check("locked at the end", bench.column("locked")[-1])
+    record.check("no cal_fail", not any(bench.column("cal_fail")))
+    record.save()
+
+
+@cocotb.test()
+async def lock_near_top(dut):
+    source = logic.near_top(table("tt"), 0.75)
+    bench = Bench(dut, source)
+    await bench.begin()
+    await bench.until(2400)
+    record = Record("lock voltage 0.75 V, 16 mV inside tap 15")
+    band, locked, hold = bench.column("band")[-1], bench.column("locked"), bench.column("hold")
+    record.check(f"ends on code 7 (band {band})", band == 7)
+    record.check("locked at the end, locked rose once", locked[-1] and len(rises(locked)) == 1)
+    record.check("no cal_fail", not any(bench.column("cal_fail")))
+    vctrl = bench.model.v2
+    record.check(f"vctrl {vctrl:.3f} V in lock", abs(vctrl - 0.75) < 0.005)
+    if rises(locked) and falls(hold):
+        lock, changeover = rises(locked)[0], falls(hold)[0]
+        taps = set(bench.column("preset")[changeover + 1:lock])
+        record.check(f"locked {lock - changeover} cycles after the changeover, after the settling timer",
+                     lock - changeover >= SETTLE + LOCK_CYCLES)
+        record.check(f"comparator at taps {show(taps)} during the lock test", taps == {0, 15})
+    preset = bench.column("preset")[-1]
+    record.check(f"tracked tap {preset} ({tap_voltage(preset):.3f} V) within one tap of vctrl",
+                 abs(tap_voltage(preset) - vctrl) <= (TAP_HIGH - TAP_LOW) / 15)
+
+    bench.dut.standby.value = 1
+    await bench.cycles(156)
+    leave = bench.now_cycle()
+    bench.dut.standby.value = 0
+    await bench.cycles(400)
+    after = bench.column("locked")[leave:]
+    relock = rises(after)[0] if rises(after) else None
+    record.check("locked after the wake, without a search",
+                 after[-1] and len(rises(after)) == 1 and not any(bench.column("searching")[leave:]))
+    if relock is not None:
+        record.check(f"relock {relock} cycles from the fall of standby, {WAKE + SETTLE + LOCK_CYCLES} by the sequence",
+                     relock == WAKE + SETTLE + LOCK_CYCLES)
+        record.check(f"stored tap {preset} back at lock", bench.column("preset")[leave + relock] == preset)
+    record.save()
+
+
+@cocotb.test()
+async def standby_in_lock_test(dut):
+    bench = Bench(dut, table("tt"))
+    await bench.begin()
+    await bench.until(1500)
+    record = Record("standby during the lock test after a wake")
+    record.check("locked before standby", bench.column("locked")[-1])
+    stored = bench.column("preset")[-1]
+    bench.dut.standby.value = 1
+    await bench.cycles(100)
+    bench.dut.standby.value = 0
+    await bench.cycles(WAKE + 40)
+
+    enter = bench.now_cycle()
+    record.check(f"comparator at taps {show(set(bench.column('preset')[enter - 30:enter]))} at the second standby",
+                 set(bench.column("preset")[enter - 30:enter]) == {0, 15} and not any(bench.column("locked")[enter - 30:]))
+    bench.dut.standby.value = 1
+    await bench.cycles(100)
+    held = set(bench.column("preset")[enter + 4:])
+    record.check(f"tap {show(held)} held in standby, the stored tap {stored}", held == {stored})
+    leave = bench.now_cycle()
+    bench.dut.standby.value = 0
+    await bench.cycles(400)
+    after = bench.column("locked")[leave:]
+    record.check("locked after the wake, without a search",
+                 after[-1] and len(rises(after)) == 1 and not any(bench.column("searching")[leave:]))
+    if rises(after):
+        record.check(f"relock {rises(after)[0]} cycles from the fall of standby, {WAKE + SETTLE + LOCK_CYCLES} by the "
+                     f"sequence", rises(after)[0] == WAKE + SETTLE + LOCK_CYCLES)
+    record.save()

@@ -66,13 +66,15 @@ The mismatch budget (`make budget`) perturbs each npn13G2's area as the kit does
 
 The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The control inputs of these runs are held by kit tie cells.
 
-The Python benches (ring, tuning, loop, lock, drift, standby and powerup) leave out the extracted core's dummies, whose terminals all sit on vss, and, in every run without mismatch, fold each set of identical parallel npn13G2 instances of ring_core and phase_buffer into one instance with m, which ngspice evaluates once. The folded ring gave the same waveforms within 13 uV as its separate instances, and twelve folded devices the same output noise to six digits (tt). Mismatch samples keep every instance, because each draws its own area. When an operating point fails on the folded netlist, the same deck runs again with ring_core folded alone and then with no folding; the bench's log names each such run, and the CPU time counts every attempt.
+The Python benches (ring, tuning, loop, lock, drift, standby and powerup) leave out the extracted core's dummies, whose terminals all sit on vss, and, in every run without mismatch, fold each set of identical parallel npn13G2 instances of ring_core and phase_buffer into one instance with m, which ngspice evaluates once. The folded ring gave the same waveforms within 13 uV as its separate instances, and twelve folded devices the same output noise to six digits (tt). Mismatch samples keep every instance, because each draws its own area. The whole-core decks of the lock bench fold ring_core alone from the start, because with the phase buffers folded as well they lost their operating point or time step at some corners. When an operating point fails on a folded netlist, the same deck runs again with less folding, down to none, and a ring run of a shared session that fails runs again alone, first on ngspice's sparse solver and then on KLU; the bench's log names each such run, and the CPU time counts every attempt.
 
 The logic's own wake through ngspice's d_cosim was also tried as the settling run at tt, ss and ff, with the blocks of the revision of this table (`signoff sim` of the lock bench with the wake run in place of the settling run): reset with standby high, the bias wait of 2 us, register writes of the band and preset codes, and the fall of standby. The loop locked at every corner, `locked` rose 1.572 us after standby fell, and 139 to 203 cycles were held at the end, but the phase error differed from the model by 134 to 158% of the start error, because the charge pump gives no UP current for about 100 ns after cp_en rises at the changeover (Design failures, Loop). The wake run stays outside sign-off (`make wake`) until the pump is biased before the changeover; it takes 10 to 14 CPU minutes a corner against 2.5 to 3.4 for the settling run.
 
 Relock from standby is 123 clk_ctrl cycles of the logic's own sequence (standby synchroniser, ring start, divider release, changeover, the 1 us settling timer and the 32-cycle lock count) as long as the loop settles within the settling timer, which the model finds at every corner for lock points at both ends of the band window, the measured preset error of either sign, and a start from 0.8 ns early to 1.6 ns late.
 
-The tuning and loop benches take vmid from an operating point of filter_preset at the corner and hold it on the preset's own vmid capacitors during each ring window, which the preset's 3.7 us vmid filter does in the circuit too; the tuning bench's supply runs and the lock bench run filter_preset itself, and the ring and drift benches still make vmid from an rppd divider (listed in signoff/pending).
+The tuning, drift and loop benches take vmid from an operating point of filter_preset at the corner (the drift bench at each temperature) and hold it on the preset's own vmid capacitors during each ring window, which the preset's 3.7 us vmid filter does in the circuit too; the tuning bench's supply runs and the lock bench run filter_preset itself, and the ring bench still makes vmid from an rppd divider (listed in signoff/pending).
+
+ring_tune's band DAC keeps every unit source on, with its source at vss as the reference diode's, and steers each bit at its drain with a pair of sg13_hv_nmos whose gates a level shifter drives between vss and vcc, so vdd no longer sets the band current. A temperature term steers up to 6.25 uA PTAT from the main to the interpolating side as the ring warms: a degenerated sg13_hv_pmos pair compares an npn13G2 Vbe with a PTAT voltage on rppd and is balanced near 125 C, because a microamp moves the ring about twice as far at -40 C as at 125 C. The drift bench keeps the band that the search keeps (the nearer of the two bands either side of 2.5 GHz at vmid) at 27, -40 and 125 C, and runs each at the other temperatures (Design failures, Ring).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
@@ -112,7 +114,7 @@ The tuning bench measures the ring's frequency per volt of each supply near 2.5 
 | 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 46.0, 25.9, 2.5 | 78.5, 52.5, 5.1 | 15.3, 7.6, 0.7 |
 | 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 6.0, 3.4, 0.3 | 5.1, 3.4, 0.3 | 11.8, 5.8, 0.6 |
 
-The vdd figure comes from ring_tune's band switches (signoff/pending, vdd_pushing), and ripple on vdd near the loop bandwidth is the largest deterministic jitter of the design.
+vdd reaches the ring now mostly through vmid, whose preset ladder current follows vdd by a fraction of a percent. vcc pushing, which has no row, rose from 13 to about 30 MHz/V at tt and ss. Its cause was not isolated: the DAC's total current follows vcc by about 3% over 0.25 V at ss in both the old and the new DAC (operating points of the tuning deck).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
