@@ -28,6 +28,10 @@ WAIT = 20e-9
 # the settling run lasts until the model has settled inside this window and held the lock count, because the
 # transistors undershoot a few ps further than the model and carry a few ps of static offset
 GUARD = 15e-12
+# largest offset of the whole core's ring from 2.5 GHz at the start of the check run, and the probe runs that may
+# be spent on reaching it
+CORE_TOLERANCE = 0.001
+CORE_STEPS = 3
 # phase error at the changeover after a wake: the first fb edge lags by the release path and the divider (0.83 ns in
 # the wake run at tt), and the divider's retiming moves it by up to one of its input cycles (0.8 ns)
 START_ERRORS = (-0.8e-9, 1.6e-9)
@@ -280,7 +284,8 @@ def probe_run(corner, band, tap, volts, state):
         raise spice.SimulationError("no reference edge through the probe receiver")
     window = table["time"] > RUNNING
     delay = divider_delay({name: values[window] for name, values in table.items()}, corner.vdd)
-    return first_fb[0], received[0] - sent[0], delay, seconds
+    ring = measure.frequency(measure.rising_edges(table["time"], table["divp"] - table["divn"], 0.0), start=RUNNING / 2)
+    return first_fb[0], received[0] - sent[0], delay, ring, seconds
 
 
 def check_run(corner, band, tap, volts, state, ref_delay, cycles):
@@ -316,7 +321,23 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
 
     print("# transistor run: whole pll_core from its operating point at the 2.5 GHz vctrl, no reference", file=sys.stderr)
     core_state = start.for_instance(state, "xcore.xbias")
-    first_fb, receiver, delay, probe_seconds = probe_run(corner, band, tap, volts, core_state)
+    first_fb, receiver, delay, ring, probe_seconds = probe_run(corner, band, tap, volts, core_state)
+    figure("core_offset_pct", 100 * (ring / TARGET - 1))
+    # the whole core's ring runs up to about 1% off the ring bench's decks at the same vctrl, so the check run,
+    # which must start in lock, starts from the vctrl of 2.5 GHz in the core itself: a step by the band's fitted
+    # gain, then secant steps, which the fit's gain near vmid underestimates
+    gain = settling.gain_at(points, volts)
+    for _ in range(CORE_STEPS):
+        if abs(ring / TARGET - 1) <= CORE_TOLERANCE:
+            break
+        before, earlier = volts, ring
+        volts += (TARGET - ring) / gain
+        first_fb, receiver, delay, ring, more = probe_run(corner, band, tap, volts, core_state)
+        probe_seconds += more
+        if (ring - earlier) / (volts - before) > 0.1 * gain:
+            gain = (ring - earlier) / (volts - before)
+    figure("core_vctrl_v", volts)
+    figure("core_start_offset_pct", 100 * (ring / TARGET - 1))
     figure("receiver_delay_ps", receiver * 1e12)
     figure("divider_delay_ps", delay * 1e12)
 
@@ -373,7 +394,7 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     figure("band_code", band)
     figure("preset_tap", tap)
     volts = settling.lock_voltage(points, TARGET)
-    _, _, delay, _ = probe_run(corner, band, tap, volts, start.for_instance(state, "xcore.xbias"))
+    _, _, delay, _, _ = probe_run(corner, band, tap, volts, start.for_instance(state, "xcore.xbias"))
 
     sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)
     standby_falls = release + (sequence.bias_wait + 2 * sequence.synchroniser) * relock.CLOCK + margin

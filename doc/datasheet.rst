@@ -33,7 +33,7 @@ Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 
 ref_rx buffers the reference for the detector and divides it by two into clk_ctrl, the clock of the control logic.
 pfd compares the reference with the feedback clock fb, and charge_pump drives vctrl on loop_filter.
-ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers.
+ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C.
 A divider buffer drives div2_cml, whose output cml2cmos converts to CMOS for tspc_div8, which divides by 8 to give fb.
 ref_rx also halves fb into fb_cnt, which the control logic counts.
 filter_preset holds vctrl at a tap of its ladder while the loop is open, compares vctrl with the tap while the loop is closed, and gives ring_tune its reference vmid.
@@ -456,33 +456,33 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - by design (156.25 MHz reference)
    * - Adjacent phase spacing error, mean plus 3 sigma of 20 samples
      - at most 4 ps
-     - 2.25 ps
-     - 3.18 ps
-     - 1.73 ps
+     - 1.82 ps
+     - 2.59 ps
+     - 1.46 ps
      - ring bench, extracted ring
    * - Duty cycle, 3 sigma of 20 samples
      - 48 to 52%
-     - 49.49 to 50.59%
-     - 49.30 to 50.90%
-     - 49.59 to 50.42%
+     - 49.56 to 50.56%
+     - 49.34 to 50.80%
+     - 49.62 to 50.41%
      - ring bench, extracted ring
    * - Lowest and highest band frequency
      - at most 2.3 GHz, at least 2.7 GHz
-     - 1.080, 4.486 GHz
-     - 0.903, 3.339 GHz
-     - 1.345, 5.946 GHz
+     - 1.089, 4.534 GHz
+     - 0.956, 3.593 GHz
+     - 1.341, 5.790 GHz
      - tuning bench, extracted ring
    * - Smallest overlap of adjacent bands
      - at least 0.5%
-     - 3.93%
-     - 2.24%
-     - 5.04%
+     - 4.51%
+     - 2.58%
+     - 5.58%
      - tuning bench, extracted ring
    * - Oscillator gain at 2.5 GHz
      -
-     - 917 MHz/V
-     - 817 MHz/V
-     - 1030 MHz/V
+     - 935 MHz/V
+     - 865 MHz/V
+     - 1043 MHz/V
      - loop bench, extracted ring
    * - Pump current, filter R, C1, C2
      -
@@ -492,15 +492,15 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - loop bench, schematic
    * - Phase margin, worst band
      - at least 50 deg
-     - 66.8 deg
-     - 68.2 deg
-     - 63.0 deg
+     - 68.5 deg
+     - 67.6 deg
+     - 63.8 deg
      - loop bench, model
    * - Closed-loop bandwidth, highest-gain band
      - at most 15.6 MHz
-     - 7.82 MHz
-     - 6.73 MHz
-     - 8.68 MHz
+     - 8.01 MHz
+     - 7.13 MHz
+     - 8.56 MHz
      - loop bench, model
    * - Relock from standby
      - at most 2 us
@@ -510,8 +510,8 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - loop bench, model
    * - Cold start: bias wait, band search and lock (stretch)
      - at most 20 us
-     - 16.5 us
-     - 16.8 us
+     - 16.4 us
+     - 16.7 us
      - 16.3 us
      - loop bench, model
    * - Cycles held in the 20 ps lock window at the end of the settling run
@@ -528,27 +528,27 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - lock bench
    * - Integrated jitter, 1 to 78 MHz (estimate from device noise and simulated sensitivities)
      - at most 3.5 ps
-     - 9.48 ps
-     - 9.95 ps
-     - 8.53 ps
+     - 11.16 ps
+     - 11.46 ps
+     - 8.98 ps
      - loop bench, extracted ring
    * - Free-running ring phase noise at 1 MHz (estimate)
      -
-     - -76.2 dBc/Hz
-     - -75.2 dBc/Hz
-     - -77.8 dBc/Hz
+     - -74.6 dBc/Hz
+     - -73.6 dBc/Hz
+     - -77.2 dBc/Hz
      - loop bench, extracted ring
    * - Reference spur at 156.25 MHz
      - at most -35 dBc
      - -78.4 dBc
-     - -75.1 dBc
-     - -80.0 dBc
+     - -75.6 dBc
+     - -79.5 dBc
      - loop bench, schematic detector and pump with the extracted ring's gain
    * - Static phase offset in lock (fb minus ref)
      -
-     - -2.94 ps
-     - -2.48 ps
-     - 0.65 ps
+     - -2.67 ps
+     - -9.56 ps
+     - 0.77 ps
      - loop bench, schematic
    * - Static phase offset of detector and pump at zero skew (project row)
      - at most 10 ps
@@ -564,33 +564,45 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - pump bench, schematic
    * - vdd pushing near 2.5 GHz
      - at most 8 MHz/V
-     - 97 MHz/V
-     - 195 MHz/V
-     - 29 MHz/V
+     - 4.0 MHz/V
+     - 6.3 MHz/V
+     - 4.3 MHz/V
      - tuning bench, extracted ring
    * - vcc pushing near 2.5 GHz
      -
-     - 13 MHz/V
-     - 13 MHz/V
-     - 22 MHz/V
+     - 28.7 MHz/V
+     - 33.0 MHz/V
+     - 27.2 MHz/V
      - tuning bench, extracted ring
    * - Jitter from 10 mV of vdd ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 46.0, 25.9, 2.5 ps
-     - 78.5, 52.5, 5.1 ps
-     - 15.3, 7.6, 0.7 ps
+     - 1.9, 1.1, 0.1 ps
+     - 2.4, 1.7, 0.2 ps
+     - 2.3, 1.1, 0.1 ps
      - tuning bench and loop model
    * - Jitter from 10 mV of vcc ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 6.0, 3.4, 0.3 ps
-     - 5.1, 3.4, 0.3 ps
-     - 11.8, 5.8, 0.6 ps
+     - 13.4, 7.7, 0.7 ps
+     - 12.5, 8.8, 0.9 ps
+     - 14.4, 7.2, 0.7 ps
      - tuning bench and loop model
-   * - Band chosen at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
+   * - Band kept at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
      - at least 0%
-     - 11.74%, -5.49%
-     - 9.75%, -3.48%
-     - 6.51%, 0.52%
+     - 4.78%, 7.87%
+     - 3.08%, 10.85%
+     - 5.15%, 7.15%
+     - drift bench, extracted ring
+   * - Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row)
+     - at least 0%
+     - 4.86%
+     - 2.27%
+     - 5.21%
+     - drift bench, extracted ring
+   * - Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row)
+     - at most 2%
+     - 1.29%
+     - 1.47%
+     - 1.59%
      - drift bench, extracted ring
    * - Power, both supplies, in lock
      - at most 90 mW
@@ -601,7 +613,7 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
    * - Bias start after a 2 ns or 20 us ramp or a late enable
      - at most 200 ns
      - 80 ns
-     - 136 ns
+     - 143 ns
      - 73 ns
      - powerup bench, schematic
    * - Divider range
@@ -612,21 +624,33 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - divider bench, schematic (ends of the sweep)
    * - Largest npn13G2 Vce, tuning over every code
      - at most 1.6 V
-     - 1.43 V
-     - 1.34 V
-     - 1.54 V
+     - 1.41 V
+     - 1.35 V
+     - 1.56 V
      - tuning bench, extracted ring
    * - Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V
      - at most 1.6 V
-     - 0.19 V
-     - 0.20 V
-     - 0.18 V
+     - 0.66 V
+     - 0.62 V
+     - 0.71 V
      - standby bench, extracted ring
+   * - Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row)
+     - at most 1.6 V
+     - 1.47 V
+     - 1.42 V
+     - 1.51 V
+     - supply_wake bench, extracted ring
+   * - Largest sg13_lv gate over vdd on wake from standby, -40 and 125 C, vcc 2.625 V (project row)
+     - at most 50 mV
+     - 1.2 mV
+     - 0.8 mV
+     - 1.1 mV
+     - supply_wake bench, extracted ring
    * - Preset taps at vdd 1.14 and 1.26 V
      - 0.4 to 0.8 V
-     - 0.427 to 0.766 V
-     - 0.433 to 0.777 V
-     - 0.423 to 0.758 V
+     - 0.426 to 0.764 V
+     - 0.432 to 0.775 V
+     - 0.422 to 0.755 V
      - preset_taps bench, schematic
    * - Loop filter capacitance at 1 kHz (project row)
      - at least 40 pF
@@ -658,7 +682,7 @@ Plots
 .. figure:: plots/tuning_tt.png
    :width: 600
 
-   Frequency of every band code against vctrl (tuning bench at tt in the sign-off run of 5758baa, extracted core, ``make tuning``).
+   Frequency of every band code against vctrl (tuning bench at tt in the sign-off run of 058ccb4, extracted core, ``make tuning``).
 
 .. figure:: plots/lock_tt.png
    :width: 600
@@ -668,7 +692,7 @@ Plots
 .. figure:: plots/phase_noise_tt.png
    :width: 600
 
-   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of 5758baa, extracted ring, ``make noise``).
+   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of 058ccb4, extracted ring, ``make noise``).
 
 .. figure:: plots/ring_core_layout.png
    :width: 600

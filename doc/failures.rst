@@ -235,6 +235,10 @@ cml2cmos gate row that read the supply
 Loop
 ----
 
+Check run that started off frequency at ff
+   At the vctrl where the ring bench's decks give 2.5 GHz, the whole core's ring ran 1.1% low at ff and 0.6% low at tt (probe run of the lock bench, CI of 058ccb4), so at ff the transistor check run's phase error grew through its ten cycles and its correction read as the wrong sign. The divider's earlier supply switch gave the same offset, and the cause was not found.
+   The probe run now measures the core's own ring frequency, and the check run starts from the vctrl at which the core runs within 0.1% of 2.5 GHz, reached by one step along the band's fitted gain and then secant steps.
+
 Lock test passed by a railed loop
    A loop railed about 0.5% off frequency stayed within one edge over the 32-cycle lock count, so locked could rise off frequency. A count long enough to see two edges of drift at 0.4% needs about 250 cycles, which put locked 3.85 us after the fall of standby, against the 2 us relock row.
    The count is kept, and during it the preset's comparator checks vctrl against the end taps (tap 0 and tap 15, 16 cycles each). A railed loop sits beyond them and is never declared locked, and relock stays at 123 cycles.
@@ -341,6 +345,10 @@ Wake run as the settling run
 
 Noise and jitter
 ----------------
+
+Reference noise turned into steering by the temperature term
+   The jitter estimate rose from 9.48 to 11.16 ps at tt with the drain-steered DAC and the temperature term (loop bench, CI of 058ccb4), and a loop bench run at tt without the temperature pair gave 9.85 ps. The pair compares a PTAT voltage on rppd (0.45 V at 27 C) with an npn13G2 Vbe, so a relative change of the PTAT reference moves its input difference by nearly that share of 0.45 V and steers current between the ring's two sides, where the DAC's own units move both sides together.
+   Not repaired yet. The term is static and belongs behind a low-pass of the tail reference with a switch that charges it at wake; a filter on the pair's inputs alone would leave the current split moving for microseconds after each wake.
 
 Noise analysis with nothing to save
    The ring's first noise deck kept the ring bench's ``.save`` of node voltages. ngspice then saved no noise vector, ran no noise analysis and reported "Too many iterations without convergence", which looked like an operating point that failed.

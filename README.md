@@ -23,42 +23,46 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 2.25 ps | 3.18 ps | 1.73 ps | ring bench, CI, extracted | met |
-| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 49.49 to 50.59% | 49.30 to 50.90% | 49.59 to 50.42% | ring bench, CI, extracted | met |
+| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 1.82 ps | 2.59 ps | 1.46 ps | ring bench, CI, extracted | met |
+| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 49.56 to 50.56% | 49.34 to 50.80% | 49.62 to 50.41% | ring bench, CI, extracted | met |
 | Systematic phase spacing error of the core at 2.5 GHz, no mismatch (ring_core row) | at most 1 ps | 0.09 to 0.15 ps over the corners | | | core bench, CI, extracted | met |
-| Lowest frequency of the lowest band | at most 2.3 GHz | 1.080 GHz | 0.903 GHz | 1.345 GHz | tuning bench, CI, extracted | met |
-| Highest frequency of the highest band | at least 2.7 GHz | 4.486 GHz | 3.339 GHz | 5.946 GHz | tuning bench, CI, extracted | met |
-| Smallest overlap of adjacent bands | at least 0.5% | 3.93% | 2.24% | 5.04% | tuning bench, CI, extracted | met |
-| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.43 V | 1.34 V | 1.54 V | tuning bench, CI, extracted | met |
-| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 97 MHz/V | 195 MHz/V | 29 MHz/V | tuning bench, CI, extracted | unmet |
-| Phase margin, worst band (model) | at least 50 deg | 66.8 deg | 68.2 deg | 63.0 deg | loop bench, CI, extracted | met |
-| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 7.82 MHz | 6.73 MHz | 8.68 MHz | loop bench, CI, extracted | met |
+| Lowest frequency of the lowest band | at most 2.3 GHz | 1.089 GHz | 0.956 GHz | 1.341 GHz | tuning bench, CI, extracted | met |
+| Highest frequency of the highest band | at least 2.7 GHz | 4.534 GHz | 3.593 GHz | 5.790 GHz | tuning bench, CI, extracted | met |
+| Smallest overlap of adjacent bands | at least 0.5% | 4.51% | 2.58% | 5.58% | tuning bench, CI, extracted | met |
+| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.41 V | 1.35 V | 1.56 V | tuning bench, CI, extracted | met |
+| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 4.0 MHz/V | 6.3 MHz/V | 4.3 MHz/V | tuning bench, CI, extracted | met |
+| Phase margin, worst band (model) | at least 50 deg | 68.5 deg | 67.6 deg | 63.8 deg | loop bench, CI, extracted | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 8.01 MHz | 7.13 MHz | 8.56 MHz | loop bench, CI, extracted | met |
 | Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
-| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.5 us | 16.8 us | 16.3 us | loop bench, CI, extracted | met |
-| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 9.48 ps | 9.95 ps | 8.53 ps | loop bench, CI, extracted ring (estimate) | unmet |
-| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.1 dBc | -80.0 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
+| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.7 us | 16.3 us | loop bench, CI, extracted | met |
+| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 11.16 ps | 11.46 ps | 8.98 ps | loop bench, CI, extracted ring (estimate) | unmet |
+| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.6 dBc | -79.5 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
 | Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 74 | 47 | lock bench, CI, extracted | met |
 | Model against the settling run, 0.5 ns phase step | at most 20% | 3.9% | 4.0% | 2.8% | lock bench, CI, extracted | met |
 | Power, both supplies, in the transistor check run | at most 90 mW | 68.5 mW | | | lock bench, CI, extracted | met |
-| Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 16, 0 | | | logic bench, CI (no corner) | met |
-| Routed logic: worst setup and hold slack at the slow and fast corners with 5% derate, route violations | at least 0 ns, at least 0 ns, 0 | 1.62 ns, 0.11 ns, 0 | | | flow bench, CI (no corner) | met |
+| Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | logic bench, CI (no corner) | met |
+| Routed logic: worst setup and hold slack at the slow and fast corners with 5% derate, route violations | at least 0 ns, at least 0 ns, 0 | 2.18 ns, 0.11 ns, 0 | | | flow bench, CI (no corner) | met |
 | UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI, schematic | met |
 | Static phase offset of detector and pump (project row) | at most 10 ps | 4.3 ps | 12.3 ps | 2.1 ps | pump bench, CI, schematic | unmet at ss |
 | Pump charge a cycle with the divider reset high and just after it (project row) | at most 1 fC | 0.29 fC | 0.69 fC | 0.03 fC | pump bench, CI, schematic | met |
-| Bias start after a 2 ns or 20 us ramp or a late enable | at most 200 ns | 80 ns | 136 ns | 73 ns | powerup bench, CI, schematic | met |
+| Bias start after a 2 ns or 20 us ramp or a late enable | at most 200 ns | 80 ns | 143 ns | 73 ns | powerup bench, CI, schematic | met |
 | First fb edge after reset release, -40 and 125 C | exactly 8 cycles | 8 | 8 | 8 | tspc_start bench, CI, schematic | met |
 | Divider range | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | divider bench, CI, schematic (the ends of the sweep) | met |
 | Largest LV gate voltage over vdd in cml2cmos, powered down, settled, -40 and 125 C, vcc 2.625 V (project row) | at most 0 mV | -0.000015 mV | -0.000004 mV | -0.00005 mV | cml2cmos_off bench, CI, schematic | met |
 | Largest LV gate voltage in cml2cmos while vcc is up and vdd still off (project row) | at most 1.26 V | 0.41 V | 0.48 V | 0.35 V | cml2cmos_off bench, CI, schematic | met |
-| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 0.19 V | 0.20 V | 0.18 V | standby bench, CI, extracted | met |
+| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 0.66 V | 0.62 V | 0.71 V | standby bench, CI, extracted | met |
 | Largest LV gate above vdd in standby | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
-| Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.427 to 0.766 V | 0.433 to 0.777 V | 0.423 to 0.758 V | preset_taps bench, CI, schematic | met |
+| Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.426 to 0.764 V | 0.432 to 0.775 V | 0.422 to 0.755 V | preset_taps bench, CI, schematic | met |
 | Move of either end tap over the last 0.25 us of that run (project row) | at most 0.5 mV | 0.030 mV | 0.050 mV | 0.013 mV | preset_taps bench, CI, schematic | met |
-| Band chosen at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 11.74% | 9.75% | 6.51% | drift bench, CI, extracted | met |
-| Band chosen at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | -5.49% | -3.48% | 0.52% | drift bench, CI, extracted | unmet at tt and ss |
+| Band kept at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 4.78% | 3.08% | 5.15% | drift bench, CI, extracted | met |
+| Band kept at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | 7.87% | 10.85% | 7.15% | drift bench, CI, extracted | met |
+| Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row) | at least 0% | 4.86% | 2.27% | 5.21% | drift bench, CI, extracted | met |
+| Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row) | at most 2% | 1.29% | 1.47% | 1.59% | drift bench, CI, extracted | met |
+| Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 1.47 V | 1.42 V | 1.51 V | supply_wake bench, CI, extracted | met |
+| Largest sg13_lv gate over vdd on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 50 mV | 1.2 mV | 0.8 mV | 1.1 mV | supply_wake bench, CI, extracted | met |
 
-At 2.5 GHz the extracted ring runs in band 9 at tt (vctrl 0.60 V), band 12 at ss and band 6 at ff, with an oscillator gain of 917 MHz/V at tt (817 at ss, 1030 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt. They were kept for the re-scaled ring, whose measured gain (up to 1848 MHz/V in band 15 at tt and 2656 MHz/V at ff) keeps the phase margin at 63 deg or more and the bandwidth at 8.7 MHz or less (loop bench, CI).
+At 2.5 GHz the extracted ring runs in band 9 at tt (vctrl 0.60 V), band 12 at ss and band 6 at ff, with an oscillator gain of 935 MHz/V at tt (865 at ss, 1043 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt. Its measured gain (up to 1889 MHz/V in band 15 at tt and 2623 MHz/V at ff) keeps the phase margin at 63.8 deg or more and the bandwidth at 8.6 MHz or less (loop bench, CI).
 
 The ring stage and the phase buffers were scaled by four at equal current density for the phase spacing under mismatch, because the kit's npn13G2 area spread averages only over separate instances: 12 devices a side in each ring pair, tails of 16 emitters, 260 Ohm loads, 16 devices a side in each phase buffer, and ring_tune's references four times larger. The core was redrawn (see Ring core layout) and its load capacitors sized on the new extraction, so that 2.5 GHz lies in the same bands as before. The power in lock rose from 38.6 mW to the figure of the power row, within its 90 mW but above the 60 mW goal.
 
@@ -82,39 +86,41 @@ Four slips that a designer could make are planted in copies of the project by th
 
 ### Jitter, spur and supply
 
-The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by nearly three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, where a 2 uA step into vb_interp moves the period by 1.89 ps a fC at tt, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices (pairs, tails and loads) give 1.65 ps at tt, against 2.91 ps before the core was scaled by four. The three attempts on ring_tune and the loop, made on the earlier core, are in Design failures (Noise and jitter).
+The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by about three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices (pairs, tails and loads) give 1.65 ps at tt. The three attempts on ring_tune and the loop, made on the earlier core, are in Design failures (Noise and jitter).
+
+The estimate rose from 9.48 to 11.16 ps at tt with the drain-steered DAC and the temperature term. A loop bench run at tt without the temperature pair (the DAC's fixed main share raised to keep the split) gave 9.85 ps, with ring_tune 7.26 ps and the bias cell 6.42 ps, so the unswitched units add about 0.4 ps and the temperature term about 1.3 ps. The pair compares a PTAT voltage on rppd (0.45 V at 27 C) with an npn13G2 Vbe, so a relative change of the PTAT reference current moves its input difference by nearly that share of 0.45 V and steers current between the ring's two sides, where the DAC's own units move both sides together. The temperature term belongs behind the low-pass of the tail reference that the jitter row needs.
 
 | Part of the jitter (ps rms, 1 to 78 MHz) | tt | ss | ff |
 |---|---|---|---|
-| ring, all | 9.46 | 9.92 | 8.52 |
-| ring: ring_tune, through the bias lines | 7.00 | 7.51 | 6.81 |
-| ring: bias cell, through ring_tune and the bias lines | 6.14 | 6.21 | 4.94 |
-| ring: switching pairs | 1.19 | 1.36 | 0.82 |
-| ring: tails | 0.89 | 1.06 | 0.79 |
-| ring: loads | 0.71 | 0.74 | 0.66 |
-| ring: phase and divider buffers, supply switch | 0.12 | 0.18 | 0.08 |
-| charge pump | 0.39 | 0.51 | 0.31 |
-| loop filter | 0.37 | 0.37 | 0.37 |
-| receiver, dividers and detector, edge noise | 0.21 | 0.36 | 0.13 |
+| ring, all | 11.15 | 11.44 | 8.97 |
+| ring: ring_tune, through the bias lines | 7.61 | 8.20 | 7.07 |
+| ring: bias cell, through ring_tune and the bias lines | 7.97 | 7.76 | 5.35 |
+| ring: switching pairs | 1.19 | 1.29 | 0.88 |
+| ring: tails | 0.89 | 1.02 | 0.82 |
+| ring: loads | 0.72 | 0.71 | 0.69 |
+| ring: phase and divider buffers, supply switch | 0.15 | 0.21 | 0.08 |
+| charge pump | 0.40 | 0.54 | 0.31 |
+| loop filter | 0.37 | 0.38 | 0.37 |
+| receiver, dividers and detector, edge noise | 0.21 | 0.38 | 0.13 |
 | reference clock, -150 dBc/Hz floor (input condition) | 0.09 | 0.10 | 0.09 |
-| total | 9.48 | 9.95 | 8.53 |
+| total | 11.16 | 11.46 | 8.98 |
 
 The free-running ring's phase noise at 1 MHz is -76.2 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 63.54 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -126.2 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators. The ring core's own devices carry about 3% of the ring's jitter power, which on the same spectrum would be about -141 dBc/Hz.
 
-The kick run's double kick read 1.02, 1.05 and 1.25 of the fitted shift at tt, ss and ff, the last just inside the bench's 0.8 to 1.25 bound: the 1 fC kick is a quarter of its former size against the four-times node capacitance (signoff/pending).
+The kick run's double kick read 1.06, 1.05 and 1.17 of the fitted shift at tt, ss and ff, inside the bench's 0.8 to 1.25 bound, where the 1 fC kick is a quarter of its former size against the four-times node capacitance (signoff/pending).
 
-The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 40.9 uV at tt, and the static offset -2.94 ps (fb ahead of ref).
+The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 40.3 uV at tt, and the static offset -2.67 ps (fb ahead of ref).
 
 The tuning bench measures the ring's frequency per volt of each supply near 2.5 GHz, and the loop model of the same corner turns it into the peak-to-peak jitter of 10 mV of sine ripple (CI, extracted ring):
 
 | Supply | tt | ss | ff |
 |---|---|---|---|
-| vdd pushing (MHz/V) | 97 | 195 | 29 |
-| vcc pushing (MHz/V) | 13 | 13 | 22 |
-| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 46.0, 25.9, 2.5 | 78.5, 52.5, 5.1 | 15.3, 7.6, 0.7 |
-| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 6.0, 3.4, 0.3 | 5.1, 3.4, 0.3 | 11.8, 5.8, 0.6 |
+| vdd pushing (MHz/V) | 4.0 | 6.3 | 4.3 |
+| vcc pushing (MHz/V) | 28.7 | 33.0 | 27.2 |
+| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 1.9, 1.1, 0.1 | 2.4, 1.7, 0.2 | 2.3, 1.1, 0.1 |
+| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 13.4, 7.7, 0.7 | 12.5, 8.8, 0.9 | 14.4, 7.2, 0.7 |
 
-vdd reaches the ring now mostly through vmid, whose preset ladder current follows vdd by a fraction of a percent. vcc pushing, which has no row, rose from 13 to about 30 MHz/V at tt and ss. Its cause was not isolated: the DAC's total current follows vcc by about 3% over 0.25 V at ss in both the old and the new DAC (operating points of the tuning deck).
+The rest of the vdd pushing comes through vmid and the ring level's own vdd pins, and was not split further. Ripple on vcc near the loop bandwidth is now the largest deterministic jitter of the design. vcc pushing, which has no row, rose from 13 to about 30 MHz/V at tt and ss. Its cause was not isolated: the DAC's total current follows vcc by about 3% over 0.25 V at ss in both the old and the new DAC (operating points of the tuning deck).
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
