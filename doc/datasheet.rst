@@ -436,7 +436,7 @@ A standby and wake after cal_fail relocks at the kept code without a search and 
 Electrical characteristics
 --------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of revision 5758baa with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+The figures below come from ``.ci/run`` on a clean clone of revision d804820 with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -517,13 +517,13 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
    * - Cycles held in the 20 ps lock window at the end of the settling run
      - at least 32
      - 48
-     - 74
+     - 90
      - 47
      - lock bench, behavioural oscillator fitted to the extracted ring
    * - Model against the settling run, 0.5 ns phase step
      - at most 20%
-     - 3.9%
-     - 4.0%
+     - 3.7%
+     - 5.7%
      - 2.8%
      - lock bench
    * - Integrated jitter, 1 to 78 MHz (estimate from device noise and simulated sensitivities)
@@ -606,7 +606,7 @@ The figures below come from ``.ci/run`` on a clean clone of revision 5758baa wit
      - drift bench, extracted ring
    * - Power, both supplies, in lock
      - at most 90 mW
-     - 68.54 mW
+     - 67.95 mW
      -
      -
      - lock bench, transistor check run, extracted ring
@@ -687,7 +687,7 @@ Plots
 .. figure:: plots/lock_tt.png
    :width: 600
 
-   Phase error and vctrl of the settling run against the phase-domain model (lock bench at tt in the sign-off run of 5758baa, behavioural oscillator and divider fitted to the tuning of the extracted core, ``make lock``).
+   Phase error and vctrl of the settling run against the phase-domain model (lock bench at tt in the sign-off run of d804820, behavioural oscillator and divider fitted to the tuning of the extracted core, ``make lock``).
 
 .. figure:: plots/phase_noise_tt.png
    :width: 600
@@ -703,12 +703,11 @@ Open items
 ----------
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure so far.
-At revision 5758baa these are:
+At revision d804820 these are:
 
-- integrated jitter at every corner, whose estimate is set by the noise of ring_tune and the bias cell on the tail bias lines (Design failures, Noise and jitter);
-- vdd pushing, from ring_tune's band switches;
+- integrated jitter at every corner, whose estimate is set by the noise of ring_tune and the bias cell on the tail bias lines, and which the temperature term raised (Design failures, Noise and jitter);
 - the static phase offset of the detector and pump at ss;
-- the reach of the band chosen at 27 C above 2.5 GHz at the temperature ends, at tt and ss;
-- the phase buffers' own edge noise, which the jitter estimate does not count yet;
-- the logic's own wake in the lock run, the pump's slow enable, the preset hold, the wake transients of the switched supplies, two crossing cases, and three minor logic items (lock test at 0.4% offset, search after cal_fail, search hold level).
+- the phase buffers' own edge noise, which the jitter estimate does not count yet, and the kick charge of the ring's sensitivity run;
+- the loop model's oscillator gain, which is fitted over vctrl 0.4 to 0.8 V while the whole core's own gain at its lock point is up to 1.6 times larger;
+- the logic's own wake in the lock run, the pump's slow enable, the preset hold, the lock test's comparator timing, a power-up with vcc before vdd, the standby deck's hand-written device lists, and three crossing cases.
 

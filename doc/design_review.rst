@@ -209,7 +209,7 @@ A third reading covered the design with the drawn ring core in the loop: the cel
    * - RV-8
      - major
      - The clean-clone sign-off run took 210 CPU-minutes on 8 cores, before the flow, the faults and the noise benches, while a 2-core CI machine has 120 minutes.
-     - The settling run is simulated once (a netlist ``.meas`` had made ngspice run it twice), the whole-core decks use KLU, the ring runs of a bench share one ngspice process, and the deck benches run shorter windows where every figure held, with every row, corner, mismatch sample, temperature and supply kept. With the flow and two more planted faults the clean-clone run took 69.9 CPU minutes and 13.2 minutes, and 106.9 and 19.7 in a slower run of the same content. With the jitter estimate, the spur and the loop filter bench added, the clean-clone run of e756e2c took 195.8 CPU minutes and 29.2 minutes on a slower day of the machine (its lock bench took 54.2 CPU minutes against 21.6).
+     - The settling run is simulated once (a netlist ``.meas`` had made ngspice run it twice), the whole-core decks use KLU, the ring runs of a bench share one ngspice process, and the deck benches run shorter windows where every figure held, with every row, corner, mismatch sample, temperature and supply kept. With the flow and two more planted faults the clean-clone run took 69.9 CPU minutes and 13.2 minutes, and 106.9 and 19.7 in a slower run of the same content. With the jitter estimate, the spur and the loop filter bench added, the clean-clone run of e756e2c took 195.8 CPU minutes and 29.2 minutes on a slower day of the machine (its lock bench took 54.2 CPU minutes against 21.6). With the ring scaled by four, the temperature drift rows, the wake testbench and the whole-core decks folding ring_core alone from the start, the clean-clone run of d804820 took 111.0 CPU minutes and 16.2 minutes.
      - ``/usr/bin/time -v .ci/run`` on a clean clone with an empty HOME (README, Results)
    * - RV-9
      - minor

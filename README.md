@@ -19,7 +19,7 @@ The datasheet for integration is doc/datasheet.rst. The blocks, their ports and 
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision 5758baa with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (38 of 42 rows passed, and the three planted faults caught), in 33.5 minutes and 234.7 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision d804820 with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (44 of 46 rows passed, and the three planted faults caught), in 16.2 minutes and 111.0 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -38,9 +38,9 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 11.16 ps | 11.46 ps | 8.98 ps | loop bench, CI, extracted ring (estimate) | unmet |
 | Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.6 dBc | -79.5 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
-| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 74 | 47 | lock bench, CI, extracted | met |
-| Model against the settling run, 0.5 ns phase step | at most 20% | 3.9% | 4.0% | 2.8% | lock bench, CI, extracted | met |
-| Power, both supplies, in the transistor check run | at most 90 mW | 68.5 mW | | | lock bench, CI, extracted | met |
+| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 90 | 47 | lock bench, CI, extracted | met |
+| Model against the settling run, 0.5 ns phase step | at most 20% | 3.7% | 5.7% | 2.8% | lock bench, CI, extracted | met |
+| Power, both supplies, in the transistor check run | at most 90 mW | 67.9 mW | | | lock bench, CI, extracted | met |
 | Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | logic bench, CI (no corner) | met |
 | Routed logic: worst setup and hold slack at the slow and fast corners with 5% derate, route violations | at least 0 ns, at least 0 ns, 0 | 2.18 ns, 0.11 ns, 0 | | | flow bench, CI (no corner) | met |
 | UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI, schematic | met |
@@ -68,7 +68,7 @@ The ring stage and the phase buffers were scaled by four at equal current densit
 
 The mismatch budget (`make budget`) perturbs each npn13G2's area as the kit does, one instance of stage 1 and of one phase buffer at a time. On the drawing before the re-scaling it gave 4.57 ps at ss, with the ring's pairs (2.99 ps) and the phase buffers' pairs (2.87 ps) ahead of the tails (1.12 ps) and the loads (1.02 ps), against 5.97 ps and 4.98 ps from two sets of 60 mismatch samples at ss. On the re-scaled core it gives 2.56 ps, with the ring's pairs (1.68 ps) and the phase buffers' pairs (1.66 ps) still ahead, against 2.86 ps from 60 samples at ss (seeds 1 to 60), 11% low (Design failures, Ring; `make budget` and a 60-sample `signoff sim` of the ring bench on the working tree of 5758baa).
 
-The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The control inputs of these runs are held by kit tie cells.
+The lock bench runs the specification's two-run substitute, because the whole transistor core runs at about 4 to 9 CPU seconds a nanosecond and would need over an hour a corner to settle from 0.5 ns. It first finds the band nearest 2.5 GHz and the preset tap with the ring bench's own runs at the corner, then runs the settling run (bias, receiver, detector, pump, filter and preset on transistors, with a behavioural oscillator and divider fitted to the corner's tuning and divider delay) from the tap with a 0.5 ns phase error, and ten reference cycles of the whole transistor core started near lock, which must show one feedback edge a cycle and a correction of the right sign. Because the whole core's ring runs 0.6 to 1.1% below the ring bench's decks at the same vctrl, short probe runs of the whole core first find the vctrl at which it runs within 0.1% of 2.5 GHz, and the check run starts there (signoff/pending, loop_gain_local). Every run starts from its operating point, with the bias core's node voltages from a prep run of the bias cell alone as `.ic` lines. The control inputs of these runs are held by kit tie cells.
 
 The Python benches (ring, tuning, loop, lock, drift, standby and powerup) leave out the extracted core's dummies, whose terminals all sit on vss, and, in every run without mismatch, fold each set of identical parallel npn13G2 instances of ring_core and phase_buffer into one instance with m, which ngspice evaluates once. The folded ring gave the same waveforms within 13 uV as its separate instances, and twelve folded devices the same output noise to six digits (tt). Mismatch samples keep every instance, because each draws its own area. The whole-core decks of the lock bench fold ring_core alone from the start, because with the phase buffers folded as well they lost their operating point or time step at some corners. When an operating point fails on a folded netlist, the same deck runs again with less folding, down to none, and a ring run of a shared session that fails runs again alone, first on ngspice's sparse solver and then on KLU; the bench's log names each such run, and the CPU time counts every attempt.
 
@@ -105,7 +105,7 @@ The estimate rose from 9.48 to 11.16 ps at tt with the drain-steered DAC and the
 | reference clock, -150 dBc/Hz floor (input condition) | 0.09 | 0.10 | 0.09 |
 | total | 11.16 | 11.46 | 8.98 |
 
-The free-running ring's phase noise at 1 MHz is -76.2 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 63.54 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -126.2 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators. The ring core's own devices carry about 3% of the ring's jitter power, which on the same spectrum would be about -141 dBc/Hz.
+The free-running ring's phase noise at 1 MHz is -74.6 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 62.95 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -124.6 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators. The ring core's own devices carry about 2% of the ring's jitter power, which on the same spectrum would be about -141 dBc/Hz.
 
 The kick run's double kick read 1.06, 1.05 and 1.17 of the fitted shift at tt, ss and ff, inside the bench's 0.8 to 1.25 bound, where the 1 fC kick is a quarter of its former size against the four-times node capacitance (signoff/pending).
 
@@ -126,38 +126,38 @@ The rest of the vdd pushing comes through vmid and the ring level's own vdd pins
 
 ### Power by block
 
-The transistor check run of the lock bench at tt (CI, extracted core) meters every block's supply on its own, and the blocks add up to the 68.54 mW of the power row. The control logic is not in that run, and its plan budget is 1.5 mW.
+The transistor check run of the lock bench at tt (CI, extracted core) meters every block's supply on its own, and the blocks add up to the 67.95 mW of the power row. The control logic is not in that run, and its plan budget is 1.5 mW.
 
 | Block | vcc (mW) | vdd (mW) |
 |---|---|---|
-| ring level: ring_core, ring_tune, eight phase buffers, four divider buffers | 63.54 | 0.000 |
-| divider: div2_cml, cml2cmos, tspc_div8 | 2.94 | 0.32 |
+| ring level: ring_core, ring_tune, eight phase buffers, four divider buffers | 62.95 | 0.000 |
+| divider: div2_cml, cml2cmos, tspc_div8 | 2.95 | 0.32 |
 | bias | 0.92 | 0.000 |
-| charge_pump | | 0.51 |
+| charge_pump | | 0.50 |
 | filter_preset | | 0.19 |
 | pfd | | 0.09 |
 | ref_rx | | 0.02 |
-| total | 67.40 | 1.13 |
+| total | 66.82 | 1.12 |
 
 ### CPU time of the sign-off
 
-The clean-clone run of 5758baa took 234.7 CPU minutes (user plus system of `/usr/bin/time -v .ci/run`) and 33.5 minutes on 8 cores, over the 200 CPU minutes that the run may take (signoff/pending, ci_cpu_time). The run of b7ad369, which changes only the documents and one path of the ring_core configuration's core bench, gave the same figures in 221.6 CPU minutes and 32.2 minutes. The machine ran slowly that day, as on the day of e756e2c: the lock bench's settling run, which this revision did not change, took 6.9 CPU minutes at tt against about 3 in the run of 1fcaa3d. The benches below were read from the run by polling every process's CPU time under /proc and grouping the processes by their run folder.
+The clean-clone run of d804820 took 111.0 CPU minutes (user 6602.8 s plus system 60.2 s of `/usr/bin/time -v .ci/run`) and 16.2 minutes on 8 cores, and the run of 058ccb4, whose lock bench had no probe steps yet, took 123.9 CPU minutes and 18.1 minutes. The earlier runs of 5758baa and b7ad369 took 234.7 and 221.6 CPU minutes on a day when the machine ran about twice as slowly (the lock bench's settling run, unchanged since, took 6.9 CPU minutes at tt then and 4.6 in the run of d804820). The benches below were read from the run of 058ccb4 by polling every process's CPU time under /proc once a second and grouping the processes by their run folder, so processes shorter than a second are missed (about 10 of the 124 minutes).
 
-| Bench | CPU minutes, three corners (5758baa) | Run of e756e2c |
+| Bench | CPU minutes, three corners (058ccb4) | Run of 5758baa |
 |---|---|---|
-| lock, with three runs started again with less folding | 63.6 | 54.2 |
-| ring (20 samples a corner, every instance kept) | 60.4 | 21.0 |
-| loop, with the jitter estimate and the spur (8.3 to 9.4 a corner for those) | 37.4 | 46.2 |
-| deck benches run by the sign-off (divider, pump, tspc_start, preset_taps, cml2cmos_off, filter) and the planted faults | 26.6 | 35.7 with standby and powerup |
-| tuning, with the vcc runs and the ripple figures | 16.9 | 19.1 |
-| flow (no corner) | 6.8 | 5.4 |
-| powerup, on the folded netlist | 6.4 | in the deck benches |
-| drift | 3.2 | 3.1 |
-| standby, on the folded netlist | 2.2 | in the deck benches |
-| logic and its planted fault (no corner) | 1.1 | 1.2 |
-| ring_core core bench | 0.5 | 0.9 |
+| ring (20 samples a corner, every instance kept) | 35.8 | 60.4 |
+| lock | 30.4 | 63.6 |
+| loop, with the jitter estimate and the spur | 17.2 | 37.4 |
+| tuning, with the vcc runs and the ripple figures | 8.1 | 16.9 |
+| deck benches run by the sign-off (divider, pump, tspc_start, preset_taps, cml2cmos_off, filter) and the planted faults | 11.7 | 26.6 |
+| flow (no corner) | 3.6 | 6.8 |
+| drift, three temperatures and the crossed bands | 3.0 | 3.2 |
+| powerup, on the folded netlist | 2.7 | 6.4 |
+| supply_wake | 1.6 | |
+| standby, on the folded netlist | 1.1 | 2.2 |
+| logic and its planted fault (no corner) | 0.4 | 1.1 |
 
-The ring bench holds about 620 npn13G2 in each mismatch sample, where the earlier core and buffers held about 220, and most of a sample's time is spent in operating points (Design failures, Ring bench CPU time at four times the devices). The benches without mismatch run the folded netlist and came out at or below their earlier time. Three whole-core runs of the lock bench (the probe run at tt and the check runs at tt and ss) and the drift bench's ring run at ff lost their operating point or time step on the fully folded netlist and ran again with ring_core folded alone, and the check run at tt failed at its last time point (74.80 ns), so about 9 CPU minutes went into attempts that gave nothing.
+The whole-core decks of the lock bench now fold ring_core alone from the start, and no deck of the run of d804820 had to run again with less folding; the check run no longer stops on a reference edge, where the run of 5758baa lost its time step at the last point. Eleven ring runs of shared sessions lost their operating point and ran again alone, and each converged on ngspice's sparse solver (five at ff and 27 C in the drift bench, five in ring bench samples at tt, one in the lock bench's band search at tt).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
