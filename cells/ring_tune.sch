@@ -221,6 +221,7 @@ C {lab_pin.sym} 1520 -1230 0 0 {name=l325 lab=ls0}
 C {lab_pin.sym} 1480 -1200 0 0 {name=l326 lab=bandb0}
 C {lab_pin.sym} 1520 -1170 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 1520 -1200 0 0 {name=l328 lab=vss}
+T {complement side, as MLN0} 1530 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1200 0 0 {name=MLPB0
 l=2u
 w=0.5u
@@ -232,6 +233,7 @@ C {lab_pin.sym} 1780 -1230 0 0 {name=l329 lab=vcc}
 C {lab_pin.sym} 1740 -1200 0 0 {name=l330 lab=lsb0}
 C {lab_pin.sym} 1780 -1170 0 0 {name=l331 lab=ls0}
 C {lab_pin.sym} 1780 -1200 0 0 {name=l332 lab=vcc}
+T {complement side, as MLP0} 1790 -1160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1400 0 0 {name=MB1
 l=2u
 w=4u
@@ -255,6 +257,7 @@ C {lab_pin.sym} 480 -1430 0 0 {name=l337 lab=pdm}
 C {lab_pin.sym} 440 -1400 0 0 {name=l338 lab=lsb1}
 C {lab_pin.sym} 480 -1370 0 0 {name=l339 lab=d1}
 C {lab_pin.sym} 480 -1400 0 0 {name=l340 lab=vss}
+T {4 um, 1 um of switch a unit} 490 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1400 0 0 {name=MS1I
 l=0.45u
 w=4u
@@ -266,6 +269,7 @@ C {lab_pin.sym} 740 -1430 0 0 {name=l341 lab=pdi}
 C {lab_pin.sym} 700 -1400 0 0 {name=l342 lab=ls1}
 C {lab_pin.sym} 740 -1370 0 0 {name=l343 lab=d1}
 C {lab_pin.sym} 740 -1400 0 0 {name=l344 lab=vss}
+T {4 um, as MS1M} 750 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1400 0 0 {name=MLN1
 l=0.45u
 w=2u
@@ -277,6 +281,7 @@ C {lab_pin.sym} 1000 -1430 0 0 {name=l345 lab=lsb1}
 C {lab_pin.sym} 960 -1400 0 0 {name=l346 lab=band1}
 C {lab_pin.sym} 1000 -1370 0 0 {name=l347 lab=vss}
 C {lab_pin.sym} 1000 -1400 0 0 {name=l348 lab=vss}
+T {as MLN0} 1010 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1400 0 0 {name=MLP1
 l=2u
 w=0.5u
@@ -288,6 +293,7 @@ C {lab_pin.sym} 1260 -1430 0 0 {name=l349 lab=vcc}
 C {lab_pin.sym} 1220 -1400 0 0 {name=l350 lab=ls1}
 C {lab_pin.sym} 1260 -1370 0 0 {name=l351 lab=lsb1}
 C {lab_pin.sym} 1260 -1400 0 0 {name=l352 lab=vcc}
+T {as MLP0} 1270 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1400 0 0 {name=MLNB1
 l=0.45u
 w=2u
@@ -299,6 +305,7 @@ C {lab_pin.sym} 1520 -1430 0 0 {name=l353 lab=ls1}
 C {lab_pin.sym} 1480 -1400 0 0 {name=l354 lab=bandb1}
 C {lab_pin.sym} 1520 -1370 0 0 {name=l355 lab=vss}
 C {lab_pin.sym} 1520 -1400 0 0 {name=l356 lab=vss}
+T {complement side, as MLN1} 1530 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1400 0 0 {name=MLPB1
 l=2u
 w=0.5u
@@ -310,6 +317,7 @@ C {lab_pin.sym} 1780 -1430 0 0 {name=l357 lab=vcc}
 C {lab_pin.sym} 1740 -1400 0 0 {name=l358 lab=lsb1}
 C {lab_pin.sym} 1780 -1370 0 0 {name=l359 lab=ls1}
 C {lab_pin.sym} 1780 -1400 0 0 {name=l360 lab=vcc}
+T {complement side, as MLP1} 1790 -1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1600 0 0 {name=MB2
 l=2u
 w=8u
@@ -333,6 +341,7 @@ C {lab_pin.sym} 480 -1630 0 0 {name=l365 lab=pdm}
 C {lab_pin.sym} 440 -1600 0 0 {name=l366 lab=lsb2}
 C {lab_pin.sym} 480 -1570 0 0 {name=l367 lab=d2}
 C {lab_pin.sym} 480 -1600 0 0 {name=l368 lab=vss}
+T {8 um, 1 um of switch a unit} 490 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1600 0 0 {name=MS2I
 l=0.45u
 w=8u
@@ -344,6 +353,7 @@ C {lab_pin.sym} 740 -1630 0 0 {name=l369 lab=pdi}
 C {lab_pin.sym} 700 -1600 0 0 {name=l370 lab=ls2}
 C {lab_pin.sym} 740 -1570 0 0 {name=l371 lab=d2}
 C {lab_pin.sym} 740 -1600 0 0 {name=l372 lab=vss}
+T {8 um, as MS2M} 750 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1600 0 0 {name=MLN2
 l=0.45u
 w=2u
@@ -355,6 +365,7 @@ C {lab_pin.sym} 1000 -1630 0 0 {name=l373 lab=lsb2}
 C {lab_pin.sym} 960 -1600 0 0 {name=l374 lab=band2}
 C {lab_pin.sym} 1000 -1570 0 0 {name=l375 lab=vss}
 C {lab_pin.sym} 1000 -1600 0 0 {name=l376 lab=vss}
+T {as MLN0} 1010 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1600 0 0 {name=MLP2
 l=2u
 w=0.5u
@@ -366,6 +377,7 @@ C {lab_pin.sym} 1260 -1630 0 0 {name=l377 lab=vcc}
 C {lab_pin.sym} 1220 -1600 0 0 {name=l378 lab=ls2}
 C {lab_pin.sym} 1260 -1570 0 0 {name=l379 lab=lsb2}
 C {lab_pin.sym} 1260 -1600 0 0 {name=l380 lab=vcc}
+T {as MLP0} 1270 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1600 0 0 {name=MLNB2
 l=0.45u
 w=2u
@@ -377,6 +389,7 @@ C {lab_pin.sym} 1520 -1630 0 0 {name=l381 lab=ls2}
 C {lab_pin.sym} 1480 -1600 0 0 {name=l382 lab=bandb2}
 C {lab_pin.sym} 1520 -1570 0 0 {name=l383 lab=vss}
 C {lab_pin.sym} 1520 -1600 0 0 {name=l384 lab=vss}
+T {complement side, as MLN2} 1530 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1600 0 0 {name=MLPB2
 l=2u
 w=0.5u
@@ -388,6 +401,7 @@ C {lab_pin.sym} 1780 -1630 0 0 {name=l385 lab=vcc}
 C {lab_pin.sym} 1740 -1600 0 0 {name=l386 lab=lsb2}
 C {lab_pin.sym} 1780 -1570 0 0 {name=l387 lab=ls2}
 C {lab_pin.sym} 1780 -1600 0 0 {name=l388 lab=vcc}
+T {complement side, as MLP2} 1790 -1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -1800 0 0 {name=MB3
 l=2u
 w=16u
@@ -411,6 +425,7 @@ C {lab_pin.sym} 480 -1830 0 0 {name=l393 lab=pdm}
 C {lab_pin.sym} 440 -1800 0 0 {name=l394 lab=lsb3}
 C {lab_pin.sym} 480 -1770 0 0 {name=l395 lab=d3}
 C {lab_pin.sym} 480 -1800 0 0 {name=l396 lab=vss}
+T {16 um, 1 um of switch a unit} 490 -1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -1800 0 0 {name=MS3I
 l=0.45u
 w=16u
@@ -422,6 +437,7 @@ C {lab_pin.sym} 740 -1830 0 0 {name=l397 lab=pdi}
 C {lab_pin.sym} 700 -1800 0 0 {name=l398 lab=ls3}
 C {lab_pin.sym} 740 -1770 0 0 {name=l399 lab=d3}
 C {lab_pin.sym} 740 -1800 0 0 {name=l400 lab=vss}
+T {16 um, as MS3M} 750 -1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -1800 0 0 {name=MLN3
 l=0.45u
 w=2u
@@ -433,6 +449,7 @@ C {lab_pin.sym} 1000 -1830 0 0 {name=l401 lab=lsb3}
 C {lab_pin.sym} 960 -1800 0 0 {name=l402 lab=band3}
 C {lab_pin.sym} 1000 -1770 0 0 {name=l403 lab=vss}
 C {lab_pin.sym} 1000 -1800 0 0 {name=l404 lab=vss}
+T {as MLN0} 1010 -1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -1800 0 0 {name=MLP3
 l=2u
 w=0.5u
@@ -444,6 +461,7 @@ C {lab_pin.sym} 1260 -1830 0 0 {name=l405 lab=vcc}
 C {lab_pin.sym} 1220 -1800 0 0 {name=l406 lab=ls3}
 C {lab_pin.sym} 1260 -1770 0 0 {name=l407 lab=lsb3}
 C {lab_pin.sym} 1260 -1800 0 0 {name=l408 lab=vcc}
+T {as MLP0} 1270 -1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -1800 0 0 {name=MLNB3
 l=0.45u
 w=2u
@@ -455,6 +473,7 @@ C {lab_pin.sym} 1520 -1830 0 0 {name=l409 lab=ls3}
 C {lab_pin.sym} 1480 -1800 0 0 {name=l410 lab=bandb3}
 C {lab_pin.sym} 1520 -1770 0 0 {name=l411 lab=vss}
 C {lab_pin.sym} 1520 -1800 0 0 {name=l412 lab=vss}
+T {complement side, as MLN3} 1530 -1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -1800 0 0 {name=MLPB3
 l=2u
 w=0.5u
@@ -466,6 +485,7 @@ C {lab_pin.sym} 1780 -1830 0 0 {name=l413 lab=vcc}
 C {lab_pin.sym} 1740 -1800 0 0 {name=l414 lab=lsb3}
 C {lab_pin.sym} 1780 -1770 0 0 {name=l415 lab=ls3}
 C {lab_pin.sym} 1780 -1800 0 0 {name=l416 lab=vcc}
+T {complement side, as MLP3} 1790 -1760 0 0 0.2 0.2 {}
 T {temperature term: steers up to 6.25 uA PTAT from main to interp, because the ring slows when hot} 200 -2090 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -2000 0 0 {name=MPT
 l=1u
@@ -500,6 +520,7 @@ b=0
 m=1}
 C {lab_pin.sym} 720 -2030 0 0 {name=l423 lab=tt}
 C {lab_pin.sym} 720 -1970 0 0 {name=l424 lab=tp}
+T {as RTC} 750 -1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -2000 0 0 {name=MTC
 l=1u
 w=8u
@@ -511,7 +532,7 @@ C {lab_pin.sym} 1000 -2030 0 0 {name=l425 lab=tc}
 C {lab_pin.sym} 960 -2000 0 0 {name=l426 lab=vc}
 C {lab_pin.sym} 1000 -1970 0 0 {name=l427 lab=nfi}
 C {lab_pin.sym} 1000 -2000 0 0 {name=l428 lab=tc}
-T {Vbe side, to interp as it falls} 1010 -1960 0 0 0.2 0.2 {}
+T {Vbe side, to interp as it falls; 8 um in weak inversion, so the degeneration sets the gain} 1010 -1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -2000 0 0 {name=MTP
 l=1u
 w=8u
@@ -523,7 +544,7 @@ C {lab_pin.sym} 1260 -2030 0 0 {name=l429 lab=tp}
 C {lab_pin.sym} 1220 -2000 0 0 {name=l430 lab=vp}
 C {lab_pin.sym} 1260 -1970 0 0 {name=l431 lab=nfm}
 C {lab_pin.sym} 1260 -2000 0 0 {name=l432 lab=tp}
-T {PTAT side, to main} 1270 -1960 0 0 0.2 0.2 {}
+T {PTAT side, to main, as MTC} 1270 -1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -2000 0 0 {name=MPC
 l=1u
 w=4u
@@ -544,7 +565,7 @@ C {lab_pin.sym} 1780 -2030 0 0 {name=l437 lab=vc}
 C {lab_pin.sym} 1740 -2000 0 0 {name=l438 lab=vc}
 C {lab_pin.sym} 1780 -1970 0 0 {name=l439 lab=vss}
 C {lab_pin.sym} 1780 -2000 0 0 {name=l440 lab=vss}
-T {Vbe, about -1.5 mV/K} 1790 -1960 0 0 0.2 0.2 {}
+T {Vbe of one emitter, falling as the ring warms} 1790 -1960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -2000 0 0 {name=MPP
 l=1u
 w=8u

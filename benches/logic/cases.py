@@ -182,6 +182,14 @@ async def cold_start(dut, name, source, cycles=2400):
     return bench, record
 
 
+async def control_write_searches(bench, record, what):
+    """Write 1 to the control register and check that a search starts and cal_fail clears."""
+    again = bench.now_cycle()
+    await bench.write(ADDR_CONTROL, 1)
+    await bench.cycles(4)
+    record.check(what, any(bench.column("searching")[again:]) and not bench.column("cal_fail")[-1])
+
+
 @cocotb.test()
 async def cold_start_tt(dut):
     bench, record = await cold_start(dut, "cold start, tt", table("tt"))
@@ -233,11 +241,7 @@ async def band_beyond_top(dut):
         record.check("no further search after cal_fail", not any(searching[failed_at:]))
         record.check("loop left at code 15", all(code == 15 for code in band[failed_at:]))
     record.check("never locked", not any(bench.column("locked")))
-    again = bench.now_cycle()
-    await bench.write(ADDR_CONTROL, 1)
-    await bench.cycles(4)
-    record.check("a control write starts the search again and clears cal_fail",
-                 any(bench.column("searching")[again:]) and not bench.column("cal_fail")[-1])
+    await control_write_searches(bench, record, "a control write starts the search again and clears cal_fail")
     record.save()
 
 
@@ -552,11 +556,7 @@ async def cal_fail_standby_wake(dut):
                  len(changeover) == 1 and changeover[0] == WAKE and state["ring_en"][-1] and state["cp_en"][-1])
     record.check("never locked", not any(bench.column("locked")))
 
-    again = bench.now_cycle()
-    await bench.write(ADDR_CONTROL, 1)
-    await bench.cycles(4)
-    record.check("a control write starts the search and clears cal_fail",
-                 any(bench.column("searching")[again:]) and not bench.column("cal_fail")[-1])
+    await control_write_searches(bench, record, "a control write starts the search and clears cal_fail")
     record.save()
 
 
