@@ -3,11 +3,11 @@
 * delay; phase is the fb phase at time 0, in fb cycles; fb is held low until release, as by the divider's reset
 .subckt oscillator vdd vss vctrl fb
 .param f_low = 2.3e9 f_mid = 2.5e9 f_high = 2.7e9 delay = 300p phase = -0.5 release = 0
-.param f_ref = 2.5e9 ratio = 16 edge = 50p cin = 100f
+.param f_ref = 2.5e9 ratio = 16 edge = 50p cin = 540f
 .param slope = {(f_high - f_low) / 0.4} curve = {(f_high - 2 * f_mid + f_low) / 0.08}
 .param sharp = {2.2 * ratio / (6.2831853 * f_ref * edge)}
 
-* gate of the ring_tune vctrl pair, 20 um x 1 um sg13_hv_pmos
+* gate of the ring_tune vctrl pair, 320 um x 1 um sg13_hv_pmos, 0.54 pF at 0.6 V at tt
 cgate vctrl vss {cin}
 
 * frequency in GHz, a quadratic through the tuning points

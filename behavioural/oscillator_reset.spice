@@ -3,11 +3,11 @@
 * delay; the first fb edge comes 16 ring cycles after div_rst falls, as tspc_div8 gives it 8 of its input cycles
 .subckt oscillator_reset vdd vss vctrl div_rst fb
 .param f_low = 2.3e9 f_mid = 2.5e9 f_high = 2.7e9 delay = 300p
-.param f_ref = 2.5e9 ratio = 16 edge = 50p cin = 100f track = 100p
+.param f_ref = 2.5e9 ratio = 16 edge = 50p cin = 540f track = 100p
 .param slope = {(f_high - f_low) / 0.4} curve = {(f_high - 2 * f_mid + f_low) / 0.08}
 .param sharp = {2.2 * ratio / (6.2831853 * f_ref * edge)}
 
-* gate of the ring_tune vctrl pair, 20 um x 1 um sg13_hv_pmos
+* gate of the ring_tune vctrl pair, 320 um x 1 um sg13_hv_pmos, 0.54 pF at 0.6 V at tt
 cgate vctrl vss {cin}
 
 * divider reset, 1 while div_rst is high

@@ -35,7 +35,7 @@ vref ref_src 0 pulse(0 {vdd} {delay} 80p 80p {tref / 2 - 80p} {tref})
 rref ref_src ref_in 200
 
 * band 8 and preset tap 5 sit next to 2.5 GHz in the behavioural ring
-xdut vcc vdd 0 ref_in high high high low low low low high high low high low low high
+xdut vcc vdd 0 ref_in high high high low low low low high high low high low low high low
 + p0 p1 p2 p3 p4 p5 p6 p7 n0 n1 n2 n3 n4 n5 n6 n7 fb clk_ctrl fb_cnt cmp_out pll_core
 .ic v(xdut.vctrl) = 0.5333 v(xdut.xfilter.zero) = 0.5333
 

@@ -82,7 +82,8 @@ def pump_and_filter(corner, state):
     r, c1, c2 = np.exp(fit.x)
     if np.max(np.abs(fit.fun)) > 0.05:
         raise spice.SimulationError("the loop filter does not fit R in series with C1, and C2")
-    return icp, (r, c1, c2), seconds + more
+    # the fine pair's gate sits on vctrl beside C2
+    return icp, (r, c1, c2 + spur.RING_GATE), seconds + more
 
 
 def loop_mode(corner):
@@ -143,7 +144,8 @@ def jitter(corner, state, code, volts, vmid, loop, ripple):
     """Integrated jitter from 1 to 78 MHz and its parts, estimated from device noise and simulated sensitivities:
     the ring's sensitivity from charge kicks and its devices' noise from .noise at the bias points of one cycle,
     high-passed by the loop; the pump's and filter's noise on vctrl, high-passed the same way; the edge noise of the
-    receiver, dividers and detector and the reference clock's floor, low-passed. Writes phase_noise.txt."""
+    receiver, dividers and detector and the reference clock's floor, low-passed; the phase buffers' own edge noise,
+    which the loop does not see. Writes phase_noise.txt."""
     print("# jitter: an estimate from device noise (.noise at bias points) and simulated sensitivities (charge "
           "kicks), not from a transient, whose devices are silent", file=sys.stderr)
     ring = isf.ring_noise(corner, state, code, volts, vmid, 1 / TARGET)
@@ -172,6 +174,9 @@ def jitter(corner, state, code, volts, vmid, loop, ripple):
     edge = noise.edge_noise(np.hypot(edges["reference"], edges["feedback"]), F_REF)
     parts["receiver_detector_divider"] = np.full_like(frequencies, edge) * low
     parts["reference_clock"] = np.full_like(frequencies, noise.reference_floor(REFERENCE_FLOOR, F_REF)) * low
+    # phase buffers' own edges, after the loop, so white edges of the output clock
+    buffers = sources.phase_buffer_noise(corner, state, code, volts, vmid)
+    parts["phase_buffer"] = np.full_like(frequencies, noise.edge_noise(buffers["sigma"], TARGET))
     total = sum(parts.values())
     names = ["total", "free_running_ring", *parts]
     np.savetxt(corner.folder / "phase_noise.txt", np.column_stack([frequencies, total, free, *parts.values()]),
@@ -194,9 +199,11 @@ def jitter(corner, state, code, volts, vmid, loop, ripple):
         found[f"isf_{line}_ps_per_fc"] = value * 1e-3
     found["edge_reference_fs"] = edges["reference"] * 1e15
     found["edge_feedback_fs"] = edges["feedback"] * 1e15
+    found["edge_phase_buffer_fs"] = buffers["sigma"] * 1e15
     found["pump_duty_pct"] = 100 * duty
     found["noise_cpu_minutes"] = (ring.seconds + pump["on"]["cpu_seconds"] + pump["off"]["cpu_seconds"]
-                                  + passive["cpu_seconds"] + edges["cpu_seconds"] + ripple.seconds) / 60
+                                  + passive["cpu_seconds"] + edges["cpu_seconds"] + buffers["cpu_seconds"]
+                                  + ripple.seconds) / 60
     return found
 
 

@@ -30,7 +30,7 @@ xpreset vdd 0 icmp_ref 0 0 0 0 0 vhalf vmid cmpout filter_preset
 * every block on vbn, its CML inputs at the high and low levels
 * xph0 has a supply of its own, so its supply current is the measured tail current
 vccph0 vccph0 0 pwl(0 0 {ramp} {vcc})
-xtune vcc vdd 0 vbn en 0 0 0 vdd vhalf vmid vbmain vbinterp ring_tune
+xtune vcc vdd 0 vbn en 0 0 0 0 vdd vhalf vmid vbmain vbinterp ring_tune
 xph0 vccph0 vdd 0 vbn en vcc vcclow php0 phn0 phase_buffer
 xph1 vcc vdd 0 vbn en vcc vcclow php1 phn1 phase_buffer
 xph2 vcc vdd 0 vbn en vcc vcclow php2 phn2 phase_buffer

@@ -23,11 +23,12 @@ vvbn vbn_out vbn 0
 vicp vdd icp_ref 0
 vicmp vdd icmp_ref 0
 
-* stored band code 15, the one that leaves the most DAC switches on
+* stored band code 15, the one that leaves the most DAC switches on, and locked low as in standby
 vband0 band0 0 pwl(0 0 {ramp} {vdd})
 vband1 band1 0 pwl(0 0 {ramp} {vdd})
 vband2 band2 0 pwl(0 0 {ramp} {vdd})
 vband3 band3 0 pwl(0 0 {ramp} {vdd})
+vlocked locked 0 0
 
 * vctrl held at a preset tap, vmid from an rppd divider of vdd
 vtap tap 0 pwl(0 0 {ramp} 0.6)
@@ -35,7 +36,7 @@ xrtap tap vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
 xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
 xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1
 
-xring vcc vdd 0 vbn ring_en band0 band1 band2 band3 vctrl vmid
+xring vcc vdd 0 vbn ring_en locked band0 band1 band2 band3 vctrl vmid
 + ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 divp divn ring
 xdivider vcc vdd 0 vbn ring_en div_rst divp divn fb divider
 xfb_load fb_buffered fb vdd 0 sg13g2_inv_1

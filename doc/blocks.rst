@@ -21,7 +21,7 @@ Leaf cells
      - vcc vss vb_main vb_interp s1p s1n s2p s2n s3p s3n s4p s4n
      - four stages, outputs high at VCC; the one drawn block (see Ring core layout), simulated from its extraction
    * - ring_tune
-     - vcc vdd vss vbn en band0 band1 band2 band3 vctrl vmid vb_main vb_interp
+     - vcc vdd vss vbn en locked band0 band1 band2 band3 vctrl vmid vb_main vb_interp
      - frequency rises with the band code and with vctrl
    * - phase_buffer
      - vcc vdd vss vbn en inp inn outp outn
@@ -79,16 +79,16 @@ SPICE levels
    * - divider_switch
      - vcc vdd vss vbn en inp inn vccd vbd ready
    * - pll_core
-     - vcc vdd vss ref_in rst_n bias_en ring_en div_rst band0 .. band3 preset0 .. preset3 hold cp_en ph_p0 .. ph_p7 ph_n0 .. ph_n7 fb clk_ctrl fb_cnt cmp_out
+     - vcc vdd vss ref_in rst_n bias_en ring_en div_rst band0 .. band3 preset0 .. preset3 hold cp_en locked ph_p0 .. ph_p7 ph_n0 .. ph_n7 fb clk_ctrl fb_cnt cmp_out
 
 Phase buffer k takes ring stage (k mod 4) + 1, crossed for k of 4 and above, so phase k lags phase k-1 by 50 ps at 2.5 GHz.
 
-The ring level runs every cell from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``.
+The ring level runs every cell except ring_tune from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``. ring_tune stays on vcc and ``vbn``, so that its tail reference filters stay charged in standby, and switches in its output mirrors' drains open the tail bias lines while ``en`` is low.
 In standby (``en`` low) a sg13_hv_pmos header opens each supply and pulls it to vss, and a series sg13_hv_pmos opens ``vbn``, so no npn13G2 collector is left at vcc over an off tail and the power-down switches draw nothing from ``vbn``.
 The headers drop 4 to 7 mV in operation. ``ready`` enables cml2cmos only once the divider's header is on, because the supply step of div2_cml would otherwise lift its sg13_lv gates above vdd through the coupling capacitors.
 
 On wake the headers turn on slowly, so that no npn13G2 sees more than 1.6 V of Vce while the supplies rise.
-``vccs`` must not pass about 2.3 V before ring_tune has its tail bias up, because a ring core tail without current under collectors at ``vccs`` exceeds 1.6 V.
+``vccs`` must not pass about 2.3 V before ring_tune has its tail bias up, because a ring core tail without current under collectors at ``vccs`` exceeds 1.6 V. ring_tune's drain switches give the tails their current within a few ns of ``en``, well before ``vccs`` rises.
 A gate resistor into gate-drain capacitors sets the slope of each supply, and a fast path takes each header gate to its threshold first.
 The divider's header gate is pulled down only through devices whose gates are ``inp`` and ``inn``, so ``vccd`` follows ``vccs`` and never leads it.
 ``ready`` comes from a replica of the divider's header, which rises once the header could carry more than twice the current of div2_cml.

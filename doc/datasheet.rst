@@ -33,7 +33,7 @@ Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 
 ref_rx buffers the reference for the detector and divides it by two into clk_ctrl, the clock of the control logic.
 pfd compares the reference with the feedback clock fb, and charge_pump drives vctrl on loop_filter.
-ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C.
+ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C. The band and temperature currents reach the tail bias lines through a low-pass of about 60 kHz, shorted while ``locked`` is low so that band steps and wakes settle in tens of ns, and the fine pair's currents join after it. ring_tune stays on vcc and vbn in standby, so the filters stay charged, and pmos switches in the output mirrors' drains turn the tails on within a few ns of ``ring_en``.
 A divider buffer drives div2_cml, whose output cml2cmos converts to CMOS for tspc_div8, which divides by 8 to give fb.
 ref_rx also halves fb into fb_cnt, which the control logic counts.
 filter_preset holds vctrl at a tap of its ladder while the loop is open, compares vctrl with the tap while the loop is closed, and gives ring_tune its reference vmid.
@@ -98,7 +98,7 @@ Enables are 1.2 V CMOS and active high.
      - rovphase_ctrl
      - out
      - vdd
-     - lock status, a copy of status bit 0
+     - lock status, a copy of status bit 0, also to pll_core, where it puts ring_tune's tail reference filters in
    * - cal_fail
      - rovphase_ctrl
      - out
@@ -664,11 +664,13 @@ Phase noise and jitter
 ^^^^^^^^^^^^^^^^^^^^^^
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring core at the band and vctrl of 2.5 GHz.
-The ring's sensitivity comes from 20 charge kicks of 1 fC into its eight stage nodes at phases spread over one cycle in one transient, with one more at twice the charge to show that the shift is linear in it, each read as the shift of the output edges three cycles later, and from 2 uA current steps into the two tail bias lines, read as the change of the period.
+The ring's sensitivity comes from 20 charge kicks into its eight stage nodes at phases spread over one cycle in one transient, each of the charge that moves its node by 7 mV (the node's capacitance from an S-parameter run of the held ring at the kick's phase), with one more at twice the charge to show that the shift is linear in it, each read as the shift of the output edges three cycles later, and from 2 uA current steps into the two tail bias lines, read as the change of the period.
 The device noise comes from .noise at 16 bias points of one cycle, with the stage nodes and the bias lines held at their values there and their currents summed with the sensitivities as weights, so that every device's noise arrives already weighted and the correlation between nodes is kept.
 In these runs vctrl comes through the bench's own rppd from a source, whose noise is left out because the pump and filter parts carry the noise on vctrl, and vmid comes from a source at the preset's level, whose noise above 1 MHz lies behind the preset's 3.7 us vmid filter and is left out too.
 The average over the bias points is exact for noise that enters the bias lines and for noise that is white up to the harmonics of the ring, and each device's 1/f part is counted with an upper bound.
+In these runs ``locked`` is high, so the tail reference filters are in.
 The pump's output noise (on for its pulse width in each cycle), the loop filter's noise voltage on vctrl, the edge noise of the receiver, dividers and detector (the noise at each switching stage's threshold over its slope) and a reference clock with a -150 dBc/Hz floor (an input condition) come from their own runs.
+The phase buffers' own edge noise at their outputs, which the samplers see and the loop does not correct, comes from .noise at each buffer's crossing with its sampler load, and is added as white edge noise of the 2.5 GHz clock.
 The loop model of that corner high-passes the ring's noise and that on vctrl, and low-passes the edge noise, and the sum is integrated from 1 to 78 MHz.
 
 Supply sensitivity

@@ -155,9 +155,9 @@ def lock(band, tap, tstop, ref_delay, corner_vdd, state, probe_ref=False, start=
     ties = {"rst_n": "high", "bias_en": "high", "ring_en": "high", "div_rst": "low",
             **{f"band{bit}": "high" if band >> bit & 1 else "low" for bit in range(4)},
             **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)},
-            "hold": "low", "cp_en": "high"}
+            "hold": "low", "cp_en": "high", "locked": "low"}
     pins = ["rst_n", "bias_en", "ring_en", "div_rst"] + [f"band{bit}" for bit in range(4)] \
-        + [f"preset{bit}" for bit in range(4)] + ["hold", "cp_en"]
+        + [f"preset{bit}" for bit in range(4)] + ["hold", "cp_en", "locked"]
     ports = " ".join(f"{name}_{ties[name]}" for name in pins)
     tie_cells = "\n".join(f"xtie_{name} {name}_high vdd 0 sg13g2_tiehi" if ties[name] == "high"
                           else f"xtie_{name} {name}_low vdd 0 sg13g2_tielo" for name in pins)

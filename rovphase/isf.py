@@ -40,8 +40,14 @@ LINEAR = 7
 LINE_CURRENT = 2e-6
 CLEAN = 3
 STRETCH = 16
-CHARGE = 1e-15
 WIDTH = 4e-12
+# every kick moves its node by KICK_VOLTS, so its charge is the node's capacitance at the kick's phase times that.
+# The capacitance is the held node's imaginary admittance over omega at the kick's own time scale, read at
+# CAPACITANCE_POINTS phases of a settled cycle.
+KICK_VOLTS = 7e-3
+CAPACITANCE_POINTS = 4
+CAPACITANCE_FREQUENCY = 1 / (2 * math.pi * WIDTH)
+PORT_Z0 = 1e-3
 HARMONICS = 6
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 4 1e3 1e9"
@@ -56,19 +62,33 @@ class Kick:
     charge: float
 
 
-def schedule(period, first_edge, delays, count=STAGE_KICKS, charge=CHARGE):
-    """Kicks for the run, with the ph0 edges expected at first_edge + n period and each node's delay in cycles.
+def schedule(period, first_edge, delays, capacitances, count=STAGE_KICKS, volts=KICK_VOLTS):
+    """Kicks for the run, with the ph0 edges expected at first_edge + n period, each node's delay in cycles and each
+    node's capacitance at evenly spaced phases of the ph0 cycle.
 
     Kick i of count goes to node i mod 8 at the phase of that node's own waveform (i + 0.5) / count, so that the
-    kicks spread evenly over one cycle of a common sensitivity, and a last kick at twice the charge repeats kick
-    LINEAR.
+    kicks spread evenly over one cycle of a common sensitivity, with the charge that moves the node by volts at that
+    phase. A last kick at twice the charge repeats kick LINEAR.
     """
-    plan = [(NODES[index % len(NODES)], (index + 0.5) / count + delays[NODES[index % len(NODES)]], charge)
-            for index in range(count)]
-    node, phase, _ = plan[LINEAR]
+    plan = []
+    for index in range(count):
+        node = NODES[index % len(NODES)]
+        phase = (index + 0.5) / count + delays[node]
+        plan.append((node, phase, volts * capacitance_at(capacitances, node, phase)))
+    node, phase, charge = plan[LINEAR]
     plan.append((node, phase, 2 * charge))
     return [Kick(node, first_edge + (LEAD + index * SPACING + phase % 1.0) * period - WIDTH / 2, charge)
             for index, (node, phase, charge) in enumerate(plan)]
+
+
+def capacitance_at(capacitances, node, phase):
+    """A node's capacitance at a phase of the ph0 cycle, interpolated between its values at evenly spaced phases."""
+    if node not in capacitances:
+        raise measure.MeasurementError(f"node {node} has no capacitance")
+    values = np.asarray(capacitances[node], dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values) & (values > 0)):
+        raise measure.MeasurementError(f"node {node} has no positive capacitance over the cycle")
+    return float(np.interp(phase % 1.0, np.arange(values.size) / values.size, values, period=1.0))
 
 
 def line_steps(kicks, period):
@@ -304,6 +324,67 @@ def noise_deck(circuit, runs):
     return "\n".join(lines) + "\n.control\n" + "\n".join(commands) + "\n.endc\n"
 
 
+def capacitance_deck(circuit, points, frequency=CAPACITANCE_FREQUENCY):
+    """A deck body that holds the stage nodes and bias lines at each of points ({node: volts}) and prints the
+    capacitance of stage node K at point P as cap_P_K: the imaginary part of its own admittance over omega, with
+    every other held node at AC ground.
+
+    The stage nodes are held by the ports of an S-parameter analysis, so that a single operating point at each
+    point gives the admittance of every node. A port's z0 of PORT_Z0 moves its node by microvolts.
+    """
+    lines = [circuit, "* stage nodes held by ports, bias lines by sources"]
+    for index, node in enumerate(HELD):
+        port = f" ac 1 portnum {index + 1} z0 {PORT_Z0:g}" if node in NODES else ""
+        lines.append(f"vhold{index} xring.{node} 0 dc {points[0][node]:.9g}{port}")
+    commands = []
+    for point, volts in enumerate(points):
+        commands += [f"alter vhold{index} dc = {volts[node]:.9g}" for index, node in enumerate(HELD)]
+        commands.append(f"sp lin 1 {frequency:.9g} {frequency:.9g}")
+        for index in range(len(NODES)):
+            commands += [f"let cap = imag(y_{index + 1}_{index + 1}) / (2 * pi * {frequency:.9g})",
+                         f'echo "cap_{point}_{index} = $&cap"']
+        commands.append("destroy all")
+    return "\n".join(lines) + "\n.control\n" + "\n".join(commands) + "\n.endc\n"
+
+
+def capacitances_from(values, count):
+    """{node: capacitance at each of count points} from the values that capacitance_deck prints."""
+    found = {}
+    for index, node in enumerate(NODES):
+        try:
+            row = np.array([values[f"cap_{point}_{index}"] for point in range(count)])
+        except KeyError as missing:
+            raise spice.SimulationError(f"the capacitance run printed no {missing.args[0]}") from None
+        if not np.all(np.isfinite(row) & (row > 0)):
+            raise measure.MeasurementError(f"node {node} reads a capacitance that is not positive")
+        found[node] = row
+    return found
+
+
+def held_circuit(corner, code, volts, vmid, text, name):
+    """The ring for small-signal runs at held bias points, from the state of the last ring run.
+
+    Returns the corner with a cooled netlist, the cooled deck body with every node guessed at the last run's value
+    (no analyses, vtune without an AC source), the SPICE levels to run it with, and the plain body for device names.
+    Every npn13G2 runs at its running temperature without its self-heating node, because at 125 C and -40 C the
+    operating point stops on a NaN in a self-heating node or fails from the kit's junction start voltages.
+    """
+    quiet = spice.RingRun(code, volts, 1, 1, "", kick=False, ladder=False, held=f"vvmid vmid 0 {vmid:.9g}",
+                          locked=True)
+    circuit = spice.ring_circuit(quiet)
+    # the small-signal runs use the default solver, and a .save of node voltages leaves .noise nothing to save,
+    # which ngspice reports as an iteration limit
+    circuit = "\n".join(line for line in circuit.splitlines() if not line.startswith(".save")).replace(" klu", "")
+    rises = thermal_rises(npn_instances(text, circuit), spice.parse_nodes((corner.folder / "ring_state.ic").read_text()))
+    netlist = corner.folder / f"cells_{name}.spice"
+    netlist.write_text(cooled(corner.netlist.read_text(), rises))
+    level = corner.folder / f"ring_{name}_level.spice"
+    level.write_text(cooled((spice.ROOT / "spice/ring.spice").read_text(), rises))
+    guesses = "".join(line.replace(".ic ", ".nodeset ", 1) for line in running_state(corner, text).splitlines(True)
+                      if not re.match(r"\.ic v\((xheld_|\S+\.t\))", line))
+    return dataclasses.replace(corner, netlist=netlist), cooled(circuit, rises) + guesses, [str(level)], circuit
+
+
 # device groups of the ring level
 
 GROUPS = ("ring pairs", "ring loads", "tails", "ring_tune", "bias", "buffers", "supply switch")
@@ -338,10 +419,11 @@ class RingNoise:
     seconds: float
 
 
-def _clean_cycle(table, edges, period):
-    """Voltages of the held nodes at BIAS_POINTS phases of the first whole ph0 cycle of a run."""
-    start = edges[0]
-    times = start + np.arange(BIAS_POINTS) / BIAS_POINTS * period
+def cycle_points(table, start, period, count=BIAS_POINTS):
+    """Voltages of the held nodes at count evenly spaced phases of the ph0 cycle that begins at start."""
+    times = start + np.arange(count) / count * period
+    if times[-1] > table["time"][-1]:
+        raise measure.MeasurementError("the run ends before the cycle of the bias points")
     return [{node: float(np.interp(when, table["time"], table[f"xring.{node}"])) for node in HELD} for when in times]
 
 
@@ -353,14 +435,15 @@ def running_state(corner, text, held=""):
 
 def ring_noise(corner, state, code, volts, vmid, period):
     """The ring at band code and vctrl volts, with vmid held on the preset's capacitors at vmid volts: its
-    sensitivity from kicks, then .noise at the bias points of one cycle. period is a guess of the ring's period."""
+    sensitivity from kicks, then .noise at the bias points of one cycle. period is a guess of the ring's period.
+    locked is high in every run, as in lock, so that the tail reference filters are in."""
     probes = tuple(f"xring.{node}" for node in HELD)
     held = spice.held_vmid(corner.netlist.read_text(), vmid)
     seconds = 0.0
 
     # settling run from the operating point, so that the thermal nodes reach the running state
     setting = spice.RingRun(code, volts, period / SETTLE_STEPS, spice.KICK + SETTLE_CYCLES * period, state,
-                            probes=probes, ladder=False, held=held)
+                            probes=probes, ladder=False, held=held, locked=True)
     table, spent = spice.ring_run(corner, setting)
     seconds += spent
     edges = spice.ring_edges(table, start=spice.KICK + 0.7 * SETTLE_CYCLES * period)
@@ -368,16 +451,28 @@ def ring_noise(corner, state, code, volts, vmid, period):
         raise spice.SimulationError("the ring does not run in its settling run")
     period = float(np.mean(np.diff(edges[-4:])))
     delays = node_delays(table["time"], {node: table[f"xring.{node}"] for node in NODES}, edges)
+    text = corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text()
+
+    # each stage node's capacitance over the last settled cycle, which sizes its kicks
+    loaded, deck, levels, _ = held_circuit(corner, code, volts, vmid, text, "capacitance")
+    values, _, spent = spice.run(loaded, "ring_capacitance",
+                                 capacitance_deck(deck, cycle_points(table, edges[-2], period, CAPACITANCE_POINTS)),
+                                 levels=levels)
+    seconds += spent
+    capacitances = capacitances_from(values, CAPACITANCE_POINTS)
+    np.savetxt(corner.folder / "isf_capacitance.txt",
+               np.column_stack([np.arange(CAPACITANCE_POINTS) / CAPACITANCE_POINTS, *capacitances.values()]),
+               header="phase_cycles " + " ".join(f"{node}_f" for node in capacitances) + " (held stage nodes, "
+               f"imaginary admittance over omega at {CAPACITANCE_FREQUENCY / 1e9:.1f} GHz)", comments="")
 
     # kick run from the settled state
-    text = corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text()
     running = running_state(corner, text, held)
     free = "\n".join(line for line in held.splitlines() if not line.startswith(".ic"))
     first = edges[-1] - table["time"][-1] + period
-    kicks = schedule(period, first, delays)
+    kicks = schedule(period, first, delays, capacitances)
     steps, stop = line_steps(kicks, period)
     setting = spice.RingRun(code, volts, period / STEPS, stop, running, kick=False, probes=probes, ladder=False,
-                            held=free)
+                            held=free, locked=True)
     body = (spice.ring_circuit(setting) + kick_sources(kicks) + "\n" + step_sources(steps) + "\n.control\n"
             + spice.ring_commands(setting)
             + ".endc\n")
@@ -396,29 +491,17 @@ def ring_noise(corner, state, code, volts, vmid, period):
                header="phase_cycles own_phase_cycles charge_c shift_s (ring kick run, " + ", ".join(
                    f"{kick.node}" for kick in kicks) + ")", comments="")
 
-    # .noise at the bias points of the first clean cycle, vmid from a source at the same level
-    points = _clean_cycle(table, edges, period)
+    # .noise at the bias points of the first clean cycle, vmid from a source at the same level and vtune the input
+    points = cycle_points(table, edges[0], period)
     runs = [(volts_at, weights(sensitivity, index / BIAS_POINTS)) for index, volts_at in enumerate(points)]
-    quiet = spice.RingRun(code, volts, 1, 1, "", kick=False, ladder=False, held=f"vvmid vmid 0 {vmid:.9g}")
-    circuit = spice.ring_circuit(quiet)
-    # .noise runs on the default solver, and a .save of node voltages leaves it nothing to save, which ngspice
-    # reports as an iteration limit
-    circuit = "\n".join(line for line in circuit.splitlines() if not line.startswith(".save"))
-    circuit = circuit.replace(" klu", "").replace(f"vtune tune 0 {volts:.6g}", f"vtune tune 0 dc {volts:.6g} ac 1")
-    # every npn13G2 at its running temperature without its self-heating node, and every node started at the kick
-    # run's last values, because at 125 C and -40 C the operating point stops on a NaN in a self-heating node or
-    # fails from the kit's junction start voltages
-    rises = thermal_rises(npn_instances(text, circuit), spice.parse_nodes((corner.folder / "ring_state.ic").read_text()))
-    netlist = corner.folder / "cells_noise.spice"
-    netlist.write_text(cooled(corner.netlist.read_text(), rises))
-    level = corner.folder / "ring_noise_level.spice"
-    level.write_text(cooled((spice.ROOT / "spice/ring.spice").read_text(), rises))
-    guesses = "".join(line.replace(".ic ", ".nodeset ", 1) for line in running_state(corner, text).splitlines(True)
-                      if not re.match(r"\.ic v\((xheld_|\S+\.t\))", line))
+    loaded, deck, levels, circuit = held_circuit(corner, code, volts, vmid, text, "noise")
+    source = f"vtune tune 0 {volts:.6g}"
+    if source not in deck:
+        raise spice.SimulationError("the noise deck has no vtune source to take as its input")
+    deck = deck.replace(source, f"vtune tune 0 dc {volts:.6g} ac 1")
     for index in range(BIAS_POINTS):
         (corner.folder / f"ring_noise_{index}.raw").unlink(missing_ok=True)
-    _, _, spent = spice.run(dataclasses.replace(corner, netlist=netlist), "ring_noise",
-                            noise_deck(cooled(circuit, rises) + guesses, runs), levels=[str(level)])
+    _, _, spent = spice.run(loaded, "ring_noise", noise_deck(deck, runs), levels=levels)
     seconds += spent
 
     return _grouped(corner, text, circuit, period, sensitivity, seconds)

@@ -1,5 +1,5 @@
-"""Noise of the charge pump, the loop filter and the edges of the reference and feedback paths, for the loop's jitter
-estimate.
+"""Noise of the charge pump, the loop filter, the edges of the reference and feedback paths and the phase buffers'
+own edges, for the loop's jitter estimate.
 
 ngspice has no periodic noise analysis, so each source is found from .noise at a DC operating point that stands for
 the moment that matters, and from transients with real edges where a slope is needed.
@@ -753,6 +753,11 @@ def local(number, node):
     return "0" if node == "0" else f"s{number}_{node.replace('.', '_')}"
 
 
+def deck_name(number, device):
+    """A stage deck's instance name for a device, without the dots and brackets that ngspice's vector names refuse."""
+    return f"x{number}_" + re.sub(r"[.\[\]]", "_", device.path)
+
+
 def stage_circuit(number, stage, network, values):
     """The stage's own devices and loads with every node outside the stage held at its value in values.
 
@@ -760,7 +765,7 @@ def stage_circuit(number, stage, network, values):
     nodes, own, loads = network
     lines = [f"* {stage.name}"]
     for device in own + loads:
-        name = f"x{number}_{device.path.replace('.', '_')}"
+        name = deck_name(number, device)
         lines.append(" ".join([name, *(local(number, node) for node in device.nodes), device.master,
                                *device.parameters]))
     held = sorted({node for device in own + loads for node in device.nodes} - nodes - {"0"})
@@ -772,7 +777,7 @@ def stage_circuit(number, stage, network, values):
         ac = " ac 1" if node == (stage.adjust or stage.source) else ""
         lines.append(f"{sources[node]} {local(number, node)} 0 dc {values[node]:.10g}{ac}")
     lines += [f".nodeset v({local(number, node)}) = {values[node]:.10g}" for node in sorted(nodes)]
-    thermal = [f"onoise_r.x{number}_{device.path.replace('.', '_')}.rt" for device in own + loads
+    thermal = [f"onoise_r.{deck_name(number, device)}.rt" for device in own + loads
                if device.master.startswith("npn13g2")]
     return "\n".join(lines), sources, thermal
 
@@ -942,3 +947,93 @@ def edge_noise(corner, state, volts=VOLTS):
     total = {path: math.sqrt(sum(result["sigma"] ** 2 for result in results if result["path"] == path))
              for path in ("reference", "feedback")}
     return {"stages": results, **total, "cpu_seconds": seconds}
+
+
+# phase buffers
+
+# the ring's thermal nodes settle over about 60 cycles from its operating point, and its edges are timed at 200
+# steps a cycle
+RING_PERIOD = 400e-12
+RING_SETTLE_CYCLES = 60
+RING_SETTLE_STEPS = 50
+RING_STEPS = 200
+RING_FAST_CYCLES = 2.5
+# the buffers share the ring's switched supply, which bounds each buffer's own network
+BUFFER_RAILS = RAILS + ("xring.vccs",)
+# buffer k takes ring stage (k mod 4) + 1, crossed from k = 4 on
+PHASE_BUFFERS = [Stage(f"phase buffer {k}", f"ph_p{k}", f"xring.s{k % 4 + 1}{'pn'[k // 4]}",
+                       "the other input, the tail bias and the switched supply held as at the crossing, this input "
+                       "swept to balance the outputs", negative=f"ph_n{k}") for k in range(8)]
+
+
+def first_rising(time, wave, after, name="the wave"):
+    """(time, slope) of the first rising zero crossing of wave after a moment."""
+    times, slopes = crossings(np.asarray(time, dtype=float), np.asarray(wave, dtype=float), 0.0)
+    rising = np.flatnonzero((slopes > 0) & (times > after))
+    if rising.size == 0:
+        raise spice.SimulationError(f"{name} has no rising edge after {after * 1e12:.1f} ps")
+    return float(times[rising[0]]), float(slopes[rising[0]])
+
+
+def phase_buffer_noise(corner, state, code, volts, vmid, period=RING_PERIOD):
+    """rms time noise that each phase buffer adds to the rising edge of its own output (ph_pK - ph_nK) with its
+    sampler load, the ring at band code and vctrl volts, with vmid held on the preset's capacitors at vmid volts.
+
+    A slow run from the operating point lets the ring's thermal nodes settle, and a fast run from its state gives
+    each output's crossing and slope. Each buffer is then cut out of the ring level with its sampler loads, every
+    other node held at its value at the crossing, and its positive input set so that the outputs balance. Its
+    differential output noise over EDGE_BAND over the slope gives sigma. The ring's own noise at the buffer inputs
+    is left to the ring's estimate, because the inputs are held. Returns {"stages": [...], "sigma": the largest of
+    the buffers, "cpu_seconds": s}, each stage with name, output, bias, crossing (s), slope (V/s), input (V),
+    noise_rms (V), sigma (s), frequency and density.
+    """
+    held = spice.held_vmid(corner.netlist.read_text(), vmid)
+    text = corner.netlist.read_text() + (spice.ROOT / "spice/ring.spice").read_text()
+
+    # slow run
+    setting = spice.RingRun(code, volts, period / RING_SETTLE_STEPS, spice.KICK + RING_SETTLE_CYCLES * period, state,
+                            ladder=False, held=held)
+    table, seconds = spice.ring_run(corner, setting)
+    edges = spice.ring_edges(table, start=spice.KICK + 0.7 * RING_SETTLE_CYCLES * period)
+    if edges.size < 4:
+        raise spice.SimulationError("the ring does not run in the phase buffers' slow run")
+    period = float(np.mean(np.diff(edges[-4:])))
+    body = spice.ring_body(setting)
+    running = spice.ring_state(corner, spice.bench_devices(text, body), spice.idle_devices(text, body))
+
+    # each buffer's own devices and loads
+    devices = [device for device in flatten(text, spice.ring_circuit(setting))
+               if device.path.startswith(("xring.xph", "xload_"))]
+    networks = {stage: stage_network(devices, [stage.output, stage.negative], BUFFER_RAILS) for stage in PHASE_BUFFERS}
+    saved = set()
+    for nodes, own, loads in networks.values():
+        saved |= nodes | {node for device in own + loads for node in device.nodes}
+    saved.discard("0")
+
+    # fast run
+    free = "\n".join(line for line in held.splitlines() if not line.startswith(".ic"))
+    fast = spice.RingRun(code, volts, period / RING_STEPS, RING_FAST_CYCLES * period, running, kick=False,
+                         probes=tuple(sorted(saved)), ladder=False, held=free)
+    table, more = spice.ring_run(corner, fast)
+    seconds += more
+    crossed, slopes, ranges = [], {}, {}
+    for number, stage in enumerate(PHASE_BUFFERS):
+        moment, slopes[number] = first_rising(table["time"], stage_wave(table, stage), period, stage.name)
+        crossed.append((number, stage, moment))
+        swing = table[stage.adjust]
+        span = float(np.ptp(swing))
+        ranges[number] = (float(swing.min()) - 0.1 * span, float(swing.max()) + 0.1 * span)
+
+    noise, more = stage_noise(corner, "phase_buffers", crossed, networks, table,
+                              {number: 0.0 for number, _, _ in crossed}, ranges)
+    seconds += more
+    results = []
+    for number, stage, moment in crossed:
+        frequency, density, swept, _ = noise[number]
+        results.append({"name": stage.name, "output": stage.output, "bias": stage.bias, "crossing": moment,
+                        "slope": slopes[number], "input": swept,
+                        "noise_rms": math.sqrt(band_integral(frequency, density, *EDGE_BAND)),
+                        "sigma": edge_jitter(frequency, density, slopes[number]), "frequency": frequency,
+                        "density": density})
+    return {"stages": results, "sigma": measure.worst(result["sigma"] for result in results),
+            "cpu_seconds": seconds}

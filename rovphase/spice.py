@@ -392,7 +392,7 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}"""
 PHASES = [f"ph_p{k}" for k in range(8)] + [f"ph_n{k}" for k in range(8)]
-RING = "xring vcc vdd 0 vbn en band0 band1 band2 band3 vctrl vmid " + " ".join(PHASES) + " divp divn ring"
+RING = "xring vcc vdd 0 vbn en locked band0 band1 band2 band3 vctrl vmid " + " ".join(PHASES) + " divp divn ring"
 RING_LEVELS = ["spice/ring.spice"]
 KICK = 0.1e-9
 LOWEST, HIGHEST = 0.5e9, 10e9
@@ -425,6 +425,7 @@ class RingRun:
     opiter: bool = False
     held: str = ""
     klu: bool = True
+    locked: bool = False
 
 
 def on_preset(setting):
@@ -448,6 +449,7 @@ def ring_circuit(setting):
     """The ring with its tuning, phase and divider buffers, sampler loads and divider input, without analyses."""
     bias = BIAS.replace("vicmp vdd icmp_ref 0\n", "") if on_preset(setting) else BIAS
     bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {setting.code >> bit & 1}}}" for bit in range(4))
+    bits += f"\nvlocked locked 0 {{vdd * {int(setting.locked)}}}"
     loads = "\n".join(f"xload_{name[3:]} {name} 0 cap_cmim w=3.6e-6 l=3.6e-6 m=1" for name in PHASES)
     kick = "ikick xring.s1p 0 pulse(0 300u 0.1n 20p 20p 100p 1)" if setting.kick else ""
     options = "rshunt=1e10" + (" klu" if setting.klu else "") + ("" if setting.opiter else " noopiter")
@@ -455,7 +457,7 @@ def ring_circuit(setting):
 * the bias comes first, as in the bias prep, so that both draw the same mismatch
 {bias}
 
-* band code
+* band code and lock state
 {bits}
 
 * vctrl through a filter-like source impedance
@@ -498,7 +500,8 @@ def ring_body(setting):
     """One run as a batch deck body."""
     temp = "" if setting.temp is None else f"option temp = {setting.temp:g}\n"
     # a supply run moves every source that follows vdd, the band bits included, without a costly reset
-    moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1)]
+    moved = ["vvdd", "ven", *(f"vb{bit}" for bit in range(4) if setting.code >> bit & 1),
+             *(["vlocked"] if setting.locked else [])]
     supply = "" if setting.supply is None else "".join(f"alter {name} dc = {setting.supply:.6g}\n" for name in moved)
     supply += "" if setting.rail is None else f"alter vvcc dc = {setting.rail:.6g}\n"
     return f"{ring_circuit(setting)}.control\n{supply}{temp}{ring_commands(setting)}.endc\n"

@@ -18,8 +18,9 @@ KIT = ["sg13g2_tiehi", "sg13g2_tielo"]
 STEP = 10e-12
 # ref rises a quarter period into every cycle, so that cycles, and runs, begin and end between pulses
 EDGE = PERIOD / 4
-# gate of ring_tune's fine pair seen from vctrl, 25 to 38 fF over 0.5 to 0.7 V in an ac run at tt
-RING_GATE = 35e-15
+# gate of ring_tune's fine pair seen from vctrl, 0.15 to 0.68 pF over 0.4 to 0.8 V and 0.54 pF at 0.6 V in an
+# ac run at tt
+RING_GATE = 0.54e-12
 # cycles before the charge is read in the first run and in later runs, and cycles read
 SETTLE = 3
 CHANGE = 1

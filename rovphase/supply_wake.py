@@ -205,8 +205,9 @@ xbuf_ring_en ring_en_out ring_en vdd 0 sg13g2_buf_1
 vdiv_rst div_rst 0 {reset}
 xbuf_div_rst div_rst_out div_rst vdd 0 sg13g2_buf_1
 
-* stored band code 15, the one that leaves the most DAC switches on
+* stored band code 15, the one that leaves the most DAC switches on, and locked low as on every wake
 {bits}
+vlocked locked 0 0
 
 * vctrl held at a preset tap, vmid from an rppd divider of vdd
 vtap tap 0 {level('0.6')}
@@ -214,7 +215,7 @@ xrtap tap vctrl 0 rppd w=2e-6 l=61e-6 b=0 m=1
 xrmidh vdd vmid 0 rppd w=1e-6 l=46e-6 b=0 m=1
 xrmidl vmid 0 0 rppd w=1e-6 l=46e-6 b=0 m=1
 
-xring vcc vdd 0 vbn ring_en_out band0 band1 band2 band3 vctrl vmid {phases} divp divn ring
+xring vcc vdd 0 vbn ring_en_out locked band0 band1 band2 band3 vctrl vmid {phases} divp divn ring
 xdivider vcc vdd 0 vbn ring_en_out div_rst_out divp divn fb divider
 
 * sampler loads and the reference receiver's input on fb

@@ -1,13 +1,15 @@
 * ring oscillator with its tuning, phase buffers and divider buffers
 
-.subckt ring vcc vdd vss vbn en band0 band1 band2 band3 vctrl vmid ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 divp divn
+.subckt ring vcc vdd vss vbn en locked band0 band1 band2 band3 vctrl vmid ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 divp divn
 
 * starting guess
 * the switched supply and bias line start Newton at their operating values, because from 0 V the first
 * iterate of a ring deck fails on some mismatch samples; a guess only, so it holds nothing in standby
 .nodeset v(vccs)={vcc} v(vbr)=0.9
 
-xtune vccs vdd vss vbr en band0 band1 band2 band3 vctrl vmid vb_main vb_interp ring_tune
+* ring_tune stays on vcc and vbn, because its filters must stay charged in standby and its tails must carry
+* current before vccs rises
+xtune vcc vdd vss vbn en locked band0 band1 band2 band3 vctrl vmid vb_main vb_interp ring_tune
 xcore vccs vss vb_main vb_interp s1p s1n s2p s2n s3p s3n s4p s4n ring_core
 
 * routing from the core to the buffer rows, estimated for the four-times core and 16-device buffer pairs

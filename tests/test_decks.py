@@ -11,9 +11,9 @@ from rovphase.spice import SimulationError
 ROOT = Path(__file__).resolve().parent.parent
 STATE = ".ic v(xcore.xbias.nbias)=0.7213 v(xcore.xbias.pbias)=0.9135"
 CONTROLS = ["rst_n", "bias_en", "ring_en", "div_rst", "band0", "band1", "band2", "band3",
-            "preset0", "preset1", "preset2", "preset3", "hold", "cp_en"]
+            "preset0", "preset1", "preset2", "preset3", "hold", "cp_en", "locked"]
 FIXED = {"rst_n": "tiehi", "bias_en": "tiehi", "ring_en": "tiehi", "div_rst": "tielo", "hold": "tielo",
-         "cp_en": "tiehi"}
+         "cp_en": "tiehi", "locked": "tielo"}
 PUMP_PINS = ["vdd", "vss", "icp_ref", "en", "up", "upb", "dn", "dnb", "vctrl"]
 BIAS_PINS = ["vcc", "vdd", "vss", "en", "vbn", "icp_ref", "icmp_ref"]
 

@@ -1,9 +1,13 @@
+import os
+import subprocess
+
 import numpy as np
 import pytest
 
 from rovphase import isf, measure, noise, spice
 
 PERIOD = 400e-12
+FLAT = {node: np.full(isf.CAPACITANCE_POINTS, 0.5e-12) for node in isf.NODES}
 
 
 def shifted_edges(kicks, shifts, count=200, drift=2e-16):
@@ -19,7 +23,7 @@ def shifted_edges(kicks, shifts, count=200, drift=2e-16):
 
 def test_schedule_spreads_the_kicks_over_a_cycle_of_each_node():
     delays = {node: index / 8 for index, node in enumerate(isf.NODES)}
-    kicks = isf.schedule(PERIOD, 0.0, delays)
+    kicks = isf.schedule(PERIOD, 0.0, delays, FLAT)
     stage = isf.STAGE_KICKS
     assert len(kicks) == stage + 1
     assert [kick.node for kick in kicks[:8]] == list(isf.NODES)
@@ -36,8 +40,72 @@ def test_schedule_spreads_the_kicks_over_a_cycle_of_each_node():
     assert stop == pytest.approx(steps["vb_interp"] + isf.STRETCH * PERIOD)
 
 
+def test_kick_charges_follow_the_capacitance_of_their_node_at_their_phase():
+    # a triangle over the ph0 cycle, scaled by the node's place, so that a charge tells node and phase apart
+    shape = np.array([1, 2, 3, 4, 5, 4, 3, 2]) * 1e-13
+    capacitances = {node: (index + 1) * shape for index, node in enumerate(isf.NODES)}
+    delays = {node: 0.25 for node in isf.NODES}
+    kicks = isf.schedule(PERIOD, 0.0, delays, capacitances, volts=0.01)
+    # s1p at its own phase 0.025, ph0 phase 0.275; s1n at 0.075, ph0 0.325; s4n (kick 7) at 0.375, ph0 0.625
+    assert kicks[0].charge == pytest.approx(0.01 * 3.2e-13)
+    assert kicks[1].charge == pytest.approx(0.01 * 2 * 3.6e-13)
+    assert kicks[isf.LINEAR].charge == pytest.approx(0.01 * 8 * 4e-13)
+    assert kicks[-1].charge == 2 * kicks[isf.LINEAR].charge
+
+
+def test_capacitance_wraps_over_the_cycle_and_refuses_a_bad_node():
+    capacitances = {"s1p": np.array([1, 2, 3, 4, 5, 4, 3, 2]) * 1e-13}
+    assert isf.capacitance_at(capacitances, "s1p", 15 / 16) == pytest.approx(1.5e-13)
+    assert isf.capacitance_at(capacitances, "s1p", -1 / 16) == pytest.approx(1.5e-13)
+    assert isf.capacitance_at(capacitances, "s1p", 1 + 3 / 16) == pytest.approx(2.5e-13)
+    for bad in ([1e-13, -1e-13, 1e-13], [1e-13, np.nan], [1e-13]):
+        with pytest.raises(measure.MeasurementError):
+            isf.capacitance_at({"s1p": np.array(bad)}, "s1p", 0.3)
+    with pytest.raises(measure.MeasurementError):
+        isf.capacitance_at(capacitances, "s2p", 0.3)
+
+
+def test_capacitance_deck_reads_known_capacitors(tmp_path):
+    # every held node a resistor and a capacitor to ground, s1p and s2p joined by 50 fF, which counts in full at
+    # both because the other one is held
+    lines = []
+    for index, node in enumerate(isf.HELD):
+        lines += [f"r{index} xring.{node} 0 1k", f"c{index} xring.{node} 0 {100 * (index + 1)}f"]
+    lines.append("cjoin xring.s1p xring.s2p 50f")
+    points = [{node: 1.0 for node in isf.HELD}, {node: 0.5 for node in isf.HELD}]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "stand_in.sp").write_text("capacitance stand-in\n" + isf.capacitance_deck("\n".join(lines), points)
+                                          + ".end\n")
+    done = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), timeout=300)
+    found = isf.capacitances_from(spice.check_log(done.stdout + done.stderr), 2)
+    expected = {node: 100e-15 * (index + 1) for index, node in enumerate(isf.NODES)}
+    expected["s1p"] += 50e-15
+    expected["s2p"] += 50e-15
+    for node in isf.NODES:
+        assert found[node] == pytest.approx([expected[node]] * 2, rel=1e-3)
+
+
+def test_capacitances_refuse_a_missing_or_negative_reading():
+    values = {f"cap_{point}_{index}": 5e-13 for point in range(2) for index in range(len(isf.NODES))}
+    assert isf.capacitances_from(values, 2)["s4n"] == pytest.approx([5e-13, 5e-13])
+    with pytest.raises(spice.SimulationError):
+        isf.capacitances_from({key: value for key, value in values.items() if key != "cap_1_3"}, 2)
+    with pytest.raises(measure.MeasurementError):
+        isf.capacitances_from(dict(values, cap_0_5=-5e-13), 2)
+
+
+def test_cycle_points_sample_the_held_nodes_over_one_cycle():
+    time = np.linspace(0, 3 * PERIOD, 3001)
+    table = {"time": time, **{f"xring.{node}": 2 + 0.1 * np.sin(2 * np.pi * time / PERIOD) for node in isf.HELD}}
+    points = isf.cycle_points(table, PERIOD, PERIOD, 4)
+    assert [point["s3n"] for point in points] == pytest.approx([2.0, 2.1, 2.0, 1.9], abs=1e-4)
+    with pytest.raises(measure.MeasurementError):
+        isf.cycle_points(table, 2.9 * PERIOD, PERIOD, 4)
+
+
 def test_kick_shifts_recover_known_shifts_of_either_sign():
-    kicks = isf.schedule(PERIOD, 2 * PERIOD, {node: 0.0 for node in isf.NODES})
+    kicks = isf.schedule(PERIOD, 2 * PERIOD, {node: 0.0 for node in isf.NODES}, FLAT)
     truth = 1e-12 * np.sin(np.arange(len(kicks)))
     edges = shifted_edges(kicks, truth)
     phases, shifts = isf.kick_shifts(edges, kicks)
@@ -48,7 +116,7 @@ def test_kick_shifts_recover_known_shifts_of_either_sign():
 
 
 def test_kick_shifts_refuse_kicks_without_edges_around_them():
-    kicks = isf.schedule(PERIOD, 2 * PERIOD, {node: 0.0 for node in isf.NODES})
+    kicks = isf.schedule(PERIOD, 2 * PERIOD, {node: 0.0 for node in isf.NODES}, FLAT)
     with pytest.raises(measure.MeasurementError):
         isf.kick_shifts(shifted_edges(kicks, np.zeros(len(kicks)), count=60), kicks)
     with pytest.raises(measure.MeasurementError):
@@ -57,7 +125,7 @@ def test_kick_shifts_refuse_kicks_without_edges_around_them():
 
 def test_sensitivities_of_a_known_run():
     delays = {node: index / 8 for index, node in enumerate(isf.NODES)}
-    kicks = isf.schedule(PERIOD, 2 * PERIOD, delays)
+    kicks = isf.schedule(PERIOD, 2 * PERIOD, delays, FLAT)
     centres = np.array([kick.time for kick in kicks]) + isf.WIDTH / 2
     phases = (centres / PERIOD) % 1
 

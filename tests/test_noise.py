@@ -99,3 +99,10 @@ def test_ripple_jitter_above_and_below_the_loop_bandwidth():
     assert far == pytest.approx(2 * 100e6 * 10e-3 / (2.5e9 * 2 * np.pi * 5e9), rel=1e-3)
     # far below it the loop takes the ripple out
     assert noise.ripple_jitter(loop, 2.5e9, 100e6, 10e-3, 1e3) < 1e-3 * 2 * 100e6 * 10e-3 / (2.5e9 * 2 * np.pi * 1e3)
+
+
+def test_white_edges_of_the_output_clock_over_the_integration_band():
+    # 100 fs on every edge of 2.5 GHz leaves sqrt(2 * 77 MHz / 2.5 GHz) of it between 1 and 78 MHz
+    frequencies = noise.grid()
+    edges = np.full_like(frequencies, noise.edge_noise(100e-15, 2.5e9))
+    assert noise.rms(frequencies, edges) == pytest.approx(100e-15 * np.sqrt(2 * 77e6 / 2.5e9), rel=1e-6)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rovphase import sources
+from rovphase import sources, spice
 from rovphase.measure import MeasurementError
 from rovphase.spice import SimulationError
 
@@ -184,3 +184,55 @@ def test_crossings_give_time_and_signed_slope():
     times, slopes = sources.crossings(time, wave, 0.6)
     assert times == pytest.approx([50e-12, 85e-12], abs=1e-15)
     assert slopes == pytest.approx([20e9, -40e9], rel=1e-6)
+
+
+def test_stage_deck_names_hold_no_dots_or_brackets():
+    device = sources.Device("xring.xph3.xqa[1]", "npn13g2", ("a", "b", "c", "0"), ("nx=1", "m=16"))
+    assert sources.deck_name(2, device) == "x2_xring_xph3_xqa_1_"
+
+
+def test_first_rising_crossing_and_its_slope():
+    time = np.linspace(0, 1e-9, 2001)
+    wave = 0.3 * np.sin(2 * np.pi * 2.5e9 * time - np.pi / 2)
+    # rising through zero at 100 ps and 500 ps, falling at 300 ps and 700 ps
+    moment, slope = sources.first_rising(time, wave, 150e-12)
+    assert moment == pytest.approx(500e-12, abs=0.05e-12)
+    assert slope == pytest.approx(0.3 * 2 * np.pi * 2.5e9, rel=1e-3)
+    assert sources.first_rising(time, -wave, 150e-12)[0] == pytest.approx(300e-12, abs=0.05e-12)
+    with pytest.raises(SimulationError):
+        sources.first_rising(time, wave, 950e-12)
+
+
+# the phase buffer as a stand-in with the cell's ports: the pair on inp drives outn
+BUFFER = """
+.subckt phase_buffer vcc vdd vss vbn en inp inn outp outn
+xrb vbn vbl vss rppd w=1e-6 l=40e-6 m=1 b=0
+xqa[1] outn inp tail vss npn13G2 Nx=1 m=16
+xqb[1] outp inn tail vss npn13G2 Nx=1 m=16
+xqt tail vbl te vss npn13G2 Nx=10
+xrt te vss vss rppd w=10e-6 l=8.2e-6 m=1 b=0
+xrlp vcc outp vss rppd w=4e-6 l=4.35e-6 m=1 b=0
+xrln vcc outn vss rppd w=4e-6 l=4.35e-6 m=1 b=0
+xcwp outp vss cparasitic C=4f
+xcwn outn vss cparasitic C=4f
+.ends
+"""
+
+
+def test_phase_buffer_stages_sweep_the_input_that_raises_their_output():
+    text = BUFFER + (spice.ROOT / "spice/ring.spice").read_text()
+    circuit = spice.ring_circuit(spice.RingRun(9, 0.55, 1, 1, "", kick=False, ladder=False))
+    devices = [device for device in sources.flatten(text, circuit) if device.path.startswith(("xring.xph", "xload_"))]
+    ring_nodes = []
+    for number, stage in enumerate(sources.PHASE_BUFFERS):
+        nodes, own, loads = sources.stage_network(devices, [stage.output, stage.negative], sources.BUFFER_RAILS)
+        assert nodes == {f"ph_p{number}", f"ph_n{number}", f"xring.xph{number}.tail", f"xring.xph{number}.te"}
+        assert sorted(device.path for device in loads) == [f"xload_n{number}", f"xload_p{number}",
+                                                           f"xring.xph{number}.xcwn", f"xring.xph{number}.xcwp"]
+        # the swept input is the base of the device on the negative output, so the difference rises with it
+        [pulling] = [device for device in own if device.nodes[0] == stage.negative]
+        assert pulling.nodes[1] == stage.adjust
+        ring_nodes.append(stage.adjust)
+    # phase k and k + 4 take the two sides of one ring stage
+    assert ring_nodes == ["xring.s1p", "xring.s2p", "xring.s3p", "xring.s4p",
+                          "xring.s1n", "xring.s2n", "xring.s3n", "xring.s4n"]
