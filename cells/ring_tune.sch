@@ -92,7 +92,7 @@ C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=vss}
 T {one unit tail, 100 uA PTAT} 490 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2540 -400 0 0 {name=RQC
 w=1e-6
-l=8e-6
+l=16e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -100,7 +100,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2540 -430 0 0 {name=l33 lab=pb}
 C {lab_pin.sym} 2540 -370 0 0 {name=l34 lab=cu}
-T {2 kOhm, takes 0.2 V of Vce off QU, which sits at vcc also in standby} 2570 -360 0 0 0.2 0.2 {}
+T {4 kOhm, takes 0.3 V of Vce off QU, which sits at vcc also in standby} 2570 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -400 0 0 {name=RU
 w=1e-6
 l=8.2e-6

@@ -369,8 +369,10 @@ def held_circuit(corner, code, volts, vmid, text, name):
     Every npn13G2 runs at its running temperature without its self-heating node, because at 125 C and -40 C the
     operating point stops on a NaN in a self-heating node or fails from the kit's junction start voltages.
     """
+    # Newton first from the last run's values, because gmin stepping alone lost a bias point at tt with the filtered
+    # tail reference
     quiet = spice.RingRun(code, volts, 1, 1, "", kick=False, ladder=False, held=f"vvmid vmid 0 {vmid:.9g}",
-                          locked=True)
+                          locked=True, opiter=True)
     circuit = spice.ring_circuit(quiet)
     # the small-signal runs use the default solver, and a .save of node voltages leaves .noise nothing to save,
     # which ngspice reports as an iteration limit
@@ -378,11 +380,17 @@ def held_circuit(corner, code, volts, vmid, text, name):
     rises = thermal_rises(npn_instances(text, circuit), spice.parse_nodes((corner.folder / "ring_state.ic").read_text()))
     netlist = corner.folder / f"cells_{name}.spice"
     netlist.write_text(cooled(corner.netlist.read_text(), rises))
+    # a failed operating point is run again with less folding, which must start from the cooled instances too
+    unfolded = corner.unfolded
+    if unfolded is not None:
+        unfolded = corner.folder / f"cells_{name}_unfolded.spice"
+        unfolded.write_text(cooled(corner.unfolded.read_text(), rises))
     level = corner.folder / f"ring_{name}_level.spice"
     level.write_text(cooled((spice.ROOT / "spice/ring.spice").read_text(), rises))
     guesses = "".join(line.replace(".ic ", ".nodeset ", 1) for line in running_state(corner, text).splitlines(True)
                       if not re.match(r"\.ic v\((xheld_|\S+\.t\))", line))
-    return dataclasses.replace(corner, netlist=netlist), cooled(circuit, rises) + guesses, [str(level)], circuit
+    held = dataclasses.replace(corner, netlist=netlist, unfolded=unfolded)
+    return held, cooled(circuit, rises) + guesses, [str(level)], circuit
 
 
 # device groups of the ring level
