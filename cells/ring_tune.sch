@@ -92,7 +92,7 @@ C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=vss}
 T {one unit tail, 100 uA PTAT} 490 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2540 -400 0 0 {name=RQC
 w=1e-6
-l=16e-6
+l=8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -100,7 +100,7 @@ b=0
 m=1}
 C {lab_pin.sym} 2540 -430 0 0 {name=l33 lab=pb}
 C {lab_pin.sym} 2540 -370 0 0 {name=l34 lab=cu}
-T {4 kOhm, takes 0.3 V of Vce off QU, which sits at vcc also in standby} 2570 -360 0 0 0.2 0.2 {}
+T {2 kOhm, takes 0.2 V of Vce off QU, which sits at vcc also in standby} 2570 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 720 -400 0 0 {name=RU
 w=1e-6
 l=8.2e-6
@@ -171,7 +171,7 @@ C {lab_pin.sym} 2040 -430 0 0 {name=l53 lab=pdm}
 C {lab_pin.sym} 2000 -400 0 0 {name=l54 lab=nd}
 C {lab_pin.sym} 2040 -370 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2040 -400 0 0 {name=l56 lab=vss}
-T {4.44 units, the main share that the fine sink takes back at balance} 2050 -360 0 0 0.2 0.2 {}
+T {4.44 units, 133 uA on the line, the most that the fine sink takes back} 2050 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -400 0 0 {name=MXI
 l=2u
 w=5.44u
@@ -727,7 +727,7 @@ C {lab_pin.sym} 1260 -2530 0 0 {name=l229 lab=pdm}
 C {lab_pin.sym} 1220 -2500 0 0 {name=l230 lab=lsq}
 C {lab_pin.sym} 1260 -2470 0 0 {name=l231 lab=gm}
 C {lab_pin.sym} 1260 -2500 0 0 {name=l232 lab=vcc}
-T {shorts RFM while unlocked, so band steps settle in about 50 ns} 1270 -2460 0 0 0.2 0.2 {}
+T {shorts RFM while locked is low, for the search's band steps} 1270 -2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -2500 0 0 {name=MPDI
 l=1u
 w=32u
@@ -877,7 +877,7 @@ C {lab_pin.sym} 220 -3030 0 0 {name=l271 lab=ssm}
 C {lab_pin.sym} 180 -3000 0 0 {name=l272 lab=gm}
 C {lab_pin.sym} 220 -2970 0 0 {name=l273 lab=dm}
 C {lab_pin.sym} 220 -3000 0 0 {name=l274 lab=vcc}
-T {16x MPDM, 0.3 V of Vov, 0.45 V left to vb_main at code 0 at ss} 230 -2960 0 0 0.2 0.2 {}
+T {16x MPDM at the same density} 230 -2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 460 -3000 0 0 {name=RSM
 w=16e-6
 l=13.3e-6
@@ -996,7 +996,7 @@ C {lab_pin.sym} 2780 -3000 0 0 {name=l308 lab=nfi}
 C {lab_pin.sym} 2820 -2970 0 0 {name=l309 lab=vss}
 C {lab_pin.sym} 2820 -3000 0 0 {name=l310 lab=vss}
 T {as MSFM} 2830 -2960 0 0 0.2 0.2 {}
-T {drain switches: the mirrors' gates and sources stay put in standby, so the tails carry their current within a few ns of en, before the ring's slow vccs passes 1.5 V} 200 -3300 0 0 0.25 0.25 {}
+T {drain switches: the mirrors' gates and sources stay put in standby, so the tails carry current before the ring's slow vccs rises} 200 -3300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -3200 0 0 {name=MSWM
 l=0.45u
 w=1000u
@@ -1008,7 +1008,7 @@ C {lab_pin.sym} 220 -3230 0 0 {name=l311 lab=dm}
 C {lab_pin.sym} 180 -3200 0 0 {name=l312 lab=ge}
 C {lab_pin.sym} 220 -3170 0 0 {name=l313 lab=vb_main}
 C {lab_pin.sym} 220 -3200 0 0 {name=l314 lab=vcc}
-T {15 Ohm, 30 mV at 1.9 mA} 230 -3160 0 0 0.2 0.2 {}
+T {wide, so its drop stays small against the mirror's headroom} 230 -3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 -3200 0 0 {name=MSWI
 l=0.45u
 w=1000u
@@ -1032,7 +1032,7 @@ C {lab_pin.sym} 740 -3230 0 0 {name=l319 lab=fd}
 C {lab_pin.sym} 700 -3200 0 0 {name=l320 lab=ge}
 C {lab_pin.sym} 740 -3170 0 0 {name=l321 lab=ft}
 C {lab_pin.sym} 740 -3200 0 0 {name=l322 lab=vcc}
-T {fine tail, 10 mV at 133 uA} 750 -3160 0 0 0.2 0.2 {}
+T {as MSWM, for the fine tail} 750 -3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -3200 0 0 {name=MEN
 l=0.45u
 w=20u
@@ -1044,7 +1044,7 @@ C {lab_pin.sym} 1000 -3230 0 0 {name=l323 lab=ge}
 C {lab_pin.sym} 960 -3200 0 0 {name=l324 lab=en}
 C {lab_pin.sym} 1000 -3170 0 0 {name=l325 lab=vss}
 C {lab_pin.sym} 1000 -3200 0 0 {name=l326 lab=vss}
-T {pulls the switch gates down in a few ns on wake} 1010 -3160 0 0 0.2 0.2 {}
+T {strong, so the tails come up ahead of vccs on wake} 1010 -3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -3200 0 0 {name=MEP
 l=0.45u
 w=2u

@@ -88,7 +88,7 @@ In standby (``en`` low) a sg13_hv_pmos header opens each supply and pulls it to 
 The headers drop 4 to 7 mV in operation. ``ready`` enables cml2cmos only once the divider's header is on, because the supply step of div2_cml would otherwise lift its sg13_lv gates above vdd through the coupling capacitors.
 
 On wake the headers turn on slowly, so that no npn13G2 sees more than 1.6 V of Vce while the supplies rise.
-``vccs`` must not pass about 2.3 V before ring_tune has its tail bias up, because a ring core tail without current under collectors at ``vccs`` exceeds 1.6 V. ring_tune's drain switches give the tails their current within a few ns of ``en``, well before ``vccs`` rises.
+``vccs`` must not pass about 2.3 V before ring_tune has its tail bias up, because a ring core tail without current under collectors at ``vccs`` exceeds 1.6 V. ring_tune's drain switches give the tails their current as ``en`` rises, ahead of ``vccs``.
 A gate resistor into gate-drain capacitors sets the slope of each supply, and a fast path takes each header gate to its threshold first.
 The divider's header gate is pulled down only through devices whose gates are ``inp`` and ``inn``, so ``vccd`` follows ``vccs`` and never leads it.
 ``ready`` comes from a replica of the divider's header, which rises once the header could carry more than twice the current of div2_cml.

@@ -33,7 +33,7 @@ Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 
 ref_rx buffers the reference for the detector and divides it by two into clk_ctrl, the clock of the control logic.
 pfd compares the reference with the feedback clock fb, and charge_pump drives vctrl on loop_filter.
-ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C. The band and temperature currents reach the tail bias lines through a low-pass of about 60 kHz, shorted while ``locked`` is low so that band steps and wakes settle in tens of ns, and the fine pair's currents join after it. ring_tune stays on vcc and vbn in standby, so the filters stay charged, and pmos switches in the output mirrors' drains turn the tails on within a few ns of ``ring_en``.
+ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C. The band and temperature currents reach the tail bias lines through a low-pass of about 60 kHz, shorted while ``locked`` is low so that band steps and wakes settle in tens of ns, and the fine pair's currents join after it. ring_tune stays on vcc and vbn in standby, so the filters stay charged, and pmos switches in the output mirrors' drains turn the tails on with ``ring_en``, ahead of the ring's slow supply.
 A divider buffer drives div2_cml, whose output cml2cmos converts to CMOS for tspc_div8, which divides by 8 to give fb.
 ref_rx also halves fb into fb_cnt, which the control logic counts.
 filter_preset holds vctrl at a tap of its ladder while the loop is open, compares vctrl with the tap while the loop is closed, and gives ring_tune its reference vmid.
@@ -436,7 +436,7 @@ A standby and wake after cal_fail relocks at the kept code without a search and 
 Electrical characteristics
 --------------------------
 
-The figures below come from ``.ci/run`` on a clean clone of revision d804820 with an empty HOME (the sign-off run of every bench at tt, ss and ff), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+The figures below come from ``.ci/run`` on clean clones with an empty HOME (the sign-off run of every bench at tt, ss and ff) of revision 2aa9a49 and, for the loop bench's rows (oscillator gain, pump and filter, phase margin, bandwidth, relock, cold start, jitter, ring phase noise, spur and static offset), of revision e2d6df8, which both carry this revision's cells except one collector resistor (README, Results), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -456,51 +456,51 @@ The figures below come from ``.ci/run`` on a clean clone of revision d804820 wit
      - by design (156.25 MHz reference)
    * - Adjacent phase spacing error, mean plus 3 sigma of 20 samples
      - at most 4 ps
-     - 1.82 ps
-     - 2.59 ps
-     - 1.46 ps
+     - 2.15 ps
+     - 2.79 ps
+     - 1.73 ps
      - ring bench, extracted ring
    * - Duty cycle, 3 sigma of 20 samples
      - 48 to 52%
-     - 49.56 to 50.56%
-     - 49.34 to 50.80%
-     - 49.62 to 50.41%
+     - 49.36 to 50.51%
+     - 49.15 to 50.79%
+     - 49.50 to 50.39%
      - ring bench, extracted ring
    * - Lowest and highest band frequency
      - at most 2.3 GHz, at least 2.7 GHz
-     - 1.089, 4.534 GHz
-     - 0.956, 3.593 GHz
-     - 1.341, 5.790 GHz
+     - 1.121 to 4.600 GHz
+     - 0.984 to 3.683 GHz
+     - 1.354 to 5.831 GHz
      - tuning bench, extracted ring
    * - Smallest overlap of adjacent bands
      - at least 0.5%
-     - 4.51%
-     - 2.58%
-     - 5.58%
+     - 5.22%
+     - 3.31%
+     - 6.23%
      - tuning bench, extracted ring
    * - Oscillator gain at 2.5 GHz
      -
-     - 935 MHz/V
-     - 865 MHz/V
-     - 1043 MHz/V
+     - 899 MHz/V
+     - 858 MHz/V
+     - 1044 MHz/V
      - loop bench, extracted ring
    * - Pump current, filter R, C1, C2
      -
-     - 61.2 uA, 5.01 kOhm, 70.1 pF, 1.81 pF
-     - 72.4 uA, 5.62 kOhm, 77.1 pF, 1.99 pF
-     - 53.6 uA, 4.47 kOhm, 63.1 pF, 1.63 pF
+     - 61.2 uA, 5.01 kOhm, 70.1 pF, 2.35 pF
+     - 72.4 uA, 5.62 kOhm, 77.1 pF, 2.53 pF
+     - 53.6 uA, 4.47 kOhm, 63.1 pF, 2.17 pF
      - loop bench, schematic
    * - Phase margin, worst band
      - at least 50 deg
-     - 68.5 deg
-     - 67.6 deg
      - 63.8 deg
+     - 62.5 deg
+     - 59.4 deg
      - loop bench, model
    * - Closed-loop bandwidth, highest-gain band
      - at most 15.6 MHz
-     - 8.01 MHz
-     - 7.13 MHz
-     - 8.56 MHz
+     - 8.64 MHz
+     - 7.89 MHz
+     - 9.04 MHz
      - loop bench, model
    * - Relock from standby
      - at most 2 us
@@ -511,44 +511,44 @@ The figures below come from ``.ci/run`` on a clean clone of revision d804820 wit
    * - Cold start: bias wait, band search and lock (stretch)
      - at most 20 us
      - 16.4 us
-     - 16.7 us
+     - 16.9 us
      - 16.3 us
      - loop bench, model
    * - Cycles held in the 20 ps lock window at the end of the settling run
      - at least 32
+     - 44
+     - 62
      - 48
-     - 90
-     - 47
      - lock bench, behavioural oscillator fitted to the extracted ring
    * - Model against the settling run, 0.5 ns phase step
      - at most 20%
-     - 3.7%
-     - 5.7%
-     - 2.8%
+     - 3.5%
+     - 4.1%
+     - 2.7%
      - lock bench
    * - Integrated jitter, 1 to 78 MHz (estimate from device noise and simulated sensitivities)
      - at most 3.5 ps
-     - 11.16 ps
-     - 11.46 ps
-     - 8.98 ps
+     - 2.31 ps
+     - 2.37 ps
+     - 2.40 ps
      - loop bench, extracted ring
    * - Free-running ring phase noise at 1 MHz (estimate)
      -
-     - -74.6 dBc/Hz
-     - -73.6 dBc/Hz
-     - -77.2 dBc/Hz
+     - -89.3 dBc/Hz
+     - -88.8 dBc/Hz
+     - -88.5 dBc/Hz
      - loop bench, extracted ring
    * - Reference spur at 156.25 MHz
      - at most -35 dBc
-     - -78.4 dBc
-     - -75.6 dBc
-     - -79.5 dBc
+     - -80.1 dBc
+     - -76.8 dBc
+     - -81.8 dBc
      - loop bench, schematic detector and pump with the extracted ring's gain
    * - Static phase offset in lock (fb minus ref)
      -
-     - -2.67 ps
-     - -9.56 ps
-     - 0.77 ps
+     - -3.62 ps
+     - -5.05 ps
+     - 1.51 ps
      - loop bench, schematic
    * - Static phase offset of detector and pump at zero skew (project row)
      - at most 10 ps
@@ -564,49 +564,49 @@ The figures below come from ``.ci/run`` on a clean clone of revision d804820 wit
      - pump bench, schematic
    * - vdd pushing near 2.5 GHz
      - at most 8 MHz/V
-     - 4.0 MHz/V
-     - 6.3 MHz/V
-     - 4.3 MHz/V
+     - 2.5 MHz/V
+     - 5.2 MHz/V
+     - 3.9 MHz/V
      - tuning bench, extracted ring
    * - vcc pushing near 2.5 GHz
      -
-     - 28.7 MHz/V
-     - 33.0 MHz/V
-     - 27.2 MHz/V
+     - 15.4 MHz/V
+     - 2.9 MHz/V
+     - 22.6 MHz/V
      - tuning bench, extracted ring
    * - Jitter from 10 mV of vdd ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 1.9, 1.1, 0.1 ps
-     - 2.4, 1.7, 0.2 ps
-     - 2.3, 1.1, 0.1 ps
+     - 1.23, 0.70, 0.06 ps
+     - 2.02, 1.47, 0.13 ps
+     - 2.11, 1.08, 0.10 ps
      - tuning bench and loop model
    * - Jitter from 10 mV of vcc ripple at 1, 5 and 50 MHz, peak to peak
      -
-     - 13.4, 7.7, 0.7 ps
-     - 12.5, 8.8, 0.9 ps
-     - 14.4, 7.2, 0.7 ps
+     - 7.6, 4.3, 0.40 ps
+     - 1.1, 0.8, 0.07 ps
+     - 12.1, 6.2, 0.58 ps
      - tuning bench and loop model
    * - Band kept at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
      - at least 0%
-     - 4.78%, 7.87%
-     - 3.08%, 10.85%
-     - 5.15%, 7.15%
+     - 2.67%, 11.15%
+     - 7.95%, 5.85%
+     - 2.77%, 10.45%
      - drift bench, extracted ring
    * - Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row)
      - at least 0%
-     - 4.86%
-     - 2.27%
-     - 5.21%
+     - 2.68%
+     - 5.81%
+     - 2.80%
      - drift bench, extracted ring
    * - Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row)
      - at most 2%
-     - 1.29%
-     - 1.47%
-     - 1.59%
+     - 1.25%
+     - 1.45%
+     - 1.54%
      - drift bench, extracted ring
    * - Power, both supplies, in lock
      - at most 90 mW
-     - 67.95 mW
+     - 71.1 mW
      -
      -
      - lock bench, transistor check run, extracted ring
@@ -624,26 +624,26 @@ The figures below come from ``.ci/run`` on a clean clone of revision d804820 wit
      - divider bench, schematic (ends of the sweep)
    * - Largest npn13G2 Vce, tuning over every code
      - at most 1.6 V
-     - 1.41 V
+     - 1.40 V
      - 1.35 V
-     - 1.56 V
+     - 1.54 V
      - tuning bench, extracted ring
    * - Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V
      - at most 1.6 V
-     - 0.66 V
-     - 0.62 V
-     - 0.71 V
+     - 1.50 V
+     - 1.46 V
+     - 1.55 V
      - standby bench, extracted ring
    * - Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row)
      - at most 1.6 V
-     - 1.47 V
-     - 1.42 V
-     - 1.51 V
+     - 1.52 V
+     - 1.44 V
+     - 1.60 V
      - supply_wake bench, extracted ring
    * - Largest sg13_lv gate over vdd on wake from standby, -40 and 125 C, vcc 2.625 V (project row)
      - at most 50 mV
      - 1.2 mV
-     - 0.8 mV
+     - 0.5 mV
      - 1.1 mV
      - supply_wake bench, extracted ring
    * - Preset taps at vdd 1.14 and 1.26 V
@@ -694,7 +694,7 @@ Plots
 .. figure:: plots/phase_noise_tt.png
    :width: 600
 
-   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of 058ccb4, extracted ring, ``make noise``).
+   Phase noise by source in the closed loop and of the free-running ring, an estimate from device noise and simulated sensitivities (loop bench at tt in the sign-off run of e2d6df8, extracted ring, ``make noise``).
 
 .. figure:: plots/ring_core_layout.png
    :width: 600
@@ -705,11 +705,10 @@ Open items
 ----------
 
 signoff/pending lists every row of the specification that is not yet met, with its best figure so far.
-At revision d804820 these are:
+At this revision these are:
 
-- integrated jitter at every corner, whose estimate is set by the noise of ring_tune and the bias cell on the tail bias lines, and which the temperature term raised (Design failures, Noise and jitter);
 - the static phase offset of the detector and pump at ss;
-- the phase buffers' own edge noise, which the jitter estimate does not count yet, and the kick charge of the ring's sensitivity run;
 - the loop model's oscillator gain, which is fitted over vctrl 0.4 to 0.8 V while the whole core's own gain at its lock point is up to 1.6 times larger;
+- the phase of the sensitivity run's double kick, the wake Vce of ring_tune's reference npn13G2 at ff and -40 C, which meets 1.6 V with no margin, and the length of the loop filter fault's rerun;
 - the logic's own wake in the lock run, the pump's slow enable, the preset hold, the lock test's comparator timing, a power-up with vcc before vdd, the standby deck's hand-written device lists, and three crossing cases.
 

@@ -19,28 +19,28 @@ The datasheet for integration is doc/datasheet.rst. The blocks, their ports and 
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on a clean clone of revision d804820 with an empty HOME, which ran `signoff run` on both configurations: signoff/ring_core.toml ended SIGNOFF PASS and signoff/rovphase.toml SIGNOFF OPEN (44 of 46 rows passed, and the three planted faults caught), in 16.2 minutes and 111.0 CPU minutes (user plus system) on 8 cores. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on clean clones with an empty HOME of two revisions with the same cells as this one: every row except the loop bench's from the run of 2aa9a49, whose loop bench at tt ran past its 30 minutes on failed operating points of the noise deck (mended in e2d6df8, Design failures, Noise and jitter), and the loop bench's rows (phase margin, bandwidth, relock, cold start, jitter, spur) from the run of e2d6df8, whose only other change is a 4 kOhm collector resistor in ring_tune's reference npn13G2 that failed the overlap row at ff and was taken back to 2 kOhm. Both runs ended SIGNOFF PASS for signoff/ring_core.toml and SIGNOFF OPEN for signoff/rovphase.toml. The clean-clone run of this revision itself was not finished when these figures were written. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
-| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 1.82 ps | 2.59 ps | 1.46 ps | ring bench, CI, extracted | met |
-| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 49.56 to 50.56% | 49.34 to 50.80% | 49.62 to 50.41% | ring bench, CI, extracted | met |
+| Adjacent phase spacing error, mean plus 3 sigma of 20 samples | at most 4 ps | 2.15 ps | 2.79 ps | 1.73 ps | ring bench, CI, extracted | met |
+| Duty cycle, 3 sigma of 20 samples | 48 to 52% | 49.36 to 50.51% | 49.15 to 50.79% | 49.50 to 50.39% | ring bench, CI, extracted | met |
 | Systematic phase spacing error of the core at 2.5 GHz, no mismatch (ring_core row) | at most 1 ps | 0.09 to 0.15 ps over the corners | | | core bench, CI, extracted | met |
-| Lowest frequency of the lowest band | at most 2.3 GHz | 1.089 GHz | 0.956 GHz | 1.341 GHz | tuning bench, CI, extracted | met |
-| Highest frequency of the highest band | at least 2.7 GHz | 4.534 GHz | 3.593 GHz | 5.790 GHz | tuning bench, CI, extracted | met |
-| Smallest overlap of adjacent bands | at least 0.5% | 4.51% | 2.58% | 5.58% | tuning bench, CI, extracted | met |
-| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.41 V | 1.35 V | 1.56 V | tuning bench, CI, extracted | met |
-| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 4.0 MHz/V | 6.3 MHz/V | 4.3 MHz/V | tuning bench, CI, extracted | met |
-| Phase margin, worst band (model) | at least 50 deg | 68.5 deg | 67.6 deg | 63.8 deg | loop bench, CI, extracted | met |
-| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 8.01 MHz | 7.13 MHz | 8.56 MHz | loop bench, CI, extracted | met |
+| Lowest frequency of the lowest band | at most 2.3 GHz | 1.121 GHz | 0.984 GHz | 1.354 GHz | tuning bench, CI, extracted | met |
+| Highest frequency of the highest band | at least 2.7 GHz | 4.600 GHz | 3.683 GHz | 5.831 GHz | tuning bench, CI, extracted | met |
+| Smallest overlap of adjacent bands | at least 0.5% | 5.22% | 3.31% | 6.23% | tuning bench, CI, extracted | met |
+| Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.40 V | 1.35 V | 1.54 V | tuning bench, CI, extracted | met |
+| Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 2.5 MHz/V | 5.2 MHz/V | 3.9 MHz/V | tuning bench, CI, extracted | met |
+| Phase margin, worst band (model) | at least 50 deg | 63.8 deg | 62.5 deg | 59.4 deg | loop bench, CI, extracted | met |
+| Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 8.64 MHz | 7.89 MHz | 9.04 MHz | loop bench, CI, extracted | met |
 | Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
-| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.7 us | 16.3 us | loop bench, CI, extracted | met |
-| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 11.16 ps | 11.46 ps | 8.98 ps | loop bench, CI, extracted ring (estimate) | unmet |
-| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -78.4 dBc | -75.6 dBc | -79.5 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
+| Cold start: bias wait, band search and lock (model, stretch) | at most 20 us | 16.4 us | 16.9 us | 16.3 us | loop bench, CI, extracted | met |
+| Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 2.31 ps | 2.37 ps | 2.40 ps | loop bench, CI, extracted ring (estimate) | met |
+| Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -80.1 dBc | -76.8 dBc | -81.8 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
-| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 48 | 90 | 47 | lock bench, CI, extracted | met |
-| Model against the settling run, 0.5 ns phase step | at most 20% | 3.7% | 5.7% | 2.8% | lock bench, CI, extracted | met |
-| Power, both supplies, in the transistor check run | at most 90 mW | 67.9 mW | | | lock bench, CI, extracted | met |
+| Lock, cycles held in the 20 ps window at the end of the settling run, with the transistor check run right | at least 32 | 44 | 62 | 48 | lock bench, CI, extracted | met |
+| Model against the settling run, 0.5 ns phase step | at most 20% | 3.5% | 4.1% | 2.7% | lock bench, CI, extracted | met |
+| Power, both supplies, in the transistor check run | at most 90 mW | 71.1 mW | | | lock bench, CI, extracted | met |
 | Logic testbench: failed checks, cases passed, unknown outputs after reset | 0, at least 6, 0 | 0, 22, 0 | | | logic bench, CI (no corner) | met |
 | Routed logic: worst setup and hold slack at the slow and fast corners with 5% derate, route violations | at least 0 ns, at least 0 ns, 0 | 2.18 ns, 0.11 ns, 0 | | | flow bench, CI (no corner) | met |
 | UP to DN match, vctrl 0.4 to 0.8 V | at most 2% | 0.04% | 1.09% | 0.09% | pump bench, CI, schematic | met |
@@ -51,16 +51,16 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Divider range | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | 1.2 to 3.8 GHz | divider bench, CI, schematic (the ends of the sweep) | met |
 | Largest LV gate voltage over vdd in cml2cmos, powered down, settled, -40 and 125 C, vcc 2.625 V (project row) | at most 0 mV | -0.000015 mV | -0.000004 mV | -0.00005 mV | cml2cmos_off bench, CI, schematic | met |
 | Largest LV gate voltage in cml2cmos while vcc is up and vdd still off (project row) | at most 1.26 V | 0.41 V | 0.48 V | 0.35 V | cml2cmos_off bench, CI, schematic | met |
-| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 0.66 V | 0.62 V | 0.71 V | standby bench, CI, extracted | met |
+| Largest npn13G2 Vce in standby, -40 and 125 C, vcc 2.625 V | at most 1.6 V | 1.50 V | 1.46 V | 1.55 V | standby bench, CI, extracted | met |
 | Largest LV gate above vdd in standby | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
 | Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.426 to 0.764 V | 0.432 to 0.775 V | 0.422 to 0.755 V | preset_taps bench, CI, schematic | met |
 | Move of either end tap over the last 0.25 us of that run (project row) | at most 0.5 mV | 0.030 mV | 0.050 mV | 0.013 mV | preset_taps bench, CI, schematic | met |
-| Band kept at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 4.78% | 3.08% | 5.15% | drift bench, CI, extracted | met |
-| Band kept at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | 7.87% | 10.85% | 7.15% | drift bench, CI, extracted | met |
-| Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row) | at least 0% | 4.86% | 2.27% | 5.21% | drift bench, CI, extracted | met |
-| Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row) | at most 2% | 1.29% | 1.47% | 1.59% | drift bench, CI, extracted | met |
-| Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 1.47 V | 1.42 V | 1.51 V | supply_wake bench, CI, extracted | met |
-| Largest sg13_lv gate over vdd on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 50 mV | 1.2 mV | 0.8 mV | 1.1 mV | supply_wake bench, CI, extracted | met |
+| Band kept at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 2.67% | 7.95% | 2.77% | drift bench, CI, extracted | met |
+| Band kept at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | 11.15% | 5.85% | 10.45% | drift bench, CI, extracted | met |
+| Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row) | at least 0% | 2.68% | 5.81% | 2.80% | drift bench, CI, extracted | met |
+| Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row) | at most 2% | 1.25% | 1.45% | 1.54% | drift bench, CI, extracted | met |
+| Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 1.52 V | 1.44 V | 1.60 V | supply_wake bench, CI, extracted | met |
+| Largest sg13_lv gate over vdd on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 50 mV | 1.2 mV | 0.5 mV | 1.1 mV | supply_wake bench, CI, extracted | met |
 
 At 2.5 GHz the extracted ring runs in band 9 at tt (vctrl 0.60 V), band 12 at ss and band 6 at ff, with an oscillator gain of 935 MHz/V at tt (865 at ss, 1043 at ff). The loop filter is 5.0 kOhm with 70.1 pF and 1.8 pF, and Icp is 61.2 uA at tt. Its measured gain (up to 1889 MHz/V in band 15 at tt and 2623 MHz/V at ff) keeps the phase margin at 63.8 deg or more and the bandwidth at 8.6 MHz or less (loop bench, CI).
 
@@ -82,45 +82,46 @@ ring_tune's band DAC keeps every unit source on, with its source at vss as the r
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
-Four slips that a designer could make are planted in copies of the project by the sign-off, and each is caught (CI): the band search's fifth window keeping the farther code (logic bench), the loop filter's C1 units sized for a tenth of its value (the filter bench's capacitance at 1 kHz falls from 71.9 pF to 8.9 pF at tt in an ngspice run of the filter deck on the patched cell, and the model's phase margin to 20.6 deg at tt in a `signoff sim` of the patched copy), the clamp on a cml2cmos gate tied to vcc (the settled gate rise), and the ring's crossing left out of the drawn core (LVS). The patches are in tests/faults.
+Four slips that a designer could make are planted in copies of the project by the sign-off, and each is caught (CI): the band search's fifth window keeping the farther code (logic bench), the loop filter's C1 units sized for a tenth of its value (caught on the model's phase margin, which fell to 22.4, 23.9 and 18.8 deg at tt, ss and ff in a `signoff sim` of the loop bench on the patched copy of dd2ea1c; the fault's rerun is the whole loop bench at three corners, because the specification's rows take the model, jitter and spur figures from that one bench), the clamp on a cml2cmos gate tied to vcc (the settled gate rise), and the ring's crossing left out of the drawn core (LVS). The patches are in tests/faults.
 
 ### Jitter, spur and supply
 
-The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It misses the row by about three times, and the ring's tail reference is most of it: ring_tune and the bias cell reach the ring through the two tail bias lines, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so the noise from 1 to 3 MHz is hardly suppressed. The ring core's own devices (pairs, tails and loads) give 1.65 ps at tt. The three attempts on ring_tune and the loop, made on the earlier core, are in Design failures (Noise and jitter).
+The jitter is an estimate from device noise and simulated sensitivities, made by the loop bench at each corner on the extracted ring at the centre band's 2.5 GHz vctrl (method in the datasheet, Phase noise and jitter). It meets the row at every corner, with the largest figure 2.40 ps against 3.5 ps, but misses the 2 ps goal.
 
-The estimate rose from 9.48 to 11.16 ps at tt with the drain-steered DAC and the temperature term. A loop bench run at tt without the temperature pair (the DAC's fixed main share raised to keep the split) gave 9.85 ps, with ring_tune 7.26 ps and the bias cell 6.42 ps, so the unswitched units add about 0.4 ps and the temperature term about 1.3 ps. The pair compares a PTAT voltage on rppd (0.45 V at 27 C) with an npn13G2 Vbe, so a relative change of the PTAT reference current moves its input difference by nearly that share of 0.45 V and steers current between the ring's two sides, where the DAC's own units move both sides together. The temperature term belongs behind the low-pass of the tail reference that the jitter row needs.
+ring_tune reaches the ring through the two tail bias lines, and the loop's gain is only about 2.5 at 1 MHz at the centre band, so its noise from 1 to 3 MHz is hardly suppressed. Until this revision ring_tune and the bias cell gave 7.61 and 7.97 ps of the 11.16 ps at tt (CI of dd2ea1c). The band and temperature currents now reach the output mirrors' gates through a low-pass of about 60 kHz (500 kOhm of rppd, 5 pF of cap_cmim to vcc), whose resistor a switch shorts while ``locked`` is low, so that band steps and wakes settle in tens of ns. The output mirrors are 1:16, degenerated by 0.3 V, and feed line diodes of twice the former current, so every source after the filter is half as strong against the line current. The fine pair takes its tail from a filtered copy of the reference and sinks its currents from the lines through 1:1 nmos mirrors after the filters. The temperature term now feeds the references ahead of the filters. ring_tune stays on vcc and vbn in standby, so the filters stay charged, and pmos switches in its output mirrors' drains give the tails their current with ``ring_en``, ahead of the ring's slow supply (Design failures, Noise and jitter).
 
 | Part of the jitter (ps rms, 1 to 78 MHz) | tt | ss | ff |
 |---|---|---|---|
-| ring, all | 11.15 | 11.44 | 8.97 |
-| ring: ring_tune, through the bias lines | 7.61 | 8.20 | 7.07 |
-| ring: bias cell, through ring_tune and the bias lines | 7.97 | 7.76 | 5.35 |
-| ring: switching pairs | 1.19 | 1.29 | 0.88 |
-| ring: tails | 0.89 | 1.02 | 0.82 |
-| ring: loads | 0.72 | 0.71 | 0.69 |
-| ring: phase and divider buffers, supply switch | 0.15 | 0.21 | 0.08 |
-| charge pump | 0.40 | 0.54 | 0.31 |
-| loop filter | 0.37 | 0.38 | 0.37 |
-| receiver, dividers and detector, edge noise | 0.21 | 0.38 | 0.13 |
+| ring, all | 2.24 | 2.24 | 2.34 |
+| ring: ring_tune, through the bias lines | 1.42 | 1.36 | 1.87 |
+| ring: bias cell, through ring_tune and the bias lines | 0.18 | 0.16 | 0.08 |
+| ring: switching pairs | 1.26 | 1.34 | 0.89 |
+| ring: tails | 0.89 | 0.89 | 0.83 |
+| ring: loads | 0.76 | 0.73 | 0.71 |
+| ring: phase and divider buffers, supply switch | 0.07 | 0.12 | 0.04 |
+| phase buffers, own edge noise at the samplers (after the loop) | 0.017 | 0.018 | 0.016 |
+| charge pump | 0.38 | 0.53 | 0.30 |
+| loop filter | 0.37 | 0.39 | 0.38 |
+| receiver, dividers and detector, edge noise | 0.21 | 0.37 | 0.13 |
 | reference clock, -150 dBc/Hz floor (input condition) | 0.09 | 0.10 | 0.09 |
-| total | 11.16 | 11.46 | 8.98 |
+| total | 2.31 | 2.37 | 2.40 |
 
-The free-running ring's phase noise at 1 MHz is -74.6 dBc/Hz at tt (estimate, loop bench, CI). With the ring level's 62.95 mW (Power by block), the usual figure of merit L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) is -124.6 dBc/Hz, against about -150 to -165 dBc/Hz reported for ring oscillators. The ring core's own devices carry about 2% of the ring's jitter power, which on the same spectrum would be about -141 dBc/Hz.
+With the power of the lock bench at tt (71.1 mW), the PLL figure of merit 10 log(jitter^2 x power / 1 mW) is -214.2 dB at tt (-214.0 and -213.9 dB with the same power at ss and ff). The free-running ring's phase noise at 1 MHz is -89.3 dBc/Hz at tt (estimate, loop bench, CI of e2d6df8).
 
-The kick run's double kick read 1.06, 1.05 and 1.17 of the fitted shift at tt, ss and ff, inside the bench's 0.8 to 1.25 bound, where the 1 fC kick is a quarter of its former size against the four-times node capacitance (signoff/pending).
+Every kick of the sensitivity run now moves its node by 7 mV, its charge the node's capacitance at the kick's phase from an S-parameter run of the held ring. The double kick reads 1.01, 1.06 and 1.12 of the fitted shift at tt, ss and ff, inside the bench's 0.8 to 1.25 bound (signoff/pending lists the phase of the double kick).
 
-The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 40.3 uV at tt, and the static offset -2.67 ps (fb ahead of ref).
+The reference spur comes from the detector, pump, filter and preset on transistors in lock: the fb edge is moved to the skew where the net charge on vctrl in a cycle is zero (the static offset of the real cells with the preset's leakage), and the fundamental of the vctrl ripple over whole cycles is turned into the spur by narrowband FM with the ring's gain from the same loop bench run. The ripple is 34.3 uV at tt, and the static offset -3.62 ps (fb ahead of ref, CI of e2d6df8).
 
-The tuning bench measures the ring's frequency per volt of each supply near 2.5 GHz, and the loop model of the same corner turns it into the peak-to-peak jitter of 10 mV of sine ripple (CI, extracted ring):
+The tuning bench measures the ring's frequency per volt of each supply near 2.5 GHz, and the loop model of the same corner turns it into the peak-to-peak jitter of 10 mV of sine ripple (CI of 2aa9a49, extracted ring):
 
 | Supply | tt | ss | ff |
 |---|---|---|---|
-| vdd pushing (MHz/V) | 4.0 | 6.3 | 4.3 |
-| vcc pushing (MHz/V) | 28.7 | 33.0 | 27.2 |
-| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 1.9, 1.1, 0.1 | 2.4, 1.7, 0.2 | 2.3, 1.1, 0.1 |
-| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 13.4, 7.7, 0.7 | 12.5, 8.8, 0.9 | 14.4, 7.2, 0.7 |
+| vdd pushing (MHz/V) | 2.5 | 5.2 | 3.9 |
+| vcc pushing (MHz/V) | 15.4 | 2.9 | 22.6 |
+| 10 mV on vdd at 1, 5 and 50 MHz (ps peak to peak) | 1.2, 0.7, 0.1 | 2.0, 1.5, 0.1 | 2.1, 1.1, 0.1 |
+| 10 mV on vcc at 1, 5 and 50 MHz (ps peak to peak) | 7.6, 4.3, 0.4 | 1.1, 0.8, 0.1 | 12.1, 6.2, 0.6 |
 
-The rest of the vdd pushing comes through vmid and the ring level's own vdd pins, and was not split further. Ripple on vcc near the loop bandwidth is now the largest deterministic jitter of the design. vcc pushing, which has no row, rose from 13 to about 30 MHz/V at tt and ss. Its cause was not isolated: the DAC's total current follows vcc by about 3% over 0.25 V at ss in both the old and the new DAC (operating points of the tuning deck).
+The rest of the vdd pushing comes through vmid and the ring level's own vdd pins, and was not split further. Ripple on vcc near the loop bandwidth is the largest deterministic jitter of the design. vcc pushing, which has no row, fell from about 30 to 15.4, 2.9 and 22.6 MHz/V at tt, ss and ff with the filtered tail reference, whose filter capacitors and output mirrors sit on vcc; its cause was not isolated further.
 
 ![Phase noise by source at tt, estimate](doc/plots/phase_noise_tt.png)
 
