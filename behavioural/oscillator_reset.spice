@@ -7,7 +7,7 @@
 .param slope = {(f_high - f_low) / 0.4} curve = {(f_high - 2 * f_mid + f_low) / 0.08}
 .param sharp = {2.2 * ratio / (6.2831853 * f_ref * edge)}
 
-* gate of the ring_tune vctrl pair, 320 um x 1 um sg13_hv_pmos, 0.54 pF at 0.6 V at tt
+* gate of the ring_tune vctrl pair, cin as the loop bench measures it at the lock voltage
 cgate vctrl vss {cin}
 
 * divider reset, 1 while div_rst is high

@@ -4,6 +4,7 @@ sensitivities, and the reference spur (loop), or the settling run with the behav
 cycles of the whole transistor core in its place (lock)."""
 
 import dataclasses
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -82,8 +83,29 @@ def pump_and_filter(corner, state):
     r, c1, c2 = np.exp(fit.x)
     if np.max(np.abs(fit.fun)) > 0.05:
         raise spice.SimulationError("the loop filter does not fit R in series with C1, and C2")
-    # the fine pair's gate sits on vctrl beside C2
-    return icp, (r, c1, c2 + spur.RING_GATE), seconds + more
+    return icp, (r, c1, c2), seconds + more
+
+
+def fine_gate(corner, state, volts):
+    """Capacitance of ring_tune's fine pair on vctrl at volts, which sits beside the loop filter's C2.
+
+    The operating point is tried from ngspice's own start and then from the bias state as guesses, because each
+    failed at one corner of three (guesses at tt and ss, none at ff)."""
+    failures = []
+    for name, guesses in (("fine_gate", ""), ("fine_gate_guessed", state)):
+        try:
+            values, _, _ = spice.run(corner, name, decks.fine_gate(guesses, volts), levels=[])
+        except spice.SimulationError as failure:
+            failures.append(str(failure))
+            continue
+        if "gate_f" not in values:
+            failures.append(f"{name}: no gate_f printed")
+            continue
+        gate = values["gate_f"]
+        if not (math.isfinite(gate) and 1e-15 < gate < 5e-12):
+            raise spice.SimulationError(f"a fine pair gate of {gate} F on vctrl")
+        return gate
+    raise spice.SimulationError("the fine pair's gate has no operating point: " + "; ".join(failures))
 
 
 def loop_mode(corner):
@@ -105,6 +127,10 @@ def loop_mode(corner):
     if not holding:
         raise spice.SimulationError("no band holds 2.5 GHz")
     centre = min(holding, key=lambda code: abs((low[code] + high[code]) / 2 - TARGET))
+    volts = TUNES[0] + (TARGET - low[centre]) / gains[centre]
+    # the fine pair's gate, taken at the centre band's lock voltage for every band, sits on vctrl beside C2
+    gate = fine_gate(corner, state, volts)
+    c2 += gate
     chosen = {int(np.argmax(gains)), int(np.argmin(gains)), centre}
     margins, bandwidths = [], []
     for code in sorted(chosen):
@@ -117,9 +143,8 @@ def loop_mode(corner):
     relock_us, coldstart_us = wake_times(corner, state, low, high, icp, (r, c1, c2))
 
     # jitter and spur at the centre band's lock voltage
-    volts = TUNES[0] + (TARGET - low[centre]) / gains[centre]
     loop = Loop(icp=icp, kvco=gains[centre], r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
-    ripple = spur.measure(corner, state, volts, icp)
+    ripple = spur.measure(corner, state, volts, icp, gate)
     estimate = jitter(corner, state, centre, volts, vmid, loop, ripple)
 
     figure("phase_margin_deg", measure.worst(margins, largest=False))
@@ -130,7 +155,8 @@ def loop_mode(corner):
     figure("icp_ua", icp * 1e6)
     figure("filter_r_kohm", r / 1e3)
     figure("filter_c1_pf", c1 * 1e12)
-    figure("filter_c2_pf", c2 * 1e12)
+    figure("filter_c2_pf", (c2 - gate) * 1e12)
+    figure("fine_gate_pf", gate * 1e12)
     figure("relock_us", relock_us * 1e6)
     figure("coldstart_us", coldstart_us * 1e6)
     for name, value in estimate.items():
@@ -324,7 +350,8 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     figure("f_start_ghz", begin / 1e9)
     icp, (r, c1, c2), _ = pump_and_filter(corner, state)
     volts = settling.lock_voltage(points, TARGET)
-    loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
+    gate = fine_gate(corner, state, volts)
+    loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2 + gate, n=N, f_ref=F_REF)
 
     print("# transistor run: whole pll_core from its operating point at the 2.5 GHz vctrl, no reference", file=sys.stderr)
     core_state = start.for_instance(state, "xcore.xbias")
@@ -358,8 +385,8 @@ def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     core = dataclasses.replace(corner, folder=corner.folder / "core")
     core.folder.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling.run, corner, tap, points, delay, state, error, tstop=WAIT + needed / F_REF,
-                              wait=WAIT)
+        settled = pool.submit(settling.run, corner, tap, points, delay, state, gate, error,
+                              tstop=WAIT + needed / F_REF, wait=WAIT)
         checked_run = pool.submit(check_run, core, band, tap, volts, core_state, ref_delay, cycles)
         times, errors, vctrl, settling_seconds = settled.result()
         count_ok, sign_ok, checked, power, blocks, check_seconds = checked_run.result()
@@ -401,6 +428,7 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     figure("band_code", band)
     figure("preset_tap", tap)
     volts = settling.lock_voltage(points, TARGET)
+    gate = fine_gate(corner, state, volts)
     _, _, delay, _, _ = probe_run(corner, band, tap, volts, start.for_instance(state, "xcore.xbias"))
 
     sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)
@@ -411,7 +439,8 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     # the filter's capacitors start charged to the tap, which the .ic on vctrl alone leaves behind their series
     # resistance
     charged = settling.capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", settling.tap_voltage(tap))
-    body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, vvp=vvp.name, state=charged)
+    body = wake.deck(band, tap, points, delay, corner.vdd, release, standby_falls, tstop, gate, vvp=vvp.name,
+                     state=charged)
     _, _, seconds = spice.run(spice.core_folded(corner), "wake", body, levels=["behavioural/oscillator_reset.spice"],
                               kit=kit)
     table = spice.read_table(corner.folder / "wake_waves.txt", wake.WAVES)

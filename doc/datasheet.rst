@@ -484,7 +484,7 @@ The figures below come from ``.ci/run`` on clean clones with an empty HOME (the 
      - 858 MHz/V
      - 1044 MHz/V
      - loop bench, extracted ring
-   * - Pump current, filter R, C1, C2
+   * - Pump current, filter R, C1, C2, fine pair gate on vctrl
      -
      - 61.2 uA, 5.01 kOhm, 70.1 pF, 2.35 pF
      - 72.4 uA, 5.62 kOhm, 77.1 pF, 2.53 pF

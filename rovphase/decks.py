@@ -234,6 +234,30 @@ echo "points = $&points"
 """
 
 
+def fine_gate(state, volts, code=8, frequency=1e6):
+    """ring_tune on the bias cell with vctrl at volts from a source with an AC part, vmid from filter_preset and
+    locked high, for the capacitance that the fine pair's gate puts on vctrl, printed as gate_f. The preset's
+    comparator input, a few fF, is on vctrl too. state holds the bias core's .ic lines (instance xbias), used as
+    guesses of the operating point."""
+    bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {code >> bit & 1}}}" for bit in range(4))
+    guesses = state.replace(".ic ", ".nodeset ")
+    bias = spice.BIAS.replace("vicmp vdd icmp_ref 0\n", "")
+    return f"""
+{bias}
+xpreset vdd 0 icmp_ref 0 0 0 0 vdd vctrl vmid cmp_out filter_preset
+{bits}
+vlocked locked 0 {{vdd}}
+vtune vctrl 0 dc {volts:.6g} ac 1
+xtune vcc vdd 0 vbn en locked band0 band1 band2 band3 vctrl vmid vb_main vb_interp ring_tune
+{guesses}
+.control
+ac lin 1 {frequency:g} {frequency:g}
+let gate = -imag(i(vtune)) / (2 * pi * {frequency:g})
+echo "gate_f = $&gate"
+.endc
+"""
+
+
 def preset_hold(state, vdd, codes=range(TAPS)):
     """vctrl that the preset's hold buffer gives at each code, with the loop filter on vctrl and the bias cell's own
     comparator current, printed as held_CODE. state holds the bias core's .ic lines (instance xbias)."""

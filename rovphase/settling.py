@@ -167,7 +167,7 @@ echo "points = $&points"
 """
 
 
-def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, state="", step=100e-12):
+def deck(tap, points, delay, ref_delay, phase, release, tstop, vdd, gate, state="", step=100e-12):
     ties = {"rst_n": "high", "bias_en": "high", "cp_en": "high", "hold": "low", "div_rst": "low",
             **{f"preset{bit}": "high" if tap >> bit & 1 else "low" for bit in range(4)}}
     tie_cells = "\n".join(f"xtie_{name} {name} vdd 0 sg13g2_tie{'hi' if level == 'high' else 'lo'}"
@@ -188,7 +188,7 @@ xrsrc src ref_in 0 rppd w=2e-6 l=1.5e-6 b=0 m=1
 {BLOCKS}
 
 * oscillator and dividers
-xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}\n+ release={release:.6e}
+xosc vdd 0 vctrl fb oscillator f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e} phase={phase:.8f}\n+ release={release:.6e} cin={gate:.6g}
 cvmid vmid 0 100f
 
 {WIRES}
@@ -213,9 +213,11 @@ echo "points = $&points"
 """
 
 
-def run(corner, tap, points, delay, bias, error=0.5e-9, tstop=1.25e-6, wait=20e-9, step=100e-12, name="settling"):
+def run(corner, tap, points, delay, bias, gate, error=0.5e-9, tstop=1.25e-6, wait=20e-9, step=100e-12,
+        name="settling"):
     """Run the settling deck from the preset tap with this initial phase error (positive: fb lags). bias holds
-    the .ic lines of the bias core (instance xbias) from start.bias_state.
+    the .ic lines of the bias core (instance xbias) from start.bias_state, and gate the capacitance of ring_tune's
+    fine pair on vctrl.
 
     Returns (times, errors, vctrl at each reference edge, CPU seconds of both runs).
     """
@@ -233,7 +235,7 @@ def run(corner, tap, points, delay, bias, error=0.5e-9, tstop=1.25e-6, wait=20e-
     phase, release = start_phase(wait + latency + error, frequency, delay)
     state = capacitor_states(corner.netlist.read_text(), "loop_filter", "xfilter", tap_voltage(tap))
     state += "\n" + bias
-    body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, state, step)
+    body = deck(tap, points, delay, ref_delay, phase, release, tstop, corner.vdd, gate, state, step)
     _, _, seconds = spice.run(corner, name, body, levels=["behavioural/oscillator.spice"], kit=kit)
     table = spice.read_table(corner.folder / "settling_waves.txt", ["ref", "fb", "vctrl", "src"])
     reference = measure.rising_edges(table["time"], table["ref"], corner.vdd / 2)

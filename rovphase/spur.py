@@ -18,9 +18,6 @@ KIT = ["sg13g2_tiehi", "sg13g2_tielo"]
 STEP = 10e-12
 # ref rises a quarter period into every cycle, so that cycles, and runs, begin and end between pulses
 EDGE = PERIOD / 4
-# gate of ring_tune's fine pair seen from vctrl, 0.15 to 0.68 pF over 0.4 to 0.8 V and 0.54 pF at 0.6 V in an
-# ac run at tt
-RING_GATE = 0.54e-12
 # cycles before the charge is read in the first run and in later runs, and cycles read
 SETTLE = 3
 CHANGE = 1
@@ -159,9 +156,9 @@ def opening(netlist, state, volts):
 """
 
 
-def body(name, vdd, volts, skew, cycles, start, tap=None, step=STEP):
+def body(name, vdd, volts, skew, cycles, start, gate, tap=None, step=STEP):
     """Bias, detector, pump, loop filter and preset of pll_core at vctrl = volts, for some reference cycles with fb
-    lagging ref by skew.
+    lagging ref by skew, with the fine pair's gate capacitance (F) of ring_tune on vctrl.
 
     start holds the .ic lines of the run (opening, or continued from a run before). The run writes NAME_waves.txt
     and its final state NAME_state.ic.
@@ -170,6 +167,8 @@ def body(name, vdd, volts, skew, cycles, start, tap=None, step=STEP):
         raise spice.SimulationError(f"a lock voltage of {volts} V is outside the tuning range")
     if not (math.isfinite(skew) and abs(skew) < EDGE / 2):
         raise spice.SimulationError(f"a skew of {skew} s is not a static offset")
+    if not (math.isfinite(gate) and 0 < gate < 5e-12):
+        raise spice.SimulationError(f"a gate capacitance of {gate} F is not the fine pair's")
     tap = nearest_tap(volts) if tap is None else tap
     high = ["bias_en", "cp_en", *(f"preset{bit}" for bit in range(4) if tap >> bit & 1)]
     low = ["div_rst", "hold", *(f"preset{bit}" for bit in range(4) if not tap >> bit & 1)]
@@ -195,7 +194,7 @@ vpump pump_out vctrl 0
 xfilter vctrl 0 loop_filter
 xpreset vdd 0 icmp_ref {nets["hold"]} {preset} preset_out vmid cmp_out filter_preset
 vpreset preset_out vctrl 0
-xring_gate vctrl 0 cparasitic C={RING_GATE:g}
+xring_gate vctrl 0 cparasitic C={gate:.6g}
 
 {settling.WIRES}
 
@@ -261,12 +260,12 @@ class Run:
         return float(np.mean(self.leaks[-CYCLES:]))
 
 
-def simulate(corner, name, volts, skew, cycles, start, tap=None, step=STEP):
+def simulate(corner, name, volts, skew, cycles, start, gate, tap=None, step=STEP):
     """One run, recorded in spur_runs.txt. Returns its skew, the net charge of each cycle, its waveforms, CPU
     seconds and the preset's charge of each cycle."""
     (corner.folder / f"{name}_waves.txt").unlink(missing_ok=True)
     (corner.folder / f"{name}_state.ic").unlink(missing_ok=True)
-    _, _, seconds = spice.run(corner, name, body(name, corner.vdd, volts, skew, cycles, start, tap, step), levels=[],
+    _, _, seconds = spice.run(corner, name, body(name, corner.vdd, volts, skew, cycles, start, gate, tap, step), levels=[],
                               kit=KIT)
     table = spice.read_table(corner.folder / f"{name}_waves.txt", WAVES)
     stop = cycles * PERIOD
@@ -310,9 +309,9 @@ def next_skew(runs, icp):
     return last.skew - last.charge * (last.skew - other.skew) / (last.charge - other.charge)
 
 
-def measure(corner, state, volts, icp, tap=None, settle=SETTLE, step=STEP):
+def measure(corner, state, volts, icp, gate, tap=None, settle=SETTLE, step=STEP):
     """Static offset, residual net charge on vctrl, the preset's share of it, pulse widths and ripple at the lock
-    voltage volts. icp is the pump current and state holds the bias core's .ic lines for instance xbias.
+    voltage volts. icp is the pump current, gate the fine pair's gate capacitance on vctrl, and state holds the bias core's .ic lines for instance xbias.
 
     The first run, at zero skew, settles for some cycles before its charge is read. Each later run continues from
     the state of the run before at the skew of next_skew. Once the charge has changed sign the skew comes from the
@@ -321,11 +320,11 @@ def measure(corner, state, volts, icp, tap=None, settle=SETTLE, step=STEP):
     if not (math.isfinite(icp) and 1e-6 < icp < 1e-3):
         raise measures.MeasurementError(f"a pump current of {icp} A")
     opened = opening(corner.netlist.read_text(), state, volts)
-    runs = [simulate(corner, "spur_1", volts, 0.0, settle + CYCLES, opened, tap, step)]
+    runs = [simulate(corner, "spur_1", volts, 0.0, settle + CYCLES, opened, gate, tap, step)]
     while len(runs) < RUNS and (len(runs) == 1 or abs(runs[-1].charge) > RESIDUAL * icp * 1e-12):
         start = continued(corner, f"spur_{len(runs)}")
         runs.append(simulate(corner, f"spur_{len(runs) + 1}", volts, next_skew(runs, icp), CHANGE + CYCLES, start,
-                             tap, step))
+                             gate, tap, step))
 
     last = runs[-1]
     if abs(last.charge) > LIMIT * icp * 1e-12:

@@ -58,7 +58,7 @@ def writes(pairs, first, spacing):
     return events
 
 
-def deck(band, tap, points, delay, vdd, release, wake, tstop, step=100e-12, vvp="ctrl_cosim.vvp", state=""):
+def deck(band, tap, points, delay, vdd, release, wake, tstop, gate, step=100e-12, vvp="ctrl_cosim.vvp", state=""):
     """The wake deck: reset released at release, band and preset written after it, standby falling at wake. state
     holds further .ic lines (the loop filter's capacitors at the tap).
 
@@ -111,6 +111,7 @@ abridge_out [{digital_out}] [{analog_out}] from_logic
 
 * oscillator and dividers
 xosc vdd 0 vctrl div_rst fb oscillator_reset f_low={low:.6e} f_mid={middle:.6e} f_high={high:.6e} delay={delay:.4e}
++ cin={gate:.6g}
 cvmid vmid 0 100f
 
 {settling.WIRES}

@@ -126,7 +126,7 @@ def netlist_lines(deck):
 
 
 def test_settling_decks_run_once():
-    body = settling.deck(6, POINTS, 0.5e-9, 19.96e-9, 0.3, 18e-9, 0.9e-6, 1.2)
+    body = settling.deck(6, POINTS, 0.5e-9, 19.96e-9, 0.3, 18e-9, 0.9e-6, 1.2, 0.5e-12)
     for deck in (body, settling.receiver(1.2)):
         lines = netlist_lines(deck)
         assert not [line for line in lines if line.startswith(".meas")]

@@ -141,7 +141,7 @@ def test_integral_refuses_a_window_outside_the_record():
 def test_measure_refuses_a_bad_pump_current():
     for icp in (math.nan, 0.0, -61e-6, 1.0):
         with pytest.raises(MeasurementError):
-            spur.measure(None, "", 0.6, icp)
+            spur.measure(None, "", 0.6, icp, 0.5e-12)
 
 
 def fake_run(times, waves):
@@ -160,7 +160,7 @@ def test_run_charge_adds_the_preset_to_the_pump(tmp_path, monkeypatch):
     preset = np.full_like(times, 2e-9)
     waves = [np.full_like(times, 0.6), pump, preset, up, up]
     monkeypatch.setattr(spur.spice, "run", fake_run(times, waves))
-    result = spur.simulate(corner, "spur_1", 0.6, 0.0, 5, "")
+    result = spur.simulate(corner, "spur_1", 0.6, 0.0, 5, "", 0.5e-12)
     pulses = 60e-6 * 150e-12 - 59e-6 * 152e-12
     assert result.charge == pytest.approx(pulses + 2e-9 * PERIOD, rel=1e-3)
     assert result.leak == pytest.approx(2e-9 * PERIOD, rel=1e-6)
@@ -173,10 +173,10 @@ def test_run_refuses_a_short_or_broken_record(tmp_path, monkeypatch):
     waves = [np.full_like(times, 0.6)] + [np.zeros_like(times)] * 4
     monkeypatch.setattr(spur.spice, "run", fake_run(times, waves))
     with pytest.raises(SimulationError):
-        spur.simulate(corner, "spur_1", 0.6, 0.0, 5, "")
+        spur.simulate(corner, "spur_1", 0.6, 0.0, 5, "", 0.5e-12)
     waves[1] = np.where(times > 2 * PERIOD, np.nan, 0.0)
     with pytest.raises(SimulationError):
-        spur.simulate(corner, "spur_1", 0.6, 0.0, 4, "")
+        spur.simulate(corner, "spur_1", 0.6, 0.0, 4, "", 0.5e-12)
 
 
 # skew correction
@@ -217,7 +217,7 @@ def deck_lines(deck):
 
 @pytest.mark.parametrize("volts, tap", [(0.6, 8), (0.45, 1), (0.75, 14)])
 def test_deck_wires_the_blocks_as_pll_core(volts, tap):
-    deck = spur.body("spur_1", 1.2, volts, -3e-12, 4, ".ic v(xbias.nbias)=0.72")
+    deck = spur.body("spur_1", 1.2, volts, -3e-12, 4, ".ic v(xbias.nbias)=0.72", 0.5e-12)
     lines = deck_lines(deck)
     ties = {"vss": "0", "bias_en": "tie_high", "cp_en": "tie_high", "div_rst": "tie_low", "hold": "tie_low",
             **{f"preset{bit}": "tie_high" if tap >> bit & 1 else "tie_low" for bit in range(4)}}
@@ -246,7 +246,7 @@ def source_delay(line):
 
 @pytest.mark.parametrize("skew", [-4e-12, 2.5e-12])
 def test_deck_delays_fb_by_the_skew(skew):
-    deck = spur.body("spur_2", 1.2, 0.6, skew, 4, "")
+    deck = spur.body("spur_2", 1.2, 0.6, skew, 4, "", 0.5e-12)
     ref = next(line for line in deck.splitlines() if line.startswith("vref "))
     fb = next(line for line in deck.splitlines() if line.startswith("vfb "))
     assert source_delay(fb) - source_delay(ref) == pytest.approx(skew, abs=1e-16)
@@ -258,7 +258,18 @@ def test_deck_delays_fb_by_the_skew(skew):
 @pytest.mark.parametrize("volts, skew", [(1.4, 0.0), (math.nan, 0.0), (0.6, math.inf), (0.6, 2e-9)])
 def test_deck_refuses_settings_out_of_lock(volts, skew):
     with pytest.raises(SimulationError):
-        spur.body("spur_1", 1.2, volts, skew, 4, "")
+        spur.body("spur_1", 1.2, volts, skew, 4, "", 0.5e-12)
+
+
+@pytest.mark.parametrize("gate", [math.nan, 0.0, -0.5e-12, 5e-12])
+def test_deck_refuses_a_gate_that_is_not_the_fine_pair(gate):
+    with pytest.raises(SimulationError):
+        spur.body("spur_1", 1.2, 0.6, 0.0, 4, "", gate)
+
+
+def test_deck_puts_the_gate_on_vctrl():
+    deck = spur.body("spur_1", 1.2, 0.6, 0.0, 4, "", 0.54e-12)
+    assert "xring_gate vctrl 0 cparasitic C=5.4e-13" in deck
 
 
 def test_continued_state_keeps_the_nodes_of_transistors_and_capacitors(tmp_path):

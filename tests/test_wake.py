@@ -82,7 +82,7 @@ def test_timeline_refuses_a_failed_wake(change):
 
 
 def test_wake_deck_runs_once():
-    deck = wake.deck(8, 12, (2.26e9, 2.42e9, 2.58e9), 0.52e-9, VDD, 40e-9, 2.3e-6, 4.1e-6)
+    deck = wake.deck(8, 12, (2.26e9, 2.42e9, 2.58e9), 0.52e-9, VDD, 40e-9, 2.3e-6, 4.1e-6, 0.5e-12)
     netlist, control = deck.split(".control", 1)
     assert not [line for line in netlist.splitlines() if line.strip().lower().startswith(".meas")]
     assert control.split().count("run") == 1 and 'echo "points = $&points"' in control
@@ -90,7 +90,7 @@ def test_wake_deck_runs_once():
 
 def test_wake_deck_takes_the_filter_state():
     state = ".ic v(xfilter.xc1a.1)=0.6980 v(xfilter.xc2.1)=0.6980"
-    deck = wake.deck(8, 12, (2.26e9, 2.42e9, 2.58e9), 0.52e-9, VDD, 40e-9, 2.3e-6, 4.1e-6, state=state)
+    deck = wake.deck(8, 12, (2.26e9, 2.42e9, 2.58e9), 0.52e-9, VDD, 40e-9, 2.3e-6, 4.1e-6, 0.5e-12, state=state)
     netlist = deck.split(".control", 1)[0]
     assert state in netlist.splitlines()
     assert netlist.index(state) < netlist.index(".tran")
