@@ -86,26 +86,14 @@ def pump_and_filter(corner, state):
     return icp, (r, c1, c2), seconds + more
 
 
-def fine_gate(corner, state, volts):
-    """Capacitance of ring_tune's fine pair on vctrl at volts, which sits beside the loop filter's C2.
-
-    The operating point is tried from ngspice's own start and then from the bias state as guesses, because each
-    failed at one corner of three (guesses at tt and ss, none at ff)."""
-    failures = []
-    for name, guesses in (("fine_gate", ""), ("fine_gate_guessed", state)):
-        try:
-            values, _, _ = spice.run(corner, name, decks.fine_gate(guesses, volts), levels=[])
-        except spice.SimulationError as failure:
-            failures.append(str(failure))
-            continue
-        if "gate_f" not in values:
-            failures.append(f"{name}: no gate_f printed")
-            continue
-        gate = values["gate_f"]
-        if not (math.isfinite(gate) and 1e-15 < gate < 5e-12):
-            raise spice.SimulationError(f"a fine pair gate of {gate} F on vctrl")
-        return gate
-    raise spice.SimulationError("the fine pair's gate has no operating point: " + "; ".join(failures))
+def fine_gate(corner, state, volts, vmid):
+    """Capacitance of ring_tune's fine pair on vctrl at volts against vmid, which sits beside the loop filter's C2."""
+    held = spice.held_vmid(corner.netlist.read_text(), vmid)
+    values, _, _ = spice.run(corner, "fine_gate", decks.fine_gate(state, volts, held), levels=[])
+    gate = values.get("gate_f", float("nan"))
+    if not (math.isfinite(gate) and 1e-15 < gate < 5e-12):
+        raise spice.SimulationError(f"a fine pair gate of {gate} F on vctrl")
+    return gate
 
 
 def loop_mode(corner):
@@ -129,7 +117,7 @@ def loop_mode(corner):
     centre = min(holding, key=lambda code: abs((low[code] + high[code]) / 2 - TARGET))
     volts = TUNES[0] + (TARGET - low[centre]) / gains[centre]
     # the fine pair's gate, taken at the centre band's lock voltage for every band, sits on vctrl beside C2
-    gate = fine_gate(corner, state, volts)
+    gate = fine_gate(corner, state, volts, vmid)
     c2 += gate
     chosen = {int(np.argmax(gains)), int(np.argmin(gains)), centre}
     margins, bandwidths = [], []
@@ -269,9 +257,11 @@ def wake_times(corner, state, low, high, icp, passives):
 
 
 def pick_band_and_tap(corner, state):
-    """Band nearest 2.5 GHz at vmid, its frequencies at vctrl 0.4, 0.6 and 0.8 V, and the preset tap nearest the
-    vctrl that gives 2.5 GHz."""
+    """Band nearest 2.5 GHz at vmid, its frequencies at vctrl 0.4, 0.6 and 0.8 V, the preset tap nearest the vctrl
+    that gives 2.5 GHz, and vmid."""
     middle, code = {}, 8
+    with spice.RingSession(corner, state, probes=("vmid",)) as ladder:
+        vmid = ladder.vmid()
     with spice.RingSession(corner, state) as session:
         while code is not None:
             middle[code] = frequencies(corner, state, [(code, TUNES[1])], session)[0][0]
@@ -283,7 +273,7 @@ def pick_band_and_tap(corner, state):
         raise spice.SimulationError(f"band {band} does not rise with vctrl")
     volts = settling.lock_voltage(points, TARGET)
     tap = int(np.clip(round((volts - decks.TAP_LOW) / (decks.TAP_HIGH - decks.TAP_LOW) * (decks.TAPS - 1)), 0, 15))
-    return band, tap, float(settling.frequency_at(points, decks.tap_voltage(tap))), tuple(points)
+    return band, tap, float(settling.frequency_at(points, decks.tap_voltage(tap))), tuple(points), vmid
 
 
 def edges(table, name, vdd):
@@ -344,13 +334,13 @@ def check_run(corner, band, tap, volts, state, ref_delay, cycles):
 
 def lock_mode(corner, error=0.5e-9, check_error=100e-12, cycles=10):
     state = start.bias_state(corner)
-    band, tap, begin, points = pick_band_and_tap(corner, state)
+    band, tap, begin, points, vmid = pick_band_and_tap(corner, state)
     figure("band_code", band)
     figure("preset_tap", tap)
     figure("f_start_ghz", begin / 1e9)
     icp, (r, c1, c2), _ = pump_and_filter(corner, state)
     volts = settling.lock_voltage(points, TARGET)
-    gate = fine_gate(corner, state, volts)
+    gate = fine_gate(corner, state, volts, vmid)
     loop = Loop(icp=icp, kvco=settling.gain_at(points, volts), r=r, c1=c1, c2=c2 + gate, n=N, f_ref=F_REF)
 
     print("# transistor run: whole pll_core from its operating point at the 2.5 GHz vctrl, no reference", file=sys.stderr)
@@ -424,11 +414,11 @@ def wake_mode(corner, release=40e-9, margin=0.2e-6, after=0.25e-6):
     """The wake run with the control logic: reset, bias wait, register writes of the band and preset codes, and
     the fall of standby, with the oscillator and dividers behavioural as in the settling run."""
     state = start.bias_state(corner)
-    band, tap, _, points = pick_band_and_tap(corner, state)
+    band, tap, _, points, vmid = pick_band_and_tap(corner, state)
     figure("band_code", band)
     figure("preset_tap", tap)
     volts = settling.lock_voltage(points, TARGET)
-    gate = fine_gate(corner, state, volts)
+    gate = fine_gate(corner, state, volts, vmid)
     _, _, delay, _, _ = probe_run(corner, band, tap, volts, start.for_instance(state, "xcore.xbias"))
 
     sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)

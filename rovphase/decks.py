@@ -234,25 +234,26 @@ echo "points = $&points"
 """
 
 
-def fine_gate(state, volts, code=8, frequency=1e6):
-    """ring_tune on the bias cell with vctrl at volts from a source with an AC part, vmid from filter_preset and
-    locked high, for the capacitance that the fine pair's gate puts on vctrl, printed as gate_f. The preset's
-    comparator input, a few fF, is on vctrl too. state holds the bias core's .ic lines (instance xbias), used as
-    guesses of the operating point."""
+def fine_gate(state, volts, held, code=8, step=0.01, hold=20e-9, ramp=10e-9):
+    """ring_tune on the bias cell with vctrl at volts, vmid held as held gives it (spice.held_vmid) and locked high,
+    for the capacitance that the fine pair's gate puts on vctrl, printed as gate_f: the charge that a source on vctrl
+    delivers while it ramps by step volts, over step. A transient, so that the bias core starts from state (its .ic
+    lines, instance xbias) as in every ring deck, where an AC run's operating point without them failed at some
+    corners."""
     bits = "\n".join(f"vb{bit} band{bit} 0 {{vdd * {code >> bit & 1}}}" for bit in range(4))
-    guesses = state.replace(".ic ", ".nodeset ")
-    bias = spice.BIAS.replace("vicmp vdd icmp_ref 0\n", "")
+    end = hold + 2 * ramp
     return f"""
-{bias}
-xpreset vdd 0 icmp_ref 0 0 0 0 vdd vctrl vmid cmp_out filter_preset
+{spice.BIAS}
+{held}
 {bits}
 vlocked locked 0 {{vdd}}
-vtune vctrl 0 dc {volts:.6g} ac 1
+vtune vctrl 0 pwl(0 {volts:.6g} {hold:g} {volts:.6g} {hold + ramp:g} {volts + step:.6g} {end:g} {volts + step:.6g})
 xtune vcc vdd 0 vbn en locked band0 band1 band2 band3 vctrl vmid vb_main vb_interp ring_tune
-{guesses}
+{state}
 .control
-ac lin 1 {frequency:g} {frequency:g}
-let gate = -imag(i(vtune)) / (2 * pi * {frequency:g})
+tran {ramp / 100:g} {end:g} 0 {ramp / 100:g}
+meas tran charge integ i(vtune) from={hold:g} to={end:g}
+let gate = -charge / {step:g}
 echo "gate_f = $&gate"
 .endc
 """

@@ -281,25 +281,27 @@ def test_probe_ends_with_the_first_feedback_edge_after_the_receiver():
     assert plain[2:4] == ["run", "rusage time"] and not [line for line in plain if line.startswith("stop")]
 
 
-def test_fine_gate_deck_drives_vctrl_with_an_ac_part_and_reads_the_capacitance():
-    deck = decks.fine_gate(".ic v(xbias.nbias) = 0.72", 0.55, code=9)
-    assert "vtune vctrl 0 dc 0.55 ac 1" in deck
-    assert ".nodeset v(xbias.nbias) = 0.72" in deck and ".ic " not in deck
+def test_fine_gate_deck_ramps_vctrl_from_the_bias_state():
+    deck = decks.fine_gate(".ic v(xbias.nbias) = 0.72", 0.55, "vvmid vmid 0 0.6", code=9)
+    assert "vtune vctrl 0 pwl(0 0.55 2e-08 0.55 3e-08 0.56 4e-08 0.56)" in deck
+    assert ".ic v(xbias.nbias) = 0.72" in deck and "vvmid vmid 0 0.6" in deck
     assert "vlocked locked 0 {vdd}" in deck
     assert "vb0 band0 0 {vdd * 1}" in deck and "vb1 band1 0 {vdd * 0}" in deck and "vb3 band3 0 {vdd * 1}" in deck
 
 
 @pytest.mark.parametrize("farads", [0.2e-12, 0.54e-12])
 def test_fine_gate_reading_gives_a_known_capacitor(tmp_path, farads):
-    control = decks.fine_gate("", 0.6).split(".control", 1)[1]
+    deck = decks.fine_gate("", 0.6, "")
+    source = next(line for line in deck.splitlines() if line.startswith("vtune "))
+    control = deck.split(".control", 1)[1]
     stand_in = f"""fine gate stand-in
-vtune vctrl 0 dc 0.6 ac 1
+{source}
 cgate vctrl 0 {farads:g}
-rload vctrl 0 1meg
+rload vctrl 0 1g
 .control{control}.end
 """
     (tmp_path / "stand_in.sp").write_text(stand_in)
     done = subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     found = [line for line in done.stdout.splitlines() if line.startswith("gate_f = ")]
     assert len(found) == 1, done.stdout[-500:]
-    assert float(found[0].split("=")[1]) == pytest.approx(farads, rel=1e-3)
+    assert float(found[0].split("=")[1]) == pytest.approx(farads, rel=0.01)
