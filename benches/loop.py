@@ -15,7 +15,7 @@ from scipy.optimize import least_squares
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ring  # noqa: E402
-from rovphase import decks, isf, measure, noise, relock, settling, sources, spice, spur, start, wake  # noqa: E402
+from rovphase import band_step, decks, isf, measure, noise, relock, settling, sources, spice, spur, start, wake  # noqa: E402
 from rovphase.model import Loop  # noqa: E402
 
 TARGET = 2.5e9
@@ -36,6 +36,8 @@ CORE_STEPS = 3
 # phase error at the changeover after a wake: the first fb edge lags by the release path and the divider (0.83 ns in
 # the wake run at tt), and the divider's retiming moves it by up to one of its input cycles (0.8 ns)
 START_ERRORS = (-0.8e-9, 1.6e-9)
+# preset taps that the search holds, each for half of a count window
+SEARCH_TAPS = (7, 8)
 # the reference clock's phase noise floor, an input condition of the jitter estimate
 REFERENCE_FLOOR = -150
 # the phase-noise record spans the integration range with a decade either side
@@ -128,7 +130,7 @@ def loop_mode(corner):
         print(f"band {code}: kvco {gains[code] / 1e6:.0f} MHz/V, margin {margins[-1]:.1f} deg, "
               f"bandwidth {bandwidths[-1] / 1e6:.2f} MHz", file=sys.stderr)
 
-    relock_us, coldstart_us = wake_times(corner, state, low, high, icp, (r, c1, c2))
+    relock_us, coldstart_us, found = wake_times(corner, state, low, high, icp, (r, c1, c2))
 
     # jitter and spur at the centre band's lock voltage
     loop = Loop(icp=icp, kvco=gains[centre], r=r, c1=c1, c2=c2, n=N, f_ref=F_REF)
@@ -146,7 +148,13 @@ def loop_mode(corner):
     figure("filter_c2_pf", (c2 - gate) * 1e12)
     figure("fine_gate_pf", gate * 1e12)
     figure("relock_us", relock_us * 1e6)
-    figure("coldstart_us", coldstart_us * 1e6)
+    figure("search_band", found.kept)
+    figure("search_count", found.count)
+    figure("search_code_at_changeover", found.code)
+    figure("search_drift_ps", found.drift * 1e12)
+    figure("search_locks", int(coldstart_us is not None))
+    if coldstart_us is not None:
+        figure("coldstart_us", coldstart_us * 1e6)
     for name, value in estimate.items():
         figure(name, value)
     figure("spur_dbc", spur.spur_dbc(gains[centre], ripple.amplitude))
@@ -231,9 +239,10 @@ def preset_levels(corner, state):
 
 
 def wake_times(corner, state, low, high, icp, passives):
-    """Relock from standby and cold start at this corner, each the worst over the bands that hold 2.5 GHz with the
-    lowest and the highest lock voltage, the preset error at that voltage of either sign, and the ends of the phase
-    error at the changeover."""
+    """Relock from standby, each the worst over the bands that hold 2.5 GHz with the lowest and the highest lock
+    voltage, the preset error at that voltage of either sign, and the ends of the phase error at the changeover; and
+    the band search played on the corner's band settling with the cold start that follows it, which is None when
+    the kept band cannot lock."""
     sequence = relock.Sequence.from_rtl(relock.RTL.read_text(), relock.COUNTS)
     held = preset_levels(corner, state)
     gains = (high - low) / (TUNES[2] - TUNES[0])
@@ -241,6 +250,15 @@ def wake_times(corner, state, low, high, icp, passives):
     holding = [code for code in CODES if TUNES[0] <= volts[code] <= TUNES[2]]
     if not holding:
         raise spice.SimulationError("no band holds 2.5 GHz")
+
+    # the search holds each of the two taps beside vmid for half of every window
+    levels = [held[tap] for tap in SEARCH_TAPS]
+    searched = np.mean([low + gains * (level - TUNES[0]) for level in levels], axis=0)
+    band_settling, _ = band_step.settling(corner, state, sequence)
+    found = relock.search(searched, sequence, band_settling)
+    print(f"search: band {found.kept}, count {found.count:.2f}, code {found.code:.4f} at the changeover, "
+          f"{found.drift * 1e12:.0f} ps of drift after it", file=sys.stderr)
+
     ends = {min(holding, key=lambda code: volts[code]), max(holding, key=lambda code: volts[code])}
     relocks, coldstarts = [], []
     for code in sorted(ends):
@@ -250,10 +268,11 @@ def wake_times(corner, state, low, high, icp, passives):
         for phase in START_ERRORS:
             for sign in (-1, 1):
                 relocks.append(relock.relock_time(loop, sequence, phase, sign * gains[code] * error))
-            coldstarts.append(relock.coldstart_time(loop, sequence, phase, middle))
+            coldstarts.append(relock.coldstart_time(loop, sequence, phase - found.drift, middle))
         print(f"band {code}: lock at {volts[code]:.3f} V, preset error {error * 1e3:.1f} mV, "
               f"relock {max(relocks) * 1e6:.3f} us", file=sys.stderr)
-    return measure.worst(relocks), measure.worst(coldstarts)
+    locks = found.in_range and found.kept in holding
+    return measure.worst(relocks), (measure.worst(coldstarts) if locks else None), found
 
 
 def pick_band_and_tap(corner, state):

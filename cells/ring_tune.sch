@@ -717,17 +717,17 @@ C {lab_pin.sym} 980 -2530 0 0 {name=l227 lab=gm}
 C {lab_pin.sym} 980 -2470 0 0 {name=l228 lab=vcc}
 T {5 pF to vcc, so vcc ripple moves the gate and source together} 1010 -2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1240 -2500 0 0 {name=MQM
-l=0.5u
-w=1u
+l=0.45u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1260 -2530 0 0 {name=l229 lab=pdm}
-C {lab_pin.sym} 1220 -2500 0 0 {name=l230 lab=lsq}
-C {lab_pin.sym} 1260 -2470 0 0 {name=l231 lab=gm}
-C {lab_pin.sym} 1260 -2500 0 0 {name=l232 lab=vcc}
-T {shorts RFM while locked is low, for the search's band steps} 1270 -2460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 -2530 0 0 {name=l369 lab=pdm}
+C {lab_pin.sym} 1220 -2500 0 0 {name=l370 lab=gqb}
+C {lab_pin.sym} 1260 -2470 0 0 {name=l371 lab=gm}
+C {lab_pin.sym} 1260 -2500 0 0 {name=l372 lab=pdm}
+T {bypass pmos, its well on pdm so that no body effect shuts it at mid-rail; 4 um, because halves of 2 and 1 um left 0.45% of a step at ss} 1270 -2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -2500 0 0 {name=MPDI
 l=1u
 w=32u
@@ -773,16 +773,16 @@ C {lab_pin.sym} 2280 -2530 0 0 {name=l241 lab=gi}
 C {lab_pin.sym} 2280 -2470 0 0 {name=l242 lab=vcc}
 T {as CFM} 2310 -2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -2500 0 0 {name=MQI
-l=0.5u
-w=1u
+l=0.45u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2560 -2530 0 0 {name=l243 lab=pdi}
-C {lab_pin.sym} 2520 -2500 0 0 {name=l244 lab=lsq}
-C {lab_pin.sym} 2560 -2470 0 0 {name=l245 lab=gi}
-C {lab_pin.sym} 2560 -2500 0 0 {name=l246 lab=vcc}
+C {lab_pin.sym} 2560 -2530 0 0 {name=l373 lab=pdi}
+C {lab_pin.sym} 2520 -2500 0 0 {name=l374 lab=gqb}
+C {lab_pin.sym} 2560 -2470 0 0 {name=l375 lab=gi}
+C {lab_pin.sym} 2560 -2500 0 0 {name=l376 lab=pdi}
 T {as MQM} 2570 -2460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 -2700 0 0 {name=RFF
 w=0.5e-6
@@ -806,17 +806,17 @@ C {lab_pin.sym} 460 -2730 0 0 {name=l249 lab=pbf}
 C {lab_pin.sym} 460 -2670 0 0 {name=l250 lab=vcc}
 T {2.4 pF} 490 -2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 -2700 0 0 {name=MQF
-l=0.5u
-w=1u
+l=0.45u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 740 -2730 0 0 {name=l251 lab=pb}
-C {lab_pin.sym} 700 -2700 0 0 {name=l252 lab=lsq}
-C {lab_pin.sym} 740 -2670 0 0 {name=l253 lab=pbf}
-C {lab_pin.sym} 740 -2700 0 0 {name=l254 lab=vcc}
-T {as MQM} 750 -2660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 -2730 0 0 {name=l377 lab=pb}
+C {lab_pin.sym} 700 -2700 0 0 {name=l378 lab=gqb}
+C {lab_pin.sym} 740 -2670 0 0 {name=l379 lab=pbf}
+C {lab_pin.sym} 740 -2700 0 0 {name=l380 lab=pb}
+T {as MQM, on pb near 1.6 V} 750 -2660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -2700 0 0 {name=MLNQ
 l=0.45u
 w=2u
@@ -865,6 +865,162 @@ C {lab_pin.sym} 1740 -2700 0 0 {name=l268 lab=lsbq}
 C {lab_pin.sym} 1780 -2670 0 0 {name=l269 lab=lsq}
 C {lab_pin.sym} 1780 -2700 0 0 {name=l270 lab=vcc}
 T {complement side, as MLPQ} 1790 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -2500 0 0 {name=MQMN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2820 -2530 0 0 {name=l381 lab=gm}
+C {lab_pin.sym} 2780 -2500 0 0 {name=l382 lab=gq}
+C {lab_pin.sym} 2820 -2470 0 0 {name=l383 lab=pdm}
+C {lab_pin.sym} 2820 -2500 0 0 {name=l384 lab=vss}
+T {bypass nmos, carries the step where pdm is low (0.45 V at code 0 and ss)} 2830 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 -2500 0 0 {name=MDMN
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3080 -2530 0 0 {name=l385 lab=gm}
+C {lab_pin.sym} 3040 -2500 0 0 {name=l386 lab=gqb}
+C {lab_pin.sym} 3080 -2470 0 0 {name=l387 lab=gm}
+C {lab_pin.sym} 3080 -2500 0 0 {name=l388 lab=vss}
+T {dummy, takes back most of MQMN's channel charge as locked rises} 3090 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -2500 0 0 {name=MDMP
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3340 -2530 0 0 {name=l389 lab=gm}
+C {lab_pin.sym} 3300 -2500 0 0 {name=l390 lab=gq}
+C {lab_pin.sym} 3340 -2470 0 0 {name=l391 lab=gm}
+C {lab_pin.sym} 3340 -2500 0 0 {name=l392 lab=gm}
+T {dummy for MQM; of 0, 1 and 1.5 um with MDMN (and 2 um at ss), 1.5 um left the least step at the rise of locked over tt, ss and ff} 3350 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -2500 0 0 {name=MQIN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3600 -2530 0 0 {name=l393 lab=gi}
+C {lab_pin.sym} 3560 -2500 0 0 {name=l394 lab=gq}
+C {lab_pin.sym} 3600 -2470 0 0 {name=l395 lab=pdi}
+C {lab_pin.sym} 3600 -2500 0 0 {name=l396 lab=vss}
+T {as MQMN} 3610 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3840 -2500 0 0 {name=MDIN
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3860 -2530 0 0 {name=l397 lab=gi}
+C {lab_pin.sym} 3820 -2500 0 0 {name=l398 lab=gqb}
+C {lab_pin.sym} 3860 -2470 0 0 {name=l399 lab=gi}
+C {lab_pin.sym} 3860 -2500 0 0 {name=l400 lab=vss}
+T {as MDMN} 3870 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4100 -2500 0 0 {name=MDIP
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 4120 -2530 0 0 {name=l401 lab=gi}
+C {lab_pin.sym} 4080 -2500 0 0 {name=l402 lab=gq}
+C {lab_pin.sym} 4120 -2470 0 0 {name=l403 lab=gi}
+C {lab_pin.sym} 4120 -2500 0 0 {name=l404 lab=gi}
+T {as MDMP} 4130 -2460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 -2700 0 0 {name=MQFN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2040 -2730 0 0 {name=l405 lab=pbf}
+C {lab_pin.sym} 2000 -2700 0 0 {name=l406 lab=gq}
+C {lab_pin.sym} 2040 -2670 0 0 {name=l407 lab=pb}
+C {lab_pin.sym} 2040 -2700 0 0 {name=l408 lab=vss}
+T {as MQMN} 2050 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -2700 0 0 {name=MDFN
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2300 -2730 0 0 {name=l409 lab=pbf}
+C {lab_pin.sym} 2260 -2700 0 0 {name=l410 lab=gqb}
+C {lab_pin.sym} 2300 -2670 0 0 {name=l411 lab=pbf}
+C {lab_pin.sym} 2300 -2700 0 0 {name=l412 lab=vss}
+T {as MDMN} 2310 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2540 -2700 0 0 {name=MDFP
+l=0.45u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2560 -2730 0 0 {name=l413 lab=pbf}
+C {lab_pin.sym} 2520 -2700 0 0 {name=l414 lab=gq}
+C {lab_pin.sym} 2560 -2670 0 0 {name=l415 lab=pbf}
+C {lab_pin.sym} 2560 -2700 0 0 {name=l416 lab=pbf}
+T {as MDMP} 2570 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -2700 0 0 {name=MGQP
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2820 -2730 0 0 {name=l417 lab=vcc}
+C {lab_pin.sym} 2780 -2700 0 0 {name=l418 lab=lsq}
+C {lab_pin.sym} 2820 -2670 0 0 {name=l419 lab=gq}
+C {lab_pin.sym} 2820 -2700 0 0 {name=l420 lab=vcc}
+T {gq, the nmos gates, at vcc while locked is low} 2830 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3060 -2700 0 0 {name=MGQN
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3080 -2730 0 0 {name=l421 lab=gq}
+C {lab_pin.sym} 3040 -2700 0 0 {name=l422 lab=lsq}
+C {lab_pin.sym} 3080 -2670 0 0 {name=l423 lab=vss}
+C {lab_pin.sym} 3080 -2700 0 0 {name=l424 lab=vss}
+T {as MGQP} 3090 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3320 -2700 0 0 {name=MGBP
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3340 -2730 0 0 {name=l425 lab=vcc}
+C {lab_pin.sym} 3300 -2700 0 0 {name=l426 lab=gq}
+C {lab_pin.sym} 3340 -2670 0 0 {name=l427 lab=gqb}
+C {lab_pin.sym} 3340 -2700 0 0 {name=l428 lab=vcc}
+T {gqb one gate after gq, so both halves and the dummies switch together} 3350 -2660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -2700 0 0 {name=MGBN
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 3600 -2730 0 0 {name=l429 lab=gqb}
+C {lab_pin.sym} 3560 -2700 0 0 {name=l430 lab=gq}
+C {lab_pin.sym} 3600 -2670 0 0 {name=l431 lab=vss}
+C {lab_pin.sym} 3600 -2700 0 0 {name=l432 lab=vss}
+T {as MGBP} 3610 -2660 0 0 0.2 0.2 {}
 T {output mirrors after the filters, fine pair and its sinks} 200 -3130 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -3000 0 0 {name=MPMM
 l=1u
@@ -921,9 +1077,9 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1260 -3030 0 0 {name=l283 lab=vcc}
 C {lab_pin.sym} 1220 -3000 0 0 {name=l284 lab=pbf}
-C {lab_pin.sym} 1260 -2970 0 0 {name=l285 lab=fd}
+C {lab_pin.sym} 1260 -2970 0 0 {name=l285 lab=ft}
 C {lab_pin.sym} 1260 -3000 0 0 {name=l286 lab=vcc}
-T {fine tail, 133 uA from the filtered reference} 1270 -2960 0 0 0.2 0.2 {}
+T {fine tail, 133 uA from the filtered reference, on also in standby, because a switch here kicked vctrl and vmid by 30 to 60 mV at ring_en} 1270 -2960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -3000 0 0 {name=MFA
 l=1u
 w=320u
@@ -1021,18 +1177,6 @@ C {lab_pin.sym} 440 -3200 0 0 {name=l316 lab=ge}
 C {lab_pin.sym} 480 -3170 0 0 {name=l317 lab=vb_interp}
 C {lab_pin.sym} 480 -3200 0 0 {name=l318 lab=vcc}
 T {as MSWM} 490 -3160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -3200 0 0 {name=MSWF
-l=0.45u
-w=40u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 740 -3230 0 0 {name=l319 lab=fd}
-C {lab_pin.sym} 700 -3200 0 0 {name=l320 lab=ge}
-C {lab_pin.sym} 740 -3170 0 0 {name=l321 lab=ft}
-C {lab_pin.sym} 740 -3200 0 0 {name=l322 lab=vcc}
-T {as MSWM, for the fine tail} 750 -3160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 980 -3200 0 0 {name=MEN
 l=0.45u
 w=20u

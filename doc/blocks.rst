@@ -83,7 +83,7 @@ SPICE levels
 
 Phase buffer k takes ring stage (k mod 4) + 1, crossed for k of 4 and above, so phase k lags phase k-1 by 50 ps at 2.5 GHz.
 
-The ring level runs every cell except ring_tune from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``. ring_tune stays on vcc and ``vbn``, so that its tail reference filters stay charged in standby, and switches in its output mirrors' drains open the tail bias lines while ``en`` is low.
+The ring level runs every cell except ring_tune from ``vccs`` and ``vbr``, and div2_cml runs from ``vccd`` and ``vbd``. ring_tune stays on vcc and ``vbn``, so that its tail reference filters stay charged and its fine pair's tail keeps flowing in standby, and switches in its output mirrors' drains open the tail bias lines while ``en`` is low.
 In standby (``en`` low) a sg13_hv_pmos header opens each supply and pulls it to vss, and a series sg13_hv_pmos opens ``vbn``, so no npn13G2 collector is left at vcc over an off tail and the power-down switches draw nothing from ``vbn``.
 The headers drop 4 to 7 mV in operation. ``ready`` enables cml2cmos only once the divider's header is on, because the supply step of div2_cml would otherwise lift its sg13_lv gates above vdd through the coupling capacitors.
 

@@ -33,7 +33,7 @@ Double lines are 2.5 V CML and single lines 1.2 V CMOS.
 
 ref_rx buffers the reference for the detector and divides it by two into clk_ctrl, the clock of the control logic.
 pfd compares the reference with the feedback clock fb, and charge_pump drives vctrl on loop_filter.
-ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C. The band and temperature currents reach the tail bias lines through a low-pass of about 60 kHz, shorted while ``locked`` is low so that band steps and wakes settle in tens of ns, and the fine pair's currents join after it. ring_tune stays on vcc and vbn in standby, so the filters stay charged, and pmos switches in the output mirrors' drains turn the tails on with ``ring_en``, ahead of the ring's slow supply.
+ring_tune turns vctrl and the band code into the split of tail current in ring_core, whose four stages feed eight phase buffers. Its band units stay on and are steered at their drains by gates at vcc levels, so vdd does not set the band current, and a temperature term moves current to the interpolating side as the ring warms, so a fixed code holds within 2% from -40 to 125 C. The band and temperature currents reach the tail bias lines through a low-pass of about 60 kHz, shorted by transmission gates while ``locked`` is low, and the fine pair's currents join after it. As the search's count window opens 0.5 us after a band step, the ring is within 0.17% of its frequency at every corner (band-step bench). ring_tune stays on vcc and vbn in standby, so the filters stay charged and the fine pair's tail keeps flowing, and pmos switches in the output mirrors' drains turn the tails on with ``ring_en``, ahead of the ring's slow supply.
 A divider buffer drives div2_cml, whose output cml2cmos converts to CMOS for tspc_div8, which divides by 8 to give fb.
 ref_rx also halves fb into fb_cnt, which the control logic counts.
 filter_preset holds vctrl at a tap of its ladder while the loop is open, compares vctrl with the tap while the loop is closed, and gives ring_tune its reference vmid.
@@ -378,6 +378,7 @@ The logic finds the 4-bit code by successive approximation from the most signifi
 Each trial waits 39 cycles (0.5 us) and then counts rising edges of fb_cnt over 128 cycles against a target of 128, and a count above the target clears the bit.
 A fifth window counts the resulting code and a sixth the next code up (unless the code is 15), and the code whose count is nearer 128 is kept, the lower on a tie.
 The searching bit is set throughout, the band register reads the trial code, and the count register then holds the count of the kept code.
+Each new code reaches the ring through ring_tune's tail reference, whose filters are shorted during the search, and 0.5 us later the ring is within 0.17% of that code's frequency (a quarter of one count is 0.2%). When the sixth window's code is not kept, the search steps back two cycles before the changeover, and the ring then gains about 4 to 5 ns on the kept code's rate while it settles, which the loop takes up after the changeover (loop bench, model).
 
 At the changeover div_rst is raised for one cycle and released on a clk_ctrl edge, and on the next edge hold falls and cp_en rises together, so the loop starts from the preset tap.
 Note that the charge pump powers its bias down with cp_en, and its UP current appears only about 100 ns after cp_en rises (pump deck with cp_en stepped, tt, schematic), so the loop runs open for the first reference cycles after a changeover.
@@ -436,7 +437,7 @@ A standby and wake after cal_fail relocks at the kept code without a search and 
 Electrical characteristics
 --------------------------
 
-The figures below come from ``.ci/run`` on clean clones with an empty HOME (the sign-off run of every bench at tt, ss and ff) of revision 2aa9a49 and, for the loop bench's rows (oscillator gain, pump and filter, phase margin, bandwidth, relock, cold start, jitter, ring phase noise, spur and static offset), of revision e2d6df8, which both carry this revision's cells except one collector resistor (README, Results), and each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+The figures below come from ``.ci/run`` on clean clones with an empty HOME (the sign-off run of every bench at tt, ss and ff) of revision 2aa9a49 and, for the loop bench's rows (oscillator gain, pump and filter, phase margin, bandwidth, relock, cold start, jitter, ring phase noise, spur and static offset), of revision e2d6df8, whose ring_tune had single-pmos filter bypasses, a switched fine tail and (in e2d6df8) a 4 kOhm collector resistor in its reference npn13G2, but was otherwise this revision's (README, Results); the band-step rows and the cold start come from ``signoff sim`` runs of this revision's working tree. Each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
 
 .. list-table::
    :header-rows: 1
@@ -478,6 +479,30 @@ The figures below come from ``.ci/run`` on clean clones with an empty HOME (the 
      - 3.31%
      - 6.23%
      - tuning bench, extracted ring
+   * - Band step: ring frequency error as a count window opens, 0.5 us after the search's steps 8 to 12, 8 to 4 and 8 to 9 (project row)
+     - at most 0.2%
+     - 0.064%
+     - 0.169%
+     - 0.021%
+     - band_step bench, schematic ring_tune with the extracted core's tails
+   * - Band step: the same 0.5 us after ring_en at power-up (project row)
+     - at most 0.2%
+     - 0.104%
+     - 0.221%
+     - 0.035%
+     - band_step bench
+   * - Band step: the same after a step from 0 to 15 or back (project row)
+     - at most 0.2%
+     - 0.79%
+     - 1.74%
+     - 0.30%
+     - band_step bench
+   * - Frequency step as locked rises, bands 0, 8 and 15 (project row)
+     - at most 0.04%
+     - 0.028%
+     - 0.023%
+     - 0.036%
+     - band_step bench
    * - Oscillator gain at 2.5 GHz
      -
      - 899 MHz/V
@@ -508,10 +533,10 @@ The figures below come from ``.ci/run`` on clean clones with an empty HOME (the 
      - 1.57 us
      - 1.57 us
      - loop bench, model
-   * - Cold start: bias wait, band search and lock (stretch)
+   * - Cold start: bias wait, band search on the measured band settling, and lock (stretch)
      - at most 20 us
      - 16.4 us
-     - 16.9 us
+     - 16.8 us
      - 16.3 us
      - loop bench, model
    * - Cycles held in the 20 ps lock window at the end of the settling run
@@ -708,6 +733,8 @@ signoff/pending lists every row of the specification that is not yet met, with i
 At this revision these are:
 
 - the static phase offset of the detector and pump at ss;
+- the ring's frequency after ring_en at power-up at ss, where the preset is still charging the loop filter, and after band steps across the whole range, which the search does not make;
+- the rows that the specification's limits gained: the jitter and spur taken from a noise bench of their own, the bandwidth at the lock point, and vcc pushing (15.4 and 22.6 MHz/V at tt and ff against 8 MHz/V);
 - the loop model's oscillator gain, which is fitted over vctrl 0.4 to 0.8 V while the whole core's own gain at its lock point is up to 1.6 times larger;
 - the phase of the sensitivity run's double kick, the wake Vce of ring_tune's reference npn13G2 at ff and -40 C, which meets 1.6 V with no margin, and the length of the loop filter fault's rerun;
 - the logic's own wake in the lock run, the pump's slow enable, the preset hold, the lock test's comparator timing, a power-up with vcc before vdd, the standby deck's hand-written device lists, and three crossing cases.

@@ -226,3 +226,22 @@ A third reading covered the design with the drawn ring core in the loop: the cel
      - In a clean clone with an empty HOME, ``make lock`` stopped at the missing layout of ring_core and then failed in its plot step with a Python traceback.
      - Every target that simulates a configuration with the drawn core builds its layout first, and the plot step reports a run that left no record in one line.
      - ``make lock`` and ``make test`` in a clean clone with an empty HOME
+
+Review of the quiet tail reference
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - TR-1
+     - blocker
+     - The filter bypasses did not conduct while unlocked, so the search counted a ring still settling and a cold start at ss failed.
+     - Done. Transmission gates with dummies.
+     - band_step bench; loop bench search_locks; logic bench cold starts
+

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from rovphase.model import Loop
+from rovphase.relock import BandSettling
 from rovphase.settling import TAP_HIGH, TAP_LOW, tap_voltage  # noqa: F401
 
 TARGET = 2.5e9
@@ -90,8 +91,11 @@ class LoopModel:
     edge, as rovphase.model.Loop.step_response does, and the filter is propagated exactly between edges.
     """
 
-    def __init__(self, table, loop=None, start_error=0.5e-9, fb_cnt_reset=None):
+    def __init__(self, table, loop=None, start_error=0.5e-9, fb_cnt_reset=None, settling=None):
         self.table = table
+        self.settling = settling or BandSettling.settled()
+        self.band = self.before = None
+        self.changed = self.started = 0
         self.loop = loop or default_loop()
         self.start_error = start_error
         self.fb_cnt_reset = fb_cnt_reset
@@ -135,7 +139,26 @@ class LoopModel:
         self.v2 = min(max(self.v2, RAIL_LOW), RAIL_HIGH)
 
     def ring(self, band, vctrl):
-        return self.table.frequency(band, min(max(vctrl, RAIL_LOW), RAIL_HIGH))
+        """Ring frequency at a fractional band code, geometric between the codes either side."""
+        vctrl = min(max(vctrl, RAIL_LOW), RAIL_HIGH)
+        code = min(max(band, 0.0), TAPS - 1.0)
+        low = int(math.floor(code))
+        high = min(low + 1, TAPS - 1)
+        below, above = self.table.frequency(low, vctrl), self.table.frequency(high, vctrl)
+        return below * (above / below) ** (code - low)
+
+    def effective_code(self, ring_en, band):
+        """The code that the ring runs at: the band settling after each change of band, and after the first ring_en
+        since reset, as the band-step bench measures them."""
+        if not ring_en and self.band is None:
+            return band
+        now = self.reference * self.period
+        if self.band is None:
+            self.band, self.before, self.changed, self.started = band, float(band), now, now
+        elif band != self.band:
+            self.before = self.settling.code(self.band, now - self.changed, self.before)
+            self.band, self.changed = band, now
+        return self.settling.code(band, now - self.changed, self.before) + self.settling.start(now - self.started)
 
     def step(self, ring_en, div_rst, band, preset, hold, cp_en):
         """Advance one reference cycle from the present reference edge.
@@ -176,8 +199,9 @@ class LoopModel:
 
         # feedback edges
         toggles = []
+        code = self.effective_code(ring_en, band)
         if ring_en and not self.divider_held:
-            advance = self.ring(band, mean) / self.loop.n * period
+            advance = self.ring(code, mean) / self.loop.n * period
             start = self.feedback
             self.feedback += advance
             while self.next_edge <= self.feedback:

@@ -238,12 +238,18 @@ def run_once(corner, name, body, levels=LEVELS, kit=()):
     deck = write_deck(corner, name, body, levels, kit)
     log = deck.with_suffix(".log")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out,
-                                   stderr=subprocess.STDOUT, env=environment)
+    # ngspice buffers what it prints but not its notes and warnings, so the two streams go to separate files, and a
+    # note can no longer land inside a printed value's line; the log holds the notes after the output
+    notes = deck.with_suffix(".notes")
+    with open(log, "w") as out, open(notes, "w") as aside:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=aside,
+                                   env=environment)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as out:
+        out.write(notes.read_text(errors="replace"))
+    notes.unlink()
     text = log.read_text(errors="replace")
     try:
         if process.returncode != 0:

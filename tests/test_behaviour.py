@@ -5,6 +5,7 @@ import pytest
 
 from rovphase.behaviour import (F_REF, RAIL_HIGH, TABLE_TUNES, TARGET, LoopModel, TuningTable, default_loop,
                                 read_table, tap_voltage)
+from rovphase.relock import BandSettling
 
 CASES = Path(__file__).parent / "cases"
 GAIN = 600e6
@@ -135,3 +136,22 @@ def test_garbled_tables_fail(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_table(path)
+
+
+def test_ring_follows_the_band_settling():
+    time = np.linspace(0, 2e-6, 2001)
+    steps = ((8, 12), (8, 4), (8, 9))
+    codes = {f"{start}_{end}": end + (start - end) * np.exp(-time / 200e-9) for start, end in steps}
+    codes["powerup"] = np.full_like(time, 8.0)
+    settling = BandSettling.from_codes(time, codes, steps, 8, 0.5e-6)
+    table = linear_table()
+    settled, slow = LoopModel(table), LoopModel(table, settling=settling)
+    for model in (settled, slow):
+        run(model, 1, band=4)
+    # 200 ns after a step from 4 to 5, a third of the step is still to come
+    for model in (settled, slow):
+        run(model, round(200e-9 * F_REF), band=5)
+    assert settled.effective_code(1, 5) == pytest.approx(5.0)
+    assert slow.effective_code(1, 5) == pytest.approx(5 - np.exp(-1), rel=1e-2)
+    assert slow.ring(4.5, tap_voltage(8)) == pytest.approx(
+        np.sqrt(table.frequency(4, tap_voltage(8)) * table.frequency(5, tap_voltage(8))))

@@ -8,7 +8,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 import logic
+from rovphase import band_step
 from rovphase.behaviour import TAP_HIGH, TAP_LOW, TARGET, LoopModel, read_table, tap_voltage
+from rovphase.relock import BandSettling
 
 CASES = Path(os.environ["LOGIC_TABLES"])
 RESULTS = Path(os.environ["LOGIC_RESULTS"])
@@ -17,6 +19,7 @@ REFERENCE_PS = 6400
 CYCLE_PS = 2 * REFERENCE_PS
 
 BIAS_WAIT = 156
+TRIAL_WAIT = 39
 SETTLE = 78
 LOCK_CYCLES = 32
 LOCK_TIMEOUT = 1563
@@ -35,9 +38,9 @@ STATUS = ("searching", "calibrated", "lost")
 class Bench:
     """Reference, clk_ctrl and the loop model around the logic, with a record of every clk_ctrl cycle."""
 
-    def __init__(self, dut, table, fb_cnt_reset=None):
+    def __init__(self, dut, table, fb_cnt_reset=None, settling=None):
         self.dut = dut
-        self.model = LoopModel(table, fb_cnt_reset=fb_cnt_reset)
+        self.model = LoopModel(table, fb_cnt_reset=fb_cnt_reset, settling=settling or band_settling("tt"))
         self.trace = []
         self.fb_rises = []
         self.handles = [getattr(dut, name) for name in FIELDS]
@@ -167,8 +170,14 @@ def table(name):
     return read_table(CASES / f"tuning_{name}.txt")
 
 
-async def cold_start(dut, name, source, cycles=2400):
-    bench = Bench(dut, source)
+def band_settling(name):
+    """The ring's band settling at a corner, from the band-step bench's record."""
+    return BandSettling.read(CASES / f"band_step_{name}.txt", band_step.SEARCH_STEPS, band_step.POWERUP_CODE,
+                             TRIAL_WAIT * CYCLE_PS * 1e-12)
+
+
+async def cold_start(dut, name, source, cycles=2400, settling=None):
+    bench = Bench(dut, source, settling=settling)
     await bench.begin()
     await bench.until(cycles)
     record = Record(name)
@@ -215,13 +224,13 @@ async def cold_start_tt(dut):
 
 @cocotb.test()
 async def cold_start_ss(dut):
-    _, record = await cold_start(dut, "cold start, ss", table("ss"))
+    _, record = await cold_start(dut, "cold start, ss", table("ss"), settling=band_settling("ss"))
     record.save()
 
 
 @cocotb.test()
 async def cold_start_ff(dut):
-    _, record = await cold_start(dut, "cold start, ff", table("ff"))
+    _, record = await cold_start(dut, "cold start, ff", table("ff"), settling=band_settling("ff"))
     record.save()
 
 
