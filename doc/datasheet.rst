@@ -611,7 +611,7 @@ The figures below come from ``.ci/run`` on clean clones with an empty HOME (the 
      - 1.1, 0.8, 0.07 ps
      - 12.1, 6.2, 0.58 ps
      - tuning bench and loop model
-   * - Band kept at 27 C, reach below and above 2.5 GHz at -40 and 125 C (project rows)
+   * - Band kept at 27 C (band 9 at tt, 11 at ss, 6 at ff), reach below and above 2.5 GHz at -40 and 125 C (project rows)
      - at least 0%
      - 2.67%, 11.15%
      - 7.95%, 5.85%

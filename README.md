@@ -60,8 +60,8 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Largest LV gate above vdd in standby | at most 0 mV | 0 mV | 0 mV | 0 mV | standby bench, CI, extracted | met |
 | Preset taps at vdd 1.14 and 1.26 V (project rows) | 0.4 to 0.8 V | 0.426 to 0.764 V | 0.432 to 0.775 V | 0.422 to 0.755 V | preset_taps bench, CI, schematic | met |
 | Move of either end tap over the last 0.25 us of that run (project row) | at most 0.5 mV | 0.030 mV | 0.050 mV | 0.013 mV | preset_taps bench, CI, schematic | met |
-| Band kept at 27 C, reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 2.67% | 7.95% | 2.77% | drift bench, CI, extracted | met |
-| Band kept at 27 C, reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | 11.15% | 5.85% | 10.45% | drift bench, CI, extracted | met |
+| Band kept at 27 C (band 9 at tt, 11 at ss, 6 at ff), reach below 2.5 GHz at -40 and 125 C (project row) | at least 0% | 2.67% | 7.95% | 2.77% | drift bench, CI, extracted | met |
+| Band kept at 27 C (band 9 at tt, 11 at ss, 6 at ff), reach above 2.5 GHz at -40 and 125 C (project row) | at least 0% | 11.15% | 5.85% | 10.45% | drift bench, CI, extracted | met |
 | Band kept at -40 C run at 125 C and the reverse, reach past 2.5 GHz on the nearer side (project row) | at least 0% | 2.68% | 5.81% | 2.80% | drift bench, CI, extracted | met |
 | Fixed band and vctrl (0.4, 0.6, 0.8 V), largest change from 27 C to -40 or 125 C (project row) | at most 2% | 1.25% | 1.45% | 1.54% | drift bench, CI, extracted | met |
 | Largest npn13G2 Vce on wake from standby, -40 and 125 C, vcc 2.625 V (project row) | at most 1.6 V | 1.52 V | 1.44 V | 1.60 V | supply_wake bench, CI, extracted | met |
@@ -83,7 +83,7 @@ Relock from standby is 123 clk_ctrl cycles of the logic's own sequence (standby 
 
 The tuning, drift and loop benches take vmid from an operating point of filter_preset at the corner (the drift bench at each temperature) and hold it on the preset's own vmid capacitors during each ring window, which the preset's 3.7 us vmid filter does in the circuit too; the tuning bench's supply runs and the lock bench run filter_preset itself, and the ring bench still makes vmid from an rppd divider (listed in signoff/pending).
 
-ring_tune's band DAC keeps every unit source on, with its source at vss as the reference diode's, and steers each bit at its drain with a pair of sg13_hv_nmos whose gates a level shifter drives between vss and vcc, so vdd no longer sets the band current. A temperature term steers up to 6.25 uA PTAT from the main to the interpolating side as the ring warms: a degenerated sg13_hv_pmos pair compares an npn13G2 Vbe with a PTAT voltage on rppd and is balanced near 125 C, because a microamp moves the ring about twice as far at -40 C as at 125 C. The drift bench keeps the band that the search keeps (the nearer of the two bands either side of 2.5 GHz at vmid) at 27, -40 and 125 C, and runs each at the other temperatures (Design failures, Ring).
+ring_tune's band DAC keeps every unit source on, with its source at vss as the reference diode's, and steers each bit at its drain with a pair of sg13_hv_nmos whose gates a level shifter drives between vss and vcc, so vdd no longer sets the band current. A temperature term steers up to 6.25 uA PTAT from the main to the interpolating side as the ring warms: a degenerated sg13_hv_pmos pair compares an npn13G2 Vbe with a PTAT voltage on rppd and is balanced near 125 C, because a microamp moves the ring about twice as far at -40 C as at 125 C. The drift bench keeps the nearer of the two bands either side of 2.5 GHz at vmid at 27, -40 and 125 C (at 27 C band 9 at tt, 11 at ss and 6 at ff), and runs each at the other temperatures (Design failures, Ring). At tt bands 8 and 9 lie about equally near 2.5 GHz at vmid and the search can keep either; with band 8 kept, a cold drift after calibration carries the lock voltage beyond tap 15, and the wake then falls back to a search.
 
 The band-step bench holds ring_tune, the bias cell and filter_preset with the loop filter on transistors, with ``locked`` low and vctrl held at the search's tap, and loads the tail lines with the ring's tails as the extracted core has them (every npn13G2 on the lines with its emitter resistors, the lines' capacitance, and the conducting side of each switching pair on the tail's collector). It steps the band code as the search does (8 to 12, 8 to 4 and 8 to 9), across the whole range (0 to 15 and back), and starts ring_tune a bias wait after the bias enable, each from its operating point, with gear integration. The interpolating tails' share of the tail current is turned into a ring frequency through the settled shares of the 16 codes and the frequency of each code at the search's vctrl from ring runs of the same bench. The loop bench runs the same steps at its corner and plays the band search on them for the model's cold start, and the logic bench's ring follows each new code as the bench's records in tests/cases give it. The search steps back to the lower code two cycles before the changeover when that code's count is nearer, and the ring is then still 0.7 to 0.8 codes away, so its edges gain 3.8 and 5.0 ns on the kept code at tt and ss while it settles, which the model's cold start takes as a phase error at the changeover (loop bench, working tree).
 
