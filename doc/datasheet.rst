@@ -437,7 +437,7 @@ A standby and wake after cal_fail relocks at the kept code without a search and 
 Electrical characteristics
 --------------------------
 
-The figures below come from ``.ci/run`` on clean clones with an empty HOME (the sign-off run of every bench at tt, ss and ff) of revision 2aa9a49 and, for the loop bench's rows (oscillator gain, pump and filter, phase margin, bandwidth, relock, cold start, jitter, ring phase noise, spur and static offset), of revision e2d6df8, whose ring_tune had single-pmos filter bypasses, a switched fine tail and (in e2d6df8) a 4 kOhm collector resistor in its reference npn13G2, but was otherwise this revision's (README, Results); the band-step rows and the cold start come from ``signoff sim`` runs of this revision's working tree. Each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
+The figures below come from ``.ci/run`` on clean clones with an empty HOME (the sign-off run of every bench at tt, ss and ff) of revision 2aa9a49 and, for the loop bench's rows (oscillator gain, pump and filter, phase margin, bandwidth, relock, cold start, jitter, ring phase noise, spur and static offset), of revision e2d6df8, whose ring_tune had single-pmos filter bypasses, a switched fine tail and (in e2d6df8) a 4 kOhm collector resistor in its reference npn13G2, but was otherwise this revision's (README, Results); the band-step rows and the cold start come from the clean-clone run of 6ced371, which carries this revision's cells. Each row names its bench and whether it comes from the phase-domain model, the schematic or the extracted ring core. The tt corner is 1.2 V and 2.5 V at 27 C, ss is 1.14 V and 2.375 V at 125 C, and ff is 1.26 V and 2.625 V at -40 C. Rows not met are listed under Open items.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ The datasheet for integration is doc/datasheet.rst. The blocks, their ports and 
 
 ## Results
 
-The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on clean clones with an empty HOME of two earlier revisions, whose ring_tune differed from this one only in its filter bypasses (one 1 um sg13_hv_pmos each) and a switch on the fine pair's tail (Design failures, Filter bypasses that did not conduct): every row except the loop bench's from the run of 2aa9a49, whose loop bench at tt ran past its 30 minutes on failed operating points of the noise deck (mended in e2d6df8, Design failures, Noise and jitter), and the loop bench's rows (phase margin, bandwidth, relock, cold start, jitter, spur) from the run of e2d6df8, whose only other change is a 4 kOhm collector resistor in ring_tune's reference npn13G2 that failed the overlap row at ff and was taken back to 2 kOhm. Both runs ended SIGNOFF PASS for signoff/ring_core.toml and SIGNOFF OPEN for signoff/rovphase.toml. The band-step rows and the search and cold-start rows come from `signoff sim` runs of this revision's working tree (band_step and loop benches at tt, ss and ff), and the loop bench's jitter there was 2.32 and 2.37 ps at tt and ss, as in the earlier runs. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
+The ring core is drawn (see Ring core layout) and every bench that holds the ring simulates its extracted netlist: the rows marked "extracted" below come from the extracted ring core with the other blocks as schematics, and the rows marked "schematic" come from benches without the ring. The sign-off's own tables label every row "schematic", which signoff/pending lists as a tool item. Figures marked CI come from `.ci/run` on clean clones with an empty HOME of two earlier revisions, whose ring_tune differed from this one only in its filter bypasses (one 1 um sg13_hv_pmos each) and a switch on the fine pair's tail (Design failures, Filter bypasses that did not conduct): every row except the loop bench's from the run of 2aa9a49, whose loop bench at tt ran past its 30 minutes on failed operating points of the noise deck (mended in e2d6df8, Design failures, Noise and jitter), and the loop bench's rows (phase margin, bandwidth, relock, cold start, jitter, spur) from the run of e2d6df8, whose only other change is a 4 kOhm collector resistor in ring_tune's reference npn13G2 that failed the overlap row at ff and was taken back to 2 kOhm. Both runs ended SIGNOFF PASS for signoff/ring_core.toml and SIGNOFF OPEN for signoff/rovphase.toml. The band-step rows and the search and cold-start rows come from the clean-clone run of 6ced371, which carries this revision's cells and ended SIGNOFF PASS for signoff/ring_core.toml and SIGNOFF OPEN for signoff/rovphase.toml, every open row listed in signoff/pending; its loop bench gave 2.32, 2.37 and 2.38 ps of jitter at tt, ss and ff, as the earlier runs did. Figures named "model" come from the phase-domain model on the block figures that the same bench measured at the same corner. signoff/pending lists every row that is not met, with its reason.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
@@ -29,17 +29,17 @@ The ring core is drawn (see Ring core layout) and every bench that holds the rin
 | Lowest frequency of the lowest band | at most 2.3 GHz | 1.121 GHz | 0.984 GHz | 1.354 GHz | tuning bench, CI, extracted | met |
 | Highest frequency of the highest band | at least 2.7 GHz | 4.600 GHz | 3.683 GHz | 5.831 GHz | tuning bench, CI, extracted | met |
 | Smallest overlap of adjacent bands | at least 0.5% | 5.22% | 3.31% | 6.23% | tuning bench, CI, extracted | met |
-| Band step: largest ring frequency error as a count window opens, 0.5 us after the search's steps 8 to 12, 8 to 4 and 8 to 9 (project row) | at most 0.2% | 0.064% | 0.169% | 0.021% | band_step bench, working tree, schematic ring_tune with the extracted core's tails | met |
-| Band step: the same 0.5 us after ``ring_en``, a bias wait after the bias enable (project row) | at most 0.2% | 0.104% | 0.221% | 0.035% | band_step bench, working tree | unmet at ss |
-| Band step: the same after a step from 0 to 15 or back (project row) | at most 0.2% | 0.79% | 1.74% | 0.30% | band_step bench, working tree | unmet |
-| Frequency step as ``locked`` rises and the filter bypasses open, bands 0, 8 and 15 (project row) | at most 0.04% | 0.028% | 0.023% | 0.036% | band_step bench, working tree | met |
-| Band search played on the measured band settling keeps a code that reaches 2.5 GHz in the fine range (model, project row) | 1 | band 8 | band 11 | band 6 | loop bench, working tree | met |
+| Band step: largest ring frequency error as a count window opens, 0.5 us after the search's steps 8 to 12, 8 to 4 and 8 to 9 (project row) | at most 0.2% | 0.064% | 0.169% | 0.021% | band_step bench, CI of 6ced371, schematic ring_tune with the extracted core's tails | met |
+| Band step: the same 0.5 us after ``ring_en``, a bias wait after the bias enable (project row) | at most 0.2% | 0.104% | 0.221% | 0.035% | band_step bench, CI of 6ced371 | unmet at ss |
+| Band step: the same after a step from 0 to 15 or back (project row) | at most 0.2% | 0.79% | 1.74% | 0.30% | band_step bench, CI of 6ced371 | unmet |
+| Frequency step as ``locked`` rises and the filter bypasses open, bands 0, 8 and 15 (project row) | at most 0.04% | 0.028% | 0.023% | 0.036% | band_step bench, CI of 6ced371 | met |
+| Band search played on the measured band settling keeps a code that reaches 2.5 GHz in the fine range (model, project row) | 1 | band 8 | band 11 | band 6 | loop bench, CI of 6ced371 | met |
 | Largest npn13G2 Vce, every code at vctrl 0.4 and 0.8 V | at most 1.6 V | 1.40 V | 1.35 V | 1.54 V | tuning bench, CI, extracted | met |
 | Ring frequency per volt of vdd near 2.5 GHz | at most 8 MHz/V | 2.5 MHz/V | 5.2 MHz/V | 3.9 MHz/V | tuning bench, CI, extracted | met |
 | Phase margin, worst band (model) | at least 50 deg | 63.8 deg | 62.5 deg | 59.4 deg | loop bench, CI, extracted | met |
 | Closed-loop bandwidth, highest band (model) | at most 15.6 MHz | 8.64 MHz | 7.89 MHz | 9.04 MHz | loop bench, CI, extracted | met |
 | Relock from standby (model) | at most 2 us | 1.57 us | 1.57 us | 1.57 us | loop bench, CI, extracted | met |
-| Cold start: bias wait, band search on the measured band settling, and lock (model, stretch) | at most 20 us | 16.4 us | 16.8 us | 16.3 us | loop bench, working tree, extracted | met |
+| Cold start: bias wait, band search on the measured band settling, and lock (model, stretch) | at most 20 us | 16.4 us | 16.8 us | 16.3 us | loop bench, CI of 6ced371, extracted | met |
 | Integrated jitter, 1 to 78 MHz, estimate from device noise and simulated sensitivities | at most 3.5 ps | 2.31 ps | 2.37 ps | 2.40 ps | loop bench, CI, extracted ring (estimate) | met |
 | Reference spur at 156.25 MHz, detector and pump in lock with the ring's measured gain | at most -35 dBc | -80.1 dBc | -76.8 dBc | -81.8 dBc | loop bench, CI, schematic detector and pump, gain of the extracted ring | met |
 | Loop filter capacitance at 1 kHz (project row) | at least 40 pF | 71.9 pF | 79.1 pF | 64.7 pF | filter bench, CI, schematic | met |
@@ -85,7 +85,7 @@ The tuning, drift and loop benches take vmid from an operating point of filter_p
 
 ring_tune's band DAC keeps every unit source on, with its source at vss as the reference diode's, and steers each bit at its drain with a pair of sg13_hv_nmos whose gates a level shifter drives between vss and vcc, so vdd no longer sets the band current. A temperature term steers up to 6.25 uA PTAT from the main to the interpolating side as the ring warms: a degenerated sg13_hv_pmos pair compares an npn13G2 Vbe with a PTAT voltage on rppd and is balanced near 125 C, because a microamp moves the ring about twice as far at -40 C as at 125 C. The drift bench keeps the nearer of the two bands either side of 2.5 GHz at vmid at 27, -40 and 125 C (at 27 C band 9 at tt, 11 at ss and 6 at ff), and runs each at the other temperatures (Design failures, Ring). At tt bands 8 and 9 lie about equally near 2.5 GHz at vmid and the search can keep either; with band 8 kept, a cold drift after calibration carries the lock voltage beyond tap 15, and the wake then falls back to a search.
 
-The band-step bench holds ring_tune, the bias cell and filter_preset with the loop filter on transistors, with ``locked`` low and vctrl held at the search's tap, and loads the tail lines with the ring's tails as the extracted core has them (every npn13G2 on the lines with its emitter resistors, the lines' capacitance, and the conducting side of each switching pair on the tail's collector). It steps the band code as the search does (8 to 12, 8 to 4 and 8 to 9), across the whole range (0 to 15 and back), and starts ring_tune a bias wait after the bias enable, each from its operating point, with gear integration. The interpolating tails' share of the tail current is turned into a ring frequency through the settled shares of the 16 codes and the frequency of each code at the search's vctrl from ring runs of the same bench. The loop bench runs the same steps at its corner and plays the band search on them for the model's cold start, and the logic bench's ring follows each new code as the bench's records in tests/cases give it. The search steps back to the lower code two cycles before the changeover when that code's count is nearer, and the ring is then still 0.7 to 0.8 codes away, so its edges gain 3.8 and 5.0 ns on the kept code at tt and ss while it settles, which the model's cold start takes as a phase error at the changeover (loop bench, working tree).
+The band-step bench holds ring_tune, the bias cell and filter_preset with the loop filter on transistors, with ``locked`` low and vctrl held at the search's tap, and loads the tail lines with the ring's tails as the extracted core has them (every npn13G2 on the lines with its emitter resistors, the lines' capacitance, and the conducting side of each switching pair on the tail's collector). It steps the band code as the search does (8 to 12, 8 to 4 and 8 to 9), across the whole range (0 to 15 and back), and starts ring_tune a bias wait after the bias enable, each from its operating point, with gear integration. The interpolating tails' share of the tail current is turned into a ring frequency through the settled shares of the 16 codes and the frequency of each code at the search's vctrl from ring runs of the same bench. The loop bench runs the same steps at its corner and plays the band search on them for the model's cold start, and the logic bench's ring follows each new code as the bench's records in tests/cases give it. The search steps back to the lower code two cycles before the changeover when that code's count is nearer, and the ring is then still 0.7 to 0.8 codes away, so its edges gain 3.8 and 5.0 ns on the kept code at tt and ss while it settles, which the model's cold start takes as a phase error at the changeover (loop bench, CI of 6ced371).
 
 The crossings of the specification's ranges (slow and cold, fast and hot at low supply, and slow transistors against fast passives and the reverse) are run by `make crossings` and reported in doc/crossings.rst, on the schematic ring of an earlier revision. Two blocks failed there and are listed in signoff/pending: the divider stops between 3.0 and 3.5 GHz at slow and cold, and the power-up bench stops at fast, hot and low supply.
 
@@ -149,7 +149,7 @@ The transistor check run of the lock bench at tt (CI, extracted core) meters eve
 
 ### CPU time of the sign-off
 
-The clean-clone run of d804820 took 111.0 CPU minutes (user 6602.8 s plus system 60.2 s of `/usr/bin/time -v .ci/run`) and 16.2 minutes on 8 cores, and the run of 058ccb4, whose lock bench had no probe steps yet, took 123.9 CPU minutes and 18.1 minutes. The earlier runs of 5758baa and b7ad369 took 234.7 and 221.6 CPU minutes on a day when the machine ran about twice as slowly (the lock bench's settling run, unchanged since, took 6.9 CPU minutes at tt then and 4.6 in the run of d804820). The benches below were read from the run of 058ccb4 by polling every process's CPU time under /proc once a second and grouping the processes by their run folder, so processes shorter than a second are missed (about 10 of the 124 minutes).
+The clean-clone run of 6ced371, with the band-step bench and the band settling in the loop bench, took 170.1 CPU minutes (user 10129.0 s plus system 79.2 s of `/usr/bin/time -v .ci/run`) and 34.5 minutes on 8 cores. The clean-clone run of d804820 took 111.0 CPU minutes (user 6602.8 s plus system 60.2 s of `/usr/bin/time -v .ci/run`) and 16.2 minutes on 8 cores, and the run of 058ccb4, whose lock bench had no probe steps yet, took 123.9 CPU minutes and 18.1 minutes. The earlier runs of 5758baa and b7ad369 took 234.7 and 221.6 CPU minutes on a day when the machine ran about twice as slowly (the lock bench's settling run, unchanged since, took 6.9 CPU minutes at tt then and 4.6 in the run of d804820). The benches below were read from the run of 058ccb4 by polling every process's CPU time under /proc once a second and grouping the processes by their run folder, so processes shorter than a second are missed (about 10 of the 124 minutes).
 
 | Bench | CPU minutes, three corners (058ccb4) | Run of 5758baa |
 |---|---|---|
